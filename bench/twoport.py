@@ -1,0 +1,86 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import (MeasureError, delta_magnitude, noise_figure_db, read_wrdata, rollett_k, s_from_two_runs,
+                     as_network, value_at, worst_in_band, write_s2p)
+
+STABILITY_TOP = 10e9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set, so there is no run to read")
+    return Path(folder)
+
+
+def sparameters(folder, sweep):
+    forward = read_wrdata(folder / f"fwd_{sweep}.txt")
+    reverse = read_wrdata(folder / f"rev_{sweep}.txt")
+    frequency = forward["frequency"]
+    if not np.array_equal(frequency, reverse["frequency"]):
+        raise MeasureError(f"the forward and reverse {sweep} sweeps have different frequencies")
+    s = s_from_two_runs(frequency, forward["v(rfin)"], forward["v(rfout)"], reverse["v(rfin)"], reverse["v(rfout)"])
+    return frequency, s
+
+
+def decibels(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def stability(folder):
+    frequency, s = sparameters(folder, "wide")
+    write_s2p(folder / "wide.s2p", as_network(frequency, s))
+    k = rollett_k(s)
+    below = frequency <= STABILITY_TOP * (1 + 1e-9)
+    if np.count_nonzero(below) < 100:
+        raise MeasureError("fewer than 100 points between 0.1 and 10 GHz for K and delta")
+    return {
+        "k_min": float(np.min(k[below])),
+        "delta_max": float(np.max(delta_magnitude(s)[below])),
+        "k_min_30g": float(np.min(k)),
+    }
+
+
+def band(folder, low, high):
+    frequency, s = sparameters(folder, "band")
+    noise = read_wrdata(folder / "noise.txt")
+    if not np.allclose(noise["frequency"], frequency):
+        raise MeasureError("the noise sweep does not match the band sweep")
+    return frequency, s, noise_figure_db(noise["inoise_spectrum"])
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            sys.exit(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def lowband():
+    folder = run_folder()
+    frequency, s, nf = band(folder, 2.3e9, 2.5e9)
+    s11, _ = worst_in_band(frequency, decibels(s[:, 0, 0]), 2.3e9, 2.5e9, "max")
+    figures = {
+        "s21_db": value_at(frequency, decibels(s[:, 1, 0]), 2.4e9),
+        "nf_db": value_at(frequency, nf, 2.4e9),
+        "s11_max_db": s11,
+    }
+    report(figures | stability(folder))
+
+
+def highband():
+    folder = run_folder()
+    frequency, s, nf = band(folder, 3e9, 5e9)
+    s21, s21_at = worst_in_band(frequency, decibels(s[:, 1, 0]), 3e9, 5e9, "min")
+    nf_max, nf_at = worst_in_band(frequency, nf, 3e9, 5e9, "max")
+    s11, s11_at = worst_in_band(frequency, decibels(s[:, 0, 0]), 3e9, 5e9, "max")
+    figures = {
+        "s21_min_db": s21, "s21_min_ghz": s21_at / 1e9,
+        "nf_max_db": nf_max, "nf_max_ghz": nf_at / 1e9,
+        "s11_max_db": s11, "s11_max_ghz": s11_at / 1e9,
+    }
+    report(figures | stability(folder))

@@ -1,0 +1,37 @@
+* Reference mirror, switched copy legs, cascoded path diodes, band and enable complements
+
+.subckt bias iref en band band_b vb_lb vb_hb nbias vdd vss
+
+* COMPLEMENTS
+XMbi_n band_b band vss vss sg13_lv_nmos w=1u l=0.13u
+XMbi_p band_b band vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMei_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u
+XMei_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* REFERENCE DIODE
+XMref iref iref vss vss sg13_lv_nmos w=4u l=0.5u  ; unit of the buffer current source
+XMoff iref en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low takes every mirror down
+
+* MASTER LEG
+XMm pgate iref vss vss sg13_lv_nmos w=4u l=0.5u  ; 100 uA
+XMpd pgate pgate pm vdd sg13_lv_pmos w=16u l=0.5u ng=8
+XMpsw_m pm vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; always-on copy of the rail switch, so its drop cancels
+
+* LOW-BAND COPY LEG
+XMpsw_lb pl band vdd vdd sg13_lv_pmos w=11u l=0.13u ng=2  ; rail switch, on for BAND low
+XMpc_lb vb_lb pgate pl vdd sg13_lv_pmos w=22u l=0.5u ng=11  ; 137.5 uA
+XMrc_lb vb_lb vdd dl vss sg13_lv_nmos w=3u l=0.13u  ; replica cascode, holds the diode at the input device's Vds
+XMd_lb dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; 1:40 of the low-band input device, one finger of it
+XCd_lb vb_lb vss cap_cmim w=20u l=20u
+
+* HIGH-BAND COPY LEG
+XMpsw_hb ph band_b vdd vdd sg13_lv_pmos w=11u l=0.13u ng=2
+XMpc_hb vb_hb pgate ph vdd sg13_lv_pmos w=22u l=0.5u ng=11
+XMrc_hb vb_hb vdd dh vss sg13_lv_nmos w=3u l=0.13u
+XMd_hb dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u  ; 1:40 of the high-band input device, one finger of it
+XCd_hb vb_hb vss cap_cmim w=20u l=20u
+
+* BUFFER SOURCE BIAS
+XRnb iref nbias vss rhigh w=0.5u l=8u  ; with Cnb filters the reference noise out of the band
+XCnb nbias vss cap_cmim w=30u l=30u
+.ends bias

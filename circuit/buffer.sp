@@ -1,0 +1,22 @@
+* Source-follower output stage into 50 ohm
+
+.subckt buffer in out nbias vdd vss
++ w_buf=120u ng_buf=48 w_cs=120u ng_cs=30
+
+* GATE
+XRdamp in in_d vss rppd w=6u l=0.5u  ; about 33 ohm, keeps the 16 GHz gate loop lossy
+XCc in_d bg cap_cmim w=30u l=30u  ; 1.35 pF coupling
+XRbg vdd bg vss rhigh w=0.5u l=8u  ; gate biased from vdd, leaves headroom to the current source
+
+* FOLLOWER
+XMbuf vdd bg bs vss sg13_lv_nmos w={w_buf} l=0.13u ng={ng_buf}
+XMcs bs nbias vss vss sg13_lv_nmos w={w_cs} l=0.5u ng={ng_cs}  ; 30 times the reference diode
+
+* OUTPUT
+XCout bs out cap_cmim w=80u l=80u  ; 9.6 pF DC block
+
+* WIRE LOADS
+XCw1 in_d vss cparasitic c=15f
+XCw2 bs vss cparasitic c=25f
+XCw3 out vss cparasitic c=25f
+.ends buffer

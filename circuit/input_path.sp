@@ -1,0 +1,38 @@
+* Band path: series switch, DC block, Cgs shunt, input device, gate clamp
+
+.subckt input_path rfin sw coil_gate src casc bias sel clamp vss
++ w_in=200u ng_in=40 c_ex_w=20u c_ex_l=20u c_blk_w=58u c_blk_l=58u w_sw=100u ng_sw=40
+
+* SERIES SWITCH
+XMsw rfin swg sw vss sg13_lv_nmos w={w_sw} l=0.13u ng={ng_sw}  ; Ron near 3 ohm hot, junctions counted in the match
+XRsw sel swg vss rhigh w=0.5u l=8u  ; 26k, floats the switch gate at RF
+
+* DC BLOCK
+XCblk coil_gate g cap_cmim w={c_blk_w} l={c_blk_l}  ; about 5 pF, small against Cgs + Cex
+
+* INPUT DEVICE
+* Ten RF cells in parallel, each with its own gate feed. The RF model carries a fixed 40 ohm gate
+* resistance per instance, so one large instance would put 40 ohm in series with the source.
+XMin0 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XMin1 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XMin2 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XMin3 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XMin4 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XMin5 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XMin6 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XMin7 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XMin8 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XMin9 casc g src vss sg13_lv_nmos w={w_in/10} l=0.13u ng={ng_in/10} rfmode=1
+XCex g src cap_cmim w={c_ex_w} l={c_ex_l}  ; sets Cgs + Cex for noise and input match together
+
+* BIAS FEED
+XRfeed bias g vss rhigh w=0.5u l=1.2u  ; about 4k, 0.25 us settling with C_blk at ss_cold
+
+* GATE CLAMP
+XMclamp g clamp vss vss sg13_lv_nmos w=2u l=0.13u  ; holds the idle gate at vss
+
+* WIRE LOADS
+XCw1 sw vss cparasitic c=25f
+XCw2 g vss cparasitic c=20f
+XCw3 src vss cparasitic c=15f
+.ends input_path

@@ -1,0 +1,30 @@
+from .bands import band_points, value_at, worst_in_band
+from .errors import BandError, MeasureError, SpiceDataError, TouchstoneError
+from .noise import T0, noise_factor, noise_figure_db
+from .sparameters import as_network, from_two_runs, s_from_two_runs
+from .spicedata import read_wrdata
+from .stability import delta, delta_magnitude, rollett_k, unconditionally_stable
+from .touchstone import read_s2p, write_s2p
+
+__all__ = [
+    "BandError",
+    "MeasureError",
+    "SpiceDataError",
+    "T0",
+    "TouchstoneError",
+    "as_network",
+    "band_points",
+    "delta",
+    "delta_magnitude",
+    "from_two_runs",
+    "noise_factor",
+    "noise_figure_db",
+    "read_s2p",
+    "read_wrdata",
+    "rollett_k",
+    "s_from_two_runs",
+    "unconditionally_stable",
+    "value_at",
+    "worst_in_band",
+    "write_s2p",
+]

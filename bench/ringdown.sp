@@ -1,0 +1,48 @@
+* tyrian-twopath ring-down after a kick at both ports, no RF
+
+.include ../circuit/tyrian_twopath.sp
+.param vdd=1.2 band_high=0
+
+* SUPPLY AND CONTROLS
+Vdd vdd 0 dc {vdd}
+Iref vdd iref dc 100u
+Vband band_drive 0 dc {vdd*band_high}
+Rband band_drive band 100
+Ven en_drive 0 dc {vdd}
+Ren en_drive en 100
+
+* KICKS, 20 MV FOR 10 PS AT EACH PORT
+Vk1 kick1 0 pulse(0 20m 100p 2p 2p 10p 1)
+Rs1 kick1 rfin 50
+Vk2 kick2 0 pulse(0 20m 100p 2p 2p 10p 1)
+Rs2 kick2 rfout 50
+
+Xdut rfin rfout band en iref vdd 0 tyrian_twopath
+
+.control
+save v(rfout) v(xdut.buf_in)
+tran 1p 6n 0 2p
+meas tran early_out_lb pp v(rfout) from=0.2n to=1n
+meas tran late_out_lb pp v(rfout) from=5n to=6n
+meas tran early_gate_lb pp v(xdut.buf_in) from=0.2n to=1n
+meas tran late_gate_lb pp v(xdut.buf_in) from=5n to=6n
+let ring_lb = late_out_lb / early_out_lb
+if late_gate_lb / early_gate_lb > ring_lb
+  let ring_lb = late_gate_lb / early_gate_lb
+end
+print ring_lb
+alterparam band_high=1
+reset
+save v(rfout) v(xdut.buf_in)
+tran 1p 6n 0 2p
+meas tran early_out_hb pp v(rfout) from=0.2n to=1n
+meas tran late_out_hb pp v(rfout) from=5n to=6n
+meas tran early_gate_hb pp v(xdut.buf_in) from=0.2n to=1n
+meas tran late_gate_hb pp v(xdut.buf_in) from=5n to=6n
+let ring_hb = late_out_hb / early_out_hb
+if late_gate_hb / early_gate_hb > ring_hb
+  let ring_hb = late_gate_hb / early_gate_hb
+end
+print ring_hb
+.endc
+.end

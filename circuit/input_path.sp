@@ -1,7 +1,7 @@
 * Band path: series switch, DC block, Cgs shunt, input device, gate clamp
 
 .subckt input_path rfin sw coil_gate src casc bias sel clamp vss
-+ w_in=200u ng_in=40 c_ex_w=20u c_ex_l=20u c_blk_w=58u c_blk_l=58u w_sw=100u ng_sw=40
++ w_in=200u ng_in=40 c_ex_w=20u c_ex_l=20u c_blk_w=58u c_blk_l=58u w_sw=150u ng_sw=20
 
 * SERIES SWITCH
 XMsw rfin swg sw vss sg13_lv_nmos w={w_sw} l=0.13u ng={ng_sw}  ; Ron near 3 ohm hot, junctions counted in the match

@@ -1,19 +1,17 @@
-* Source-follower output stage into 50 ohm
-
 .subckt buffer in out nbias vdd vss
 + w_buf=120u ng_buf=48 w_cs=120u ng_cs=30
 
 * GATE
-XRdamp in in_d vss rppd w=6u l=0.5u  ; about 33 ohm, keeps the 16 GHz gate loop lossy
-XCc in_d bg cap_cmim w=30u l=30u  ; 1.35 pF coupling
+XRdamp in in_d vss rppd w=6u l=0.5u  ; 33 ohm keeps the 16 GHz gate loop lossy, 100 ohm cost 0.19 of F - 1
+XCc in_d bg cap_cmim w=30u l=30u  ; 1.35 pF, ten times the follower's gate load
 XRbg vdd bg vss rhigh w=0.5u l=8u  ; gate biased from vdd, leaves headroom to the current source
 
 * FOLLOWER
-XMbuf vdd bg bs vss sg13_lv_nmos w={w_buf} l=0.13u ng={ng_buf}
-XMcs bs nbias vss vss sg13_lv_nmos w={w_cs} l=0.5u ng={ng_cs}  ; 30 times the reference diode
+XMbuf vdd bg bs vss sg13_lv_nmos w={w_buf} l=0.13u ng={ng_buf}  ; low Vgs leaves 0.36 V on the current source at ss_cold
+XMcs bs nbias vss vss sg13_lv_nmos w={w_cs} l=0.5u ng={ng_cs}  ; 3 mA, 30 times the reference diode, long for output resistance
 
 * OUTPUT
-XCout bs out cap_cmim w=80u l=80u  ; 9.6 pF DC block
+XCout bs out cap_cmim w=80u l=80u  ; 9.6 pF, 7 ohm at 2.4 GHz
 
 * WIRE LOADS
 XCw1 in_d vss cparasitic c=15f

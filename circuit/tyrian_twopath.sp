@@ -1,5 +1,3 @@
-* tyrian-twopath macro: drawn core and its six coils
-
 .include lna_core.sp
 .include coil.sp
 

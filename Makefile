@@ -5,7 +5,7 @@ BENCHES := lowband highband power function ringdown
 TYPICAL := build/signoff/tyrian_twopath.sim.$(subst $() $(),+,$(BENCHES))
 CORNERS := build/signoff/tyrian_twopath.sim.lowband+highband
 
-.PHONY: all check test signoff plots clean
+.PHONY: all check test signoff plots crossings clean
 
 # Every bench at the typical corner, with the results table
 all:
@@ -30,3 +30,7 @@ plots:
 
 clean:
 	rm -rf build
+
+# Process and passive crossings, outside the sign-off
+crossings:
+	signoff sim bench/crossings.toml lowband highband power ringdown function --corner ss_bcs,ff_wcs,ff_hot_low

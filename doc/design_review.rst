@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. A second review of the plan and the specification added findings 10 and 11. Status is that of the schematic in ``signoff run signoff/tyrian_twopath.toml`` unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - A resistor's own ``temp`` does not set its noise temperature in ngspice, so at 85 C the 50 ohm source stayed hot and NF read 0.6 dB off.
+     - high
+     - Source and load are noiseless in ``.noise`` and F = 1 + N_added / (4 k T0 Rs) is computed in ``measure``.
+     - Test of a matched 3 dB pad at 290 K (3.01 dB) and at 85 C (3.49 dB).
+     - passes
+   * - 2
+     - High-band gain at 5 GHz was budgeted as if the input loop were resonant, and came out 6.6 to 7.7 dB at ss_hot.
+     - high
+     - Gain budgeted per frequency with the real loop. L_load resonates near 4.5 GHz with a 45 ohm de-Q rppd.
+     - Rows s21_lb and s21_hb at every corner.
+     - met, 12.0 and 12.6 dB at ss_hot
+   * - 3
+     - The NF budget held at tt only and left out the load, buffer and hot switch, so NF at ss_hot reached 3.6 dB at 2.4 GHz.
+     - high
+     - Every share budgeted at ss_hot. Device noise taken from ``.noise`` of the sized cells.
+     - Rows nf_lb and nf_hb at every corner, and the noise table of the datasheet.
+     - met, 3.07 and 3.79 dB at ss_hot
+   * - 4
+     - A mode change at ss_cold left the gate 20 to 60 mV short in a 0.3 us window.
+     - high
+     - C_blk of 5 pF and a 4.3 kohm rhigh feed. The function bench waits 260 ns and fails unless the input-device current is within 2% of its final value.
+     - Row function at every corner.
+     - met, 1.14% at ss_cold
+   * - 5
+     - Switch junctions and the idle path were left out of the high-band match, so S11 at 3 GHz fell to -6.2 dB at ff_cold.
+     - high
+     - Both paths and both switches are always simulated together. The switch is sized on Ron and capacitance at once.
+     - Rows s11_hb, nf_hb and s21_hb.
+     - met, -8.8 dB worst
+   * - 6
+     - The path diode ran at Vds = Vgs, so DIBL took about 20% of the path current at ss_cold.
+     - medium
+     - A replica cascode with its gate at vdd sits above each path diode. The buffer source is long-channel.
+     - Branch currents of the power bench at every corner, and rows mirror_lb and mirror_hb.
+     - met, 4.59 to 6.04 mA
+   * - 7
+     - The rail switch of a copy leg sat inside the mirror and cost about 15% at ss_cold.
+     - medium
+     - An always-on copy of the rail switch in the master leg, at the same current density.
+     - Branch currents at ss_cold and ff_cold.
+     - met
+   * - 8
+     - The buffer gate loop has about zero loss near 16 GHz at ff_cold, and K to 10 GHz would not show it.
+     - medium
+     - A 33 ohm damping rppd at the buffer gate.
+     - Rows k30_lb and k30_hb over 0.1 to 30 GHz, and the ring-down rows.
+     - met
+   * - 9
+     - An IIP3 model of the input device alone reads -5 dBm where the LNA lands near -8.5 dBm.
+     - medium
+     - The model cascades the buffer's coefficients.
+     - Row iip3_lb and the two-tone transient.
+     - open, the model is not built
+   * - 10
+     - An oscillation near 16 GHz at the buffer gate passes every row, because K stops at 10 GHz, the 30 GHz sweep was only printed, and ``.ac`` linearises an unstable circuit.
+     - high
+     - A ring-down bench kicks both ports in each mode with 2 ps steps, and the ringing at ``rfout`` and ``buf_in`` must fall to 1% within 5 ns. K over 0.1 to 30 GHz gates at 1.
+     - Rows ring_lb, ring_hb, k30_lb and k30_hb at every corner.
+     - met, ratio at most 1.8e-4
+   * - 11
+     - The extracted core is simulated but held to no limit, so wiring that costs 1.5 dB of low-band gain would ship.
+     - high
+     - lowband, highband, power and function run on the extracted core with its coils at all four corners, against the same limits.
+     - Listed in ``signoff/pending`` until the core is drawn.
+     - open, no layout yet
+
+One fix offered for finding 2 was not taken. Giving each path its own cascode would halve the capacitance on the shared node, but the specification calls for one shared cascode. The cascode is kept at 120 um instead, about a third of either input device.
+
+For finding 10 we also ran the ring-down bench once at ff_cold with the damping rppd widened to about 1.5 ohm, outside CI. The ringing still fell to 5e-5 within 5 ns, so in the schematic the damping is margin rather than a cure.

@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and fix. Figures are from ``signoff sim`` of the band benches at the corner named, on the schematic.
+
+Low-band NF of 4.8 dB in the first cut
+--------------------------------------
+
+The first cut drew each input device as one instance (200 um in 80 fingers, ``rfmode=1``). At tt the low band gave 9.2 dB of S21 and 4.8 dB of NF, and the input device alone took 1.0 of F - 1.
+
+- Cause: the kit's RF model adds a fixed gate resistance ``rgo = 40`` ohm per instance, whatever the width or finger count. The gate impedance of one instance read 41 ohm real at 2.4 GHz with ``rfmode=1`` and 0.5 ohm without it, for 190 to 300 um and 20 to 80 fingers. That resistance sits in series with the 50 ohm source.
+- Fix: each input device is ten RF cells in parallel, each with its own gate feed, as it will be drawn. NF fell to 3.2 dB and S21 rose to 10.9 dB at tt before any retuning.
+
+Narrow fingers cost noise and gain
+----------------------------------
+
+With one instance, 160 fingers of 1.25 um gave 5.3 dB of NF against 4.1 dB for 20 fingers of 10 um.
+
+- Cause: the model's bulk and well resistances scale with fingers over width, and their noise reaches the output through the junctions.
+- Fix: fingers of 8 to 9 um (four per RF cell), inside the model's 10 um range.
+
+High-band S11 of -4.1 dB at 3 GHz
+---------------------------------
+
+The high band with the planned 140 um device and 2.3 nH gate coil was matched near 5 GHz and reached only -4.1 dB at 3 GHz at tt.
+
+- Cause: too little Cgs for a match that must span 3 to 5 GHz, so Cex had to be large and the loop Q stayed high at the low edge.
+- Fix: a 360 um device with a small Cex (6 um square), a 2.6 nH gate coil and a 0.45 nH source coil. S11 is now -8.8 dB or better at every corner.
+
+Damping resistor noise at the buffer gate
+-----------------------------------------
+
+A 100 ohm series rppd at the buffer gate took 0.19 of F - 1 at 2.4 GHz, because its noise adds straight to the signal at the follower's gate.
+
+- Fix: 33 ohm. The ring-down rows still show the ringing falling by more than three decades within 5 ns at every corner.
+
+Band switch on-resistance at ss_hot
+-----------------------------------
+
+The 100 um switch took 0.23 of F - 1 in the low band at ss_hot, where its gate sees only 1.08 V at 85 C.
+
+- Fix: 150 um in 20 fingers. Low-band NF at ss_hot fell from 3.33 to 3.07 dB and high-band NF from 4.06 to 3.79 dB. The extra junction capacitance moved the high-band S11 at 3 GHz from -9.7 to -8.8 dB at ss_hot, and the high-band match was checked again over Cex, Lg and Ls with no better point found.
+
+Path current mismatch above the plan's 2%
+-----------------------------------------
+
+Over the 16 mismatch samples of the power row, the input device current has a sigma of 4.2% in the low band and 6.2% in the high band with one-finger path diodes.
+
+- Attempt 1: two-finger path diodes (ratio 1:20) and 1 um PMOS legs. Sigma became 4.5% in both bands, at 0.14 mA more bias current.
+- Attempt 2 (outside CI, not kept): a four times larger reference and master diode, which cut the high-band sigma to 3.6% but would halve the buffer current source ratio.
+- Status: open against the plan's budget, which is no limit of the specification. The power row holds, with 11.45 mW in the worst sample against 12 mW.
+
+Bench faults
+------------
+
+- ``setplot noise1`` failed once the band benches ran four ``.ac`` sweeps first, because ngspice numbers its plots across analyses. The decks use ``setplot previous`` after the noise run.
+- A ``save`` of two nodes before ``.noise`` left the noise analysis with no data. The band decks save everything, which is small for ``.ac``.

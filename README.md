@@ -1,0 +1,74 @@
+# tyrian-twopath
+
+tyrian-twopath is a dual-band receive LNA hard macro in IHP SG13G2 on 1.2 V sg13_lv devices. One RF pin serves 2.4 GHz WLAN and Bluetooth and the 3.3 to 5.0 GHz 5G NR bands. BAND selects one of two inductively degenerated common-source paths through sg13_lv series switches, each path matched for noise and input in its own band. Both drains share one common-gate cascode with a de-Q'd load, and a source follower, AC-coupled from vdd, drives 50 ohm.
+
+```
+            +-- sw_lb --[Lg_lb]-- C_blk --+-- M_lb (10 RF cells) --+
+rfin -------+                            Cex                       |
+            +-- sw_hb --[Lg_hb]-- C_blk --+-- M_hb (10 RF cells) --+-- M_cas --+-- rppd --[L_load]-- vdd
+                           (sources to [Ls_lb], [Ls_hb])                      |
+                                                     drain --[L_peak]-- buf_in -- rppd -- C_c -- M_buf -- C_out -- rfout
+ iref, en, band --> bias: reference diode, switched PMOS copy legs, cascoded path diodes, rhigh feeds, gate clamps
+```
+
+Coils in brackets are lumped models (an L with a fixed series R for Q = 10) outside the core. Everything else is a kit device: sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd and rhigh.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `rfin` | input | RF input, 50 ohm source, 0 V DC |
+| `rfout` | output | RF output into 50 ohm, DC-blocked |
+| `band` | input | 0 selects the 2.4 GHz path, 1 the 3 to 5 GHz path |
+| `en` | input | 1 enables the LNA, 0 turns every bias off |
+| `iref` | input | 100 uA reference current, sunk by the reference diode |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+
+## Results
+
+Every figure below comes from the schematic of `lna_core` with estimated wire loads and the six lumped coils, in the run `signoff run signoff/tyrian_twopath.toml` (SIGNOFF OPEN). It is the worst value over the four corners (tt, ss_cold, ss_hot, ff_cold) unless stated. No layout has been drawn or extracted yet.
+
+| Parameter | Limit | Worst | At |
+|---|---|---|---|
+| S21 at 2.4 GHz, low-band mode | at least 10 dB | 12.0 dB | ss_hot |
+| NF at 2.4 GHz, low-band mode | at most 3.5 dB | 3.07 dB | ss_hot |
+| S11 over 2.3 to 2.5 GHz, low-band mode | at most -7 dB | -12.2 dB | tt |
+| S21 over 3 to 5 GHz, high-band mode | at least 8 dB | 12.6 dB | ss_hot |
+| NF over 3 to 5 GHz, high-band mode | at most 4.5 dB | 3.79 dB | ss_hot |
+| S11 over 3 to 5 GHz, high-band mode | at most -7 dB | -8.8 dB | ss_hot |
+| K, 0.1 to 10 GHz, both modes | at least 1 | 9.5 | ff_cold |
+| \|delta\|, 0.1 to 10 GHz, both modes | at most 1 | 0.90 | ff_cold |
+| Power at 1.2 V, tt, 16 mismatch samples | at most 12 mW | 11.45 mW | tt, one sample |
+| Transient gain after EN and BAND changes | at least 8 dB | 11.9 dB | ss_hot |
+| IIP3 at 2.4 GHz, from the model | at least -10 dBm | not measured | model not built |
+| Model NF against transistors | at most 0.5 dB | not measured | model not built |
+
+The stretch goals are printed and gate nothing. NF at 2.4 GHz is 2.39 dB at tt and misses the 2.8 dB stretch at ss_hot. S11 meets -10 dB in the low band and reaches -8.8 dB in the high band. `doc/datasheet.rst` holds the curves, the figures of every corner and the noise contributors.
+
+## Tools
+
+The project needs these tools, which the platform provides:
+
+- `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+- ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib (`requirements.txt`).
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Runs every bench at the typical corner and prints the results table |
+| `make check` | Runs the measurement tests, then the whole sign-off. `.ci/run` calls it |
+| `make plots` | Runs both band benches at the four corners and redraws `doc/plots` |
+| `make crossings` | Runs the benches at the process and passive crossings, outside the sign-off |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | Hand-written SPICE, one block a file |
+| `bench/` | ngspice decks and their Python post steps |
+| `measure/` | S-parameters, NF, K and delta, band figures and Touchstone I/O |
+| `signoff/` | The sign-off configuration, the locked limits and the open list |
+| `tests/` | Tests of the measurement code, with our own decks in `tests/cases/` and the planted fault in `tests/faults/` |
+| `doc/` | Datasheet, design review, design failures, plot and noise-table scripts |

@@ -63,7 +63,7 @@ Bias, low-band mode      0.47    0.44     0.44    0.50
 Power (mW)               10.60   8.58     8.68    12.78
 =======================  ======  =======  ======  =======
 
-The idle input device carries under 0.02 uA at every corner. With EN low the supply carries only the 100 uA reference. Over 16 mismatch samples the path current has a sigma of 0.24 mA (4.5%), more than the 2% the plan budgets. The power bench also prints the DC nodes. At ss_cold in low-band mode they are 0.30 V at the cascode source, 0.81 V at ``drain``, 0.36 V at the buffer source and 0.30 V at the path diode drain, which follows the cascode source as the replica cascode intends.
+The idle input device carries under 0.02 uA at every corner. With EN low the supply carries 100 to 102 uA, almost all of it the reference. Over 16 mismatch samples the path current has a sigma of 0.24 mA (4.5%), more than the 2% the plan budgets. The power bench also prints the DC nodes. At ss_cold in low-band mode they are 0.30 V at the cascode source, 0.81 V at ``drain``, 0.36 V at the buffer source and 0.30 V at the path diode drain, which follows the cascode source as the replica cascode intends.
 
 Noise contributors
 ------------------

@@ -9,14 +9,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bench.twoport import decibels, sparameters  # noqa: E402
-from measure import noise_figure_db, read_wrdata  # noqa: E402
+from measure import noise_figure_db, read_wrdata, rollett_k  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-BANDS = {"lowband": ("Low-band mode", 2.3e9, 2.5e9), "highband": ("High-band mode", 3e9, 5e9)}
+TITLES = {"lowband": "Low-band mode", "highband": "High-band mode"}
 
 
 def band_plot(runs, bench, output):
-    title, low, high = BANDS[bench]
     figure, axes = plt.subplots(1, 3, figsize=(11, 3.4))
     for corner in CORNERS:
         folder = runs / bench / corner
@@ -33,15 +32,14 @@ def band_plot(runs, bench, output):
         axes[index].set_ylabel(label)
         axes[index].grid(alpha=0.3)
     axes[0].legend(fontsize=8)
-    figure.suptitle(f"{title}, schematic with wire loads, four corners")
+    figure.suptitle(f"{TITLES[bench]}, schematic with wire loads, four corners")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
 def stability_plot(runs, output):
     figure, axis = plt.subplots(figsize=(6, 3.4))
-    from measure import rollett_k
-    for bench in BANDS:
+    for bench in TITLES:
         frequency, s = sparameters(runs / bench / "ff_cold", "wide")
         axis.semilogy(frequency / 1e9, rollett_k(s), label=f"{bench}, ff_cold")
     axis.axhline(1, color="black", linestyle="--", linewidth=0.8)

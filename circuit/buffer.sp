@@ -2,7 +2,7 @@
 + w_buf=120u ng_buf=48 w_cs=120u ng_cs=30
 
 * GATE
-XRdamp in in_d vss rppd w=6u l=0.5u  ; 33 ohm keeps the 16 GHz gate loop lossy, 100 ohm cost 0.19 of F - 1
+XRdamp in in_d vss rppd w=12u l=0.5u  ; 17 ohm keeps the 16 GHz gate loop lossy, 33 ohm cost 0.06 of F - 1
 XCc in_d bg cap_cmim w=30u l=30u  ; 1.35 pF, ten times the follower's gate load
 XRbg vdd bg vss rhigh w=0.5u l=8u  ; gate biased from vdd, leaves headroom to the current source
 
@@ -11,7 +11,8 @@ XMbuf vdd bg bs vss sg13_lv_nmos w={w_buf} l=0.13u ng={ng_buf}  ; low Vgs leaves
 XMcs bs nbias vss vss sg13_lv_nmos w={w_cs} l=0.5u ng={ng_cs}  ; 3 mA, 30 times the reference diode, long for output resistance
 
 * OUTPUT
-XCout bs out cap_cmim w=80u l=80u  ; 9.6 pF, 7 ohm at 2.4 GHz
+XCout1 bs out cap_cmim w=57u l=57u  ; two 4.9 pF halves, each under the 5625 um2 a MIM may cover
+XCout2 bs out cap_cmim w=57u l=57u
 
 * WIRE LOADS
 XCw1 in_d vss cparasitic c=15f

@@ -1,5 +1,5 @@
 .subckt cascode src drain load vdd vss
-+ w_cas=120u ng_cas=48 r_deq_w=4u r_deq_l=0.45u
++ w_cas=120u ng_cas=48 r_deq_w=4.3u r_deq_l=0.5u
 
 XMcas drain cg src vss sg13_lv_nmos w={w_cas} l=0.13u ng={ng_cas}  ; leaves 0.30 V on the input device at ss_cold, a third of the input width on the shared node
 XRcg vdd cg vss rhigh w=0.5u l=4u  ; gate held at vdd, no DC current

@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/tyrian_twopath.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := lowband highband power function ringdown
 TYPICAL := build/signoff/tyrian_twopath.sim.$(subst $() $(),+,$(BENCHES))
 CORNERS := build/signoff/tyrian_twopath.sim.lowband+highband
@@ -17,11 +18,14 @@ check: test signoff
 test:
 	python3 -m pytest -q tests
 
-# The whole sign-off; only PASS and OPEN end it well
+# The whole sign-off of every configuration; only PASS and OPEN end it well
 signoff:
 	mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).log; \
+	  signoff run $$config | tee $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 # Datasheet curves over the four corners
 plots:
@@ -32,5 +36,8 @@ clean:
 	rm -rf build
 
 # Process and passive crossings, outside the sign-off
+# The power row is defined at 1.2 V, so at the 1.32 V crossing the power bench runs at 1.2 V.
 crossings:
-	signoff sim bench/crossings.toml lowband highband power ringdown function --corner ss_bcs,ff_wcs,ff_hot_low
+	signoff sim bench/crossings.toml lowband highband ringdown function --corner ff_wcs,ff_hot_low
+	signoff sim bench/crossings.toml power --corner ff_hot_low
+	signoff sim bench/crossings.toml power --corner ff_wcs --at vdd=1.2

@@ -77,8 +77,8 @@ def shapes(layout, cell, layer):
 def n_plus_and_ties(layout, cell):
     """N+ Activ and substrate ties, both in PWell, as the kit's DRC deck derives them.
 
-    N+ is Activ under neither pSD nor nSD:block, and PWell is all that is outside NWell and
-    PWell:block. A tie is P+ Activ (Activ under pSD) in PWell. We also require a tie to hold a
+    N+ is Activ under neither pSD nor nSD:block, whether or not nSD is drawn, and PWell is
+    all that is outside NWell and PWell:block. A tie is P+ Activ (Activ under pSD) in PWell. We also require a tie to hold a
     Cont, because P+ Activ without a contact ties nothing to vss.
     """
     activ = shapes(layout, cell, ACTIV)

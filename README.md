@@ -51,7 +51,7 @@ The project needs these tools, which the platform provides:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib (`requirements.txt`).
+- Python 3.11 with numpy, scipy, scikit-rf, pytest, matplotlib and KLayout's Python module (`requirements.txt`).
 
 ## Commands
 
@@ -69,6 +69,7 @@ The project needs these tools, which the platform provides:
 | `circuit/` | Hand-written SPICE, one block a file |
 | `bench/` | ngspice decks and their Python post steps |
 | `measure/` | S-parameters, NF, K and delta, band figures and Touchstone I/O |
+| `layout/` | Our own measurement of LU.b and of the wide-line spacing on the core's GDS |
 | `signoff/` | The sign-off configuration, the locked limits and the open list |
-| `tests/` | Tests of the measurement code, with our own decks in `tests/cases/` and the planted fault in `tests/faults/` |
+| `tests/` | Tests of the measurement code, with our own decks and test layouts in `tests/cases/` and the planted fault in `tests/faults/` |
 | `doc/` | Datasheet, design review, design failures, plot and noise-table scripts |

@@ -11,18 +11,18 @@ XMref iref iref vss vss sg13_lv_nmos w=16u l=2u ng=4  ; 32 um2, so the master le
 XMoff iref en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low takes every mirror down
 
 * MASTER LEG
-XMm pgate iref vss vss sg13_lv_nmos w=16u l=2u ng=4  ; 100 uA, same size as the reference
-XMpd pgate pgate pm vdd sg13_lv_pmos w=32u l=2u ng=8  ; long, so the copies hold their ratio at low Vsd
-XMpsw_m pm vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; always-on copy of the rail switch, so its drop cancels
+XMm pgate iref vss vss sg13_lv_nmos w=8u l=2u ng=2  ; 50 uA, half the reference, saves power
+XMpd pgate pgate pm vdd sg13_lv_pmos w=16.4u l=2u ng=4  ; long, so the copies hold their ratio at low Vsd
+XMpsw_m pm vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; always-on copy of the rail switch at the copy legs' density, so its drop cancels
 
 * BUFFER REFERENCE LEG
 XMpsw_b pb vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; always on, as in the master leg
-XMpc_b bref pgate pb vdd sg13_lv_pmos w=32u l=2u ng=8  ; 100 uA
+XMpc_b bref pgate pb vdd sg13_lv_pmos w=33u l=2u ng=8  ; 100 uA
 XMbd bref bref vss vss sg13_lv_nmos w=4u l=0.5u  ; unit of the buffer current source
 
 * LOW-BAND COPY LEG
 XMpsw_lb pl band vdd vdd sg13_lv_pmos w=22u l=0.13u ng=4  ; rail switch, on for BAND low, same density as the master copy
-XMpc_lb vb_lb pgate pl vdd sg13_lv_pmos w=92u l=2u ng=23  ; 2.9 times the master leg
+XMpc_lb vb_lb pgate pl vdd sg13_lv_pmos w=92u l=2u ng=23  ; 5.6 times the master leg, centres the path current over the corners
 XMrc_lb vb_lb vdd dl vss sg13_lv_nmos w=6u l=0.13u  ; replica cascode, holds the diode at the input device's Vds
 XMd_lb dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; 1:20 of the low-band input device, two of its fingers
 XMd_lb2 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; repeated, each finger draws its own length

@@ -1,0 +1,442 @@
+units microns
+drc off
+set out build/layout/lna_core_raw.gds
+
+# BUFFER SIZES
+set buf_w 2.5        ;# follower finger width
+set buf_nf 48
+set cs_w 4.0         ;# current source finger width
+set cs_l 0.5
+set cs_nf 30
+set cc_side 30       ;# coupling MIM
+set cout_w 56.57     ;# output MIM, one of two
+set cout_l 56.57
+set damp_w 6         ;# damping rppd
+set damp_l 0.5
+
+# BIAS SIZES
+set ref_w 4.0        ;# reference and master diodes
+set ref_l 0.5
+set pd_w 2.0         ;# PMOS master, finger width
+set pd_nf 8
+set pc_nf 23         ;# PMOS copy legs
+set pl 1.0
+set psw_w 5.5        ;# rail switches, finger width
+set psw_nf 4
+set pswm_w 4.0
+set pswm_nf 2
+set cd_side 20
+set cnb_side 30
+
+# FLOORPLAN
+set yc 105.0         ;# centre line between the two paths
+set xr 110.0         ;# left end of the RF cell rows
+set core_w 300.0
+set core_h 210.0
+
+# PRIMITIVES
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# Metal below and above each contact, and the margin painted around it
+array set cutinfo {
+    via1 {metal1 metal2 0.1 0.1}
+    via2 {metal2 metal3 0.1 0.1}
+    via3 {metal3 metal4 0.1 0.1}
+    via4 {metal4 metal5 0.1 0.1}
+    via5 {metal5 metal6 0.15 0.45}
+    via6 {metal6 metal7 0.55 0.55}
+}
+set stackorder {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+set cutorder {via1 via2 via3 via4 via5 via6}
+
+proc via {cut x1 y1 x2 y2} {
+    global cutinfo
+    lassign $cutinfo($cut) below above mb ma
+    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+    rect $below [expr {$xa-$mb}] [expr {$ya-$mb}] [expr {$xb+$mb}] [expr {$yb+$mb}]
+    rect $above [expr {$xa-$ma}] [expr {$ya-$ma}] [expr {$xb+$ma}] [expr {$yb+$ma}]
+    rect $cut $xa $ya $xb $yb
+}
+
+# Contacts from one metal up to another over the same area
+proc stack {from to x1 y1 x2 y2} {
+    global stackorder cutorder
+    set a [lsearch $stackorder $from]
+    set b [lsearch $stackorder $to]
+    for {set i $a} {$i < $b} {incr i} {
+        via [lindex $cutorder $i] $x1 $y1 $x2 $y2
+    }
+}
+
+# Contact on a point, grown to the cut's least size
+proc vpad {from to x y {half 0.3}} {
+    if {[string match metal6 $to] || [string match metal7 $to]} { set half [expr {max($half, 1.0)}] }
+    stack $from $to [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+}
+
+proc place {name device params x y} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$params
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {$x - ($x1+$x2)/2.0}]
+    set dy [expr {$y - ($y1+$y2)/2.0}]
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+}
+
+proc nmos {name w l nf x y} {
+    place $name sg13_lv_nmos [list w $w l $l nf $nf guard 1 conn_gates 1] $x $y
+}
+
+proc pmos {name w l nf x y} {
+    place $name sg13_lv_pmos [list w $w l $l nf $nf guard 1 conn_gates 1] $x $y
+}
+
+proc mim {name w l x y} {
+    place $name cap_cmim [list w $w l $l wmax 75 lmax 75] $x $y
+}
+
+proc rppd {name w l x y} {
+    place $name rppd [list w $w l $l bar 0 guard 0] $x $y
+}
+
+# The generator's rhigh pads fall short of the Metal2 area rule, so both are grown
+proc rhigh {name w l x y} {
+    place $name rhigh [list w $w l $l bar 0 guard 0] $x $y
+    foreach side {1 -1} {
+        set yp [expr {$y + $side * ($l/2.0 + 0.24)}]
+        rect metal2 [expr {$x-0.3}] [expr {$yp-0.185}] [expr {$x+0.3}] [expr {$yp+0.185}]
+    }
+}
+
+# FET GEOMETRY
+# Generator cells are centred on their origin. Stripe i of nf+1 carries a drain for even i.
+
+proc pitch {l} { return [expr {$l + 0.38}] }
+proc stripe_x {xc l nf i} { return [expr {$xc + ($i - $nf/2.0) * [pitch $l]}] }
+proc stripe_half {w l} { return [expr {$l < 0.2 ? $w/2.0 - 0.135 : $w/2.0 - 0.03}] }
+proc ring_half_x {l nf} { return [expr {$nf * [pitch $l] / 2.0 + 0.59}] }
+proc ring_half_y {w} { return [expr {$w/2.0 + 0.67}] }
+
+# Drain and source straps on Metal3 over the two halves of the fingers.
+# side is +1 when the drains take the upper half. Returns both straps' y ranges.
+proc straps {xc y0 w l nf side {gap 0.3}} {
+    set h [stripe_half $w $l]
+    set upper [list [expr {$y0 + $gap}] [expr {$y0 + $h - 0.2}]]
+    set lower [list [expr {$y0 - $h + 0.2}] [expr {$y0 - $gap}]]
+    if {$side > 0} { set dr $upper; set sr $lower } else { set dr $lower; set sr $upper }
+    set xa [expr {[stripe_x $xc $l $nf 0] - 0.2}]
+    set xb [expr {[stripe_x $xc $l $nf $nf] + 0.2}]
+    rect metal3 $xa [lindex $dr 0] $xb [lindex $dr 1]
+    rect metal3 $xa [lindex $sr 0] $xb [lindex $sr 1]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [stripe_x $xc $l $nf $i]
+        set r [expr {$i % 2 == 0 ? $dr : $sr}]
+        box [expr {$x-0.1}] [expr {[lindex $r 0]+0.1}] [expr {$x+0.1}] [expr {[lindex $r 1]-0.1}]
+        paint via2
+    }
+    return [list $dr $sr $xa $xb]
+}
+
+# Gate bar on Metal2: y range of the bar on side +1 (top) or -1 (bottom)
+proc gatebar {y0 w side} {
+    set a [expr {$y0 + $side * ($w/2.0 + 0.12)}]
+    set b [expr {$y0 + $side * ($w/2.0 + 0.32)}]
+    return [list [expr {min($a,$b)}] [expr {max($a,$b)}]]
+}
+
+# Metal1 strap from a guard ring's side outwards
+proc ringtap {xc y0 w l nf side len} {
+    set hx [ring_half_x $l $nf]
+    set hy [ring_half_y $w]
+    set yin [expr {$y0 + $side * ($hy - 0.16)}]
+    set yout [expr {$y0 + $side * ($hy + $len)}]
+    rect metal1 [expr {$xc - $hx}] $yin [expr {$xc + $hx}] $yout
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    label $name c $layer
+}
+
+load lna_core
+
+# INPUT PATH
+# Drawn for the low band below the centre line (s = -1) and mirrored for the high band (s = +1).
+# Local distance d runs away from the centre line, so y = yc + s * d.
+
+proc gy {d} { global yc s; return [expr {$yc + $s * $d}] }
+proc grect {layer x1 d1 x2 d2} { rect $layer $x1 [gy $d1] $x2 [gy $d2] }
+proc gvia {cut x1 d1 x2 d2} { via $cut $x1 [gy $d1] $x2 [gy $d2] }
+proc gstack {from to x1 d1 x2 d2} { stack $from $to $x1 [gy $d1] $x2 [gy $d2] }
+proc srt {a b} { return [list [expr {min($a,$b)}] [expr {max($a,$b)}]] }
+
+# Control lines on Metal3 along the centre line, offset from yc
+array set chan {dl_lb -3.0 vb_lb -2.0 band -1.0 band_b 0.0 vb_hb 1.0 dl_hb 2.0}
+set chan_x1 19.25
+set chan_x2 106.0
+proc chan_y {net} { global yc chan; return [expr {$yc + $chan($net)}] }
+
+# Metal2 riser from y to a control line, with its Via2
+proc to_chan {net x y} {
+    set yl [chan_y $net]
+    rect metal2 [expr {$x-0.25}] $y [expr {$x+0.25}] $yl
+    via via2 [expr {$x-0.15}] [expr {$yl-0.15}] [expr {$x+0.15}] [expr {$yl+0.15}]
+}
+
+proc input_path {tag w cex_side sel clamp} {
+    global xr s yc
+    set ncell 10
+    set cpitch 3.06      ;# guard rings of neighbouring cells coincide
+    set d_row [expr {$w/2.0 + 4.0}]
+    set y_row [gy $d_row]
+    set x0 [expr {$xr + 1.71}]
+    set x9 [expr {$x0 + ($ncell-1)*$cpitch}]
+    set xmid [expr {($x0 + $x9)/2.0}]
+    set d_edge $yc
+
+    # RF cells
+    for {set i 0} {$i < $ncell} {incr i} {
+        nmos in${tag}$i $w 0.13 4 [expr {$x0 + $i*$cpitch}] $y_row
+        lassign [straps [expr {$x0 + $i*$cpitch}] $y_row $w 0.13 4 [expr {-$s}]] dr sr
+    }
+    rect metal3 [expr {$x0-1.22}] [lindex $dr 0] [expr {$x9+1.22}] [lindex $dr 1]
+    rect metal3 [expr {$x0-1.22}] [lindex $sr 0] [expr {$x9+1.22}] [lindex $sr 1]
+    via via3 [expr {$x0-1.1}] [expr {[lindex $dr 0]+0.1}] [expr {$x9+1.1}] [expr {[lindex $dr 1]-0.1}]
+    via via3 [expr {$x0-1.1}] [expr {[lindex $sr 0]+0.1}] [expr {$x9+1.1}] [expr {[lindex $sr 1]-0.1}]
+
+    # casc plate up to the centre line, source plate out to the edge
+    grect metal4 [expr {$x0-1.3}] 0 [expr {$x9+1.3}] [expr {$d_row - 0.5}]
+    grect metal4 [expr {$x0-1.3}] [expr {$d_row + 0.5}] [expr {$xmid-0.5}] $d_edge
+    grect metal4 [expr {$xmid+0.5}] [expr {$d_row + 0.5}] [expr {$x9+1.3}] $d_edge
+    grect metal4 [expr {$xmid-0.5}] [expr {$d_row + 0.5}] [expr {$xmid+0.5}] [expr {$d_row + 4.0}]
+
+    # Gate comb from the bars on the far side
+    set gb [gatebar $y_row $w $s]
+    set d_c1 [expr {$d_row + $w/2.0 + 1.2}]
+    set d_c2 [expr {$d_row + $w/2.0 + 2.0}]
+    for {set i 0} {$i < $ncell} {incr i} {
+        set x [expr {$x0 + $i*$cpitch}]
+        rect metal2 [expr {$x-0.4}] [lindex $gb [expr {$s > 0 ? 0 : 1}]] [expr {$x+0.4}] [gy $d_c2]
+    }
+    grect metal2 [expr {$x0-0.4}] $d_c1 [expr {$x9+0.4}] $d_c2
+
+    # g trunk on Metal3, fed at the comb's middle
+    set d_t1 [expr {$d_row + $w/2.0 + 2.6}]
+    set d_t2 [expr {$d_t1 + 1.0}]
+    set d_tm [expr {$d_t1 + 0.5}]
+    set x_g 100.0
+    grect metal2 [expr {$xmid-0.4}] $d_c1 [expr {$xmid+0.4}] $d_t2
+    gvia via2 [expr {$xmid-0.3}] [expr {$d_t1+0.2}] [expr {$xmid+0.3}] [expr {$d_t2-0.2}]
+    grect metal3 $x_g $d_t1 [expr {$xmid+0.4}] $d_t2
+
+    # g up to Metal5 and across to the block capacitor's bottom plate
+    gstack metal3 metal5 [expr {$x_g+0.2}] [expr {$d_t1+0.2}] [expr {$x_g+1.2}] [expr {$d_t2-0.2}]
+    grect metal5 79.0 $d_t1 [expr {$x_g+1.3}] $d_t2
+
+    # Path diode beside cell 0, drains towards the centre as in the row
+    set x_md [expr {$xr - 1.7}]
+    nmos d${tag} $w 0.13 2 $x_md $y_row
+    lassign [straps $x_md $y_row $w 0.13 2 [expr {-$s}]] mdr msr
+    set xl [expr {[stripe_x $x_md 0.13 2 0] - 0.2}]
+    rect metal3 105.4 [lindex $msr 0] $xl [lindex $msr 1]
+    rect metal1 105.4 [lindex $msr 0] [expr {$x_md - [ring_half_x 0.13 2] + 0.16}] [lindex $msr 1]
+    stack metal1 metal3 105.6 [expr {[lindex $msr 0]+0.2}] 106.4 [expr {[lindex $msr 1]-0.2}]
+
+    # Drain of the path diode to its replica cascode in the bias block
+    set dl dl_$tag
+    set ydl [chan_y $dl]
+    rect metal3 102.5 [lindex $mdr 0] $xl [lindex $mdr 1]
+    lassign [srt [lindex $mdr 0] $ydl] ya yb
+    rect metal3 102.5 $ya 103.1 $yb
+
+    # Gate of the path diode, from the bar nearer the centre
+    set vb vb_$tag
+    set gbm [gatebar $y_row $w [expr {-$s}]]
+    set yg [lindex $gbm [expr {$s > 0 ? 1 : 0}]]
+    rect metal2 [expr {$x_md-0.4}] $yg [expr {$x_md+0.4}] [gy 2.6]
+    grect metal2 104.75 2.6 [expr {$x_md+0.4}] 3.0
+    to_chan $vb 105.0 [gy 2.8]
+
+    # Bias feed between vb and the trunk
+    set d_rf [expr {$d_tm - 0.84}]
+    rhigh rf${tag} 0.5 1.2 105.0 [gy $d_rf]
+    grect metal2 104.75 2.6 105.25 [expr {$d_rf - 0.84}]
+    gvia via2 104.9 [expr {$d_tm-0.1}] 105.1 [expr {$d_tm+0.1}]
+
+    # Gate clamp below the trunk
+    set d_cl [expr {$d_t2 + 2.6}]
+    set x_cl 102.5
+    nmos cl${tag} 2 0.13 1 $x_cl [gy $d_cl]
+    lassign [straps $x_cl [gy $d_cl] 2 0.13 1 [expr {-$s}]] cdr csr
+    set xs [stripe_x $x_cl 0.13 1 1]
+    rect metal1 [expr {$xs-0.13}] [gy [expr {$d_cl-0.6}]] [expr {$x_cl + [ring_half_x 0.13 1]}] [gy [expr {$d_cl+0.6}]]
+    lassign [srt [lindex $cdr 0] [gy $d_t2]] ya yb
+    rect metal3 [expr {$x_cl-0.5}] $ya [expr {$x_cl+0.1}] $yb
+    set gcl [gatebar [gy $d_cl] 2 $s]
+    lassign [gatebar [gy $d_cl] 2 [expr {-$s}]] ya yb
+    rect metal2 [expr {$x_cl-0.4}] [expr {$ya - ($s > 0 ? 0.1 : 0)}] [expr {$x_cl+0.4}] [expr {$yb + ($s > 0 ? 0 : 0.1)}]
+    set ygc [lindex $gcl [expr {$s > 0 ? 1 : 0}]]
+    rect metal2 [expr {$x_cl-0.255}] $ygc [expr {$x_cl+0.255}] [gy [expr {$d_cl + 2.6}]]
+    grect metal2 101.0 [expr {$d_cl + 2.2}] [expr {$x_cl+0.255}] [expr {$d_cl + 2.6}]
+    grect metal2 101.0 [expr {$d_cl + 2.6}] 101.5 3.2
+    to_chan $clamp 101.25 [gy 3.2]
+
+    # Gate-source capacitor, bottom plate to the source plate
+    set cp [expr {$cex_side + 1.2}]
+    set xc1 86.0
+    set d_x1 [expr {$d_t2 + 1.5}]
+    set xcm [expr {$xc1 + $cp/2.0}]
+    set dcm [expr {$d_x1 + $cp/2.0}]
+    mim cx${tag} $cex_side $cex_side $xcm [gy $dcm]
+    set xtop [expr {$xc1 + $cp/2.0}]
+    grect metal6 [expr {$xtop-1.5}] [expr {$d_tm-1.0}] [expr {$xtop+1.5}] [expr {$d_x1+1.5}]
+    gvia via5 [expr {$xtop-0.6}] [expr {$d_tm-0.3}] [expr {$xtop+0.6}] [expr {$d_tm+0.3}]
+    set xce [expr {$xc1 + $cp}]
+    grect metal5 [expr {$xce-0.5}] [expr {$dcm-1.0}] [expr {$xce+2.6}] [expr {$dcm+1.0}]
+    gvia via4 [expr {$xce+1.2}] [expr {$dcm-0.7}] [expr {$xce+2.2}] [expr {$dcm+0.7}]
+    grect metal4 [expr {$xce+1.0}] [expr {$dcm-1.0}] [expr {$x0-1.3}] [expr {$dcm+1.0}]
+
+    return [list $d_row $x0 $x9 $d_t1]
+}
+
+# Series switch, its gate feed and the rfin plate
+proc series_switch {tag sel} {
+    global s yc
+    set wsw 7.5
+    set nsw 20
+    set x_sw 12.0
+    set d_sw [expr {3.33 + [ring_half_y $wsw]}]
+    set y_sw [gy $d_sw]
+    nmos sw${tag} $wsw 0.13 $nsw $x_sw $y_sw
+    lassign [straps $x_sw $y_sw $wsw 0.13 $nsw [expr {-$s}]] dr sr xa xb
+    via via3 [expr {$xa+0.1}] [expr {[lindex $dr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $dr 1]-0.1}]
+    via via3 [expr {$xa+0.1}] [expr {[lindex $sr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $sr 1]-0.1}]
+    grect metal4 0 0 [expr {$xb+0.1}] [expr {$d_sw - 0.5}]
+    grect metal4 [expr {$xa-0.1}] [expr {$d_sw + 0.5}] [expr {$xb+0.1}] $yc
+
+    # Gate bar nearer the centre to the feed resistor
+    set gb [gatebar $y_sw $wsw [expr {-$s}]]
+    set d_r [expr {4.1 + 4.24}]
+    rhigh rs${tag} 0.5 8 18.5 [gy $d_r]
+    rect metal2 [expr {$xa + 0.2}] [lindex $gb 0] 18.68 [lindex $gb 1]
+    rect metal2 18.0 [lindex $gb [expr {$s > 0 ? 1 : 0}]] 18.68 [gy 4.2]
+
+    # Far end of the feed resistor to its select line
+    set d_far [expr {$d_r + 4.24}]
+    grect metal2 18.32 [expr {$d_far - 0.18}] 19.75 [expr {$d_far + 0.18}]
+    grect metal2 19.25 [expr {$d_far + 0.18}] 19.75 1.0
+    to_chan $sel 19.5 [gy 1.0]
+}
+
+set s -1
+set lb [input_path lb 8 13 band_b band]
+series_switch lb band_b
+set s 1
+set hb [input_path hb 9 6 band band_b]
+series_switch hb band
+
+# Control lines
+foreach net [array names chan] {
+    set y [chan_y $net]
+    rect metal3 $chan_x1 [expr {$y-0.25}] $chan_x2 [expr {$y+0.25}]
+}
+
+# Block capacitors, top plate out to the edge as the gate port
+foreach {tag s} {lb -1 hb 1} {
+    set side 58
+    set d1 5.0
+    mim cb${tag} $side $side 50.0 [gy [expr {$d1 + 29.6}]]
+    grect metal6 40.0 [expr {$d1 + 20.0}] 60.0 $yc
+}
+
+# CASCODE
+set s 1
+set cas_w 2.5
+set cas_nf 48
+set x_cas [expr {143.0 + [ring_half_x 0.13 $cas_nf] + 0.1}]
+nmos cas $cas_w 0.13 $cas_nf $x_cas $yc
+lassign [straps $x_cas $yc $cas_w 0.13 $cas_nf 1] cdr csr cxa cxb
+
+# Source to the casc plate, drain out on a Metal3 plate
+via via3 [expr {$cxa+0.1}] [expr {[lindex $csr 0]+0.1}] [expr {$cxb-0.1}] [expr {[lindex $csr 1]-0.1}]
+rect metal4 141.0 [expr {$yc-7.5}] [expr {$cxb+0.1}] [expr {$yc-0.2}]
+rect metal3 $cxa [lindex $cdr 0] 176.0 [expr {$yc+3.0}]
+set x_drain 173.0
+stack metal3 metal6 [expr {$x_drain-1.6}] [expr {$yc+0.6}] [expr {$x_drain+1.6}] [expr {$yc+2.6}]
+rect metal6 [expr {$x_drain-2.5}] 0 [expr {$x_drain+2.5}] [expr {$yc+3.0}]
+
+# Gate plate up to the gate capacitor and the vdd feed
+set gb [gatebar $yc $cas_w 1]
+set cgx1 [expr {$x_cas - $cas_nf*0.51/2.0}]
+set cgx2 [expr {$x_cas + $cas_nf*0.51/2.0}]
+rect metal2 $cgx1 [lindex $gb 0] $cgx2 [expr {$yc+6.5}]
+set ccg 20
+mim ccg $ccg $ccg [expr {143.5 + ($ccg+1.2)/2.0}] [expr {$yc + 8.5 + ($ccg+1.2)/2.0}]
+rect metal6 [expr {$cgx1+2.0}] [expr {$yc+5.2}] [expr {$cgx1+5.0}] [expr {$yc+10.0}]
+stack metal2 metal6 [expr {$cgx1+2.4}] [expr {$yc+5.3}] [expr {$cgx1+4.6}] [expr {$yc+6.2}]
+rhigh rcg 0.5 4 167.0 [expr {$yc + 5.7 + 2.24}]
+
+# Gate capacitor's bottom plate to vss beside the casc plate
+rect metal5 141.8 [expr {$yc+5.0}] 145.0 [expr {$yc+12.0}]
+stack metal1 metal5 141.9 [expr {$yc+5.2}] 142.7 [expr {$yc+6.0}]
+rect metal1 141.8 [expr {$yc-1.9}] 142.8 [expr {$yc+6.1}]
+rect metal1 140.0 [expr {$yc-1.9}] [expr {$x_cas - [ring_half_x 0.13 $cas_nf] + 0.16}] [expr {$yc+1.9}]
+
+# De-Q resistor between the drain and load lines
+set r_deq_w 4
+set r_deq_l 0.45
+set x_load 181.0
+rppd rdeq $r_deq_w [expr {max($r_deq_l, 0.5)}] 177.0 [expr {$yc-12.0}]
+set rdh [expr {max($r_deq_l, 0.5)/2.0 + 0.24}]
+rect metal3 [expr {177.0-1.9}] [expr {$yc-12.0+$rdh-0.18}] [expr {$x_drain}] [expr {$yc-12.0+$rdh+3.0}]
+via via2 [expr {177.0-1.8}] [expr {$yc-12.0+$rdh-0.08}] [expr {177.0+1.8}] [expr {$yc-12.0+$rdh+0.08}]
+stack metal3 metal6 [expr {$x_drain-1.6}] [expr {$yc-12.0+$rdh+0.6}] [expr {$x_drain+1.2}] [expr {$yc-12.0+$rdh+2.6}]
+rect metal3 [expr {177.0-1.9}] [expr {$yc-12.0-$rdh+0.18}] [expr {$x_load+1.6}] [expr {$yc-12.0-$rdh-3.0}]
+via via2 [expr {177.0-1.8}] [expr {$yc-12.0-$rdh-0.08}] [expr {177.0+1.8}] [expr {$yc-12.0-$rdh+0.08}]
+stack metal3 metal6 [expr {$x_load-1.2}] [expr {$yc-12.0-$rdh-0.6}] [expr {$x_load+1.6}] [expr {$yc-12.0-$rdh-2.6}]
+rect metal6 [expr {$x_load-1.6}] 0 [expr {$x_load+3.4}] [expr {$yc-12.0-$rdh-0.2}]
+
+# VSS
+# Substrate ring along the core's edge, joined to the Metal1 band between the paths
+proc tie_ring {x1 y1 x2 y2 w} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+$w}]  $x1 [expr {$y2-$w}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1+$w}] $y2  [expr {$x2-$w}] $y1 $x2 $y2] {
+        rect ptap $a $b $c $d
+        rect ptapc [expr {$a+0.3}] [expr {$b+0.3}] [expr {$c-0.3}] [expr {$d-0.3}]
+        rect metal1 $a $b $c $d
+        rect metal2 $a $b $c $d
+        via via1 [expr {$a+0.2}] [expr {$b+0.2}] [expr {$c-0.2}] [expr {$d-0.2}]
+    }
+}
+tie_ring 0.5 0.5 [expr {$core_w-0.5}] [expr {$core_h-0.5}] 1.2
+# The band keeps clear of the guard rings and meets them only at spokes away from the gate bars,
+# because a widened ring breaks the wide-line spacing to the bars inside it.
+rect metal1 1.0 [expr {$yc-3.0}] 141.0 [expr {$yc+3.0}]
+proc spoke {x} {
+    global yc
+    rect metal1 [expr {$x-0.3}] [expr {$yc-3.45}] [expr {$x+0.3}] [expr {$yc+3.45}]
+}
+for {set i 0} {$i <= 10} {incr i} { spoke [expr {$xr + 0.18 + $i*3.06}] }
+spoke [expr {$xr - 1.7 - 1.02}]
+spoke [expr {$xr - 1.7 + 1.02}]
+spoke [expr {12.0 - [ring_half_x 0.13 20] + 0.08}]
+spoke [expr {12.0 + [ring_half_x 0.13 20] - 0.08}]
+
+# Input pull-down on rfin
+rhigh rin 0.5 8 3.2 $yc
+rect metal1 2.97 [expr {$yc-2.9}] 3.43 [expr {$yc-4.1}]
+stack metal2 metal4 2.9 [expr {$yc+4.0}] 3.5 [expr {$yc+4.5}]
+
+# OUTPUT
+select top cell
+gds write $out
+quit -noprompt

@@ -13,9 +13,4 @@ XMcs bs nbias vss vss sg13_lv_nmos w={w_cs} l=0.5u ng={ng_cs}  ; 3.3 mA, 33 time
 * OUTPUT
 XCout1 bs out cap_cmim w=57u l=57u  ; two 4.9 pF halves, each under the 5625 um2 a MIM may cover
 XCout2 bs out cap_cmim w=57u l=57u
-
-* WIRE LOADS
-XCw1 in_d vss cparasitic c=15f
-XCw2 bs vss cparasitic c=25f
-XCw3 out vss cparasitic c=25f
 .ends buffer

@@ -5,8 +5,4 @@ XMcas drain cg src vss sg13_lv_nmos w={w_cas} l=0.13u ng={ng_cas}  ; leaves 0.30
 XRcg vdd cg vss rhigh w=0.5u l=4u  ; gate held at vdd, no DC current
 XCcg cg vss cap_cmim w=20u l=20u  ; 0.6 pF, AC ground for the gate
 XRdeq drain load vss rppd w={r_deq_w} l={r_deq_l}  ; 45 ohm de-Q of L_load, flattens 3 to 5 GHz
-
-* WIRE LOADS
-XCw1 src vss cparasitic c=30f
-XCw2 drain vss cparasitic c=30f
 .ends cascode

@@ -29,9 +29,4 @@ XRfeed bias g vss rhigh w=0.5u l=1.2u  ; 4.3k, settles the 5.5 pF gate node in 0
 
 * GATE CLAMP
 XMclamp g clamp vss vss sg13_lv_nmos w=2u l=0.13u  ; holds the idle gate at vss, small to keep its drain off the gate node
-
-* WIRE LOADS
-XCw1 sw vss cparasitic c=25f
-XCw2 g vss cparasitic c=20f
-XCw3 src vss cparasitic c=15f
 .ends input_path

@@ -21,8 +21,4 @@ Xcas casc drain load vdd vss cascode
 
 * OUTPUT
 Xbuf buf_in rfout nbias vdd vss buffer
-
-* WIRE LOADS
-XCw1 rfin vss cparasitic c=40f
-XCw2 buf_in vss cparasitic c=20f
 .ends lna_core

@@ -3,30 +3,41 @@ drc off
 set out build/layout/lna_core_raw.gds
 
 # BUFFER SIZES
-set buf_w 2.5        ;# follower finger width
+# Finger widths are the schematic's w over ng.
+set buf_w 2.5        ;# follower
 set buf_nf 48
-set cs_w 4.0         ;# current source finger width
+set cs_w 4.0         ;# current source
 set cs_l 0.5
 set cs_nf 30
 set cc_side 30       ;# coupling MIM
-set cout_w 56.57     ;# output MIM, one of two
-set cout_l 56.57
-set damp_w 6         ;# damping rppd
+set cout_side 57     ;# output MIM, one of two
+set damp_w 12        ;# damping rppd
 set damp_l 0.5
+set rbg_l 8          ;# gate bias rhigh
 
 # BIAS SIZES
 set ref_w 4.0        ;# reference and master diodes
-set ref_l 0.5
-set pd_w 2.0         ;# PMOS master, finger width
+set ref_l 2.0
+set ref_nf 4
+set bd_w 4.0         ;# buffer reference diode
+set bd_l 0.5
+set pc_w 4.0         ;# PMOS master and copy legs
+set pc_l 2.0
 set pd_nf 8
-set pc_nf 23         ;# PMOS copy legs
-set pl 1.0
-set psw_w 5.5        ;# rail switches, finger width
+set pcb_nf 8
+set pclb_nf 23
+set pchb_nf 24
+set psw_w 5.5        ;# band rail switches
 set psw_nf 4
-set pswm_w 4.0
+set pswm_w 4.0       ;# always-on rail switches
 set pswm_nf 2
+set rc_w 6.0         ;# replica cascodes
+set off_w 2.0
+set inv_nw 1.0       ;# BAND and EN inverters
+set inv_pw 2.0
 set cd_side 20
 set cnb_side 30
+set rnb_l 8
 
 # FLOORPLAN
 set yc 105.0         ;# centre line between the two paths
@@ -91,12 +102,20 @@ proc place {name device params x y} {
     select clear
 }
 
+# Long devices get shorter drain and source vias, because their full-length Metal2 stripes
+# end 0.1 um from the gate bar's via pads and fail M2.b.
+proc fetparams {w l nf} {
+    set p [list w $w l $l nf $nf guard 1 conn_gates 1]
+    if {$l >= 0.2} { lappend p viasrc 80 viadrn 80 }
+    return $p
+}
+
 proc nmos {name w l nf x y} {
-    place $name sg13_lv_nmos [list w $w l $l nf $nf guard 1 conn_gates 1] $x $y
+    place $name sg13_lv_nmos [fetparams $w $l $nf] $x $y
 }
 
 proc pmos {name w l nf x y} {
-    place $name sg13_lv_pmos [list w $w l $l nf $nf guard 1 conn_gates 1] $x $y
+    place $name sg13_lv_pmos [fetparams $w $l $nf] $x $y
 }
 
 proc mim {name w l x y} {
@@ -121,7 +140,7 @@ proc rhigh {name w l x y} {
 
 proc pitch {l} { return [expr {$l + 0.38}] }
 proc stripe_x {xc l nf i} { return [expr {$xc + ($i - $nf/2.0) * [pitch $l]}] }
-proc stripe_half {w l} { return [expr {$l < 0.2 ? $w/2.0 - 0.135 : $w/2.0 - 0.03}] }
+proc stripe_half {w l} { return [expr {$l < 0.2 ? $w/2.0 - 0.135 : 0.4*$w - 0.02}] }
 proc ring_half_x {l nf} { return [expr {$nf * [pitch $l] / 2.0 + 0.59}] }
 proc ring_half_y {w} { return [expr {$w/2.0 + 0.67}] }
 
@@ -309,9 +328,8 @@ proc input_path {tag w cex_side sel clamp} {
 }
 
 # Series switch, its gate feed and the rfin plate
-proc series_switch {tag sel} {
+proc series_switch {tag wsw sel} {
     global s yc
-    set wsw 7.5
     set nsw 20
     set x_sw 12.0
     set d_sw [expr {3.33 + [ring_half_y $wsw]}]
@@ -339,10 +357,10 @@ proc series_switch {tag sel} {
 
 set s -1
 set lb [input_path lb 8 13 band_b band]
-series_switch lb band_b
+series_switch lb 10 band_b
 set s 1
 set hb [input_path hb 9 6 band band_b]
-series_switch hb band
+series_switch hb 7.5 band
 
 # Control lines
 foreach net [array names chan] {
@@ -392,11 +410,11 @@ rect metal1 141.8 [expr {$yc-1.9}] 142.8 [expr {$yc+6.1}]
 rect metal1 140.0 [expr {$yc-1.9}] [expr {$x_cas - [ring_half_x 0.13 $cas_nf] + 0.16}] [expr {$yc+1.9}]
 
 # De-Q resistor between the drain and load lines
-set r_deq_w 4
-set r_deq_l 0.45
+set r_deq_w 4.3
+set r_deq_l 0.5
 set x_load 181.0
-rppd rdeq $r_deq_w [expr {max($r_deq_l, 0.5)}] 177.0 [expr {$yc-12.0}]
-set rdh [expr {max($r_deq_l, 0.5)/2.0 + 0.24}]
+rppd rdeq $r_deq_w $r_deq_l 177.0 [expr {$yc-12.0}]
+set rdh [expr {$r_deq_l/2.0 + 0.24}]
 rect metal3 [expr {177.0-1.9}] [expr {$yc-12.0+$rdh-0.18}] [expr {$x_drain}] [expr {$yc-12.0+$rdh+3.0}]
 via via2 [expr {177.0-1.8}] [expr {$yc-12.0+$rdh-0.08}] [expr {177.0+1.8}] [expr {$yc-12.0+$rdh+0.08}]
 stack metal3 metal6 [expr {$x_drain-1.6}] [expr {$yc-12.0+$rdh+0.6}] [expr {$x_drain+1.2}] [expr {$yc-12.0+$rdh+2.6}]
@@ -435,6 +453,121 @@ spoke [expr {12.0 + [ring_half_x 0.13 20] - 0.08}]
 rhigh rin 0.5 8 3.2 $yc
 rect metal1 2.97 [expr {$yc-2.9}] 3.43 [expr {$yc-4.1}]
 stack metal2 metal4 2.9 [expr {$yc+4.0}] 3.5 [expr {$yc+4.5}]
+
+# BUFFER
+set x_b 204.0
+set xv_buf 227.0     ;# vdd riser on Metal4
+set x_rbg 232.0
+set xs_buf 187.0     ;# vss rail on Metal1 and Metal2
+
+# Damping resistor, buf_in below it and in_d above
+set y_rd 6.5
+set rdp [expr {$damp_l/2.0 + 0.24}]
+rppd rdamp $damp_w $damp_l $x_b $y_rd
+set hx [expr {$damp_w/2.0 - 0.6}]
+foreach side {-1 1} {
+    set yp [expr {$y_rd + $side*$rdp}]
+    via via2 [expr {$x_b-$hx}] [expr {$yp-0.1}] [expr {$x_b+$hx}] [expr {$yp+0.1}]
+}
+rect metal3 [expr {$x_b-$hx-0.1}] 3.0 [expr {$x_b+$hx+0.1}] [expr {$y_rd-$rdp+0.2}]
+stack metal3 metal4 [expr {$x_b-$hx}] 3.2 [expr {$x_b+$hx}] [expr {$y_rd-$rdp-0.5}]
+label_port buf_in metal4 [expr {$x_b-$hx-0.1}] 0 [expr {$x_b+$hx+0.1}] 3.5
+set yt [expr {$y_rd+$rdp}]
+rect metal3 [expr {$x_b-$hx-0.1}] [expr {$yt-0.2}] [expr {$x_b+$hx+0.1}] [expr {$yt+2.6}]
+stack metal3 metal6 [expr {$x_b-4.0}] [expr {$yt+0.8}] [expr {$x_b+4.0}] [expr {$yt+2.4}]
+
+# Coupling capacitor, top plate from in_d
+set ccp [expr {$cc_side + 1.2}]
+set y_cc [expr {$yt + 4.5 + $ccp/2.0}]
+mim cc $cc_side $cc_side $x_b $y_cc
+rect metal6 [expr {$x_b-4.5}] [expr {$yt+0.3}] [expr {$x_b+4.5}] [expr {$y_cc - $ccp/2.0 + 2.0}]
+
+# Follower, gate from the capacitor's bottom plate
+set y_mb [expr {$y_cc + $ccp/2.0 + 3.5 + [ring_half_y $buf_w]}]
+nmos buf $buf_w 0.13 $buf_nf $x_b $y_mb
+lassign [straps $x_b $y_mb $buf_w 0.13 $buf_nf -1] bdr bsr bxa bxb
+set gb [gatebar $y_mb $buf_w -1]
+set gx [expr {$buf_nf * 0.51 / 2.0}]
+set yg1 [expr {$y_cc + $ccp/2.0 + 1.4}]
+rect metal2 [expr {$x_b-$gx}] $yg1 [expr {$x_b+$gx}] [lindex $gb 1]
+rect metal5 [expr {$x_b-$gx}] [expr {$y_cc + $ccp/2.0 - 0.6}] [expr {$x_b+$gx}] [expr {$yg1+1.2}]
+stack metal2 metal5 [expr {$x_b-$gx+0.3}] [expr {$yg1+0.2}] [expr {$x_b+$gx-0.3}] [expr {$yg1+1.0}]
+
+# Gate bias resistor from vdd
+set y_rbg [expr {$yg1 - 2.0 - $rbg_l/2.0 - 0.24}]
+rhigh rbg 0.5 $rbg_l $x_rbg $y_rbg
+set ytop [expr {$y_rbg + $rbg_l/2.0 + 0.24}]
+set ybot [expr {$y_rbg - $rbg_l/2.0 - 0.24}]
+stack metal2 metal5 [expr {$x_rbg-0.3}] [expr {$ytop-0.3}] [expr {$x_rbg+0.3}] [expr {$ytop+0.3}]
+rect metal5 [expr {$x_b+$gx-1.0}] $yg1 [expr {$x_rbg+0.4}] [expr {$yg1+1.2}]
+rect metal5 [expr {$x_rbg-0.4}] [expr {$ytop-0.4}] [expr {$x_rbg+0.4}] [expr {$yg1+1.2}]
+rect metal2 [expr {$xv_buf-0.5}] [expr {$ybot-0.185}] [expr {$x_rbg+0.3}] [expr {$ybot+0.185}]
+stack metal2 metal4 [expr {$xv_buf-0.4}] [expr {$ybot-0.3}] [expr {$xv_buf+0.4}] [expr {$ybot+0.3}]
+
+# Drain to the vdd riser
+set ydr [lindex [lsort -real $bdr] 0]
+rect metal3 $bxb [expr {$ydr}] [expr {$xv_buf+0.5}] [expr {$ydr+0.5}]
+via via3 [expr {$xv_buf-0.35}] [expr {$ydr+0.1}] [expr {$xv_buf+0.35}] [expr {$ydr+0.4}]
+rect metal4 [expr {$xv_buf-1.0}] [expr {$ybot-0.5}] [expr {$xv_buf+1.0}] 145.0
+
+# Current source, drain facing the follower's source
+set y_cs [expr {$y_mb + [ring_half_y $buf_w] + 2.2 + [ring_half_y $cs_w]}]
+nmos cs $cs_w $cs_l $cs_nf $x_b $y_cs
+lassign [straps $x_b $y_cs $cs_w $cs_l $cs_nf -1] cdr csr cxa cxb
+
+# bs plate over both, out to the output capacitors
+set bs1 [lindex [lsort -real $bsr] 0]
+set bs2 [lindex [lsort -real $cdr] 1]
+via via3 [expr {$bxa+0.1}] [expr {$bs1+0.1}] [expr {$bxb-0.1}] [expr {[lindex [lsort -real $bsr] 1]-0.1}]
+via via3 [expr {$cxa+0.1}] [expr {[lindex [lsort -real $cdr] 0]+0.1}] [expr {$cxb-0.1}] [expr {$bs2-0.1}]
+rect metal4 [expr {min($bxa,$cxa)}] $bs1 [expr {$xv_buf-2.0}] $bs2
+stack metal4 metal6 [expr {$cxb+0.8}] [expr {$bs1+0.6}] [expr {$xv_buf-2.6}] [expr {$bs2-0.6}]
+
+# Output capacitors, top plates joined on TopMetal1, bottom plates on Metal5 to rfout
+set cop [expr {$cout_side + 1.2}]
+set x_co [expr {$core_w - 2.7 - $cop/2.0}]
+set y_co1 [expr {3.0 + $cop/2.0}]
+set y_co2 [expr {$y_co1 + $cop + 3.0}]
+mim cout1 $cout_side $cout_side $x_co $y_co1
+mim cout2 $cout_side $cout_side $x_co $y_co2
+set xco1 [expr {$x_co - $cop/2.0}]
+rect metal6 [expr {$cxb+0.3}] [expr {$bs1}] [expr {$xco1+3.0}] [expr {$bs2}]
+rect metal6 [expr {$xco1-3.0}] [expr {$bs1}] [expr {$xco1+3.0}] [expr {$y_co2 - $cop/2.0 + 3.0}]
+rect metal5 [expr {$x_co-8.0}] [expr {$y_co1 + $cop/2.0 - 0.5}] [expr {$x_co+8.0}] [expr {$y_co2 - $cop/2.0 + 0.5}]
+label_port rfout metal5 [expr {$x_co-8.0}] 0 [expr {$x_co+8.0}] 3.5
+
+# Current source's source to the vss rail, gate up to nbias
+set ys1 [lindex [lsort -real $csr] 0]
+set ys2 [lindex [lsort -real $csr] 1]
+rect metal3 [expr {$xs_buf-0.7}] $ys1 $cxa $ys2
+stack metal1 metal3 [expr {$xs_buf-0.6}] [expr {$ys1+0.2}] [expr {$xs_buf+0.6}] [expr {$ys2-0.2}]
+rect metal1 [expr {$xs_buf-0.7}] $ys1 [expr {$x_b - [ring_half_x $cs_l $cs_nf] + 0.16}] $ys2
+rect metal1 [expr {$xs_buf-0.75}] 1.0 [expr {$xs_buf+0.75}] 100.0
+rect metal2 [expr {$xs_buf-0.75}] 1.0 [expr {$xs_buf+0.75}] 100.0
+set ymb [expr {$y_mb + 0.2}]
+rect metal1 [expr {$xs_buf}] [expr {$ymb-0.4}] [expr {$x_b - [ring_half_x 0.13 $buf_nf] + 0.16}] [expr {$ymb+0.4}]
+
+# nbias filter capacitor and its resistor from bref
+set gcs [gatebar $y_cs $cs_w 1]
+set gxc [expr {$cs_nf * ($cs_l + 0.38) / 2.0}]
+set yn1 [expr {$y_cs + [ring_half_y $cs_w] + 0.5}]
+rect metal2 [expr {$x_b-$gxc}] [lindex $gcs 0] [expr {$x_b+$gxc}] [expr {$yn1+1.4}]
+stack metal2 metal6 [expr {$x_b-4.0}] [expr {$yn1+0.1}] [expr {$x_b+4.0}] [expr {$yn1+1.2}]
+set cnp [expr {$cnb_side + 1.2}]
+set y_nb [expr {$yn1 + 4.0 + $cnp/2.0}]
+mim cnb $cnb_side $cnb_side $x_b $y_nb
+rect metal6 [expr {$x_b-4.5}] [expr {$yn1-0.4}] [expr {$x_b+4.5}] [expr {$y_nb - $cnp/2.0 + 2.0}]
+rect metal5 [expr {$xs_buf-0.75}] [expr {$y_nb-2.0}] [expr {$x_b - $cnp/2.0 + 0.5}] [expr {$y_nb+2.0}]
+stack metal2 metal5 [expr {$xs_buf-0.55}] [expr {$y_nb-1.5}] [expr {$xs_buf+0.55}] [expr {$y_nb+1.5}]
+set x_rnb 222.0
+set y_rnb [expr {$yn1 + 2.0 + $rnb_l/2.0 + 0.24}]
+rhigh rnb 0.5 $rnb_l $x_rnb $y_rnb
+set yrb [expr {$y_rnb - $rnb_l/2.0 - 0.24}]
+set yrt [expr {$y_rnb + $rnb_l/2.0 + 0.24}]
+rect metal2 [expr {$x_b+$gxc-0.5}] [expr {$yn1+0.5}] [expr {$x_rnb+0.3}] [expr {$yn1+1.4}]
+rect metal2 [expr {$x_rnb-0.3}] [expr {$yn1+0.5}] [expr {$x_rnb+0.3}] $yrb
+stack metal2 metal4 [expr {$x_rnb-0.3}] [expr {$yrt-0.3}] [expr {$x_rnb+0.3}] [expr {$yrt+0.3}]
+rect metal4 [expr {$x_rnb-0.5}] [expr {$yrt-0.4}] [expr {$x_rnb+0.5}] 137.0
 
 # OUTPUT
 select top cell

@@ -1,6 +1,6 @@
 units microns
 drc off
-set out build/layout/lna_core_raw.gds
+set gds_out build/layout/lna_core_raw.gds
 
 # BUFFER SIZES
 # Finger widths are the schematic's w over ng.
@@ -110,12 +110,25 @@ proc fetparams {w l nf} {
     return $p
 }
 
+# Both gate bars get a Metal2 cover that hides the via pads' notches on the outer side
+# and meets the Metal2 area rule on a single finger.
+proc gatecover {w l nf x y} {
+    set hx [expr {max($nf * ($l + 0.38) / 2.0, 0.4)}]
+    foreach side {1 -1} {
+        set a [expr {$y + $side * ($w/2.0 + 0.12)}]
+        set b [expr {$y + $side * ($w/2.0 + 0.42)}]
+        rect metal2 [expr {$x-$hx}] $a [expr {$x+$hx}] $b
+    }
+}
+
 proc nmos {name w l nf x y} {
     place $name sg13_lv_nmos [fetparams $w $l $nf] $x $y
+    gatecover $w $l $nf $x $y
 }
 
 proc pmos {name w l nf x y} {
     place $name sg13_lv_pmos [fetparams $w $l $nf] $x $y
+    gatecover $w $l $nf $x $y
 }
 
 proc mim {name w l x y} {
@@ -146,8 +159,10 @@ proc ring_half_y {w} { return [expr {$w/2.0 + 0.67}] }
 
 # Drain and source straps on Metal3 over the two halves of the fingers.
 # side is +1 when the drains take the upper half. Returns both straps' y ranges.
-proc straps {xc y0 w l nf side {gap 0.3}} {
+proc straps {xc y0 w l nf side} {
     set h [stripe_half $w $l]
+    set gap [expr {$w < 3 ? 0.15 : 0.3}]
+    set inset [expr {$w < 3 ? 0.05 : 0.1}]
     set upper [list [expr {$y0 + $gap}] [expr {$y0 + $h - 0.2}]]
     set lower [list [expr {$y0 - $h + 0.2}] [expr {$y0 - $gap}]]
     if {$side > 0} { set dr $upper; set sr $lower } else { set dr $lower; set sr $upper }
@@ -158,10 +173,21 @@ proc straps {xc y0 w l nf side {gap 0.3}} {
     for {set i 0} {$i <= $nf} {incr i} {
         set x [stripe_x $xc $l $nf $i]
         set r [expr {$i % 2 == 0 ? $dr : $sr}]
-        box [expr {$x-0.1}] [expr {[lindex $r 0]+0.1}] [expr {$x+0.1}] [expr {[lindex $r 1]-0.1}]
+        box [expr {$x-0.1}] [expr {[lindex $r 0]+$inset}] [expr {$x+0.1}] [expr {[lindex $r 1]-$inset}]
         paint via2
     }
     return [list $dr $sr $xa $xb]
+}
+
+# Single-finger device too short for straps: Metal3 stubs, drain up and source down
+proc stubs {xc y0 w l} {
+    set hy [expr {[ring_half_y $w] + 0.6}]
+    foreach i {0 1} dir {1 -1} {
+        set x [stripe_x $xc $l 1 $i]
+        box [expr {$x-0.1}] [expr {$y0-0.1}] [expr {$x+0.1}] [expr {$y0+0.1}]
+        paint via2
+        rect metal3 [expr {$x-0.1}] [expr {$y0 - $dir*0.15}] [expr {$x+0.1}] [expr {$y0 + $dir*$hy}]
+    }
 }
 
 # Gate bar on Metal2: y range of the bar on side +1 (top) or -1 (bottom)
@@ -180,10 +206,16 @@ proc ringtap {xc y0 w l nf side len} {
     rect metal1 [expr {$xc - $hx}] $yin [expr {$xc + $hx}] $yout
 }
 
+set port_order {rfin rfout band en iref sw_lb gate_lb src_lb sw_hb gate_hb src_hb drain load buf_in vdd vss}
+
 proc label_port {name layer x1 y1 x2 y2} {
+    global port_order
     rect $layer $x1 $y1 $x2 $y2
     box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     label $name c $layer
+    select area label
+    port make [expr {[lsearch $port_order $name] + 1}]
+    select clear
 }
 
 load lna_core
@@ -300,6 +332,9 @@ proc input_path {tag w cex_side sel clamp} {
     rect metal1 [expr {$xs-0.13}] [gy [expr {$d_cl-0.6}]] [expr {$x_cl + [ring_half_x 0.13 1]}] [gy [expr {$d_cl+0.6}]]
     lassign [srt [lindex $cdr 0] [gy $d_t2]] ya yb
     rect metal3 [expr {$x_cl-0.5}] $ya [expr {$x_cl+0.1}] $yb
+    set rcl [ring_half_y 2]
+    grect metal1 [expr {$x_cl+0.5}] 9.5 [expr {$x_cl+1.0}] [expr {$d_cl - $rcl + 0.16}]
+    grect metal1 [expr {$x_cl+0.5}] 9.5 105.6 10.0
     set gcl [gatebar [gy $d_cl] 2 $s]
     lassign [gatebar [gy $d_cl] 2 [expr {-$s}]] ya yb
     rect metal2 [expr {$x_cl-0.4}] [expr {$ya - ($s > 0 ? 0.1 : 0)}] [expr {$x_cl+0.4}] [expr {$yb + ($s > 0 ? 0 : 0.1)}]
@@ -318,7 +353,7 @@ proc input_path {tag w cex_side sel clamp} {
     mim cx${tag} $cex_side $cex_side $xcm [gy $dcm]
     set xtop [expr {$xc1 + $cp/2.0}]
     grect metal6 [expr {$xtop-1.5}] [expr {$d_tm-1.0}] [expr {$xtop+1.5}] [expr {$d_x1+1.5}]
-    gvia via5 [expr {$xtop-0.6}] [expr {$d_tm-0.3}] [expr {$xtop+0.6}] [expr {$d_tm+0.3}]
+    gvia via5 [expr {$xtop-0.6}] [expr {$d_tm-0.4}] [expr {$xtop+0.6}] [expr {$d_tm+0.4}]
     set xce [expr {$xc1 + $cp}]
     grect metal5 [expr {$xce-0.5}] [expr {$dcm-1.0}] [expr {$xce+2.6}] [expr {$dcm+1.0}]
     gvia via4 [expr {$xce+1.2}] [expr {$dcm-0.7}] [expr {$xce+2.2}] [expr {$dcm+0.7}]
@@ -350,9 +385,10 @@ proc series_switch {tag wsw sel} {
 
     # Far end of the feed resistor to its select line
     set d_far [expr {$d_r + 4.24}]
-    grect metal2 18.32 [expr {$d_far - 0.18}] 19.75 [expr {$d_far + 0.18}]
-    grect metal2 19.25 [expr {$d_far + 0.18}] 19.75 1.0
-    to_chan $sel 19.5 [gy 1.0]
+    set xsel [expr {$s > 0 ? 20.5 : 19.5}]
+    grect metal2 18.32 [expr {$d_far - 0.18}] [expr {$xsel+0.25}] [expr {$d_far + 0.18}]
+    grect metal2 [expr {$xsel-0.25}] [expr {$d_far + 0.18}] [expr {$xsel+0.25}] 1.0
+    to_chan $sel $xsel [gy 1.0]
 }
 
 set s -1
@@ -386,7 +422,7 @@ lassign [straps $x_cas $yc $cas_w 0.13 $cas_nf 1] cdr csr cxa cxb
 
 # Source to the casc plate, drain out on a Metal3 plate
 via via3 [expr {$cxa+0.1}] [expr {[lindex $csr 0]+0.1}] [expr {$cxb-0.1}] [expr {[lindex $csr 1]-0.1}]
-rect metal4 141.0 [expr {$yc-7.5}] [expr {$cxb+0.1}] [expr {$yc-0.2}]
+rect metal4 140.0 [expr {$yc-7.5}] [expr {$cxb+0.1}] [expr {$yc-0.2}]
 rect metal3 $cxa [lindex $cdr 0] 176.0 [expr {$yc+3.0}]
 set x_drain 173.0
 stack metal3 metal6 [expr {$x_drain-1.6}] [expr {$yc+0.6}] [expr {$x_drain+1.6}] [expr {$yc+2.6}]
@@ -416,10 +452,10 @@ set x_load 181.0
 rppd rdeq $r_deq_w $r_deq_l 177.0 [expr {$yc-12.0}]
 set rdh [expr {$r_deq_l/2.0 + 0.24}]
 rect metal3 [expr {177.0-1.9}] [expr {$yc-12.0+$rdh-0.18}] [expr {$x_drain}] [expr {$yc-12.0+$rdh+3.0}]
-via via2 [expr {177.0-1.8}] [expr {$yc-12.0+$rdh-0.08}] [expr {177.0+1.8}] [expr {$yc-12.0+$rdh+0.08}]
+via via2 [expr {177.0-1.8}] [expr {$yc-12.0+$rdh-0.1}] [expr {177.0+1.8}] [expr {$yc-12.0+$rdh+0.1}]
 stack metal3 metal6 [expr {$x_drain-1.6}] [expr {$yc-12.0+$rdh+0.6}] [expr {$x_drain+1.2}] [expr {$yc-12.0+$rdh+2.6}]
 rect metal3 [expr {177.0-1.9}] [expr {$yc-12.0-$rdh+0.18}] [expr {$x_load+1.6}] [expr {$yc-12.0-$rdh-3.0}]
-via via2 [expr {177.0-1.8}] [expr {$yc-12.0-$rdh-0.08}] [expr {177.0+1.8}] [expr {$yc-12.0-$rdh+0.08}]
+via via2 [expr {177.0-1.8}] [expr {$yc-12.0-$rdh-0.1}] [expr {177.0+1.8}] [expr {$yc-12.0-$rdh+0.1}]
 stack metal3 metal6 [expr {$x_load-1.2}] [expr {$yc-12.0-$rdh-0.6}] [expr {$x_load+1.6}] [expr {$yc-12.0-$rdh-2.6}]
 rect metal6 [expr {$x_load-1.6}] 0 [expr {$x_load+3.4}] [expr {$yc-12.0-$rdh-0.2}]
 
@@ -567,9 +603,303 @@ set yrt [expr {$y_rnb + $rnb_l/2.0 + 0.24}]
 rect metal2 [expr {$x_b+$gxc-0.5}] [expr {$yn1+0.5}] [expr {$x_rnb+0.3}] [expr {$yn1+1.4}]
 rect metal2 [expr {$x_rnb-0.3}] [expr {$yn1+0.5}] [expr {$x_rnb+0.3}] $yrb
 stack metal2 metal4 [expr {$x_rnb-0.3}] [expr {$yrt-0.3}] [expr {$x_rnb+0.3}] [expr {$yrt+0.3}]
-rect metal4 [expr {$x_rnb-0.5}] [expr {$yrt-0.4}] [expr {$x_rnb+0.5}] 137.0
+rect metal4 [expr {$x_rnb-0.5}] [expr {$yrt-0.4}] [expr {$x_rnb+0.5}] 136.0
+via via3 [expr {$x_rnb-0.3}] 135.4 [expr {$x_rnb+0.3}] 135.6
+
+# BIAS
+# Three rows: NMOS mirror and logic (r1), PMOS master and copy legs (r2), PMOS rail switches (r3).
+# Channel A between r1 and r2 carries Metal3 tracks, which run on to the centre line for the
+# six control nets. Metal4 jumpers cross the rows where no other Metal4 runs.
+set y_r1 131.0
+set y_r2 149.35
+set y_r3 159.3
+set x_vdd 227.0      ;# main vdd riser, 3 um wide, from the top edge to the buffer
+set bias_x1 146.8
+
+set tracks {bref iref pgate en_b en vdd vb_lb vb_hb dl_lb dl_hb band band_b}
+set k 0
+foreach net $tracks { set tk($net) [expr {135.5 + 0.9*$k}]; incr k }
+proc track {net x1 x2} {
+    global tk
+    rect metal3 $x1 [expr {$tk($net)-0.225}] $x2 [expr {$tk($net)+0.225}]
+}
+# Metal4 jumper from a strap at y to a track, with both Via3s
+proc jump {net x y} {
+    global tk
+    set yt $tk($net)
+    rect metal4 [expr {$x-0.3}] [expr {min($y,$yt)-0.2}] [expr {$x+0.3}] [expr {max($y,$yt)+0.2}]
+    via via3 [expr {$x-0.15}] [expr {$yt-0.1}] [expr {$x+0.15}] [expr {$yt+0.1}]
+    via via3 [expr {$x-0.15}] [expr {$y-0.1}] [expr {$x+0.15}] [expr {$y+0.1}]
+}
+# Metal2 stub from a gate bar to a track, with its Via2
+proc gstub {net x y} {
+    global tk
+    set yt $tk($net)
+    if {$y < $yt} { set ya $y; set yb [expr {$yt+0.2}] } else { set ya [expr {$yt-0.2}]; set yb $y }
+    rect metal2 [expr {$x-0.25}] $ya [expr {$x+0.25}] $yb
+    via via2 [expr {$x-0.1}] [expr {$yt-0.1}] [expr {$x+0.1}] [expr {$yt+0.1}]
+}
+proc mid {range} { return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}] }
+
+foreach net $tracks { track $net $bias_x1 292.6 }
+foreach net {dl_lb vb_lb band band_b vb_hb dl_hb} { track $net 80.25 $bias_x1 }
+track en 292.6 294.4
+track band 292.6 295.9
+track iref 228.5 232.4
+
+# Control lines up from the centre line to their tracks
+set xv 80.5
+foreach net {dl_lb vb_lb band band_b vb_hb dl_hb} {
+    set y1 [chan_y $net]
+    rect metal2 [expr {$xv-0.25}] [expr {$y1-0.25}] [expr {$xv+0.25}] [expr {$tk($net)+0.25}]
+    via via2 [expr {$xv-0.1}] [expr {$y1-0.1}] [expr {$xv+0.1}] [expr {$y1+0.1}]
+    via via2 [expr {$xv-0.1}] [expr {$tk($net)-0.1}] [expr {$xv+0.1}] [expr {$tk($net)+0.1}]
+    set xvl($net) $xv
+    set xv [expr {$xv + 1.0}]
+}
+
+# vss rails below r1, joined to the edge ring
+set y_vs 126.0
+rect metal1 $bias_x1 [expr {$y_vs-0.4}] [expr {$core_w-0.5}] [expr {$y_vs+0.4}]
+rect metal3 $bias_x1 [expr {$y_vs-0.4}] [expr {$core_w-0.5}] [expr {$y_vs+0.4}]
+via via2 [expr {$core_w-1.5}] [expr {$y_vs-0.25}] [expr {$core_w-0.9}] [expr {$y_vs+0.25}]
+foreach x {150.0 200.0 250.0 296.0} {
+    stack metal1 metal3 [expr {$x-0.5}] [expr {$y_vs-0.2}] [expr {$x+0.5}] [expr {$y_vs+0.2}]
+}
+
+# NMOS in r1: the device, its ring spoke to the rail, and its source to the rail
+proc r1dev {name w l nf x} {
+    global y_r1 y_vs
+    nmos $name $w $l $nf $x $y_r1
+    set hx [ring_half_x $l $nf]
+    set hy [ring_half_y $w]
+    rect metal1 [expr {$x-$hx}] [expr {$y_vs}] [expr {$x-$hx+0.3}] [expr {$y_r1-$hy+0.16}]
+}
+proc r1src {x sr} {
+    global y_vs
+    rect metal3 [expr {$x-0.3}] [expr {$y_vs}] [expr {$x+0.3}] [lindex $sr 1]
+}
+
+r1dev m $ref_w $ref_l $ref_nf 151.0
+lassign [straps 151.0 $y_r1 $ref_w $ref_l $ref_nf 1] dr sr
+r1src 151.0 $sr
+jump pgate 148.5 [mid $dr]
+gstub iref 153.5 [lindex [gatebar $y_r1 $ref_w 1] 0]
+
+r1dev ref $ref_w $ref_l $ref_nf 162.5
+lassign [straps 162.5 $y_r1 $ref_w $ref_l $ref_nf 1] dr sr
+r1src 162.5 $sr
+jump iref 160.5 [mid $dr]
+gstub iref 165.0 [lindex [gatebar $y_r1 $ref_w 1] 0]
+
+r1dev off $off_w 0.13 1 172.5
+lassign [straps 172.5 $y_r1 $off_w 0.13 1 1] dr sr
+r1src 172.5 $sr
+jump iref 172.5 [mid $dr]
+gstub en_b 173.6 [lindex [gatebar $y_r1 $off_w 1] 0]
+rect metal2 172.3 [lindex [gatebar $y_r1 $off_w 1] 0] 173.85 [lindex [gatebar $y_r1 $off_w 1] 1]
+
+r1dev bd $bd_w $bd_l 1 177.0
+lassign [straps 177.0 $y_r1 $bd_w $bd_l 1 1] dr sr
+r1src 177.0 $sr
+jump bref 177.0 [mid $dr]
+gstub bref 178.3 [lindex [gatebar $y_r1 $bd_w 1] 0]
+rect metal2 176.6 [lindex [gatebar $y_r1 $bd_w 1] 0] 178.55 [lindex [gatebar $y_r1 $bd_w 1] 1]
+
+foreach tag {lb hb} x {200.0 250.0} {
+    r1dev rc$tag $rc_w 0.13 1 $x
+    lassign [straps $x $y_r1 $rc_w 0.13 1 1] dr sr
+    rect metal3 $x [lindex $sr 0] [expr {$x+2.1}] [lindex $sr 1]
+    jump dl_$tag [expr {$x+1.8}] [mid $sr]
+    jump vb_$tag $x [mid $dr]
+    gstub vdd [expr {$x+1.3}] [lindex [gatebar $y_r1 $rc_w 1] 0]
+    rect metal2 [expr {$x-0.2}] [lindex [gatebar $y_r1 $rc_w 1] 0] [expr {$x+1.55}] [lindex [gatebar $y_r1 $rc_w 1] 1]
+}
+
+# Inverters, NMOS halves
+foreach tag {bi ei} x {286.5 291.0} in {band en} out {band_b en_b} {
+    r1dev ${tag}_n $inv_nw 0.13 1 $x
+    stubs $x $y_r1 $inv_nw 0.13
+    set xd [stripe_x $x 0.13 1 0]
+    set xs [stripe_x $x 0.13 1 1]
+    set ytop [expr {$y_r1 + [ring_half_y $inv_nw] + 0.6}]
+    rect metal3 [expr {$xd-0.1}] [expr {$ytop-0.5}] [expr {$xd+0.6}] $ytop
+    jump $out [expr {$xd+0.3}] [expr {$ytop-0.25}]
+    rect metal3 [expr {$xs-0.1}] $y_vs [expr {$xs+0.1}] $y_r1
+    set gb [gatebar $y_r1 $inv_nw 1]
+    rect metal2 [expr {$x-1.05}] [lindex $gb 0] [expr {$x+0.4}] [expr {[lindex $gb 1]+0.1}]
+    gstub $in [expr {$x-0.8}] [lindex $gb 0]
+}
+
+# PMOS rows in one NWell
+set x_pd [expr {$bias_x1 + [ring_half_x $pc_l $pd_nf] + 0.1}]
+set x_pclb [expr {$x_pd + [ring_half_x $pc_l $pd_nf] + 0.7 + [ring_half_x $pc_l $pclb_nf]}]
+set x_pchb [expr {$x_pclb + [ring_half_x $pc_l $pclb_nf] + 0.7 + [ring_half_x $pc_l $pchb_nf]}]
+set x_nw2 [expr {$x_pchb + [ring_half_x $pc_l $pchb_nf] + 0.5}]
+rect nwell [expr {$bias_x1-0.4}] [expr {$y_r2-3.05}] $x_nw2 [expr {$y_r3+3.8}]
+rect nwell $x_nw2 [expr {$y_r3-3.05}] 293.0 [expr {$y_r3+3.8}]
+
+# Channel B and C tracks
+set yb_vdd 153.25
+set yc_vdd 163.9
+set yc_vss 165.05
+rect metal3 $bias_x1 [expr {$yb_vdd-0.25}] 292.5 [expr {$yb_vdd+0.25}]
+rect metal3 $bias_x1 [expr {$yc_vdd-0.3}] 292.5 [expr {$yc_vdd+0.3}]
+rect metal3 $bias_x1 [expr {$yc_vss-0.25}] [expr {$core_w-0.5}] [expr {$yc_vss+0.25}]
+via via2 [expr {$core_w-1.5}] [expr {$yc_vss-0.15}] [expr {$core_w-0.9}] [expr {$yc_vss+0.15}]
+
+# PMOS ring spoke to the channel B vdd track
+proc pspoke {x y_dev w side} {
+    global yb_vdd
+    set yr [expr {$y_dev + $side*([ring_half_y $w] - 0.08)}]
+    rect metal1 [expr {$x-0.3}] [expr {min($yr,$yb_vdd)}] [expr {$x+0.3}] [expr {max($yr,$yb_vdd)}]
+    stack metal1 metal3 [expr {$x-0.3}] [expr {$yb_vdd-0.15}] [expr {$x+0.3}] [expr {$yb_vdd+0.15}]
+}
+
+# r2: master and copy legs, drains down, sources up to their rail switches
+foreach {name nf x djump dnet gx sjump} [list \
+        pd $pd_nf $x_pd 160.0 pgate 157.0 151.0 \
+        pclb $pclb_nf $x_pclb 180.0 vb_lb 196.0 210.0 \
+        pchb $pchb_nf $x_pchb 242.0 vb_hb 254.0 262.0] {
+    pmos $name $pc_w $pc_l $nf $x $y_r2
+    lassign [straps $x $y_r2 $pc_w $pc_l $nf -1] dr sr
+    jump $dnet $djump [mid $dr]
+    set srm($name) [mid $sr]
+    gstub pgate $gx [lindex [gatebar $y_r2 $pc_w -1] 1]
+    pspoke [expr {$x - [ring_half_x $pc_l $nf] + 0.6}] $y_r2 $pc_w 1
+    pspoke [expr {$x + [ring_half_x $pc_l $nf] - 0.6}] $y_r2 $pc_w 1
+}
+
+# Metal4 jumper between two straps
+proc link {x y1 y2} {
+    rect metal4 [expr {$x-0.3}] [expr {min($y1,$y2)-0.2}] [expr {$x+0.3}] [expr {max($y1,$y2)+0.2}]
+    foreach y [list $y1 $y2] { via via3 [expr {$x-0.15}] [expr {$y-0.1}] [expr {$x+0.15}] [expr {$y+0.1}] }
+}
+
+# r3: rail switches, drains down to their legs, sources up to vdd
+proc r3switch {name w nf x gnet} {
+    global y_r3 yc_vdd yc_vss
+    pmos $name $w 0.13 $nf $x $y_r3
+    lassign [straps $x $y_r3 $w 0.13 $nf -1] dr sr
+    link $x [mid $sr] $yc_vdd
+    pspoke [expr {$x - [ring_half_x 0.13 $nf] + 0.3}] $y_r3 $w -1
+    return [list $dr [gatebar $y_r3 $w 1] [gatebar $y_r3 $w -1]]
+}
+
+lassign [r3switch pswm $pswm_w $pswm_nf 151.0 vss] dr gt gbt
+link 151.0 [mid $dr] $srm(pd)
+rect metal2 [expr {151.0-0.3}] [lindex $gt 0] [expr {151.0+0.3}] [expr {$yc_vss+0.25}]
+via via2 150.9 [expr {$yc_vss-0.1}] 151.1 [expr {$yc_vss+0.1}]
+
+lassign [r3switch pswlb $psw_w $psw_nf 210.0 band] dr gt gbt
+link 210.0 [mid $dr] $srm(pclb)
+rect metal2 [expr {210.0-0.3}] 154.6 [expr {210.0+0.3}] [lindex $gbt 1]
+rect metal2 [expr {210.0-0.3}] 154.6 214.3 155.0
+stack metal2 metal4 213.8 154.55 214.3 155.05
+rect metal4 213.7 $tk(band) 214.4 155.1
+via via3 213.9 [expr {$tk(band)-0.1}] 214.2 [expr {$tk(band)+0.1}]
+
+lassign [r3switch pswhb $psw_w $psw_nf 262.0 band_b] dr gt gbt
+link 262.0 [mid $dr] $srm(pchb)
+rect metal2 [expr {262.0-0.3}] 154.6 [expr {262.0+0.3}] [lindex $gbt 1]
+rect metal2 [expr {262.0-0.3}] 154.6 266.3 155.0
+stack metal2 metal4 265.8 154.55 266.3 155.05
+rect metal4 265.7 $tk(band_b) 266.4 155.1
+via via3 265.9 [expr {$tk(band_b)-0.1}] 266.2 [expr {$tk(band_b)+0.1}]
+
+# Buffer reference leg: always-on switch beside its copy device, sources joined on Metal3
+set x_pswb 172.0
+set x_pcb [expr {$x_pswb + 1.2 + 0.7 + [ring_half_x $pc_l $pcb_nf]}]
+lassign [r3switch pswb $pswm_w $pswm_nf $x_pswb vss] dr gt gbt
+rect metal2 [expr {$x_pswb-0.3}] [lindex $gt 0] [expr {$x_pswb+0.3}] [expr {$yc_vss+0.25}]
+via via2 [expr {$x_pswb-0.1}] [expr {$yc_vss-0.1}] [expr {$x_pswb+0.1}] [expr {$yc_vss+0.1}]
+pmos pcb $pc_w $pc_l $pcb_nf $x_pcb $y_r3
+lassign [straps $x_pcb $y_r3 $pc_w $pc_l $pcb_nf 1] pdr psr pxa pxb
+rect metal3 $x_pswb [lindex $psr 0] $pxa [lindex $psr 1]
+pspoke [expr {$x_pcb + [ring_half_x $pc_l $pcb_nf] - 0.6}] $y_r3 $pc_w -1
+
+# Its gate to pgate over r2, its drain to bref
+set gcb [gatebar $y_r3 $pc_w -1]
+rect metal2 [expr {$x_pcb-6.0}] 153.9 [expr {$x_pcb-5.4}] [lindex $gcb 1]
+rect metal2 169.7 153.9 [expr {$x_pcb-5.4}] 154.3
+stack metal2 metal4 169.75 153.85 170.25 154.35
+rect metal4 169.7 $tk(pgate) 170.3 154.4
+via via3 169.85 [expr {$tk(pgate)-0.1}] 170.15 [expr {$tk(pgate)+0.1}]
+rect metal3 $pxb [lindex $pdr 0] 197.8 [lindex $pdr 1]
+jump bref 197.5 [mid $pdr]
+
+# Inverters, PMOS halves
+foreach tag {bi ei} x {286.5 291.0} in {band en} out {band_b en_b} {
+    pmos ${tag}_p $inv_pw 0.13 1 $x $y_r3
+    lassign [straps $x $y_r3 $inv_pw 0.13 1 -1] dr sr
+    rect metal3 $x [lindex $dr 0] [expr {$x+1.2}] [lindex $dr 1]
+    jump $out [expr {$x+1.0}] [mid $dr]
+    link $x [mid $sr] $yc_vdd
+    set gb [gatebar $y_r3 $inv_pw -1]
+    rect metal2 [expr {$x-1.05}] [expr {[lindex $gb 0]-0.1}] [expr {$x+0.4}] [lindex $gb 1]
+    gstub $in [expr {$x-0.8}] [lindex $gb 1]
+}
+
+# vdd: main riser, tracks and the cascode gate feed
+rect metal4 [expr {$x_vdd-1.5}] 100.0 [expr {$x_vdd+1.5}] [expr {$core_h-0.5}]
+foreach y [list $tk(vdd) $yb_vdd $yc_vdd] {
+    via via3 [expr {$x_vdd-1.3}] [expr {$y-0.1}] [expr {$x_vdd+1.3}] [expr {$y+0.1}]
+}
+set yrcg [expr {$yc + 5.7 + 4.48}]
+rect metal2 167.0 [expr {$yrcg-0.185}] 169.75 [expr {$yrcg+0.185}]
+rect metal2 169.25 [expr {$yrcg-0.185}] 169.75 [expr {$tk(vdd)+0.25}]
+via via2 169.4 [expr {$tk(vdd)-0.1}] 169.6 [expr {$tk(vdd)+0.1}]
+
+# Ports on the top edge
+label_port vdd metal4 [expr {$x_vdd-1.5}] [expr {$core_h-3.0}] [expr {$x_vdd+1.5}] $core_h
+rect metal4 231.7 $tk(iref) 232.3 $core_h
+via via3 231.85 [expr {$tk(iref)-0.1}] 232.15 [expr {$tk(iref)+0.1}]
+label_port iref metal4 231.5 [expr {$core_h-3.0}] 232.5 $core_h
+rect metal4 293.7 $tk(en) 294.3 $core_h
+via via3 293.85 [expr {$tk(en)-0.1}] 294.15 [expr {$tk(en)+0.1}]
+label_port en metal4 293.5 [expr {$core_h-3.0}] 294.5 $core_h
+rect metal4 295.2 $tk(band) 295.8 $core_h
+via via3 295.35 [expr {$tk(band)-0.1}] 295.65 [expr {$tk(band)+0.1}]
+label_port band metal4 295.0 [expr {$core_h-3.0}] 296.0 $core_h
+
+# Copy-leg capacitors beside the path diodes, on the vb lines
+foreach tag {lb hb} s {-1 1} {
+    set cdp [expr {$cd_side + 1.2}]
+    set dcd 45.0
+    mim cd$tag $cd_side $cd_side [expr {88.0 + $cdp/2.0}] [gy [expr {$dcd + $cdp/2.0}]]
+    set xl $xvl(vb_$tag)
+    grect metal2 [expr {$xl-0.25}] 2.0 [expr {$xl+0.25}] [expr {$dcd + 3.0}]
+    grect metal2 [expr {$xl-0.25}] [expr {$dcd + 2.2}] 86.5 [expr {$dcd + 3.0}]
+    gstack metal2 metal6 85.3 [expr {$dcd + 1.8}] 86.7 [expr {$dcd + 3.4}]
+    grect metal6 84.8 [expr {$dcd + 1.0}] [expr {88.0 + $cdp/2.0}] [expr {$dcd + 4.0}]
+    grect metal5 [expr {88.0 + $cdp/2.0 - 3.0}] [expr {$dcd + $cdp - 0.5}] [expr {88.0 + $cdp/2.0 + 3.0}] [expr {$yc - 0.5}]
+    gstack metal2 metal5 [expr {88.0 + $cdp/2.0 - 2.0}] [expr {$yc - 1.6}] [expr {88.0 + $cdp/2.0 + 2.0}] [expr {$yc - 0.8}]
+}
+
+# COIL AND SIGNAL PORTS
+set yt [expr {$core_h - 3.0}]
+label_port rfin metal4 0 [expr {$yc-3.0}] 3.0 [expr {$yc+3.0}]
+foreach tag {lb hb} y1 [list 0 $yt] y2 [list 3.0 $core_h] {
+    set xa [expr {[stripe_x 12.0 0.13 20 0] - 0.1}]
+    set xb [expr {[stripe_x 12.0 0.13 20 20] + 0.1}]
+    label_port sw_$tag metal4 $xa $y1 $xb $y2
+    label_port gate_$tag metal6 40.0 $y1 60.0 $y2
+    label_port src_$tag metal4 [expr {$xr + 0.41}] $y1 [expr {$xr + 15.0}] $y2
+}
+label_port drain metal6 [expr {$x_drain-2.5}] 0 [expr {$x_drain+2.5}] 3.0
+label_port load metal6 [expr {$x_load-1.6}] 0 [expr {$x_load+3.4}] 3.0
+label_port vss metal2 4.0 0.5 [expr {$xr - 20.0}] 1.7
 
 # OUTPUT
+# A contact area too small for one cut is written without it, and Magic only leaves feedback
 select top cell
-gds write $out
+gds write $gds_out
+set problems [feedback count]
+if {$problems > 0} {
+    for {set i 1} {$i <= $problems} {incr i} {
+        feedback find $i
+        puts stderr "lna_core: no contact cut in [box values]"
+    }
+    file delete $gds_out
+}
 quit -noprompt

@@ -5,15 +5,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := lowband highband power function ringdown
 TYPICAL := build/signoff/tyrian_twopath.sim.$(subst $() $(),+,$(BENCHES))
 CORNERS := build/signoff/tyrian_twopath.sim.lowband+highband
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all check test signoff plots crossings clean
+.PHONY: all check test signoff plots crossings clean layout layout-plot
 
 # Every bench at the typical corner, with the results table
 all:
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 	@cat $(TYPICAL)/spec/table.md
 
-check: test signoff
+check: test layout signoff
 
 test:
 	python3 -m pytest -q tests
@@ -26,6 +28,22 @@ signoff:
 	  signoff run $$config | tee $$log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# Drawn core: Magic places and wires the kit's devices, KLayout adds the resistor layers
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core_raw.gds: layout/lna_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/layout/magic.log 2>&1
+	@grep "^lna_core:" build/layout/magic.log >&2 || true
+	@test -s $@ || { echo "layout: Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
+
+build/layout/lna_core.gds: build/layout/lna_core_raw.gds layout/fix_gds.py
+	$(KLAYOUT_PYTHON) layout/fix_gds.py $< $@
+
+layout-plot: build/layout/lna_core.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/plots/layout.png 1000
 
 # Datasheet curves over the four corners
 plots:

@@ -37,7 +37,8 @@ def main(gds, png, pixels):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, pixels, pixels)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(png, pixels, int(pixels * box.height() / box.width()))
 
 
 if __name__ == "__main__":

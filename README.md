@@ -51,6 +51,7 @@ The project needs these tools, which the platform provides:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- Magic 8.3 with the kit's device generators, which draws the core.
 - Python 3.11 with numpy, scipy, scikit-rf, pytest, matplotlib and KLayout's Python module (`requirements.txt`).
 
 ## Commands
@@ -58,7 +59,9 @@ The project needs these tools, which the platform provides:
 | Command | What it does |
 |---|---|
 | `make` | Runs every bench at the typical corner and prints the results table |
-| `make check` | Runs the measurement tests, then the whole sign-off. `.ci/run` calls it |
+| `make check` | Runs the measurement tests, draws the core, then signs off the macro and the drawn core. `.ci/run` calls it |
+| `make layout` | Draws the core in Magic and adds the resistor layers, giving `build/layout/lna_core.gds` |
+| `make layout-plot` | Redraws `doc/plots/layout.png` from the drawn core |
 | `make plots` | Runs both band benches at the four corners and redraws `doc/plots` |
 | `make crossings` | Runs the benches at the process and passive crossings, outside the sign-off |
 
@@ -69,7 +72,7 @@ The project needs these tools, which the platform provides:
 | `circuit/` | Hand-written SPICE, one block a file |
 | `bench/` | ngspice decks and their Python post steps |
 | `measure/` | S-parameters, NF, K and delta, band figures and Touchstone I/O |
-| `layout/` | Our own measurement of LU.b and of the wide-line spacing on the core's GDS |
-| `signoff/` | The sign-off configuration, the locked limits and the open list |
+| `layout/` | The Magic script that draws `lna_core` from the kit's generators, the GDS fix-up, the layout plot and our own measurement of LU.b and of the wide-line spacing |
+| `signoff/` | The sign-off configurations of the macro and the drawn core, the locked limits and the open list |
 | `tests/` | Tests of the measurement code, with our own decks and test layouts in `tests/cases/` and the planted fault in `tests/faults/` |
 | `doc/` | Datasheet, design review, design failures, plot and noise-table scripts |

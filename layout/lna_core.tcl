@@ -161,7 +161,7 @@ proc ring_half_y {w} { return [expr {$w/2.0 + 0.67}] }
 # side is +1 when the drains take the upper half. Returns both straps' y ranges.
 proc straps {xc y0 w l nf side} {
     set h [stripe_half $w $l]
-    set gap [expr {$w < 3 ? 0.15 : 0.3}]
+    set gap [expr {$w < 3 ? 0.2 : 0.3}]
     set inset [expr {$w < 3 ? 0.05 : 0.1}]
     set upper [list [expr {$y0 + $gap}] [expr {$y0 + $h - 0.2}]]
     set lower [list [expr {$y0 - $h + 0.2}] [expr {$y0 - $gap}]]

@@ -43,7 +43,7 @@ set rnb_l 8
 set yc 105.0         ;# centre line between the two paths
 set xr 110.0         ;# left end of the RF cell rows
 set core_w 300.0
-set core_h 210.0
+set core_h 176.0
 
 # PRIMITIVES
 
@@ -225,6 +225,7 @@ load lna_core
 # Local distance d runs away from the centre line, so y = yc + s * d.
 
 proc gy {d} { global yc s; return [expr {$yc + $s * $d}] }
+proc edge_d {} { global yc s core_h; return [expr {$s < 0 ? $yc : $core_h - $yc}] }
 proc grect {layer x1 d1 x2 d2} { rect $layer $x1 [gy $d1] $x2 [gy $d2] }
 proc gvia {cut x1 d1 x2 d2} { via $cut $x1 [gy $d1] $x2 [gy $d2] }
 proc gstack {from to x1 d1 x2 d2} { stack $from $to $x1 [gy $d1] $x2 [gy $d2] }
@@ -252,7 +253,7 @@ proc input_path {tag w cex_side sel clamp} {
     set x0 [expr {$xr + 1.71}]
     set x9 [expr {$x0 + ($ncell-1)*$cpitch}]
     set xmid [expr {($x0 + $x9)/2.0}]
-    set d_edge $yc
+    set d_edge [edge_d]
 
     # RF cells
     for {set i 0} {$i < $ncell} {incr i} {
@@ -374,7 +375,7 @@ proc series_switch {tag wsw sel} {
     via via3 [expr {$xa+0.1}] [expr {[lindex $dr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $dr 1]-0.1}]
     via via3 [expr {$xa+0.1}] [expr {[lindex $sr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $sr 1]-0.1}]
     grect metal4 0 0 [expr {$xb+0.1}] [expr {$d_sw - 0.5}]
-    grect metal4 [expr {$xa-0.1}] [expr {$d_sw + 0.5}] [expr {$xb+0.1}] $yc
+    grect metal4 [expr {$xa-0.1}] [expr {$d_sw + 0.5}] [expr {$xb+0.1}] [edge_d]
 
     # Gate bar nearer the centre to the feed resistor
     set gb [gatebar $y_sw $wsw [expr {-$s}]]
@@ -409,7 +410,7 @@ foreach {tag s} {lb -1 hb 1} {
     set side 58
     set d1 5.0
     mim cb${tag} $side $side 50.0 [gy [expr {$d1 + 29.6}]]
-    grect metal6 40.0 [expr {$d1 + 20.0}] 60.0 $yc
+    grect metal6 40.0 [expr {$d1 + 20.0}] 60.0 [edge_d]
 }
 
 # CASCODE
@@ -872,8 +873,8 @@ foreach tag {lb hb} s {-1 1} {
     grect metal2 [expr {$xl-0.25}] [expr {$dcd + 2.2}] 86.5 [expr {$dcd + 3.0}]
     gstack metal2 metal6 85.3 [expr {$dcd + 1.8}] 86.7 [expr {$dcd + 3.4}]
     grect metal6 84.8 [expr {$dcd + 1.0}] [expr {88.0 + $cdp/2.0}] [expr {$dcd + 4.0}]
-    grect metal5 [expr {88.0 + $cdp/2.0 - 3.0}] [expr {$dcd + $cdp - 0.5}] [expr {88.0 + $cdp/2.0 + 3.0}] [expr {$yc - 0.5}]
-    gstack metal2 metal5 [expr {88.0 + $cdp/2.0 - 2.0}] [expr {$yc - 1.6}] [expr {88.0 + $cdp/2.0 + 2.0}] [expr {$yc - 0.8}]
+    grect metal5 [expr {88.0 + $cdp/2.0 - 3.0}] [expr {$dcd + $cdp - 0.5}] [expr {88.0 + $cdp/2.0 + 3.0}] [expr {[edge_d] - 0.5}]
+    gstack metal2 metal5 [expr {88.0 + $cdp/2.0 - 2.0}] [expr {[edge_d] - 1.6}] [expr {88.0 + $cdp/2.0 + 2.0}] [expr {[edge_d] - 0.8}]
 }
 
 # COIL AND SIGNAL PORTS

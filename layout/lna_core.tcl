@@ -84,12 +84,6 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
-# Contact on a point, grown to the cut's least size
-proc vpad {from to x y {half 0.3}} {
-    if {[string match metal6 $to] || [string match metal7 $to]} { set half [expr {max($half, 1.0)}] }
-    stack $from $to [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
-}
-
 proc place {name device params x y} {
     box 0 0 0 0
     magic::gencell sg13g2::$device $name {*}$params
@@ -197,15 +191,8 @@ proc gatebar {y0 w side} {
     return [list [expr {min($a,$b)}] [expr {max($a,$b)}]]
 }
 
-# Metal1 strap from a guard ring's side outwards
-proc ringtap {xc y0 w l nf side len} {
-    set hx [ring_half_x $l $nf]
-    set hy [ring_half_y $w]
-    set yin [expr {$y0 + $side * ($hy - 0.16)}]
-    set yout [expr {$y0 + $side * ($hy + $len)}]
-    rect metal1 [expr {$xc - $hx}] $yin [expr {$xc + $hx}] $yout
-}
-
+# PORTS
+# Labels take their index from the schematic's port order
 set port_order {rfin rfout band en iref sw_lb gate_lb src_lb sw_hb gate_hb src_hb drain load buf_in vdd vss}
 
 proc label_port {name layer x1 y1 x2 y2} {

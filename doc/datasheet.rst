@@ -3,7 +3,7 @@ tyrian-twopath datasheet
 
 tyrian-twopath is a dual-band receive LNA in IHP SG13G2. The 2.4 GHz path and the 3 to 5 GHz path share one RF pin, one cascode and one source-follower output into 50 ohm. BAND picks the path and EN turns the whole macro on or off. A 100 uA reference current into IREF sets every bias.
 
-Every figure on this page comes from the schematic of ``lna_core`` with the kit's estimated wire loads (``cparasitic``) and the six lumped coils. No layout has been drawn or extracted yet. Each table names the run that made it.
+Every figure on this page comes from the schematic of ``lna_core`` with the kit's estimated wire loads (``cparasitic``) and the six lumped coils. The drawn core is described under Layout in the README. Each table names the run that made it.
 
 Operating conditions
 --------------------
@@ -123,4 +123,4 @@ Not yet measured
 ----------------
 
 - IIP3 and the model's NF agreement wait for the two-port model.
-- No figure comes from an extracted layout yet.
+- Only the low-band S21 at 2.4 GHz has been measured on the extracted core (under Layout in the README). Every other figure still comes from the schematic.

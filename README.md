@@ -26,7 +26,7 @@ Coils in brackets are lumped models (an L with a fixed series R for Q = 10) outs
 
 ## Results
 
-Every figure below comes from the schematic of `lna_core` with estimated wire loads and the six lumped coils, in the run `signoff run signoff/tyrian_twopath.toml` (SIGNOFF OPEN). It is the worst value over the four corners (tt, ss_cold, ss_hot, ff_cold) unless stated. No layout has been drawn or extracted yet.
+Every figure below comes from the schematic of `lna_core` with estimated wire loads and the six lumped coils, in the run `signoff run signoff/tyrian_twopath.toml` (SIGNOFF OPEN). It is the worst value over the four corners (tt, ss_cold, ss_hot, ff_cold) unless stated. The drawn core is judged apart, as the Layout section below describes.
 
 | Parameter | Limit | Worst | At |
 |---|---|---|---|
@@ -44,6 +44,37 @@ Every figure below comes from the schematic of `lna_core` with estimated wire lo
 | Model NF against transistors | at most 0.5 dB | not measured | model not built |
 
 The stretch goals are printed and gate nothing. NF at 2.4 GHz is 2.39 dB at tt and misses the 2.8 dB stretch at ss_hot. S11 meets -10 dB in the low band and reaches -8.8 dB in the high band. `doc/datasheet.rst` holds the curves, the figures of every corner and the noise contributors.
+
+## Layout
+
+The core is drawn by a Magic script that places the kit's generated devices and wires them with straight metal. A KLayout step then adds the EXTBlock, pSD and nSD layers that Magic leaves off the rppd and rhigh bodies. The core measures 300 um by 176 um.
+
+![Drawn core](doc/plots/layout.png)
+
+- The low-band path lies below the centre line and the high-band path mirrors it above. Each input device is a row of ten RF cells with a gate comb fed at its middle, and its path diode sits at the left end of the row in the same orientation.
+- The shared node `casc` is a Metal4 plate between the two rows that runs on to the source straps of the cascode.
+- The buffer with its two output MIMs fills the lower right corner. The bias block fills the upper right corner in three rows: the NMOS mirror and logic, the PMOS master and copy legs side by side, and the PMOS rail switches.
+- Every NMOS device has its own substrate ring, strapped to vss in metal, and a substrate ring runs along the edge of the core.
+
+| Port | Edge | Layer |
+|---|---|---|
+| `rfin` | left | Metal4 |
+| `sw_lb`, `src_lb`, `buf_in` | bottom | Metal4 |
+| `gate_lb`, `drain`, `load` | bottom | TopMetal1 |
+| `rfout` | bottom | Metal5 |
+| `vss` | bottom, on the edge ring | Metal2 |
+| `sw_hb`, `src_hb`, `vdd`, `iref`, `en`, `band` | top | Metal4 |
+| `gate_hb` | top | TopMetal1 |
+
+The run `signoff run signoff/lna_core.toml` (SIGNOFF OPEN) finds no DRC error, matches the schematic and simulates the extracted core, with capacitance only, together with the lumped coils. The rows of our own LU.b and wide-line measurement stay open, as `signoff/pending` states.
+
+| Corner | S21 at 2.4 GHz, low-band mode, extracted core |
+|---|---|
+| tt | 13.77 dB |
+| ss_cold | 13.92 dB |
+| ss_hot | 12.27 dB |
+| ss_bcs | 11.92 dB |
+| ff_cold | 14.96 dB |
 
 ## Tools
 

@@ -55,3 +55,15 @@ Bench faults
 
 - ``setplot noise1`` failed once the band benches ran four ``.ac`` sweeps first, because ngspice numbers its plots across analyses. The decks use ``setplot previous`` after the noise run.
 - A ``save`` of two nodes before ``.noise`` left the noise analysis with no data. The band decks save everything, which is small for ``.ac``.
+
+Layout faults
+-------------
+
+Met while drawing the core and taking it through ``signoff run signoff/lna_core.toml``.
+
+- M2.b on every device of 0.5 um length or more: with ``conn_gates 1`` the generator's full-length drain and source via stripes end 0.1 um from the gate bar's via pads. Those devices take ``viasrc 80 viadrn 80``.
+- M1.e where a Metal1 strap ran along a guard ring: ring and strap count as one wide line, and the gate bar lies 0.185 um inside the ring. The vss band now keeps 0.3 um off the rings and meets them only at spokes between the cells.
+- M2.d on the unused gate bar of single-finger devices and on rhigh pads, which the generator draws below 0.144 um2. Both get a Metal2 cover.
+- Open nets with a clean DRC: contact areas too small for one cut (a TopVia1 area 0.6 um tall at the gate-source capacitor, Via2 areas 0.16 um tall at the de-Q resistor) were written without cuts, and Magic only left feedback entries. The script now deletes its GDS when any feedback entry stands after writing.
+- LVS: the two switch-feed risers shared one x and shorted band to band_b, a 0.45 um gap split casc between the rows' plate and the cascode's, and the gate clamps' rings reached vss only through the substrate. Each was mended in metal.
+- A Tcl procedure named ``switch`` in the script replaced Tcl's own command and broke the kit's generators.

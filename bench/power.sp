@@ -18,20 +18,18 @@ Rs2 rfout 0 50
 Xdut rfin rfout band en iref vdd 0 tyrian_twopath
 
 .control
-save v(vdd) i(vdd) v(xdut.xcore.casc) v(xdut.drain) v(xdut.xcore.xbuf.bs) v(xdut.xcore.xbias.dl) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch l.xdut.xl_load.l1#branch @n.xdut.xcore.xbuf.xmcs.nsg13_lv_nmos[ids]
+save v(vdd) i(vdd) v(xdut.xcore.casc) v(xdut.drain) v(xdut.xcore.xbuf.bs) v(xdut.xcore.xbias.dl) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch l.xdut.xl_load.l1#branch
 tran 1n 2u 0 1n
 let supply = -i(vdd)
 let lb = l.xdut.xls_lb.l1#branch
 let hb = l.xdut.xls_hb.l1#branch
 let cascode = -l.xdut.xl_load.l1#branch
-let follower = @n.xdut.xcore.xbuf.xmcs.nsg13_lv_nmos[ids]
 
 * LOW-BAND MODE
 meas tran supply_lb avg supply from=0.9u to=1u
 meas tran path_lb avg lb from=0.9u to=1u
 meas tran idle_hb avg hb from=0.9u to=1u
 meas tran cascode_lb avg cascode from=0.9u to=1u
-meas tran buffer_lb avg follower from=0.9u to=1u
 meas tran v_cascode_source avg v(xdut.xcore.casc) from=0.9u to=1u
 meas tran v_drain avg v(xdut.drain) from=0.9u to=1u
 meas tran v_buffer_source avg v(xdut.xcore.xbuf.bs) from=0.9u to=1u
@@ -42,7 +40,6 @@ meas tran supply_hb avg supply from=1.9u to=2u
 meas tran path_hb avg hb from=1.9u to=2u
 meas tran idle_lb avg lb from=1.9u to=2u
 meas tran cascode_hb avg cascode from=1.9u to=2u
-meas tran buffer_hb avg follower from=1.9u to=2u
 
 * DISABLED
 meas tran supply_volts avg v(vdd) from=0.9u to=1u
@@ -54,11 +51,10 @@ let i_path_lb_ma = 1000 * path_lb
 let i_path_hb_ma = 1000 * path_hb
 let i_idle_lb_ua = 1e6 * idle_lb
 let i_idle_hb_ua = 1e6 * idle_hb
-let i_buffer_ma = 1000 * buffer_lb
-let i_bias_lb_ma = 1000 * (supply_lb - cascode_lb - buffer_lb)
-let i_bias_hb_ma = 1000 * (supply_hb - cascode_hb - buffer_hb)
+let i_buffer_bias_lb_ma = 1000 * (supply_lb - cascode_lb)
+let i_buffer_bias_hb_ma = 1000 * (supply_hb - cascode_hb)
 let i_off_ua = 1e6 * supply_off
-print power_lb power_hb i_path_lb_ma i_path_hb_ma i_idle_lb_ua i_idle_hb_ua i_buffer_ma i_bias_lb_ma i_bias_hb_ma i_off_ua
+print power_lb power_hb i_path_lb_ma i_path_hb_ma i_idle_lb_ua i_idle_hb_ua i_buffer_bias_lb_ma i_buffer_bias_hb_ma i_off_ua
 let power_mw = power_lb
 if power_hb > power_lb
   let power_mw = power_hb

@@ -18,7 +18,7 @@ Rs2 rfout 0 50
 Xdut rfin rfout band en iref vdd 0 tyrian_twopath
 
 .control
-save v(vdd) i(vdd) v(xdut.xcore.casc) v(xdut.drain) v(xdut.xcore.xbuf.bs) v(xdut.xcore.xbias.dl) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch l.xdut.xl_load.l1#branch
+save v(vdd) i(vdd) v(xdut.xcore.casc) v(xdut.drain) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch l.xdut.xl_load.l1#branch
 tran 1n 2u 0 1n
 let supply = -i(vdd)
 let lb = l.xdut.xls_lb.l1#branch
@@ -32,8 +32,6 @@ meas tran idle_hb avg hb from=0.9u to=1u
 meas tran cascode_lb avg cascode from=0.9u to=1u
 meas tran v_cascode_source avg v(xdut.xcore.casc) from=0.9u to=1u
 meas tran v_drain avg v(xdut.drain) from=0.9u to=1u
-meas tran v_buffer_source avg v(xdut.xcore.xbuf.bs) from=0.9u to=1u
-meas tran v_diode_drain avg v(xdut.xcore.xbias.dl) from=0.9u to=1u
 
 * HIGH-BAND MODE
 meas tran supply_hb avg supply from=1.9u to=2u

@@ -5,10 +5,10 @@ set gds_out build/layout/lna_core_raw.gds
 # BUFFER SIZES
 # Finger widths are the schematic's w over ng.
 set buf_w 2.5        ;# follower
-set buf_nf 48
+set buf_nf 80
 set cs_w 4.0         ;# current source
 set cs_l 0.5
-set cs_nf 30
+set cs_nf 33
 set cc_side 30       ;# coupling MIM
 set cout_side 57     ;# output MIM, one of two
 set damp_w 12        ;# damping rppd
@@ -16,21 +16,27 @@ set damp_l 0.5
 set rbg_l 8          ;# gate bias rhigh
 
 # BIAS SIZES
-set ref_w 4.0        ;# reference and master diodes
+set ref_w 4.0        ;# reference diode
 set ref_l 2.0
 set ref_nf 4
+set m_w 4.0          ;# master NMOS
+set m_nf 2
 set bd_w 4.0         ;# buffer reference diode
 set bd_l 0.5
-set pc_w 4.0         ;# PMOS master and copy legs
+set pc_w 4.0         ;# PMOS copy legs
 set pc_l 2.0
-set pd_nf 8
+set pd_w 4.1         ;# PMOS master diode
+set pd_nf 4
+set pcb_w 4.13       ;# buffer copy leg, 4.125 in the schematic, which the generator rounds up
 set pcb_nf 8
 set pclb_nf 23
 set pchb_nf 24
 set psw_w 5.5        ;# band rail switches
 set psw_nf 4
-set pswm_w 4.0       ;# always-on rail switches
-set pswm_nf 2
+set pswm_w 4.0       ;# always-on rail switch of the master leg
+set pswm_nf 1
+set pswb_w 4.0       ;# always-on rail switch of the buffer leg
+set pswb_nf 2
 set rc_w 6.0         ;# replica cascodes
 set off_w 2.0
 set inv_nw 1.0       ;# BAND and EN inverters
@@ -332,17 +338,16 @@ proc input_path {tag w cex_side sel clamp} {
     grect metal2 101.0 [expr {$d_cl + 2.6}] 101.5 3.2
     to_chan $clamp 101.25 [gy 3.2]
 
-    # Gate-source capacitor, bottom plate to the source plate
+    # Gate-source capacitor, bottom plate to the source plate.
+    # Its right edge stays clear of the clamp, so a larger one grows to the left.
     set cp [expr {$cex_side + 1.2}]
-    set xc1 86.0
+    set xce 100.2
     set d_x1 [expr {$d_t2 + 1.5}]
-    set xcm [expr {$xc1 + $cp/2.0}]
+    set xcm [expr {$xce - $cp/2.0}]
     set dcm [expr {$d_x1 + $cp/2.0}]
     mim cx${tag} $cex_side $cex_side $xcm [gy $dcm]
-    set xtop [expr {$xc1 + $cp/2.0}]
-    grect metal6 [expr {$xtop-1.5}] [expr {$d_tm-1.0}] [expr {$xtop+1.5}] [expr {$d_x1+1.5}]
-    gvia via5 [expr {$xtop-0.6}] [expr {$d_tm-0.4}] [expr {$xtop+0.6}] [expr {$d_tm+0.4}]
-    set xce [expr {$xc1 + $cp}]
+    grect metal6 [expr {$xcm-1.5}] [expr {$d_tm-1.0}] [expr {$xcm+1.5}] [expr {$d_x1+1.5}]
+    gvia via5 [expr {$xcm-0.6}] [expr {$d_tm-0.4}] [expr {$xcm+0.6}] [expr {$d_tm+0.4}]
     grect metal5 [expr {$xce-0.5}] [expr {$dcm-1.0}] [expr {$xce+2.6}] [expr {$dcm+1.0}]
     gvia via4 [expr {$xce+1.2}] [expr {$dcm-0.7}] [expr {$xce+2.2}] [expr {$dcm+0.7}]
     grect metal4 [expr {$xce+1.0}] [expr {$dcm-1.0}] [expr {$x0-1.3}] [expr {$dcm+1.0}]
@@ -380,7 +385,7 @@ proc series_switch {tag wsw sel} {
 }
 
 set s -1
-set lb [input_path lb 8 13 band_b band]
+set lb [input_path lb 8 17 band_b band]
 series_switch lb 10 band_b
 set s 1
 set hb [input_path hb 9 6 band band_b]
@@ -482,7 +487,7 @@ stack metal2 metal4 2.9 [expr {$yc+4.0}] 3.5 [expr {$yc+4.5}]
 set x_b 204.0
 set xv_buf 227.0     ;# vdd riser on Metal4
 set x_rbg 232.0
-set xs_buf 187.0     ;# vss rail on Metal1 and Metal2
+set xs_buf 181.0     ;# vss rail on Metal1 and Metal2, under the load port
 
 # Damping resistor, buf_in below it and in_d above
 set y_rd 6.5
@@ -668,15 +673,18 @@ proc r1src {x sr} {
     rect metal3 [expr {$x-0.3}] [expr {$y_vs}] [expr {$x+0.3}] [lindex $sr 1]
 }
 
-r1dev m $ref_w $ref_l $ref_nf 151.0
-lassign [straps 151.0 $y_r1 $ref_w $ref_l $ref_nf 1] dr sr
-r1src 151.0 $sr
-jump pgate 148.5 [mid $dr]
-gstub iref 153.5 [lindex [gatebar $y_r1 $ref_w 1] 0]
+# Master beside the reference, in the same orientation
+set x_ref 162.5
+set x_m [expr {$x_ref - [ring_half_x $ref_l $ref_nf] - 0.8 - [ring_half_x $ref_l $m_nf]}]
+r1dev m $m_w $ref_l $m_nf $x_m
+lassign [straps $x_m $y_r1 $m_w $ref_l $m_nf 1] dr sr
+r1src $x_m $sr
+jump pgate [expr {$x_m-1.2}] [mid $dr]
+gstub iref [expr {$x_m+1.2}] [lindex [gatebar $y_r1 $m_w 1] 0]
 
-r1dev ref $ref_w $ref_l $ref_nf 162.5
-lassign [straps 162.5 $y_r1 $ref_w $ref_l $ref_nf 1] dr sr
-r1src 162.5 $sr
+r1dev ref $ref_w $ref_l $ref_nf $x_ref
+lassign [straps $x_ref $y_r1 $ref_w $ref_l $ref_nf 1] dr sr
+r1src $x_ref $sr
 jump iref 160.5 [mid $dr]
 gstub iref 165.0 [lindex [gatebar $y_r1 $ref_w 1] 0]
 
@@ -720,11 +728,13 @@ foreach tag {bi ei} x {286.5 291.0} in {band en} out {band_b en_b} {
 }
 
 # PMOS rows in one NWell
-set x_pd [expr {$bias_x1 + [ring_half_x $pc_l $pd_nf] + 0.1}]
-set x_pclb [expr {$x_pd + [ring_half_x $pc_l $pd_nf] + 0.7 + [ring_half_x $pc_l $pclb_nf]}]
+# The copy legs line up with their rail switches in r3, and the master leg abuts them on the left.
+set x_pclb 195.78
+set x_pd [expr {$x_pclb - [ring_half_x $pc_l $pclb_nf] - 0.7 - [ring_half_x $pc_l $pd_nf]}]
 set x_pchb [expr {$x_pclb + [ring_half_x $pc_l $pclb_nf] + 0.7 + [ring_half_x $pc_l $pchb_nf]}]
+set x_nw1 [expr {$x_pd - [ring_half_x $pc_l $pd_nf] - 0.5}]
 set x_nw2 [expr {$x_pchb + [ring_half_x $pc_l $pchb_nf] + 0.5}]
-rect nwell [expr {$bias_x1-0.4}] [expr {$y_r2-3.05}] $x_nw2 [expr {$y_r3+3.8}]
+rect nwell $x_nw1 [expr {$y_r2-3.05}] $x_nw2 [expr {$y_r3+3.8}]
 rect nwell $x_nw2 [expr {$y_r3-3.05}] 293.0 [expr {$y_r3+3.8}]
 
 # Channel B and C tracks
@@ -745,17 +755,17 @@ proc pspoke {x y_dev w side} {
 }
 
 # r2: master and copy legs, drains down, sources up to their rail switches
-foreach {name nf x djump dnet gx sjump} [list \
-        pd $pd_nf $x_pd 160.0 pgate 157.0 151.0 \
-        pclb $pclb_nf $x_pclb 180.0 vb_lb 196.0 210.0 \
-        pchb $pchb_nf $x_pchb 242.0 vb_hb 254.0 262.0] {
-    pmos $name $pc_w $pc_l $nf $x $y_r2
-    lassign [straps $x $y_r2 $pc_w $pc_l $nf -1] dr sr
+foreach {name w nf x djump dnet gx} [list \
+        pd $pd_w $pd_nf $x_pd 160.0 pgate 158.0 \
+        pclb $pc_w $pclb_nf $x_pclb 180.0 vb_lb 196.0 \
+        pchb $pc_w $pchb_nf $x_pchb 242.0 vb_hb 254.0] {
+    pmos $name $w $pc_l $nf $x $y_r2
+    lassign [straps $x $y_r2 $w $pc_l $nf -1] dr sr
     jump $dnet $djump [mid $dr]
     set srm($name) [mid $sr]
-    gstub pgate $gx [lindex [gatebar $y_r2 $pc_w -1] 1]
-    pspoke [expr {$x - [ring_half_x $pc_l $nf] + 0.6}] $y_r2 $pc_w 1
-    pspoke [expr {$x + [ring_half_x $pc_l $nf] - 0.6}] $y_r2 $pc_w 1
+    gstub pgate $gx [lindex [gatebar $y_r2 $w -1] 1]
+    pspoke [expr {$x - [ring_half_x $pc_l $nf] + 0.6}] $y_r2 $w 1
+    pspoke [expr {$x + [ring_half_x $pc_l $nf] - 0.6}] $y_r2 $w 1
 }
 
 # Metal4 jumper between two straps
@@ -774,10 +784,10 @@ proc r3switch {name w nf x gnet} {
     return [list $dr [gatebar $y_r3 $w 1] [gatebar $y_r3 $w -1]]
 }
 
-lassign [r3switch pswm $pswm_w $pswm_nf 151.0 vss] dr gt gbt
-link 151.0 [mid $dr] $srm(pd)
-rect metal2 [expr {151.0-0.3}] [lindex $gt 0] [expr {151.0+0.3}] [expr {$yc_vss+0.25}]
-via via2 150.9 [expr {$yc_vss-0.1}] 151.1 [expr {$yc_vss+0.1}]
+lassign [r3switch pswm $pswm_w $pswm_nf $x_pd vss] dr gt gbt
+link $x_pd [mid $dr] $srm(pd)
+rect metal2 [expr {$x_pd-0.3}] [lindex $gt 0] [expr {$x_pd+0.3}] [expr {$yc_vss+0.25}]
+via via2 [expr {$x_pd-0.1}] [expr {$yc_vss-0.1}] [expr {$x_pd+0.1}] [expr {$yc_vss+0.1}]
 
 lassign [r3switch pswlb $psw_w $psw_nf 210.0 band] dr gt gbt
 link 210.0 [mid $dr] $srm(pclb)
@@ -798,16 +808,16 @@ via via3 265.9 [expr {$tk(band_b)-0.1}] 266.2 [expr {$tk(band_b)+0.1}]
 # Buffer reference leg: always-on switch beside its copy device, sources joined on Metal3
 set x_pswb 172.0
 set x_pcb [expr {$x_pswb + 1.2 + 0.7 + [ring_half_x $pc_l $pcb_nf]}]
-lassign [r3switch pswb $pswm_w $pswm_nf $x_pswb vss] dr gt gbt
+lassign [r3switch pswb $pswb_w $pswb_nf $x_pswb vss] dr gt gbt
 rect metal2 [expr {$x_pswb-0.3}] [lindex $gt 0] [expr {$x_pswb+0.3}] [expr {$yc_vss+0.25}]
 via via2 [expr {$x_pswb-0.1}] [expr {$yc_vss-0.1}] [expr {$x_pswb+0.1}] [expr {$yc_vss+0.1}]
-pmos pcb $pc_w $pc_l $pcb_nf $x_pcb $y_r3
-lassign [straps $x_pcb $y_r3 $pc_w $pc_l $pcb_nf 1] pdr psr pxa pxb
+pmos pcb $pcb_w $pc_l $pcb_nf $x_pcb $y_r3
+lassign [straps $x_pcb $y_r3 $pcb_w $pc_l $pcb_nf 1] pdr psr pxa pxb
 rect metal3 $x_pswb [lindex $psr 0] $pxa [lindex $psr 1]
-pspoke [expr {$x_pcb + [ring_half_x $pc_l $pcb_nf] - 0.6}] $y_r3 $pc_w -1
+pspoke [expr {$x_pcb + [ring_half_x $pc_l $pcb_nf] - 0.6}] $y_r3 $pcb_w -1
 
 # Its gate to pgate over r2, its drain to bref
-set gcb [gatebar $y_r3 $pc_w -1]
+set gcb [gatebar $y_r3 $pcb_w -1]
 rect metal2 [expr {$x_pcb-6.0}] 153.9 [expr {$x_pcb-5.4}] [lindex $gcb 1]
 rect metal2 169.7 153.9 [expr {$x_pcb-5.4}] 154.3
 stack metal2 metal4 169.75 153.85 170.25 154.35

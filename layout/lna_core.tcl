@@ -789,21 +789,16 @@ link $x_pd [mid $dr] $srm(pd)
 rect metal2 [expr {$x_pd-0.3}] [lindex $gt 0] [expr {$x_pd+0.3}] [expr {$yc_vss+0.25}]
 via via2 [expr {$x_pd-0.1}] [expr {$yc_vss-0.1}] [expr {$x_pd+0.1}] [expr {$yc_vss+0.1}]
 
-lassign [r3switch pswlb $psw_w $psw_nf 210.0 band] dr gt gbt
-link 210.0 [mid $dr] $srm(pclb)
-rect metal2 [expr {210.0-0.3}] 154.6 [expr {210.0+0.3}] [lindex $gbt 1]
-rect metal2 [expr {210.0-0.3}] 154.6 214.3 155.0
-stack metal2 metal4 213.8 154.55 214.3 155.05
-rect metal4 213.7 $tk(band) 214.4 155.1
-via via3 213.9 [expr {$tk(band)-0.1}] 214.2 [expr {$tk(band)+0.1}]
-
-lassign [r3switch pswhb $psw_w $psw_nf 262.0 band_b] dr gt gbt
-link 262.0 [mid $dr] $srm(pchb)
-rect metal2 [expr {262.0-0.3}] 154.6 [expr {262.0+0.3}] [lindex $gbt 1]
-rect metal2 [expr {262.0-0.3}] 154.6 266.3 155.0
-stack metal2 metal4 265.8 154.55 266.3 155.05
-rect metal4 265.7 $tk(band_b) 266.4 155.1
-via via3 265.9 [expr {$tk(band_b)-0.1}] 266.2 [expr {$tk(band_b)+0.1}]
+# Band rail switches, gates down across r2 to their select tracks
+foreach {name x leg sel} {pswlb 210.0 pclb band pswhb 262.0 pchb band_b} {
+    lassign [r3switch $name $psw_w $psw_nf $x $sel] dr gt gbt
+    link $x [mid $dr] $srm($leg)
+    rect metal2 [expr {$x-0.3}] 154.6 [expr {$x+0.3}] [lindex $gbt 1]
+    rect metal2 [expr {$x-0.3}] 154.6 [expr {$x+4.3}] 155.0
+    stack metal2 metal4 [expr {$x+3.8}] 154.55 [expr {$x+4.3}] 155.05
+    rect metal4 [expr {$x+3.7}] $tk($sel) [expr {$x+4.4}] 155.1
+    via via3 [expr {$x+3.9}] [expr {$tk($sel)-0.1}] [expr {$x+4.2}] [expr {$tk($sel)+0.1}]
+}
 
 # Buffer reference leg: always-on switch beside its copy device, sources joined on Metal3
 set x_pswb 172.0
@@ -850,15 +845,11 @@ via via2 169.4 [expr {$tk(vdd)-0.1}] 169.6 [expr {$tk(vdd)+0.1}]
 
 # Ports on the top edge
 label_port vdd metal4 [expr {$x_vdd-1.5}] [expr {$core_h-3.0}] [expr {$x_vdd+1.5}] $core_h
-rect metal4 231.7 $tk(iref) 232.3 $core_h
-via via3 231.85 [expr {$tk(iref)-0.1}] 232.15 [expr {$tk(iref)+0.1}]
-label_port iref metal4 231.5 [expr {$core_h-3.0}] 232.5 $core_h
-rect metal4 293.7 $tk(en) 294.3 $core_h
-via via3 293.85 [expr {$tk(en)-0.1}] 294.15 [expr {$tk(en)+0.1}]
-label_port en metal4 293.5 [expr {$core_h-3.0}] 294.5 $core_h
-rect metal4 295.2 $tk(band) 295.8 $core_h
-via via3 295.35 [expr {$tk(band)-0.1}] 295.65 [expr {$tk(band)+0.1}]
-label_port band metal4 295.0 [expr {$core_h-3.0}] 296.0 $core_h
+foreach {net x} {iref 232.0 en 294.0 band 295.5} {
+    rect metal4 [expr {$x-0.3}] $tk($net) [expr {$x+0.3}] $core_h
+    via via3 [expr {$x-0.15}] [expr {$tk($net)-0.1}] [expr {$x+0.15}] [expr {$tk($net)+0.1}]
+    label_port $net metal4 [expr {$x-0.5}] [expr {$core_h-3.0}] [expr {$x+0.5}] $core_h
+}
 
 # Copy-leg capacitors beside the path diodes, on the vb lines
 foreach tag {lb hb} s {-1 1} {

@@ -67,3 +67,4 @@ Met while drawing the core and taking it through ``signoff run signoff/lna_core.
 - Open nets with a clean DRC: contact areas too small for one cut (a TopVia1 area 0.6 um tall at the gate-source capacitor, Via2 areas 0.16 um tall at the de-Q resistor) were written without cuts, and Magic only left feedback entries. The script now deletes its GDS when any feedback entry stands after writing.
 - LVS: the two switch-feed risers shared one x and shorted band to band_b, a 0.45 um gap split casc between the rows' plate and the cascode's, and the gate clamps' rings reached vss only through the substrate. Each was mended in metal.
 - A Tcl procedure named ``switch`` in the script replaced Tcl's own command and broke the kit's generators.
+- The PMOS generator drew the 4.125 um fingers of the buffer copy leg 4.13 um wide, with no message, and half of 4.125 um is off the 5 nm grid. The script asks for 4.13 um, so its own straps follow the drawn width. The leg is 33.04 um against 33 um in the schematic, well inside the 1% that LVS allows.

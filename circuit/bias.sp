@@ -17,7 +17,7 @@ XMpsw_m pm vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; always-on copy of the rail s
 
 * BUFFER REFERENCE LEG
 XMpsw_b pb vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; always on, as in the master leg
-XMpc_b bref pgate pb vdd sg13_lv_pmos w=33u l=2u ng=8  ; 100 uA
+XMpc_b bref pgate pb vdd sg13_lv_pmos w=33.04u l=2u ng=8  ; 100 uA, in the 4.13 um fingers that the generator draws
 XMbd bref bref vss vss sg13_lv_nmos w=4u l=0.5u  ; unit of the buffer current source
 
 * LOW-BAND COPY LEG

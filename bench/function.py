@@ -1,18 +1,38 @@
 import sys
-
 import numpy as np
 
 from bench.twoport import report, run_folder
 from measure import MeasureError, read_wrdata
 
 COMMON_PERIOD = 1.25e-9  # 2.4 GHz and 4.0 GHz both repeat every 1.25 ns
-WINDOW = 40 * COMMON_PERIOD
+GAIN_SPAN = 40 * COMMON_PERIOD
 SETTLED = 0.02
+SELECTED_MIN = 4.4e-3
+IDLE_MAX = 1e-6
 
-# Each mode's gain window, then the span that stands for its final bias
-MODES = {
-    "lb": {"tone": 2.4e9, "opens": 270e-9, "final": (320e-9, 330e-9), "current": "l.xdut.xls_lb.l1#branch"},
-    "hb": {"tone": 4.0e9, "opens": 590e-9, "final": (630e-9, 640e-9), "current": "l.xdut.xls_hb.l1#branch"},
+# EDGES OF THE DECK
+ENABLE = 30e-9
+BAND_RISE = 380e-9
+BAND_FALL = 750e-9
+STOP = 1120e-9
+
+CURRENTS = {"lb": "l.xdut.xls_lb.l1#branch", "hb": "l.xdut.xls_hb.l1#branch"}
+TONES = {"lb": 2.4e9, "hb": 4.0e9}
+
+# Settled current of each mode, 360 ns after a band change into it. A longer run at ss_cold moved
+# less than 0.1% between there and 1 us after the change.
+SETTLED_SPANS = {
+    "lb": (BAND_FALL + 360e-9, BAND_FALL + 370e-9),
+    "hb": (BAND_RISE + 360e-9, BAND_RISE + 370e-9),
+}
+
+
+# Mode and opening of each gain window. The bias settles more slowly from a cold start than after
+# a band change, so the window after power-up opens 300 ns after EN rather than 260 ns.
+WINDOWS = {
+    "enable": ("lb", ENABLE + 300e-9),
+    "rise": ("hb", BAND_RISE + 260e-9),
+    "fall": ("lb", BAND_FALL + 260e-9),
 }
 
 
@@ -31,33 +51,63 @@ def mean_between(time, values, start, stop):
     return float(np.mean(values[inside]))
 
 
-def main():
-    data = read_wrdata(run_folder() / "function.txt")
-    time = data["time"]
+def vector(data, name):
+    if name not in data:
+        raise MeasureError(f"function.txt has no column {name}")
+    return data[name]
+
+
+def evaluate(path):
+    """Figures of every window, and the list of reasons the run fails."""
+    data = read_wrdata(path)
+    time = vector(data, "time")
     step = np.diff(time)
-    if not np.allclose(step, step[0], rtol=1e-3):
-        raise MeasureError("function.txt is not on a uniform time grid, the deck must linearize")
+    if step.size == 0 or not np.allclose(step, step[0], rtol=1e-3):
+        raise MeasureError(f"{path} is not on a uniform time grid, the deck must linearize")
+    if time[-1] < STOP - 2 * step[0]:
+        raise MeasureError(f"{path} ends at {time[-1]:g} s, before the last settled span")
+    emf = vector(data, "v(emf)")
+    output = vector(data, "v(rfout)")
+    currents = {mode: vector(data, name) for mode, name in CURRENTS.items()}
+    settled = {mode: abs(mean_between(time, currents[mode], *span)) for mode, span in SETTLED_SPANS.items()}
 
-    figures, unsettled = {}, []
-    for mode, setting in MODES.items():
-        opens = setting["opens"]
-        current = data[setting["current"]]
-        at_open = mean_between(time, current, opens, opens + COMMON_PERIOD)
-        final = mean_between(time, current, *setting["final"])
-        error = abs(at_open / final - 1)
-        figures[f"settle_{mode}_pct"] = 100 * error
-        figures[f"i_{mode}_ma"] = 1000 * final
-        if error > SETTLED:
-            unsettled.append(f"{mode} input device is {100 * error:.2f}% from its final current when its window opens")
+    figures, faults = {}, []
+    for name, (mode, opens) in WINDOWS.items():
+        idle_mode = "hb" if mode == "lb" else "lb"
+        closes = opens + GAIN_SPAN
+        selected = abs(mean_between(time, currents[mode], opens, closes))
+        idle = abs(mean_between(time, currents[idle_mode], opens, closes))
+        at_open = abs(mean_between(time, currents[mode], opens, opens + COMMON_PERIOD))
+        error = abs(at_open / settled[mode] - 1) if settled[mode] > 0 else np.inf
+        frequency = TONES[mode]
+        source = tone(time, emf, frequency, opens, closes)
+        gain = 2 * abs(tone(time, output, frequency, opens, closes)) / abs(source)
 
-        emf = tone(time, data["v(emf)"], setting["tone"], opens, opens + WINDOW)
-        output = tone(time, data["v(rfout)"], setting["tone"], opens, opens + WINDOW)
-        figures[f"gain_{mode}_db"] = 20 * np.log10(2 * abs(output) / abs(emf))
+        figures[f"gain_{name}_db"] = 20 * np.log10(gain)
+        figures[f"settle_{name}_pct"] = 100 * error
+        figures[f"i_{name}_ma"] = 1e3 * selected
+        figures[f"idle_{name}_ua"] = 1e6 * idle
 
-    figures["gain_db"] = min(figures["gain_lb_db"], figures["gain_hb_db"])
-    report(figures)
-    if unsettled:
-        sys.exit("; ".join(unsettled))
+        if selected < SELECTED_MIN:
+            faults.append(f"{name}: the {mode} input device carries {1e3 * selected:.4g} mA, under {1e3 * SELECTED_MIN:g} mA")
+        if idle >= IDLE_MAX:
+            faults.append(f"{name}: the idle {idle_mode} input device carries {1e6 * idle:.4g} uA, not under {1e6 * IDLE_MAX:g} uA")
+        if not error <= SETTLED:
+            faults.append(f"{name}: the {mode} input device is {100 * error:.2f}% from its settled current when the window opens")
+
+    figures["gain_db"] = min(figures[f"gain_{name}_db"] for name in WINDOWS)
+    return figures, faults
+
+
+def main():
+    try:
+        figures, faults = evaluate(run_folder() / "function.txt")
+    except MeasureError as reason:
+        sys.exit(f"function: {reason}")
+    faults += [f"{name} is not finite" for name, value in figures.items() if not np.isfinite(value)]
+    report({name: value for name, value in figures.items() if np.isfinite(value)})
+    if faults:
+        sys.exit("function: " + "; ".join(faults))
 
 
 if __name__ == "__main__":

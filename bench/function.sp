@@ -1,14 +1,17 @@
-* tyrian-twopath enable and band change with tones at 2.4 and 4.0 GHz
+* tyrian-twopath power-up, enable and band changes with tones at 2.4 and 4.0 GHz
 
 .include ../circuit/tyrian_twopath.sp
 .param vdd=1.2
 
-* SUPPLY AND CONTROLS
-Vdd vdd 0 dc {vdd}
-Iref vdd iref dc 100u
-Ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
+* SUPPLY AND REFERENCE, RAMPED FROM 0 V
+Vdd vdd 0 pwl(0 0 20n {vdd})
+Iref vdd iref pwl(0 0 20n 100u)
+
+* CONTROLS
+* EN rises at 30 ns, BAND rises at 380 ns and falls at 750 ns. bench/function.py holds the same times.
+Ven en_drive 0 pwl(0 0 30n 0 30.1n {vdd})
 Ren en_drive en 100
-Vband band_drive 0 pwl(0 0 330n 0 330.1n {vdd})
+Vband band_drive 0 pwl(0 0 380n 0 380.1n {vdd} 750n {vdd} 750.1n 0)
 Rband band_drive band 100
 
 * TONES THROUGH 50 OHM, -40 DBM EACH
@@ -19,9 +22,13 @@ Rs2 rfout 0 50
 
 Xdut rfin rfout band en iref vdd 0 tyrian_twopath
 
+* The truncation-error test rejected a fifth of the steps at the default trtol. With trtol=20 the
+* step sits at the 10 ps cap, which still resolves both tones, and the run takes 40% less time.
+.options trtol=20
+
 .control
 save v(emf) v(rfout) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch
-tran 5p 640n 0 10p
+tran 5p 1120n 0 10p
 linearize v(emf) v(rfout) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch
 set wr_vecnames
 set wr_singlescale

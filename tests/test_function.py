@@ -1,0 +1,122 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import function
+from measure import MeasureError
+
+STEP = 25e-12
+LB_GAIN_DB = 13.0
+HB_GAIN_DB = 11.0
+REJECTED_DB = -6.0
+LB_AMPS = 4.75e-3
+HB_AMPS = 4.6e-3
+LEAKAGE = 5e-9
+
+
+def settling(time, edges, final, tau):
+    """Current of one input device: zero until its mode begins, then an exponential approach."""
+    current = np.full_like(time, LEAKAGE)
+    for start, stop in edges:
+        inside = (time >= start) & (time < stop)
+        current[inside] = final * (1 - np.exp(-(time[inside] - start) / tau))
+    return current
+
+
+def write_run(folder, tau=40e-9, stuck_band=False, lb_amps=LB_AMPS, name="function.txt"):
+    time = np.arange(0, function.STOP + STEP / 2, STEP)
+    lb_spans = [(function.ENABLE, function.BAND_RISE), (function.BAND_FALL, np.inf)]
+    hb_spans = [(function.BAND_RISE, function.BAND_FALL)]
+    if stuck_band:
+        lb_spans, hb_spans = [(function.ENABLE, np.inf)], []
+    lb = settling(time, lb_spans, lb_amps, tau)
+    hb = settling(time, hb_spans, HB_AMPS, tau)
+
+    # Each mode passes its own tone and rejects the other
+    amplitude = 6.3e-3
+    emf = amplitude * np.sin(2 * np.pi * 2.4e9 * time) + amplitude * np.sin(2 * np.pi * 4.0e9 * time + 0.3)
+    high_band = np.zeros_like(time, dtype=bool)
+    for start, stop in hb_spans:
+        high_band |= (time >= start) & (time < stop)
+    gain_24 = np.where(high_band, 10 ** (REJECTED_DB / 20), 10 ** (LB_GAIN_DB / 20)) / 2
+    gain_40 = np.where(high_band, 10 ** (HB_GAIN_DB / 20), 10 ** (REJECTED_DB / 20)) / 2
+    output = (gain_24 * amplitude * np.sin(2 * np.pi * 2.4e9 * time - 1.1)
+              + gain_40 * amplitude * np.sin(2 * np.pi * 4.0e9 * time + 0.3 - 2.0) + 0.01)
+
+    path = folder / name
+    header = " ".join(["time", "v(emf)", "v(rfout)", function.CURRENTS["lb"], function.CURRENTS["hb"]])
+    np.savetxt(path, np.column_stack([time, emf, output, lb, hb]), header=header, comments="", fmt="%.12e")
+    return path
+
+
+def test_known_gain_and_currents(tmp_path):
+    figures, faults = function.evaluate(write_run(tmp_path))
+
+    assert faults == []
+    assert figures["gain_enable_db"] == pytest.approx(LB_GAIN_DB, abs=0.1)
+    assert figures["gain_fall_db"] == pytest.approx(LB_GAIN_DB, abs=0.1)
+    assert figures["gain_rise_db"] == pytest.approx(HB_GAIN_DB, abs=0.1)
+    assert figures["gain_db"] == pytest.approx(HB_GAIN_DB, abs=0.1)
+    assert figures["i_enable_ma"] == pytest.approx(1e3 * LB_AMPS, rel=1e-3)
+    assert figures["i_rise_ma"] == pytest.approx(1e3 * HB_AMPS, rel=1e-3)
+    assert figures["idle_rise_ua"] == pytest.approx(1e6 * LEAKAGE, rel=1e-6)
+    assert figures["settle_fall_pct"] < 0.2
+
+
+def test_stuck_band_fails(tmp_path):
+    figures, faults = function.evaluate(write_run(tmp_path, stuck_band=True))
+
+    assert any("rise: the hb input device carries" in fault for fault in faults)
+    assert any("rise: the idle lb input device" in fault for fault in faults)
+
+
+def test_weak_selected_device_fails(tmp_path):
+    _, faults = function.evaluate(write_run(tmp_path, lb_amps=4.0e-3))
+
+    assert any(fault.startswith("enable: the lb input device carries") and "under 4.4 mA" in fault for fault in faults)
+
+
+def test_unsettled_current_fails(tmp_path):
+    figures, faults = function.evaluate(write_run(tmp_path, tau=100e-9))
+
+    assert figures["settle_enable_pct"] > 2
+    assert any("enable: the lb input device is" in fault for fault in faults)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        function.evaluate(tmp_path / "function.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = write_run(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[5000] = lines[5000].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines))
+
+    with pytest.raises(MeasureError, match="non-numeric"):
+        function.evaluate(path)
+
+
+def test_short_run_fails(tmp_path):
+    path = write_run(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]))
+
+    with pytest.raises(MeasureError, match="before the last settled span"):
+        function.evaluate(path)
+
+
+@pytest.mark.parametrize("stuck_band, status", [(False, 0), (True, 1)])
+def test_post_step_exit_status(tmp_path, stuck_band, status):
+    write_run(tmp_path, stuck_band=stuck_band)
+    root = Path(function.__file__).resolve().parents[1]
+    result = subprocess.run([sys.executable, "-m", "bench.function"], cwd=root, capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+
+    assert result.returncode == status, result.stderr
+    assert "gain_db = " in result.stdout

@@ -8,7 +8,9 @@ CORNERS := build/signoff/tyrian_twopath.sim.lowband+highband
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all check test signoff plots crossings clean layout layout-plot
+IIP3_RUNS := build/signoff/tyrian_twopath_iip3.sim.iip3/spec
+
+.PHONY: all check test signoff plots crossings iip3 clean layout layout-plot
 
 # Every bench at the typical corner, with the results table
 all:
@@ -59,3 +61,8 @@ crossings:
 	signoff sim bench/crossings.toml lowband highband ringdown function --corner ff_wcs,ff_hot_low
 	signoff sim bench/crossings.toml power --corner ff_hot_low
 	signoff sim bench/crossings.toml power --corner ff_wcs --at vdd=1.2
+
+# Two-tone IIP3 on the transistors, outside the sign-off
+iip3:
+	signoff sim bench/iip3.toml iip3 --corner tt,ss_cold
+	python3 doc/iip3_plot.py $(IIP3_RUNS) doc/plots/iip3.png

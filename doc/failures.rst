@@ -50,6 +50,17 @@ Over the 16 mismatch samples of the power row, the input device current has a si
 - Attempt 2 (outside CI, not kept): a four times larger reference and master diode, which cut the high-band sigma to 3.6% but would halve the buffer current source ratio.
 - Status: open against the plan's budget, which is no limit of the specification. The power row holds, with 11.45 mW in the worst sample against 12 mW.
 
+Function bench passed with BAND stuck low
+-----------------------------------------
+
+With BAND held at 0 V, the earlier function bench gave a lesser gain of 10.8 dB at ss_hot and passed, because each path amplifies the other band's tone by about 12 dB. Its settling check then compared the idle device's 11 nA leakage with itself. The same bench took its final current from the 10 ns before the next edge. At ss_cold that span read 4.720 mA against a settled 4.749 mA, so the low-band window opened 1.75% from the settled current and not at the 1.14% printed.
+
+- Cause: the bench judged the gain and a relative settling error only, and its reference was still moving.
+- Fix: in every window the selected input device must carry at least 4.4 mA and the idle one less than 1 uA, and the settled current of a mode is taken 360 ns after a BAND change into it. The bench now also powers up from 0 V and changes BAND from high to low.
+- Check: a copy of the deck with ``Vband`` held at 0 V was run once at ss_hot on the schematic with the repaired mirror, outside CI, with ``signoff sim`` of a scratch configuration. The high-band window read 11.03 dB of gain, which the 8 dB row alone would pass, and the post step exited with 1 and printed:
+
+  ``function: rise: the hb input device carries 1.212e-05 mA, under 4.4 mA; rise: the idle lb input device carries 5004 uA, not under 1 uA; rise: the hb input device is 2.15% from its settled current when the window opens``
+
 Bench faults
 ------------
 

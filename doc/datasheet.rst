@@ -112,7 +112,58 @@ ss_bcs is ss at 1.08 V and 85 C with bcs passives, ff_wcs is ff at 1.32 V and -4
 Mode changes
 ------------
 
-The ``function`` bench raises EN at 10 ns and BAND at 330 ns with 100 ps edges through 100 ohm, while tones at 2.4 and 4.0 GHz (-40 dBm each) drive ``rfin`` through 50 ohm. Each gain window opens 260 ns after its edge. At that moment the input device current is within 1.14% of its final value at ss_cold, the slowest corner, against the bench's own 2% bound.
+The ``function`` bench starts with every node at 0 V. It ramps vdd and the 100 uA reference up in 20 ns, raises EN at 30 ns, raises BAND at 380 ns and lowers it again at 750 ns. EN and BAND have 100 ps edges through 100 ohm, and tones at 2.4 and 4.0 GHz (-40 dBm each) drive ``rfin`` through 50 ohm all the time. The gain of each mode is read at its own tone in a 50 ns window.
+
+=========  =========  ==================  =======
+Window     Mode       Opens               Tone
+=========  =========  ==================  =======
+enable     low band   300 ns after EN     2.4 GHz
+rise       high band  260 ns after BAND   4.0 GHz
+fall       low band   260 ns after BAND   2.4 GHz
+=========  =========  ==================  =======
+
+A run fails unless, in every window, the selected input device carries at least 4.4 mA, the idle one less than 1 uA, and the selected current is within 2% of its settled value when the window opens. The settled value of a mode is the mean over 360 to 370 ns after the BAND change into it. In a longer run at ss_cold without tones, with 1 us in each mode, the current moved by less than 0.1% after that span. The figure of the rows is the least gain of the three windows.
+
+The window after power-up opens 40 ns later than the others, because the bias settles more slowly from a cold start. In that longer run the low-band input device was 1.51% short of its settled current 260 ns after EN and 0.57% short at 300 ns, against about 1.1% 260 ns after either BAND edge.
+
+From ``signoff sim signoff/tyrian_twopath.toml function`` at each corner, schematic.
+
+=====================================  ======  =======  ======  =======
+Figure                                 tt      ss_cold  ss_hot  ff_cold
+=====================================  ======  =======  ======  =======
+Gain, enable window (dB)               13.57   13.61    12.15   14.69
+Gain, rise window (dB)                 15.40   15.64    14.17   16.26
+Gain, fall window (dB)                 13.59   13.75    12.19   14.70
+Settling error, enable window (%)      0.01    0.48     0.05    0.00
+Settling error, rise window (%)        0.02    0.96     0.11    0.00
+Settling error, fall window (%)        0.03    0.98     0.12    0.00
+Selected device, enable window (mA)    5.50    4.98     5.00    6.05
+Selected device, rise window (mA)      5.51    4.96     5.02    6.05
+Selected device, fall window (mA)      5.50    4.97     5.00    6.05
+Idle device, greatest (nA)             10.7    0.11     12.1    2.3
+=====================================  ======  =======  ======  =======
+
+The bench takes 4 to 5 minutes of CPU time a corner, 4.3 minutes at ss_cold.
+
+Linearity
+---------
+
+The ``iip3`` bench drives two equal tones at 2.40 and 2.42 GHz through the 50 ohm source in low-band mode, at six levels from -50 to -25 dBm a tone. Each level is a separate transient from the operating point with 5 ps steps. The fundamentals and the third-order products at 2.38 and 2.44 GHz are read at ``rfout`` by a DFT over one 50 ns beat period, which starts 15 ns after the tones. Each figure is the mean power of its two tones. IIP3 is the input level plus half the distance between fundamental and products, referred to the available power of the source. It is read at -40 dBm a tone, where the products still rise 3 dB per dB.
+
+From ``make iip3``, schematic. The row iip3_lb is judged from the model once it is built, and this bench stands beside it outside the sign-off.
+
+=====================================  ======  =======
+Figure                                 tt      ss_cold
+=====================================  ======  =======
+Gain at -50 dBm a tone (dB)            13.61   13.81
+IIP3 at -40 dBm a tone (dBm)           -9.01   -10.42
+IM3 slope, -50 to -35 dBm (dB/dB)      3.01    3.02
+IIP3 read at -25 dBm a tone (dBm)      -9.60   -11.68
+=====================================  ======  =======
+
+At ss_cold the intercept is 0.42 dB short of the -10 dBm of the specification. Above -35 dBm a tone the reading falls. At -25 dBm the two-tone output peaks near 0.15 V, about what the follower's 3 mA can pull down into 50 ohm. The bench takes about 3 minutes of CPU time a corner.
+
+.. image:: plots/iip3.png
 
 Stability
 ---------
@@ -122,5 +173,5 @@ The ``ringdown`` bench kicks both ports with a 10 ps, 20 mV pulse and compares t
 Not yet measured
 ----------------
 
-- IIP3 and the model's NF agreement wait for the two-port model.
+- The IIP3 row and the model's NF agreement wait for the two-port model.
 - Only the low-band S21 at 2.4 GHz has been measured on the extracted core (under Layout in the README). Every other figure still comes from the schematic.

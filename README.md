@@ -43,6 +43,8 @@ Every figure below comes from the schematic of `lna_core` with estimated wire lo
 | IIP3 at 2.4 GHz, from the model | at least -10 dBm | not measured | model not built |
 | Model NF against transistors | at most 0.5 dB | not measured | model not built |
 
+The IIP3 row waits for the model. On the transistors, the two-tone transient of `make iip3` reads -9.01 dBm at tt and -10.42 dBm at ss_cold, which misses the limit.
+
 The stretch goals are printed and gate nothing. NF at 2.4 GHz is 2.39 dB at tt and misses the 2.8 dB stretch at ss_hot. S11 meets -10 dB in the low band and reaches -8.8 dB in the high band. `doc/datasheet.rst` holds the curves, the figures of every corner and the noise contributors.
 
 ## Layout
@@ -95,6 +97,7 @@ The project needs these tools, which the platform provides:
 | `make layout-plot` | Redraws `doc/plots/layout.png` from the drawn core |
 | `make plots` | Runs both band benches at the four corners and redraws `doc/plots` |
 | `make crossings` | Runs the benches at the process and passive crossings, outside the sign-off |
+| `make iip3` | Runs the two-tone IIP3 bench at tt and ss_cold, outside the sign-off, and redraws `doc/plots/iip3.png` |
 
 ## Layout of the repository
 

@@ -18,7 +18,7 @@ SLOPE_TOLERANCE = 0.3
 LEVEL_TOLERANCE_DB = 0.1
 SOURCE_OHMS = 50
 LOAD_OHMS = 50
-RESAMPLE = 1e-12
+RESAMPLE_STEP = 1e-12
 
 
 def level_file(folder, level):
@@ -39,7 +39,7 @@ def phasors(time, values, frequencies, start, stop):
     if np.count_nonzero(inside) < 1000:
         raise MeasureError(f"only {np.count_nonzero(inside)} time points between {start:g} and {stop:g} s")
 
-    count = int(round((stop - start) / RESAMPLE))
+    count = int(round((stop - start) / RESAMPLE_STEP))
     grid = start + (stop - start) * np.arange(count) / count
     samples = CubicSpline(time, values)(grid)
     return [2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid)) for frequency in frequencies]

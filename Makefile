@@ -63,7 +63,8 @@ crossings:
 	signoff sim bench/crossings.toml power --corner ff_wcs --at vdd=1.2
 
 # Two-tone IIP3 on the transistors, outside the sign-off
-# The plot is drawn from a run whose row missed too, and the target still fails then.
+# It simulates the schematic, since on the extracted core the first level alone took 170 s, seven
+# times as long. The plot is drawn from a run whose row missed too, and the target still fails then.
 iip3:
-	signoff sim bench/iip3.toml iip3 --corner tt,ss_cold; status=$$?; \
+	signoff sim bench/iip3.toml iip3 --corner tt,ss_cold --schematic; status=$$?; \
 	python3 doc/iip3_plot.py $(IIP3_RUNS) doc/plots/iip3.png && exit $$status

@@ -19,8 +19,8 @@ STOP = 1120e-9
 CURRENTS = {"lb": "l.xdut.xls_lb.l1#branch", "hb": "l.xdut.xls_hb.l1#branch"}
 TONES = {"lb": 2.4e9, "hb": 4.0e9}
 
-# Settled current of each mode, 360 ns after a band change into it. A longer run at ss_cold moved
-# less than 0.1% between there and 1 us after the change.
+# Settled current of each mode, 360 ns after a band change into it. In a longer run at ss_cold the
+# current moved by at most 0.12% between there and 1 us after the change.
 SETTLED_SPANS = {
     "lb": (BAND_FALL + 360e-9, BAND_FALL + 370e-9),
     "hb": (BAND_RISE + 360e-9, BAND_RISE + 370e-9),

@@ -122,46 +122,46 @@ rise       high band  260 ns after BAND   4.0 GHz
 fall       low band   260 ns after BAND   2.4 GHz
 =========  =========  ==================  =======
 
-A run fails unless, in every window, the selected input device carries at least 4.4 mA, the idle one less than 1 uA, and the selected current is within 2% of its settled value when the window opens. The settled value of a mode is the mean over 360 to 370 ns after the BAND change into it. In a longer run at ss_cold without tones, with 1 us in each mode, the current moved by less than 0.1% after that span. The figure of the rows is the least gain of the three windows.
+A run fails unless, in every window, the selected input device carries at least 4.4 mA, the idle one less than 1 uA, and the selected current is within 2% of its settled value when the window opens. The settled value of a mode is the mean over 360 to 370 ns after the BAND change into it. In a longer run at ss_cold without tones, with 1 us in each mode, the current moved by at most 0.12% after that span. The figure of the rows is the least gain of the three windows.
 
-The window after power-up opens 40 ns later than the others, because the bias settles more slowly from a cold start. In that longer run the low-band input device was 1.51% short of its settled current 260 ns after EN and 0.57% short at 300 ns, against about 1.1% 260 ns after either BAND edge.
+The window after power-up opens 40 ns later than the others, because the bias settles more slowly from a cold start. In that longer run the low-band input device was 2.15% short of its settled current 260 ns after EN and 0.83% short at 300 ns, against 1.0 to 1.3% 260 ns after a BAND edge.
 
-From ``signoff sim signoff/tyrian_twopath.toml function`` at each corner, schematic.
+From ``signoff sim signoff/tyrian_twopath.toml function --schematic`` at each corner.
 
 =====================================  ======  =======  ======  =======
 Figure                                 tt      ss_cold  ss_hot  ff_cold
 =====================================  ======  =======  ======  =======
-Gain, enable window (dB)               13.57   13.61    12.15   14.69
-Gain, rise window (dB)                 15.40   15.64    14.17   16.26
-Gain, fall window (dB)                 13.59   13.75    12.19   14.70
-Settling error, enable window (%)      0.01    0.48     0.05    0.00
-Settling error, rise window (%)        0.02    0.96     0.11    0.00
-Settling error, fall window (%)        0.03    0.98     0.12    0.00
-Selected device, enable window (mA)    5.50    4.98     5.00    6.05
-Selected device, rise window (mA)      5.51    4.96     5.02    6.05
-Selected device, fall window (mA)      5.50    4.97     5.00    6.05
-Idle device, greatest (nA)             10.7    0.11     12.1    2.3
+Gain, enable window (dB)               12.95   12.93    11.52   14.15
+Gain, rise window (dB)                 15.82   16.15    14.76   16.59
+Gain, fall window (dB)                 12.97   13.09    11.56   14.16
+Settling error, enable window (%)      0.02    0.72     0.09    0.00
+Settling error, rise window (%)        0.02    0.95     0.11    0.00
+Settling error, fall window (%)        0.04    1.15     0.14    0.00
+Selected device, enable window (mA)    5.41    4.89     4.93    5.95
+Selected device, rise window (mA)      5.42    4.88     4.94    5.95
+Selected device, fall window (mA)      5.40    4.88     4.92    5.95
+Idle device, greatest (nA)             10.9    0.21     12.2    2.4
 =====================================  ======  =======  ======  =======
 
-The bench takes 4 to 5 minutes of CPU time a corner, 4.3 minutes at ss_cold.
+The bench takes about 4 minutes of CPU time a corner, 4.3 minutes at ss_cold.
 
 Linearity
 ---------
 
 The ``iip3`` bench drives two equal tones at 2.40 and 2.42 GHz through the 50 ohm source in low-band mode, at six levels from -50 to -25 dBm a tone. Each level is a separate transient from the operating point with 5 ps steps. The fundamentals and the third-order products at 2.38 and 2.44 GHz are read at ``rfout`` by a DFT over one 50 ns beat period, which starts 15 ns after the tones. Each figure is the mean power of its two tones. IIP3 is the input level plus half the distance between fundamental and products, referred to the available power of the source. It is read at -40 dBm a tone, where the products still rise 3 dB per dB.
 
-From ``make iip3``, schematic. The row iip3_lb is judged from the model once it is built, and this bench stands beside it outside the sign-off.
+From ``make iip3``, which simulates the schematic. The row iip3_lb is judged from the model once it is built, and this bench stands beside it outside the sign-off.
 
 =====================================  ======  =======
 Figure                                 tt      ss_cold
 =====================================  ======  =======
-Gain at -50 dBm a tone (dB)            13.61   13.81
-IIP3 at -40 dBm a tone (dBm)           -9.01   -10.42
-IM3 slope, -50 to -35 dBm (dB/dB)      3.01    3.02
-IIP3 read at -25 dBm a tone (dBm)      -9.60   -11.68
+Gain at -50 dBm a tone (dB)            12.99   13.15
+IIP3 at -40 dBm a tone (dBm)           -7.15   -8.66
+IM3 slope, -50 to -35 dBm (dB/dB)      3.01    3.01
+IIP3 read at -25 dBm a tone (dBm)      -7.67   -9.74
 =====================================  ======  =======
 
-At ss_cold the intercept is 0.42 dB short of the -10 dBm of the specification. Above -35 dBm a tone the reading falls. At -25 dBm the two-tone output peaks near 0.15 V, about what the follower's 3 mA can pull down into 50 ohm. The bench takes about 3 minutes of CPU time a corner.
+At ss_cold the intercept is 1.34 dB above the -10 dBm of the specification. Above -35 dBm a tone the reading falls. At -25 dBm the two-tone output peaks near 0.15 V, close to the 0.165 V that the follower's 3.3 mA can pull down into 50 ohm. The bench takes about 3 minutes of CPU time a corner.
 
 .. image:: plots/iip3.png
 

@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - high
      - C_blk of 5 pF and a 4.3 kohm rhigh feed. The function bench powers up from 0 V and changes BAND both ways. It waits 300 ns after EN and 260 ns after each BAND edge, and fails unless the selected input device carries at least 4.4 mA within 2% of its settled value and the idle one less than 1 uA.
      - Row function at every corner.
-     - met, 0.98% at ss_cold
+     - met, 1.15% at ss_cold
    * - 5
      - Switch junctions and the idle path were left out of the high-band match, so S11 at 3 GHz fell to -6.2 dB at ff_cold.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - medium
      - The model cascades the buffer's coefficients.
      - Row iip3_lb and the two-tone transient.
-     - open, the model is not built. The two-tone transient reads -10.42 dBm at ss_cold
+     - open, the model is not built. The two-tone transient reads -8.66 dBm at ss_cold on the schematic
    * - 10
      - An oscillation near 16 GHz at the buffer gate passes every row, because K stops at 10 GHz, the 30 GHz sweep was only printed, and ``.ac`` linearises an unstable circuit.
      - high

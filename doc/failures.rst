@@ -57,9 +57,9 @@ With BAND held at 0 V, the earlier function bench gave a lesser gain of 10.8 dB 
 
 - Cause: the bench judged the gain and a relative settling error only, and its reference was still moving.
 - Fix: in every window the selected input device must carry at least 4.4 mA and the idle one less than 1 uA, and the settled current of a mode is taken 360 ns after a BAND change into it. The bench now also powers up from 0 V and changes BAND from high to low.
-- Check: a copy of the deck with ``Vband`` held at 0 V was run once at ss_hot on the schematic with the repaired mirror, outside CI, with ``signoff sim`` of a scratch configuration. The high-band window read 11.03 dB of gain, which the 8 dB row alone would pass, and the post step exited with 1 and printed:
+- Check: a copy of the deck with ``Vband`` held at 0 V was run once at ss_hot on the current schematic, outside CI, with ``signoff sim --schematic`` of a scratch configuration. The high-band window read 10.10 dB of gain, which the 8 dB row alone would pass, and the post step exited with 1 and printed:
 
-  ``function: rise: the hb input device carries 1.212e-05 mA, under 4.4 mA; rise: the idle lb input device carries 5004 uA, not under 1 uA; rise: the hb input device is 2.15% from its settled current when the window opens``
+  ``function: rise: the hb input device carries 1.222e-05 mA, under 4.4 mA; rise: the idle lb input device carries 4928 uA, not under 1 uA; rise: the hb input device is 2.08% from its settled current when the window opens``
 
 Bench faults
 ------------

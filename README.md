@@ -43,7 +43,7 @@ Every figure below comes from the schematic of `lna_core` with estimated wire lo
 | IIP3 at 2.4 GHz, from the model | at least -10 dBm | not measured | model not built |
 | Model NF against transistors | at most 0.5 dB | not measured | model not built |
 
-The IIP3 row waits for the model. On the transistors, the two-tone transient of `make iip3` reads -9.01 dBm at tt and -10.42 dBm at ss_cold, which misses the limit.
+The IIP3 row waits for the model. On the schematic's transistors, the two-tone transient of the iip3 bench reads -7.15 dBm at tt and -8.66 dBm at ss_cold.
 
 The stretch goals are printed and gate nothing. NF at 2.4 GHz is 2.39 dB at tt and misses the 2.8 dB stretch at ss_hot. S11 meets -10 dB in the low band and reaches -8.8 dB in the high band. `doc/datasheet.rst` holds the curves, the figures of every corner and the noise contributors.
 

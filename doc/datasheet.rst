@@ -143,7 +143,7 @@ Selected device, fall window (mA)      5.40    4.88     4.92    5.95
 Idle device, greatest (nA)             10.9    0.21     12.2    2.4
 =====================================  ======  =======  ======  =======
 
-The bench takes about 4 minutes of CPU time a corner, 4.3 minutes at ss_cold.
+The bench takes about 4 minutes of CPU time a corner on the schematic, 4.3 minutes at ss_cold. On the extracted core a run at ss_cold did not finish within the bench's 15 minutes.
 
 Linearity
 ---------

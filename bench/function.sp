@@ -15,20 +15,22 @@ Vband band_drive 0 pwl(0 0 380n 0 380.1n {vdd} 750n {vdd} 750.1n 0)
 Rband band_drive band 100
 
 * TONES THROUGH 50 OHM, -40 DBM EACH
-Vt1 tone 0 sin(0 6.3m 2.4g)
-Vt2 emf tone sin(0 6.3m 4g)
+* The tones run in bursts from 6 ns before each gain window until it closes, so that the bias
+* settles at long steps in between. The windows open at 330, 640 and 1010 ns, as in bench/function.py.
+Vburst burst 0 pwl(0 0 324n 0 325n 1 380n 1 381n 0 634n 0 635n 1 690n 1 691n 0 1004n 0 1005n 1 1060n 1 1061n 0)
+Btones emf 0 v = v(burst) * 6.3m * (sin(2 * pi * 2.4g * time) + sin(2 * pi * 4g * time))
 Rs1 emf rfin 50
 Rs2 rfout 0 50
 
 Xdut rfin rfout band en iref vdd 0 tyrian_twopath
 
-* The truncation-error test rejected a fifth of the steps at the default trtol. With trtol=20 the
-* step sits at the 10 ps cap, which still resolves both tones, and the run takes 40% less time.
+* The truncation-error test sets the step, up to 1 ns between the bursts. Against a 10 ps cap the
+* gains read 0.05 dB low at 2.4 GHz and 0.17 dB low at 4.0 GHz, in a fifth of the time.
 .options trtol=20
 
 .control
 save v(emf) v(rfout) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch
-tran 5p 1120n 0 10p
+tran 5p 1120n 0 1n
 linearize v(emf) v(rfout) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch
 set wr_vecnames
 set wr_singlescale

@@ -48,7 +48,26 @@ Over the 16 mismatch samples of the power row, the input device current has a si
 
 - Attempt 1: two-finger path diodes (ratio 1:20) and 1 um PMOS legs. Sigma became 4.5% in both bands, at 0.14 mA more bias current.
 - Attempt 2 (outside CI, not kept): a four times larger reference and master diode, which cut the high-band sigma to 3.6% but would halve the buffer current source ratio.
-- Status: open against the plan's budget, which is no limit of the specification. The power row holds, with 11.45 mW in the worst sample against 12 mW.
+- With 16 samples at ss_cold the high-band path fell to 4.14 mA, under the 4.4 mA floor of its own row, which was sampled only at tt. Both mirror rows now carry 16 samples at every corner.
+- Cause, from the kit's mismatch model: every instance draws its own length with a 2 nm sigma, whatever its area, and its threshold with 3.9 mV um over the root of its area. At 0.13 um a 2 nm change moves the current about 1.2%. The path diode (2.1 um2) then carries about 3% from its threshold alone, and the 2 um2 reference and master diodes about 2% each.
+- Attempt 3 (kept): reference and master diodes of 16 um by 2 um, PMOS legs at 2 um, the buffer source on its own copy leg, and each path diode as two repeated one-finger instances. Sigma fell to 3.6 to 4% at tt and ss_cold (``signoff sim ... power --samples 16``), and the copy ratio was trimmed so that the 80 samples of the five corners span 4.57 to 6.36 mA.
+- Status: open against the plan's budget, which is no limit of the specification. What remains is mostly the path diode's own threshold, which only a larger diode, and so more copy-leg current, would reduce. The mirror and power rows hold.
+
+Low-band IIP3 after the NF and mirror repairs
+---------------------------------------------
+
+A two-tone transient at ss_cold (2.40 and 2.42 GHz, -40 dBm a tone) read -9.77 dBm on the first cut and -10.48 dBm after the wider low-band switch and the mirror repair had raised the gain.
+
+- Cause: the output intercept stayed near +3 dBm while the gain rose. Probes at ss_cold showed a worse ratio of fundamental to third-order product at ``drain`` (53 dB) than in the load current (60 dB), so the buffer side adds its own products, and 17% more follower current bought 0.8 dB.
+- Tried and not kept: a 240 um low-band device with a larger Cex. It bought IIP3 only by losing as much gain, and S21 at ss_bcs fell to 10.0 dB.
+- Fix: a 200 um follower at 3.3 mA, a 17 um low-band Cex and a 5.2 nH gate coil. The same scratch two-tone read -8.97 dBm at ss_cold. ``make iip3`` on the schematic now gives -8.66 dBm at ss_cold and -7.15 dBm at tt. The follower current was paid for by running the master leg at 50 uA and trimming the copy ratio, and the power row reads 11.60 mW in its worst sample.
+
+Transient benches on the extracted core
+---------------------------------------
+
+The extracted core holds one device per finger (364 devices, the RF cells on the kit's non-quasi-static model) and 293 capacitors. A 20 ns transient of the function bench took 2072 time points and 38.5 s, about 18 ms a point, 70% of it in device evaluation. At the 10 ps step cap the function bench ran over 14 CPU minutes a corner, and the power bench's 2 us transient would have cost about 45 s for each of its 80 samples.
+
+- Fix: the power bench takes each mode from an operating point, which agreed with the transient within 0.03% at tt, and keeps a short transient for the disabled current. The function bench sends its tones in bursts that start 6 ns before each gain window, and lets the truncation-error test set the step, up to 1 ns between bursts.
 
 Function bench passed with BAND stuck low
 -----------------------------------------
@@ -78,4 +97,4 @@ Met while drawing the core and taking it through ``signoff run signoff/lna_core.
 - Open nets with a clean DRC: contact areas too small for one cut (a TopVia1 area 0.6 um tall at the gate-source capacitor, Via2 areas 0.16 um tall at the de-Q resistor) were written without cuts, and Magic only left feedback entries. The script now deletes its GDS when any feedback entry stands after writing.
 - LVS: the two switch-feed risers shared one x and shorted band to band_b, a 0.45 um gap split casc between the rows' plate and the cascode's, and the gate clamps' rings reached vss only through the substrate. Each was mended in metal.
 - A Tcl procedure named ``switch`` in the script replaced Tcl's own command and broke the kit's generators.
-- The PMOS generator drew the 4.125 um fingers of the buffer copy leg 4.13 um wide, with no message, and half of 4.125 um is off the 5 nm grid. The script asks for 4.13 um, so its own straps follow the drawn width. The leg is 33.04 um against 33 um in the schematic, well inside the 1% that LVS allows.
+- The PMOS generator drew the 4.125 um fingers of the buffer copy leg 4.13 um wide, with no message, and half of 4.125 um is off the 5 nm grid. The script asks for 4.13 um, so its own straps follow the drawn width. The schematic now gives the leg the drawn 33.04 um.

@@ -12,7 +12,7 @@ XMoff iref en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low takes every mirror d
 
 * MASTER LEG
 XMm pgate iref vss vss sg13_lv_nmos w=8u l=2u ng=2  ; 50 uA, half the reference, saves power
-XMpd pgate pgate pm vdd sg13_lv_pmos w=16.4u l=2u ng=4  ; long, so the copies hold their ratio at low Vsd
+XMpd pgate pgate pm vdd sg13_lv_pmos w=16.8u l=2u ng=4  ; long, so the copies hold their ratio at low Vsd
 XMpsw_m pm vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; always-on copy of the rail switch at the copy legs' density, so its drop cancels
 
 * BUFFER REFERENCE LEG
@@ -22,7 +22,7 @@ XMbd bref bref vss vss sg13_lv_nmos w=4u l=0.5u  ; unit of the buffer current so
 
 * LOW-BAND COPY LEG
 XMpsw_lb pl band vdd vdd sg13_lv_pmos w=22u l=0.13u ng=4  ; rail switch, on for BAND low, same density as the master copy
-XMpc_lb vb_lb pgate pl vdd sg13_lv_pmos w=92u l=2u ng=23  ; 5.6 times the master leg, centres the path current over the corners
+XMpc_lb vb_lb pgate pl vdd sg13_lv_pmos w=92u l=2u ng=23  ; 5.5 times the master leg, centres the path current over the corners
 XMrc_lb vb_lb vdd dl vss sg13_lv_nmos w=6u l=0.13u  ; replica cascode, holds the diode at the input device's Vds
 XMd_lb dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; 1:20 of the low-band input device, two of its fingers
 XMd_lb2 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; repeated, each finger draws its own length

@@ -25,9 +25,9 @@ set bd_w 4.0         ;# buffer reference diode
 set bd_l 0.5
 set pc_w 4.0         ;# PMOS copy legs
 set pc_l 2.0
-set pd_w 4.1         ;# PMOS master diode
+set pd_w 4.2         ;# PMOS master diode
 set pd_nf 4
-set pcb_w 4.13       ;# buffer copy leg, 4.125 in the schematic, which the generator rounds up
+set pcb_w 4.13       ;# buffer copy leg
 set pcb_nf 8
 set pclb_nf 23
 set pchb_nf 24

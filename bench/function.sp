@@ -24,8 +24,8 @@ Rs2 rfout 0 50
 
 Xdut rfin rfout band en iref vdd 0 tyrian_twopath
 
-* The truncation-error test sets the step, up to 1 ns between the bursts. Against a 10 ps cap the
-* gains read 0.05 dB low at 2.4 GHz and 0.17 dB low at 4.0 GHz, in a fifth of the time.
+* The truncation-error test sets the step, up to 1 ns between the bursts. Against a 5 ps cap the
+* gains read 0.06 dB low at 2.4 GHz and 0.28 dB low at 4.0 GHz, in a fifth of the time.
 .options trtol=20
 
 .control

@@ -83,3 +83,67 @@ The plan was reviewed before design by reviewers who had no part in it and read 
 One fix offered for finding 2 was not taken. Giving each path its own cascode would halve the capacitance on the shared node, but the specification calls for one shared cascode. The cascode is kept at 120 um instead, about a third of either input device.
 
 For finding 10 we also ran the ring-down bench once at ff_cold with the damping rppd widened to about 1.5 ohm, outside CI. The ringing still fell to 5e-5 within 5 ns, so in the schematic the damping is margin rather than a cure.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed as a designer would at ss_cold, ss_hot and the crossings, by running its benches and probe decks. No small-signal row failed at an allowed condition, but one row passed for a wrong reason, four margins were thin and two devices broke the kit's rules. Each was mended on the schematic before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - The function row passed at ss_hot with BAND held low (10.8 dB), because each path amplifies the other band's tone by about 12 dB and the settling check compared the idle device's leakage with itself.
+     - high
+     - In every window the selected input device must carry at least 4.4 mA and the idle one less than 1 uA.
+     - The stuck-BAND case, run once at ss_hot and recorded in the design failures as failing. Row function.
+     - STATUS12
+   * - 13
+     - Settling was judged against a reference that was still moving (1.75% at ss_cold, not the 1.14% printed), and no bench powered up from 0 V or changed BAND from high to low.
+     - medium
+     - The settled value is taken 360 ns after a change into the same mode. The bench powers up from 0 V and changes BAND both ways, and the window after power-up opens 300 ns after EN.
+     - Row function at every corner.
+     - STATUS13
+   * - 14
+     - The two-tone IIP3 at ss_cold was -9.77 dBm at -40 dBm a tone and -10.19 dBm at -30 dBm, and fell to -10.48 dBm once the NF repair raised the gain.
+     - medium
+     - A 200 um follower at 3.3 mA, a 17 um low-band Cex and a 5.2 nH gate coil, paid for by a 50 uA master leg.
+     - ``make iip3`` at tt and ss_cold, recorded in the datasheet. Row iip3_lb from the model.
+     - STATUS14
+   * - 15
+     - Low-band NF was 3.16 dB at ss_bcs and 3.12 dB over mismatch at ss_hot, before any layout.
+     - medium
+     - A 200 um low-band switch and a 17 ohm damping rppd, which took 0.17 dB off at ss_bcs. The IIP3 repair gave back 0.07 dB.
+     - Row nf_lb at five corners on the extracted core.
+     - STATUS15
+   * - 16
+     - With 16 samples at ss_cold the high-band path current fell to 4.14 mA, under the 4.4 mA floor of its row, which was sampled only at tt.
+     - medium
+     - Larger reference and master diodes, 2 um PMOS legs, the buffer source on its own leg, repeated path diode instances and a trimmed copy ratio.
+     - Rows mirror_lb and mirror_hb with 16 samples at every corner.
+     - STATUS16
+   * - 17
+     - The de-Q rppd was 0.45 um long (Rppd.e asks 0.5 um) and C_out one MIM of 6400 um2 (MIM.g allows 5625 um2).
+     - medium
+     - The rppd is 4.3 um by 0.5 um with the same resistance, and C_out two MIMs of 57 um by 57 um.
+     - DRC and LVS of the drawn core.
+     - STATUS17
+   * - 18
+     - ``make crossings`` ended in error, judging the power row at 1.32 V, outside its condition, while the datasheet said every row held there.
+     - low
+     - ss_bcs, now a corner, left the crossings, and at the 1.32 V crossing the power bench runs at 1.2 V.
+     - ``make crossings``.
+     - STATUS18
+   * - 19
+     - The open list was not on the CI log.
+     - low
+     - ``.ci/run`` prints ``signoff/pending`` when it ends, whatever the outcome.
+     - The CI log.
+     - met

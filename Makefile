@@ -47,9 +47,9 @@ build/layout/lna_core.gds: build/layout/lna_core_raw.gds layout/fix_gds.py
 layout-plot: build/layout/lna_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/plots/layout.png 1000
 
-# Datasheet curves over the four corners
-plots:
-	signoff sim $(CONFIG) lowband highband --corner tt,ss_cold,ss_hot,ff_cold
+# Datasheet curves over the five corners, on the extracted core
+plots: layout
+	signoff sim $(CONFIG) lowband highband --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold
 	python3 doc/plots.py $(CORNERS)/spec doc/plots
 
 clean:

@@ -5,7 +5,7 @@ from bench.twoport import report, run_folder
 from measure import MeasureError, read_wrdata
 
 COMMON_PERIOD = 1.25e-9  # 2.4 GHz and 4.0 GHz both repeat every 1.25 ns
-GAIN_SPAN = 40 * COMMON_PERIOD
+GAIN_SPAN = 20 * COMMON_PERIOD
 SETTLED = 0.02
 SELECTED_MIN = 4.4e-3
 IDLE_MAX = 1e-6

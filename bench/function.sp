@@ -17,7 +17,7 @@ Rband band_drive band 100
 * TONES THROUGH 50 OHM, -40 DBM EACH
 * The tones run in bursts from 6 ns before each gain window until it closes, so that the bias
 * settles at long steps in between. The windows open at 330, 640 and 1010 ns, as in bench/function.py.
-Vburst burst 0 pwl(0 0 324n 0 325n 1 380n 1 381n 0 634n 0 635n 1 690n 1 691n 0 1004n 0 1005n 1 1060n 1 1061n 0)
+Vburst burst 0 pwl(0 0 324n 0 325n 1 355n 1 356n 0 634n 0 635n 1 665n 1 666n 0 1004n 0 1005n 1 1035n 1 1036n 0)
 Btones emf 0 v = v(burst) * 6.3m * (sin(2 * pi * 2.4g * time) + sin(2 * pi * 4g * time))
 Rs1 emf rfin 50
 Rs2 rfout 0 50

@@ -51,7 +51,7 @@ alterparam band_high=0
 alterparam enable=0
 reset
 save i(vdd)
-tran 0.1n 20n
+tran 1n 20n 0 2n
 let supply = -i(vdd)
 meas tran supply_off avg supply from=10n to=19n
 let i_off_ua = 1e6 * supply_off

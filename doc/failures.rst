@@ -69,6 +69,15 @@ The extracted core holds one device per finger (364 devices, the RF cells on the
 
 - Fix: the power bench takes each mode from an operating point, which agreed with the transient within 0.03% at tt, and keeps a short transient for the disabled current. The function bench sends its tones in bursts that start 6 ns before each gain window, and lets the truncation-error test set the step, up to 1 ns between bursts.
 
+High band on the extracted core
+-------------------------------
+
+The first sign-off of the extracted core met every row, but the high band had lost much of its margin: S21 at 5 GHz fell from 11.7 to 9.0 dB at ss_hot, NF at 5 GHz rose from 3.81 to 4.30 dB, and S11 at 3 GHz was -7.45 dB at ss_bcs. One ff_cold sample of ``mirror_hb`` read 6.605 mA against 6.6 mA.
+
+- Cause: the extraction puts 106 fF between ``casc`` and ``src_lb`` and 119 fF between ``casc`` and ``src_hb``, mostly between the generator's full-length drain and source stripes of the 40 fingers, and 48 to 64 fF across each band switch. A smaller load coil did not help, so the loss is at the input device and not in the load.
+- Fix: the high-band coils outside the core were retuned on the extracted core, to a 3.0 nH gate coil and a 0.3 nH source coil. At ss_hot S21 is back to 9.54 dB and S11 to -8.46 dB, with NF at 4.30 dB. The master PMOS diode grew by 2.4% to lower every copy leg.
+- Open: NF at 5 GHz stays 0.2 dB inside its limit at ss_hot. Less drain-to-source metal in the input cells is the cure, and it needs the cells redrawn.
+
 Function bench passed with BAND stuck low
 -----------------------------------------
 

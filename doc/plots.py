@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bench.twoport import decibels, sparameters  # noqa: E402
 from measure import noise_figure_db, read_wrdata, rollett_k  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ss_bcs", "ff_cold"]
 TITLES = {"lowband": "Low-band mode", "highband": "High-band mode"}
 
 
@@ -32,7 +32,7 @@ def band_plot(runs, bench, output):
         axes[index].set_ylabel(label)
         axes[index].grid(alpha=0.3)
     axes[0].legend(fontsize=8)
-    figure.suptitle(f"{TITLES[bench]}, schematic with wire loads, four corners")
+    figure.suptitle(f"{TITLES[bench]}, extracted core with the lumped coils, five corners")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

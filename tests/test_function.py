@@ -27,6 +27,12 @@ def settling(time, edges, final, tau):
     return current
 
 
+def mean_over_window(final, after_edge, tau=40e-9):
+    """Exact mean of the exponential approach over a gain window that opens after_edge past its edge."""
+    span = function.GAIN_SPAN
+    return final * (1 - tau / span * (np.exp(-after_edge / tau) - np.exp(-(after_edge + span) / tau)))
+
+
 def write_run(folder, tau=40e-9, stuck_band=False, lb_amps=LB_AMPS, name="function.txt"):
     time = np.arange(0, function.STOP + STEP / 2, STEP)
     lb_spans = [(function.ENABLE, function.BAND_RISE), (function.BAND_FALL, np.inf)]
@@ -61,8 +67,9 @@ def test_known_gain_and_currents(tmp_path):
     assert figures["gain_fall_db"] == pytest.approx(LB_GAIN_DB, abs=0.1)
     assert figures["gain_rise_db"] == pytest.approx(HB_GAIN_DB, abs=0.1)
     assert figures["gain_db"] == pytest.approx(HB_GAIN_DB, abs=0.1)
-    assert figures["i_enable_ma"] == pytest.approx(1e3 * LB_AMPS, rel=1e-3)
-    assert figures["i_rise_ma"] == pytest.approx(1e3 * HB_AMPS, rel=1e-3)
+    enable_opens, rise_opens = function.WINDOWS["enable"][1], function.WINDOWS["rise"][1]
+    assert figures["i_enable_ma"] == pytest.approx(1e3 * mean_over_window(LB_AMPS, enable_opens - function.ENABLE), rel=1e-3)
+    assert figures["i_rise_ma"] == pytest.approx(1e3 * mean_over_window(HB_AMPS, rise_opens - function.BAND_RISE), rel=1e-3)
     assert figures["idle_rise_ua"] == pytest.approx(1e6 * LEAKAGE, rel=1e-6)
     assert figures["settle_fall_pct"] < 0.2
 

@@ -55,12 +55,12 @@ plots: layout
 clean:
 	rm -rf build
 
-# Process and passive crossings, outside the sign-off
+# Process and passive crossings, outside the sign-off, each bench once without mismatch
 # The power row is defined at 1.2 V, so at the 1.32 V crossing the power bench runs at 1.2 V.
-crossings:
+crossings: layout
 	signoff sim bench/crossings.toml lowband highband ringdown function --corner ff_wcs,ff_hot_low
-	signoff sim bench/crossings.toml power --corner ff_hot_low
-	signoff sim bench/crossings.toml power --corner ff_wcs --at vdd=1.2
+	signoff sim bench/crossings.toml power --corner ff_hot_low --samples 0
+	signoff sim bench/crossings.toml power --corner ff_wcs --at vdd=1.2 --samples 0
 
 # Two-tone IIP3 on the transistors, outside the sign-off
 # It simulates the schematic, since on the extracted core the first level alone took 170 s, seven

@@ -60,7 +60,7 @@ A two-tone transient at ss_cold (2.40 and 2.42 GHz, -40 dBm a tone) read -9.77 d
 
 - Cause: the output intercept stayed near +3 dBm while the gain rose. Probes at ss_cold showed a worse ratio of fundamental to third-order product at ``drain`` (53 dB) than in the load current (60 dB), so the buffer side adds its own products, and 17% more follower current bought 0.8 dB.
 - Tried and not kept: a 240 um low-band device with a larger Cex. It bought IIP3 only by losing as much gain, and S21 at ss_bcs fell to 10.0 dB.
-- Fix: a 200 um follower at 3.3 mA, a 17 um low-band Cex and a 5.2 nH gate coil. The same scratch two-tone read -8.97 dBm at ss_cold. ``make iip3`` on the schematic now gives -8.66 dBm at ss_cold and -7.15 dBm at tt. The follower current was paid for by running the master leg at 50 uA and trimming the copy ratio, and the power row reads 11.60 mW in its worst sample.
+- Fix: a 200 um follower at 3.3 mA, a 17 um low-band Cex and a 5.2 nH gate coil. The same scratch two-tone read -8.97 dBm at ss_cold. ``make iip3`` on the schematic now gives -8.71 dBm at ss_cold and -7.19 dBm at tt. The follower current was paid for by running the master leg at 50 uA and trimming the copy ratio, and the power row reads 11.54 mW in its worst sample on the extracted core.
 
 Transient benches on the extracted core
 ---------------------------------------

@@ -1,14 +1,14 @@
 * tyrian-twopath supply current in each mode
 
 .include ../circuit/tyrian_twopath.sp
-.param vdd=1.2 band_high=0 enable=1
+.param vdd=1.2
 
 * SUPPLY AND CONTROLS
 Vdd vdd 0 dc {vdd}
 Iref vdd iref dc 100u
-Vband band_drive 0 dc {vdd*band_high}
+Vband band_drive 0 dc 0
 Rband band_drive band 100
-Ven en_drive 0 dc {vdd*enable}
+Ven en_drive 0 dc {vdd}
 Ren en_drive en 100
 
 * PORTS, NO RF
@@ -31,8 +31,8 @@ let i_buffer_bias_lb_ma = 1000 * (-i(vdd) + l.xdut.xl_load.l1#branch)
 print supply_volts v_cascode_source v_drain power_lb i_path_lb_ma i_idle_hb_ua i_buffer_bias_lb_ma
 
 * HIGH-BAND MODE
-alterparam band_high=1
-reset
+* The controls change by alter, since a reset would read the extracted netlist again
+alter vband dc = $&supply_volts
 op
 let power_hb = -1000 * i(vdd) * v(vdd)
 let i_path_hb_ma = 1000 * l.xdut.xls_hb.l1#branch
@@ -47,9 +47,8 @@ print power_mw
 
 * DISABLED
 * Taken from a transient with EN low, because a failed operating point silently becomes a transient one
-alterparam band_high=0
-alterparam enable=0
-reset
+alter vband dc = 0
+alter ven dc = 0
 save i(vdd)
 tran 1n 20n 0 2n
 let supply = -i(vdd)

@@ -1,4 +1,5 @@
 import sys
+
 import numpy as np
 
 from bench.twoport import report, run_folder
@@ -51,24 +52,18 @@ def mean_between(time, values, start, stop):
     return float(np.mean(values[inside]))
 
 
-def vector(data, name):
-    if name not in data:
-        raise MeasureError(f"function.txt has no column {name}")
-    return data[name]
-
-
 def evaluate(path):
     """Figures of every window, and the list of reasons the run fails."""
-    data = read_wrdata(path)
-    time = vector(data, "time")
+    data = read_wrdata(path, required=("time", "v(emf)", "v(rfout)", *CURRENTS.values()))
+    time = data["time"]
     step = np.diff(time)
     if step.size == 0 or not np.allclose(step, step[0], rtol=1e-3):
         raise MeasureError(f"{path} is not on a uniform time grid, the deck must linearize")
     if time[-1] < STOP - 2 * step[0]:
         raise MeasureError(f"{path} ends at {time[-1]:g} s, before the last settled span")
-    emf = vector(data, "v(emf)")
-    output = vector(data, "v(rfout)")
-    currents = {mode: vector(data, name) for mode, name in CURRENTS.items()}
+    emf = data["v(emf)"]
+    output = data["v(rfout)"]
+    currents = {mode: data[name] for mode, name in CURRENTS.items()}
     settled = {mode: abs(mean_between(time, currents[mode], *span)) for mode, span in SETTLED_SPANS.items()}
 
     figures, faults = {}, []

@@ -46,10 +46,7 @@ def phasors(time, values, frequencies, start, stop):
 
 
 def read_level(path, level):
-    data = read_wrdata(path)
-    for name in ("time", "v(emf)", "v(rfout)"):
-        if name not in data:
-            raise MeasureError(f"{path} has no column {name}")
+    data = read_wrdata(path, required=("time", "v(emf)", "v(rfout)"))
     time = data["time"]
     stop = START + BEAT
 

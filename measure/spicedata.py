@@ -5,11 +5,12 @@ import numpy as np
 from .errors import SpiceDataError
 
 
-def read_wrdata(path: str | Path) -> dict[str, np.ndarray]:
+def read_wrdata(path: str | Path, required: tuple[str, ...] = ()) -> dict[str, np.ndarray]:
     """Read a file written by ngspice `wrdata` with wr_vecnames and wr_singlescale set.
 
     Returns the scale (first column) and every vector by name. A name given to two
     adjacent columns is a complex vector (real, imaginary), any other name is real.
+    Every name in required must be there.
     """
     path = Path(path)
     try:
@@ -27,6 +28,9 @@ def read_wrdata(path: str | Path) -> dict[str, np.ndarray]:
     if all(_is_number(name) for name in names):
         raise SpiceDataError(f"{path}: no header line, the deck must `set wr_vecnames`")
     columns = _group_columns(path, names)
+    missing = [name for name in required if name not in columns]
+    if missing:
+        raise SpiceDataError(f"{path}: no column {', '.join(missing)}")
 
     # DATA ROWS
     rows = numbered[1:]

@@ -46,3 +46,10 @@ def test_bad_files_are_rejected(cases, name, message):
 def test_error_is_a_value_error():
     assert issubclass(SpiceDataError, MeasureError)
     assert issubclass(SpiceDataError, ValueError)
+
+
+def test_missing_required_column_fails(cases):
+    assert "v(out)" in read_wrdata(cases / "wrdata_tran.txt", required=("time", "v(out)"))
+
+    with pytest.raises(SpiceDataError, match=r"no column v\(rfout\)$"):
+        read_wrdata(cases / "wrdata_tran.txt", required=("time", "v(rfout)", "v(out)"))

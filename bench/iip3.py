@@ -2,10 +2,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 from bench.twoport import report, run_folder
-from measure import MeasureError, read_wrdata
+from measure import MeasureError, phasors, read_wrdata
 
 TONES = (2.40e9, 2.42e9)
 PRODUCTS = (2.38e9, 2.44e9)
@@ -18,7 +17,6 @@ SLOPE_TOLERANCE = 0.3
 LEVEL_TOLERANCE_DB = 0.1
 SOURCE_OHMS = 50
 LOAD_OHMS = 50
-RESAMPLE_STEP = 1e-12
 
 
 def level_file(folder, level):
@@ -27,22 +25,6 @@ def level_file(folder, level):
 
 def dbm(watts):
     return 10 * np.log10(watts / 1e-3)
-
-
-def phasors(time, values, frequencies, start, stop):
-    """Complex amplitudes over [start, stop), from a cubic spline through the simulator's own points."""
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    time, values = time[keep], values[keep]
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"the run covers {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 1000:
-        raise MeasureError(f"only {np.count_nonzero(inside)} time points between {start:g} and {stop:g} s")
-
-    count = int(round((stop - start) / RESAMPLE_STEP))
-    grid = start + (stop - start) * np.arange(count) / count
-    samples = CubicSpline(time, values)(grid)
-    return [2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid)) for frequency in frequencies]
 
 
 def read_level(path, level):

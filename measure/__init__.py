@@ -4,6 +4,7 @@ from .noise import T0, noise_factor, noise_figure_db
 from .sparameters import as_network, from_two_runs, s_from_two_runs
 from .spicedata import read_wrdata
 from .stability import delta, delta_magnitude, rollett_k, unconditionally_stable
+from .tones import phasors
 from .touchstone import read_s2p, write_s2p
 
 __all__ = [
@@ -19,6 +20,7 @@ __all__ = [
     "from_two_runs",
     "noise_factor",
     "noise_figure_db",
+    "phasors",
     "read_s2p",
     "read_wrdata",
     "rollett_k",

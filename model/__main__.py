@@ -1,0 +1,95 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.constants import k as BOLTZMANN
+
+from measure import MeasureError, read_wrdata
+
+from . import blocks, lna, spice, transistors
+from .elements import polynomial_coefficients
+from .netlist import NetlistError
+from .noisy import ModelError
+
+SLOPE_TOLERANCE = 0.3
+
+
+def buffer_slope(sets):
+    """Rise of the buffer's third-order product per dB of input between the two levels."""
+    low, high = blocks.BUFFER_TONES_V
+    products = [abs(values["b3"]) * amplitude ** 3 for values, amplitude in zip(sets, (low, high))]
+    return float(np.log10(products[1] / products[0]) / np.log10(high / low))
+
+
+def band_model(environment, design, band, bias):
+    deck, runs, noise = blocks.block_simulations(environment, design, band, bias)
+    parameters = lna.extract(deck, runs, noise, band, environment["temp"])
+    return parameters, lna.figures(parameters, band.frequencies)
+
+
+def main(root):
+    environment = spice.environment()
+    design = blocks.Design(root, environment["netlist"])
+    bias = blocks.operating_points(environment, design)
+    low, high = blocks.BANDS["lb"], blocks.BANDS["hb"]
+
+    # LOW BAND, WITH IIP3
+    parameters, low_curves = band_model(environment, design, low, bias["lb"])
+    sweep = read_wrdata(environment["folder"] / "lb_dc.txt", required=("i(vsdc_casc)",))
+    device = polynomial_coefficients(sweep[next(iter(sweep))], sweep["i(vsdc_casc)"], bias["lb"]["vg"])
+    data, tones, window = blocks.buffer_two_tone(environment, design, low, bias["lb"])
+    buffer = lna.buffer_coefficients(data, tones, window, blocks.BUFFER_TONES_V)
+    slope = buffer_slope(buffer)
+    if abs(slope - 3) > SLOPE_TOLERANCE:
+        raise ModelError(f"the buffer's third-order product rises {slope:.2f} dB per dB, so it is not in its cubic region")
+    intercept = lna.iip3(parameters, low.frequencies, device, buffer[0], blocks.TONE_SPACING)
+
+    # HIGH BAND
+    high_parameters, high_curves = band_model(environment, design, high, bias["hb"])
+
+    # TRANSISTORS, FOR THE COMPARISON
+    measured = transistors.noise_figure(environment, root, low.centre)
+
+    centre = lna.CENTRE
+    model_nf = float(low_curves["nf_db"][centre])
+    in_band = (high_curves["frequency"] >= high.low) & (high_curves["frequency"] <= high.high)
+    kelvin = environment["temp"] + 273.15
+    figures = {
+        "iip3_lb_dbm": intercept["iip3_dbm"],
+        "nf_error_db": abs(model_nf - measured["nf_db"]),
+        "nf_model_lb_db": model_nf,
+        "nf_transistors_lb_db": measured["nf_db"],
+        "s21_model_lb_db": float(low_curves["s21_db"][centre]),
+        "s21_transistors_lb_db": measured["s21_db"],
+        "s11_model_lb_db": float(low_curves["s11_db"][centre]),
+        "s21_model_hb_min_db": float(np.min(high_curves["s21_db"][in_band])),
+        "nf_model_hb_max_db": float(np.max(high_curves["nf_db"][in_band])),
+        "iip3_input_stage_lb_dbm": intercept["iip3_input_stage_dbm"],
+        "iip3_buffer_lb_dbm": intercept["iip3_buffer_dbm"],
+        "buffer_im3_slope": slope,
+        "gm_lb_ms": 1e3 * parameters["device"]["gm"],
+        "cgs_lb_ff": 1e15 * parameters["device"]["cgs"],
+        "gds_lb_ms": 1e3 * parameters["device"]["gds"],
+        "rg_lb_ohm": parameters["device"]["rg"],
+        "gamma_lb": parameters["device"]["channel_noise"] / (4 * BOLTZMANN * kelvin * parameters["device"]["gm"]),
+        "gm3_lb_ma_per_v3": 1e3 * device["gm3"],
+        "buffer_gain_db": float(20 * np.log10(abs(parameters["buffer_gain"]))),
+        "buffer_rout_ohm": parameters["buffer_rout"],
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+    curves = {"lb": low_curves, "hb": high_curves}
+    (environment["folder"] / "model_curves.json").write_text(json.dumps(
+        {band: {key: [float(value) for value in values] for key, values in table.items()}
+         for band, table in curves.items()}, indent=1))
+
+
+if __name__ == "__main__":
+    try:
+        main(Path.cwd())
+    except (spice.SimulationError, ModelError, MeasureError, NetlistError) as reason:
+        sys.exit(f"model: {reason}")

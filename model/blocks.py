@@ -1,0 +1,296 @@
+import numpy as np
+
+from measure import read_wrdata
+
+from . import netlist, spice
+from .netlist import instance, piece, read_subcircuit
+
+REFERENCE_AMPS = 100e-6
+SWEEP_POINTS = 21
+DC_SPAN = 0.1  # V either side of the bias point
+DC_STEP = 0.002
+TONE_SPACING = 20e6
+BUFFER_TONES_V = (0.03, 0.06)  # peak volts of each tone at the buffer input
+BUFFER_START = 5e-9
+BUFFER_STEP = "5p"  # as the two-tone bench of the whole macro
+
+
+class Band:
+    def __init__(self, name, idle, centre, low, high, band_high):
+        self.name = name
+        self.idle = idle
+        self.centre = centre
+        self.low = low
+        self.high = high
+        self.band_high = band_high
+
+    @property
+    def path(self):
+        return "X" + self.name
+
+    @property
+    def idle_path(self):
+        return "X" + self.idle
+
+    @property
+    def frequencies(self):
+        return np.linspace(self.low, self.high, SWEEP_POINTS)
+
+
+BANDS = {
+    "lb": Band("lb", "hb", 2.4e9, 2.3e9, 2.5e9, False),
+    "hb": Band("hb", "lb", 4.0e9, 3.0e9, 5.0e9, True),
+}
+
+
+class Design:
+    """The cells that signoff hands over, and how the schematic core and the macro place them."""
+
+    def __init__(self, root, cells_path):
+        self.root = root
+        self.cells = netlist.subcircuits(cells_path.read_text())
+        for name in ("input_path", "cascode", "buffer", "bias"):
+            if name not in self.cells:
+                raise netlist.NetlistError(f"{cells_path} holds no {name}; list it in the model bench's cell")
+        self.core = read_subcircuit(root / "circuit/lna_core.sp", "lna_core")
+        self.macro = read_subcircuit(root / "circuit/tyrian_twopath.sp", "tyrian_twopath")
+
+    def parameters(self, name):
+        return instance(self.core, name)[2]
+
+    def coil(self, name):
+        return instance(self.macro, name)[2]
+
+    def schematic_macro(self):
+        """The schematic core and the macro under other names, built from the cells listed in the bench."""
+        core = self.core
+        lines = [f".subckt lna_blocks {' '.join(core.ports)}"] + core.elements + [".ends lna_blocks"]
+        macro = self.macro
+        lines += [f".subckt macro_blocks {' '.join(macro.ports)}"]
+        lines += [line if not line.lower().startswith("xcore") else line[: line.lower().rindex("lna_core")] + "lna_blocks"
+                  for line in macro.elements]
+        lines += [".ends macro_blocks"]
+        return "\n".join(lines) + "\n"
+
+
+def header(environment):
+    return f".include {environment['header']}\n.include {environment['netlist']}\n"
+
+
+def coil_library(root):
+    return (root / "circuit/coil.sp").read_text()
+
+
+# OPERATING POINT
+
+OPERATING_POINT = {
+    "vg": "v(xdut.xcore.x{path}.g)",
+    "vsrc": "v(xdut.src_{path})",
+    "vcasc": "v(xdut.xcore.casc)",
+    "vdrain": "v(xdut.drain)",
+    "vbuf_in": "v(xdut.buf_in)",
+    "vnbias": "v(xdut.xcore.nbias)",
+    "vbias": "v(xdut.xcore.vb_{path})",
+    "vg_idle": "v(xdut.xcore.x{idle}.g)",
+    "vsrc_idle": "v(xdut.src_{idle})",
+    "vbg": "v(xdut.xcore.xbuf.bg)",
+    "vbs": "v(xdut.xcore.xbuf.bs)",
+    "ipath": "l.xdut.xls_{path}.l1#branch",
+}
+
+
+def operating_points(environment, design):
+    """Both modes of the schematic macro at the corner, to set every block at its own bias."""
+    vdd = environment["vdd"]
+    control = [".control", "op"]
+    for band in BANDS.values():
+        if band.band_high:
+            control += [f"alter vband dc = {vdd}", "op"]
+        for key, expression in OPERATING_POINT.items():
+            control.append(f"let {band.name}_{key} = {expression.format(path=band.name, idle=band.idle)}")
+            control.append(f"print {band.name}_{key}")
+    control += [".endc", ".end"]
+    deck = "\n".join([
+        "* operating points of the schematic macro",
+        header(environment) + coil_library(design.root) + design.schematic_macro(),
+        f"Vdd vdd 0 dc {vdd}",
+        f"Iref vdd iref dc {REFERENCE_AMPS}",
+        "Vband band 0 dc 0",
+        f"Ven en 0 dc {vdd}",
+        "Rs rfin 0 50",
+        "Rl rfout 0 50",
+        "Xdut rfin rfout band en iref vdd 0 macro_blocks",
+    ] + control) + "\n"
+    expect = [f"{band}_{key}" for band in BANDS for key in OPERATING_POINT]
+    values = spice.run(environment["folder"], "operating_points", deck, expect)
+    return {band: {key: values[f"{band}_{key}"] for key in OPERATING_POINT} for band in BANDS}
+
+
+# BLOCK DECK
+
+class Deck:
+    """Pieces of the blocks, each with its own sources, driven one port group at a time."""
+
+    def __init__(self):
+        self.lines = []
+        self.subcircuits = []
+        self.groups = {}
+        self.ports = {}
+
+    def add(self, name, text, ports, bias, groups):
+        """ports: the piece's port names, bias: DC volts at each, groups: the .ac run that drives each port."""
+        self.subcircuits.append(text)
+        nodes = []
+        for port in ports:
+            node = f"{name}_{port}"
+            nodes.append(node)
+            if port in bias:
+                self.lines.append(f"V{name}_{port} {node}_drive 0 dc {bias[port]} ac 0")
+                self.lines.append(f"Vs{name}_{port} {node}_drive {node} dc 0")
+                self.ports[(name, port)] = f"vs{name}_{port}"
+                if port in groups:
+                    self.groups.setdefault(groups[port], []).append(f"v{name}_{port}")
+        title = text.split()[1]
+        self.lines.append(f"X{name} {' '.join(nodes)} {title}")
+
+    def current(self, name, port):
+        return f"i({self.ports[(name, port)]})"
+
+
+def sense(deck, name, port, label):
+    """A CCVS copy of a port's current, for .noise, which only takes voltages."""
+    deck.lines.append(f"H{label} {label} 0 {deck.ports[(name, port)]} 1")
+    deck.lines.append(f"R{label} {label} 0 1 noisy=0")
+
+
+def block_deck(environment, design, band, bias):
+    vdd = environment["vdd"]
+    path = design.cells["input_path"]
+    cascode = design.cells["cascode"]
+    selected = design.parameters(band.path)
+    idle = design.parameters(band.idle_path)
+    cascode_parameters = design.parameters("Xcas")
+    deck = Deck()
+
+    # Input device at its bias, three terminals, bulk at vss
+    deck.add("dev", piece(path, [r"XMin\d+"], ["casc", "g", "src", "vss"], "dev_cells", selected),
+             ["casc", "g", "src", "vss"],
+             {"casc": bias["vcasc"], "g": bias["vg"], "src": bias["vsrc"], "vss": 0},
+             {"g": 1, "casc": 2, "src": 3})
+    deck.add("dc", piece(path, [r"XMin\d+"], ["casc", "g", "src", "vss"], "dc_cells", selected),
+             ["casc", "g", "src", "vss"],
+             {"casc": bias["vcasc"], "g": bias["vg"], "src": bias["vsrc"], "vss": 0}, {})
+
+    # Idle input device, gate clamped, on the shared node
+    deck.add("idle", piece(path, [r"XMin\d+"], ["casc", "g", "src", "vss"], "idle_cells", idle),
+             ["casc", "g", "src", "vss"],
+             {"casc": bias["vcasc"], "g": bias["vg_idle"], "src": bias["vsrc_idle"], "vss": 0}, {"casc": 1})
+
+    # Band switches, on and off
+    deck.add("sw", piece(path, ["XMsw", "XRsw"], ["rfin", "sw", "sel", "vss"], "switch_on", selected),
+             ["rfin", "sw", "sel", "vss"], {"rfin": 0, "sw": 0, "sel": vdd, "vss": 0}, {"rfin": 1, "sw": 2})
+    deck.add("swoff", piece(path, ["XMsw", "XRsw"], ["rfin", "sw", "sel", "vss"], "switch_off", idle),
+             ["rfin", "sw", "sel", "vss"], {"rfin": 0, "sw": 0, "sel": 0, "vss": 0}, {"rfin": 1})
+
+    # Gate network
+    deck.add("blk", piece(path, ["XCblk"], ["coil_gate", "g"], "block_cap", selected),
+             ["coil_gate", "g"], {"coil_gate": 0, "g": bias["vg"]}, {"coil_gate": 1, "g": 2})
+    deck.add("ex", piece(path, ["XCex"], ["g", "src"], "extra_cap", selected),
+             ["g", "src"], {"g": bias["vg"], "src": bias["vsrc"]}, {"g": 1, "src": 2})
+    deck.add("feed", piece(path, ["XRfeed"], ["bias", "g", "vss"], "gate_feed", selected),
+             ["bias", "g", "vss"], {"bias": bias["vbias"], "g": bias["vg"], "vss": 0}, {"g": 1, "bias": 2})
+    deck.add("clamp", piece(path, ["XMclamp"], ["g", "clamp", "vss"], "gate_clamp", selected),
+             ["g", "clamp", "vss"], {"g": bias["vg"], "clamp": 0, "vss": 0}, {"g": 1})
+
+    # Cascode device, its gate network and the de-Q resistor
+    deck.add("cas", piece(cascode, ["XMcas"], ["drain", "cg", "src", "vss"], "cascode_device", cascode_parameters),
+             ["drain", "cg", "src", "vss"], {"drain": bias["vdrain"], "cg": vdd, "src": bias["vcasc"], "vss": 0},
+             {"cg": 1, "drain": 2, "src": 3})
+    deck.add("ccg", piece(cascode, ["XCcg"], ["cg", "vss"], "cascode_gate_cap", cascode_parameters),
+             ["cg", "vss"], {"cg": vdd, "vss": 0}, {"cg": 1})
+    deck.add("rcg", piece(cascode, ["XRcg"], ["vdd", "cg", "vss"], "cascode_gate_feed", cascode_parameters),
+             ["vdd", "cg", "vss"], {"vdd": vdd, "cg": vdd, "vss": 0}, {"cg": 1, "vdd": 2})
+    deck.add("deq", piece(cascode, ["XRdeq"], ["drain", "load", "vss"], "deq_resistor", cascode_parameters),
+             ["drain", "load", "vss"], {"drain": bias["vdrain"], "load": vdd, "vss": 0}, {"drain": 1, "load": 2})
+
+    # Buffer, whole, at its bias
+    buffer = design.cells["buffer"]
+    buffer_text = piece(buffer, [r"X\w+"], buffer.ports, "buffer_block", design.parameters("Xbuf"))
+    deck.add("buf", buffer_text, buffer.ports,
+             {"in": bias["vbuf_in"], "out": 0, "nbias": bias["vnbias"], "vdd": vdd, "vss": 0}, {"in": 1, "out": 2})
+
+    # Coils, each between two grounded sources
+    for coil in ("Xlg_" + band.name, "Xls_" + band.name, "Xl_load", "Xl_peak", "Xlg_" + band.idle):
+        values = design.coil(coil)
+        label = coil[1:].lower()
+        text = f".subckt coil_{label} a b\nX1 a b coil l={values['l']} f_q={values['f_q']}\n.ends coil_{label}\n"
+        deck.add(label, text, ["a", "b"], {"a": 0, "b": 0}, {"a": 1, "b": 2})
+
+    sense(deck, "dev", "casc", "noise_dev")
+    sense(deck, "cas", "drain", "noise_cas")
+    sense(deck, "buf", "in", "noise_buf_in")
+    sense(deck, "buf", "out", "noise_buf_out")
+    # -j times the output current at the centre frequency, for the imaginary part of the correlation
+    omega = 2 * np.pi * band.centre
+    deck.lines.append(f"Fnoise_buf_q 0 noise_buf_q {deck.ports[('buf', 'out')]} 1")
+    deck.lines.append(f"Cnoise_buf_q noise_buf_q 0 {1 / omega:.9g}")
+    deck.lines.append("Rnoise_buf_q noise_buf_q 0 1e12 noisy=0")
+    return deck
+
+
+def block_simulations(environment, design, band, bias):
+    deck = block_deck(environment, design, band, bias)
+    folder = environment["folder"]
+    sweep = f"lin {SWEEP_POINTS} {band.low} {band.high}"
+    centre = f"lin 3 {band.centre * 0.999} {band.centre * 1.001}"
+    control = [".control", "set wr_vecnames", "set wr_singlescale", "op"]
+    currents = [deck.current(*key) for key in deck.ports if key[0] != "dc"]
+    for group in sorted(deck.groups):
+        for source in deck.groups[group]:
+            control.append(f"alter {source} acmag = 1")
+        control += [f"ac {sweep}", f"wrdata {band.name}_ac{group}.txt {' '.join(currents)}"]
+        for source in deck.groups[group]:
+            control.append(f"alter {source} acmag = 0")
+
+    outputs = {"dev": "v(noise_dev)", "cas": "v(noise_cas)", "buf_in": "v(noise_buf_in)",
+               "buf_out": "v(noise_buf_out)", "buf_diff": "v(noise_buf_in,noise_buf_out)",
+               "buf_quad": "v(noise_buf_in,noise_buf_q)"}
+    for name, output in outputs.items():
+        control += [f"noise {output} vdev_g {centre}", "setplot previous",
+                    f"let noise_{name} = onoise_spectrum[1]", f"print noise_{name}", "setplot const"]
+
+    low, high = bias["vg"] - DC_SPAN, bias["vg"] + DC_SPAN
+    control += [f"dc vdc_g {low:.6f} {high:.6f} {DC_STEP}",
+                f"wrdata {band.name}_dc.txt {deck.current('dc', 'casc')}"]
+    control += [".endc", ".end"]
+    text = "\n".join([f"* {band.name} block simulations", header(environment), coil_library(design.root)]
+                     + deck.subcircuits + deck.lines + control) + "\n"
+    values = spice.run(folder, f"blocks_{band.name}", text, [f"noise_{name}" for name in outputs])
+    runs = {group: read_wrdata(folder / f"{band.name}_ac{group}.txt", required=tuple(currents))
+            for group in deck.groups}
+    return deck, runs, values
+
+
+# BUFFER NONLINEARITY
+
+def buffer_two_tone(environment, design, band, bias):
+    """Two tones at the buffer's input from an ideal source, its output into 50 ohm, at two levels."""
+    buffer = design.cells["buffer"]
+    text = piece(buffer, [r"X\w+"], buffer.ports, "buffer_block", design.parameters("Xbuf"))
+    first, second = band.centre, band.centre + TONE_SPACING
+    lines = [f"* {band.name} buffer two-tone", header(environment), text,
+             f"Vdd vdd 0 dc {environment['vdd']}", f"Vnbias nbias 0 dc {bias['vnbias']}"]
+    saved = []
+    for index, amplitude in enumerate(BUFFER_TONES_V):
+        lines += [f"Vone{index} one{index} 0 dc {bias['vbuf_in']} sin({bias['vbuf_in']} {amplitude} {first})",
+                  f"Vtwo{index} in{index} one{index} dc 0 sin(0 {amplitude} {second})",
+                  f"Xbuf{index} in{index} out{index} nbias vdd 0 buffer_block",
+                  f"Rload{index} out{index} 0 50"]
+        saved += [f"v(in{index})", f"v(out{index})"]
+    stop = BUFFER_START + 1 / TONE_SPACING
+    lines += [".options trtol=20", ".control", "set wr_vecnames", "set wr_singlescale", f"save {' '.join(saved)}",
+              f"tran {BUFFER_STEP} {stop:.6g} 0 {BUFFER_STEP}", f"wrdata {band.name}_buffer_tones.txt {' '.join(saved)}",
+              ".endc", ".end"]
+    spice.run(environment["folder"], f"buffer_tones_{band.name}", "\n".join(lines) + "\n")
+    data = read_wrdata(environment["folder"] / f"{band.name}_buffer_tones.txt", required=tuple(saved))
+    return data, (first, second), (BUFFER_START, stop)

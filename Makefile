@@ -5,12 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := lowband highband power function ringdown
 TYPICAL := build/signoff/tyrian_twopath.sim.$(subst $() $(),+,$(BENCHES))
 CORNERS := build/signoff/tyrian_twopath.sim.lowband+highband
+# nf_hb, the row with least margin, is worst at ss_hot
+WORST := ss_hot
+EXTRACTED := build/signoff/tyrian_twopath.worst
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 IIP3_RUNS := build/signoff/tyrian_twopath_iip3.sim.iip3/spec
 
-.PHONY: all check test signoff plots crossings iip3 clean layout layout-plot
+.PHONY: all check test signoff plots noise crossings iip3 clean layout layout-plot
 
 # Every bench at the typical corner, with the results table
 all:
@@ -51,6 +54,13 @@ layout-plot: build/layout/lna_core.gds
 plots: layout
 	signoff sim $(CONFIG) lowband highband --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold
 	python3 doc/plots.py $(CORNERS)/spec doc/plots
+
+# Noise contributors on the extracted core at the worst corner
+noise: layout
+	status=0; \
+	signoff sim $(CONFIG) lowband highband --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
+	python3 doc/noise_table.py $(EXTRACTED)/spec/lowband/$(WORST) 2.4e9 $(EXTRACTED)/spec/highband/$(WORST) 5e9 \
+	  && exit $$status
 
 clean:
 	rm -rf build

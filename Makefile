@@ -4,10 +4,10 @@ CONFIG := signoff/tyrian_twopath.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := lowband highband power function ringdown
 TYPICAL := build/signoff/tyrian_twopath.sim.$(subst $() $(),+,$(BENCHES))
-CORNERS := build/signoff/tyrian_twopath.sim.lowband+highband
 # nf_hb, the row with least margin, is worst at ss_hot
 WORST := ss_hot
 EXTRACTED := build/signoff/tyrian_twopath.worst
+SCHEMATIC := build/signoff/tyrian_twopath.worst.schematic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
@@ -50,10 +50,14 @@ build/layout/lna_core.gds: build/layout/lna_core_raw.gds layout/fix_gds.py
 layout-plot: build/layout/lna_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/plots/layout.png 1000
 
-# Datasheet curves over the five corners, on the extracted core
+# Datasheet curves at the worst corner, extracted core beside the schematic
+# Both runs go to their own folders, since by default they share one. The curves are drawn even
+# when a row misses, and the target still fails then.
 plots: layout
-	signoff sim $(CONFIG) lowband highband --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold
-	python3 doc/plots.py $(CORNERS)/spec doc/plots
+	status=0; \
+	signoff sim $(CONFIG) lowband highband --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
+	signoff sim $(CONFIG) lowband highband --corner $(WORST) --schematic --out $(SCHEMATIC) || status=$$?; \
+	python3 doc/plots.py $(WORST) $(EXTRACTED)/spec $(SCHEMATIC)/spec doc/plots && exit $$status
 
 # Noise contributors on the extracted core at the worst corner
 noise: layout

@@ -182,8 +182,9 @@ def device_of(name, core):
     raise MeasureError(f"noise source {name} has no device in the core netlist")
 
 
-def grouped(shares, core, band):
-    """Sum of the shares by group. Every device of the idle input path counts as that path."""
+def grouped(shares, core, band, split_idle=False):
+    """Sum of the shares by group. Every device of the idle input path counts as that path, or
+    with split_idle as that path's own group of the device."""
     if band not in PATHS:
         raise MeasureError(f"band {band!r} is not one of {PATHS}")
     for device in core.values():
@@ -194,6 +195,6 @@ def grouped(shares, core, band):
     for name, share in shares.items():
         group, path = device_of(name, core)
         if path is not None and path != band:
-            group = IDLE
+            group = f"{IDLE}, {group}" if split_idle else IDLE
         groups[group] = groups.get(group, 0.0) + share
     return groups

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bench.contributors import grouped, read_core  # noqa: E402
+from bench.contributors import IDLE, grouped, read_core  # noqa: E402
 from measure import MeasureError, noise_factor, read_wrdata  # noqa: E402
 
 # Contributions that PSP, r3_cmc and plain resistors print beside each device's total
@@ -84,6 +84,8 @@ def column(run, frequency):
     core = read_core((run / "cells.spice").read_text())
     added, shares = contributions(run, frequency)
     groups = grouped(shares, core, band)
+    idle = {name: share for name, share in grouped(shares, core, band, split_idle=True).items()
+            if name.startswith(IDLE)}
 
     # The shares must add up to the point's F - 1, and the point must agree with the bench
     total = sum(groups.values())
@@ -92,7 +94,7 @@ def column(run, frequency):
         raise MeasureError(f"the shares in {run} add up to {total:.4f}, not to F - 1 = {added:.4f}")
     if abs(added - reference) > TOLERANCE * reference:
         raise MeasureError(f"F - 1 = {added:.4f} at the noise point in {run}, but {reference:.4f} in the bench")
-    return f"{frequency / 1e9:g} GHz, {words}", groups, total, reference
+    return f"{frequency / 1e9:g} GHz, {words}", groups, total, reference, idle
 
 
 def rst_table(rows):
@@ -116,23 +118,26 @@ def main():
         sys.exit(f"noise_table: {reason}")
 
     # Groups under SHOWN in every column are summed into one row
-    names = sorted({name for _, groups, _, _ in columns for name in groups},
+    names = sorted({name for _, groups, _, _, _ in columns for name in groups},
                    key=lambda name: -columns[0][1].get(name, 0.0))
-    shown = [name for name in names if any(groups.get(name, 0.0) >= SHOWN for _, groups, _, _ in columns)]
+    shown = [name for name in names if any(groups.get(name, 0.0) >= SHOWN for _, groups, _, _, _ in columns)]
     rest = [name for name in names if name not in shown]
 
-    rows = [["Group"] + [title for title, _, _, _ in columns]]
-    rows += [[name] + [f"{groups.get(name, 0.0):.3f}" for _, groups, _, _ in columns] for name in shown]
+    rows = [["Group"] + [title for title, _, _, _, _ in columns]]
+    rows += [[name] + [f"{groups.get(name, 0.0):.3f}" for _, groups, _, _, _ in columns] for name in shown]
     if rest:
         rows.append([f"Other ({len(rest)} groups)"]
-                    + [f"{sum(groups.get(name, 0.0) for name in rest):.3f}" for _, groups, _, _ in columns])
+                    + [f"{sum(groups.get(name, 0.0) for name in rest):.3f}" for _, groups, _, _, _ in columns])
     rows.append(["Sum of the shares"] + [f"{total:.3f} ({10 * math.log10(1 + total):.2f} dB)"
-                                         for _, _, total, _ in columns])
+                                         for _, _, total, _, _ in columns])
     rows.append(["F - 1 of the bench"] + [f"{reference:.3f} ({10 * math.log10(1 + reference):.2f} dB)"
-                                          for _, _, _, reference in columns])
+                                          for _, _, _, reference, _ in columns])
     print(rst_table(rows))
     if rest:
         print(f"\nOther: {', '.join(rest)}")
+    for title, _, _, _, idle in columns:
+        parts = sorted(idle.items(), key=lambda item: -item[1])
+        print(f"{IDLE}, {title}: " + ", ".join(f"{name[len(IDLE) + 2:]} {share:.3f}" for name, share in parts))
 
 
 if __name__ == "__main__":

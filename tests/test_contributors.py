@@ -61,6 +61,11 @@ def test_high_band_moves_the_low_band_path_to_idle(core):
     assert groups["Idle path"] == pytest.approx(0.10 + 0.12 + 0.07 + 0.03 + 0.001 + 0.003 + 0.2)
     assert "Band switch" not in groups
 
+    split = grouped(SHARES, core(), "hb", split_idle=True)
+    assert split["Idle path, Gate coil Lg"] == pytest.approx(0.2)
+    assert split["Idle path, Input device"] == pytest.approx(0.22)
+    assert "Idle path" not in split
+
 
 @pytest.mark.parametrize("line", [
     "X20 casc xbuf_bg vss vss sg13_lv_nmos w=1u l=0.13u",

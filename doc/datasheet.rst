@@ -40,13 +40,17 @@ Transient gain, least window (dB)          >= 8       13.30   13.19    11.79   1
 
 In the high band S21 is least and NF greatest at 5 GHz, and S11 is worst at 3 GHz, at every corner. The power row holds 16 mismatch samples at tt, from 10.7 to 11.54 mW against 12 mW. The input device current over 16 samples at each of the five corners spans 4.46 to 6.21 mA in the low band and 4.60 to 6.47 mA in the high band, against 4.4 to 6.6 mA.
 
+The curves below come from ``make plots``, which runs both band benches at ss_hot on the extracted core (solid) and on the schematic (dashed), both with the lumped coils. We draw them at ss_hot because the high-band NF row has its least margin there, 0.20 dB at 5 GHz. The dotted lines are the limits.
+
 .. image:: plots/lowband.png
 
 .. image:: plots/highband.png
 
+In the high band the extracted core loses gain and gains noise towards 5 GHz. At 5 GHz S21 is 9.54 dB against 13.96 dB on the schematic, and NF is 4.30 dB against 3.72 dB. In the low band the extracted core has up to 0.45 dB more S21 and up to 0.06 dB less NF than the schematic.
+
 .. image:: plots/stability.png
 
-The curves are drawn by ``doc/plots.py`` from ``make plots``, on the extracted core.
+The stability curves come from the same runs. K is least at ff_cold, as the table gives.
 
 Currents
 --------
@@ -67,25 +71,35 @@ The power row is defined at 1.2 V and the typical corner, so the 13.42 mW at ff_
 Noise contributors
 ------------------
 
-Shares of F - 1 at ss_hot, from one ``.noise`` point of the band benches of ``signoff sim ... --schematic``, tabulated by ``doc/noise_table.py``. They are taken on the schematic without wire loads, because the extracted netlist renumbers its devices. The ten RF cells of an input device are summed.
+From ``make noise``, which runs both band benches at ss_hot on the extracted core and tabulates one ``.noise`` point of each with ``doc/noise_table.py``. Each entry is a share of F - 1.
 
-======================  =================  ================
-Device                  2.4 GHz, low band  5 GHz, high band
-======================  =================  ================
-Input device            0.313              0.396
-Cascode                 0.065              0.330
-Gate coil Lg            0.198              0.203
-Band switch             0.105              0.149
-De-Q rppd               0.116              0.085
-Buffer follower         0.059              0.053
-rhigh gate feed         0.040              0.053
-Buffer damping rppd     0.038              0.021
-Buffer current source   0.029              0.028
-Ls and L_load           0.029              0.022
-Total F - 1             1.009 (3.03 dB)    1.357 (3.72 dB)
-======================  =================  ================
+The extracted netlist numbers its devices, so each device is put into its group by its model and the nets it connects. Drain and source count as a pair, since the layout may swap them. A device that fits no group stops the table. Every device of the idle input path, its coils included, is counted in the idle path. The table is refused unless the shares add up to the F - 1 of the noise point within 1%, and that point agrees with the bench's own sweep within 1%.
 
-In the high band the cascode is the second contributor at 5 GHz, because both input drains load the shared node. On the extracted core the high-band NF at 5 GHz is 0.58 dB higher at ss_hot, as the design failures describe.
+=====================  =================  ================
+Group                  2.4 GHz, low band  5 GHz, high band
+=====================  =================  ================
+Input device           0.283              0.309
+Gate coil Lg           0.203              0.308
+De-Q rppd              0.115              0.075
+Band switch            0.106              0.216
+Cascode                0.073              0.369
+Buffer follower        0.056              0.135
+rhigh gate feed        0.039              0.059
+Buffer damping rppd    0.033              0.014
+Ls and L_load          0.029              0.024
+Buffer current source  0.028              0.072
+Idle path              0.006              0.102
+Other (12 groups)      0.011              0.011
+=====================  =================  ================
+Sum of the shares      0.983 (2.97 dB)    1.694 (4.30 dB)
+F - 1 of the bench     0.983 (2.97 dB)    1.694 (4.30 dB)
+=====================  =================  ================
+
+The other groups are each under 0.005 in both bands: L_peak, the rhigh that holds ``rfin`` at 0 V, the switch gate rhigh, the MIMs, the cascode and buffer gate feeds, the bias block, the gate clamp and the ties that the extraction adds to floating metal.
+
+The 40 extracted fingers of an input device are summed. In the high band the cascode is the largest contributor at 5 GHz, because both input drains load the shared node.
+
+The idle low-band path adds 0.102 at 5 GHz, against 0.005 when the same script reads the schematic run of ``make plots``. Most of it is the noise of its gate coil (0.069) and gate clamp (0.023), which ``make noise`` prints below the table. The extracted core holds 64 fF of wiring between ``rfin`` and ``sw_lb``, across the open low-band switch. In one run with that capacitor taken out of the extracted netlist, NF at 5 GHz fell from 4.30 to 3.79 dB at ss_hot and S21 rose from 9.54 to 9.83 dB.
 
 Crossings
 ---------
@@ -174,5 +188,5 @@ Not yet measured
 ----------------
 
 - The IIP3 row and the model's NF agreement wait for the two-port model.
-- The two-tone IIP3 and the noise contributors come from the schematic, not from the extracted core.
+- The two-tone IIP3 comes from the schematic, not from the extracted core.
 - The disabled supply current is read only with EN held low, not after EN falls.

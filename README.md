@@ -89,7 +89,8 @@ The project needs these tools, which the platform provides:
 | `make check` | Runs the measurement tests, draws the core, then signs off the macro and the drawn core. `.ci/run` calls it |
 | `make layout` | Draws the core in Magic and adds the resistor layers, giving `build/layout/lna_core.gds` |
 | `make layout-plot` | Redraws `doc/plots/layout.png` from the drawn core |
-| `make plots` | Runs both band benches on the extracted core at the five corners and redraws `doc/plots` |
+| `make plots` | Runs both band benches at ss_hot on the extracted core and on the schematic, and redraws the band and stability curves in `doc/plots` |
+| `make noise` | Runs both band benches at ss_hot on the extracted core and prints the noise contributors at 2.4 and 5 GHz |
 | `make crossings` | Runs the benches on the extracted core at the process and passive crossings, outside the sign-off |
 | `make iip3` | Runs the two-tone IIP3 bench on the schematic at tt and ss_cold, outside the sign-off, and redraws `doc/plots/iip3.png` |
 

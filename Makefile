@@ -50,12 +50,12 @@ build/layout/lna_core.gds: build/layout/lna_core_raw.gds layout/fix_gds.py
 layout-plot: build/layout/lna_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/plots/layout.png 1000
 
-# Datasheet curves at the worst corner, extracted core beside the schematic
+# Datasheet curves at the worst corner, extracted core beside the schematic and the model
 # Both runs go to their own folders, since by default they share one. The curves are drawn even
 # when a row misses, and the target still fails then.
 plots: layout
 	status=0; \
-	signoff sim $(CONFIG) lowband highband --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
+	signoff sim $(CONFIG) lowband highband model --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
 	signoff sim $(CONFIG) lowband highband --corner $(WORST) --schematic --out $(SCHEMATIC) || status=$$?; \
 	python3 doc/plots.py $(WORST) $(EXTRACTED)/spec $(SCHEMATIC)/spec doc/plots && exit $$status
 

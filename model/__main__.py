@@ -5,21 +5,12 @@ from pathlib import Path
 import numpy as np
 from scipy.constants import k as BOLTZMANN
 
-from measure import MeasureError, read_wrdata
+from measure import MeasureError
 
 from . import blocks, lna, spice, transistors
-from .elements import polynomial_coefficients
+from .elements import taylor_coefficients
 from .netlist import NetlistError
 from .noisy import ModelError
-
-SLOPE_TOLERANCE = 0.3
-
-
-def buffer_slope(sets):
-    """Rise of the buffer's third-order product per dB of input between the two levels."""
-    low, high = blocks.BUFFER_TONES_V
-    products = [abs(values["b3"]) * amplitude ** 3 for values, amplitude in zip(sets, (low, high))]
-    return float(np.log10(products[1] / products[0]) / np.log10(high / low))
 
 
 def band_model(environment, design, band, bias):
@@ -36,14 +27,9 @@ def main(root):
 
     # LOW BAND, WITH IIP3
     parameters, low_curves = band_model(environment, design, low, bias["lb"])
-    sweep = read_wrdata(environment["folder"] / "lb_dc.txt", required=("i(vsdc_casc)",))
-    device = polynomial_coefficients(sweep[next(iter(sweep))], sweep["i(vsdc_casc)"], bias["lb"]["vg"])
-    data, tones, window = blocks.buffer_two_tone(environment, design, low, bias["lb"])
-    buffer = lna.buffer_coefficients(data, tones, window, blocks.BUFFER_TONES_V)
-    slope = buffer_slope(buffer)
-    if abs(slope - 3) > SLOPE_TOLERANCE:
-        raise ModelError(f"the buffer's third-order product rises {slope:.2f} dB per dB, so it is not in its cubic region")
-    intercept = lna.iip3(parameters, low.frequencies, device, buffer[0], blocks.TONE_SPACING)
+    grid, currents = blocks.device_sweeps(environment, design, bias["lb"])
+    coefficients = {name: taylor_coefficients(grid, current) for name, current in currents.items()}
+    intercept = lna.iip3(parameters, coefficients, blocks.TONE_SPACING)
 
     # HIGH BAND
     high_parameters, high_curves = band_model(environment, design, high, bias["hb"])
@@ -65,17 +51,20 @@ def main(root):
         "s11_model_lb_db": float(low_curves["s11_db"][centre]),
         "s21_model_hb_min_db": float(np.min(high_curves["s21_db"][in_band])),
         "nf_model_hb_max_db": float(np.max(high_curves["nf_db"][in_band])),
+        "iip3_buf_in_lb_dbm": intercept["iip3_buf_in_dbm"],
         "iip3_input_stage_lb_dbm": intercept["iip3_input_stage_dbm"],
         "iip3_buffer_lb_dbm": intercept["iip3_buffer_dbm"],
-        "buffer_im3_slope": slope,
+        "iip3_cascade_lb_dbm": intercept["iip3_cascade_dbm"],
         "gm_lb_ms": 1e3 * parameters["device"]["gm"],
         "cgs_lb_ff": 1e15 * parameters["device"]["cgs"],
         "gds_lb_ms": 1e3 * parameters["device"]["gds"],
         "rg_lb_ohm": parameters["device"]["rg"],
         "gamma_lb": parameters["device"]["channel_noise"] / (4 * BOLTZMANN * kelvin * parameters["device"]["gm"]),
-        "gm3_lb_ma_per_v3": 1e3 * device["gm3"],
+        "gm2_lb_ma_per_v2": 1e3 * coefficients["input"][(2, 0, 0)],
+        "gm3_lb_ma_per_v3": 1e3 * coefficients["input"][(3, 0, 0)],
         "buffer_gain_db": float(20 * np.log10(abs(parameters["buffer_gain"]))),
         "buffer_rout_ohm": parameters["buffer_rout"],
+        "buffer_misfit": parameters["buffer_misfit"],
     }
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -7,12 +7,9 @@ from .netlist import instance, piece, read_subcircuit
 
 REFERENCE_AMPS = 100e-6
 SWEEP_POINTS = 21
-DC_SPAN = 0.1  # V either side of the bias point
-DC_STEP = 0.002
+SWEEP_SPAN = 0.04  # V either side of the bias point, at each terminal
+SWEEP_STEPS = 10
 TONE_SPACING = 20e6
-BUFFER_TONES_V = (0.03, 0.06)  # peak volts of each tone at the buffer input
-BUFFER_START = 5e-9
-BUFFER_STEP = "5p"  # as the two-tone bench of the whole macro
 
 
 class Band:
@@ -177,9 +174,6 @@ def block_deck(environment, design, band, bias):
              ["casc", "g", "src", "vss"],
              {"casc": bias["vcasc"], "g": bias["vg"], "src": bias["vsrc"], "vss": 0},
              {"g": 1, "casc": 2, "src": 3})
-    deck.add("dc", piece(path, [r"XMin\d+"], ["casc", "g", "src", "vss"], "dc_cells", selected),
-             ["casc", "g", "src", "vss"],
-             {"casc": bias["vcasc"], "g": bias["vg"], "src": bias["vsrc"], "vss": 0}, {})
 
     # Idle input device, gate clamped, on the shared node
     deck.add("idle", piece(path, [r"XMin\d+"], ["casc", "g", "src", "vss"], "idle_cells", idle),
@@ -213,10 +207,23 @@ def block_deck(environment, design, band, bias):
     deck.add("deq", piece(cascode, ["XRdeq"], ["drain", "load", "vss"], "deq_resistor", cascode_parameters),
              ["drain", "load", "vss"], {"drain": bias["vdrain"], "load": vdd, "vss": 0}, {"drain": 1, "load": 2})
 
-    # Buffer, whole, at its bias
+    # Buffer, piece by piece, and whole to check the pieces
     buffer = design.cells["buffer"]
-    buffer_text = piece(buffer, [r"X\w+"], buffer.ports, "buffer_block", design.parameters("Xbuf"))
-    deck.add("buf", buffer_text, buffer.ports,
+    buffer_parameters = design.parameters("Xbuf")
+    deck.add("damp", piece(buffer, ["XRdamp"], ["in", "in_d", "vss"], "damping_resistor", buffer_parameters),
+             ["in", "in_d", "vss"], {"in": bias["vbuf_in"], "in_d": bias["vbuf_in"], "vss": 0}, {"in": 1, "in_d": 2})
+    deck.add("cc", piece(buffer, ["XCc"], ["in_d", "bg"], "coupling_cap", buffer_parameters),
+             ["in_d", "bg"], {"in_d": bias["vbuf_in"], "bg": bias["vbg"]}, {"in_d": 1, "bg": 2})
+    deck.add("rbg", piece(buffer, ["XRbg"], ["vdd", "bg", "vss"], "follower_gate_feed", buffer_parameters),
+             ["vdd", "bg", "vss"], {"vdd": vdd, "bg": bias["vbg"], "vss": 0}, {"bg": 1, "vdd": 2})
+    deck.add("fol", piece(buffer, ["XMbuf"], ["vdd", "bg", "bs", "vss"], "follower", buffer_parameters),
+             ["vdd", "bg", "bs", "vss"], {"vdd": vdd, "bg": bias["vbg"], "bs": bias["vbs"], "vss": 0},
+             {"bg": 1, "vdd": 2, "bs": 3})
+    deck.add("cs", piece(buffer, ["XMcs"], ["bs", "nbias", "vss"], "current_source", buffer_parameters),
+             ["bs", "nbias", "vss"], {"bs": bias["vbs"], "nbias": bias["vnbias"], "vss": 0}, {"bs": 1})
+    deck.add("cout", piece(buffer, [r"XCout\d"], ["bs", "out"], "output_caps", buffer_parameters),
+             ["bs", "out"], {"bs": bias["vbs"], "out": 0}, {"bs": 1, "out": 2})
+    deck.add("buf", piece(buffer, [r"X\w+"], buffer.ports, "buffer_block", buffer_parameters), buffer.ports,
              {"in": bias["vbuf_in"], "out": 0, "nbias": bias["vnbias"], "vdd": vdd, "vss": 0}, {"in": 1, "out": 2})
 
     # Coils, each between two grounded sources
@@ -228,13 +235,8 @@ def block_deck(environment, design, band, bias):
 
     sense(deck, "dev", "casc", "noise_dev")
     sense(deck, "cas", "drain", "noise_cas")
-    sense(deck, "buf", "in", "noise_buf_in")
-    sense(deck, "buf", "out", "noise_buf_out")
-    # -j times the output current at the centre frequency, for the imaginary part of the correlation
-    omega = 2 * np.pi * band.centre
-    deck.lines.append(f"Fnoise_buf_q 0 noise_buf_q {deck.ports[('buf', 'out')]} 1")
-    deck.lines.append(f"Cnoise_buf_q noise_buf_q 0 {1 / omega:.9g}")
-    deck.lines.append("Rnoise_buf_q noise_buf_q 0 1e12 noisy=0")
+    sense(deck, "fol", "vdd", "noise_fol")
+    sense(deck, "cs", "bs", "noise_cs")
     return deck
 
 
@@ -252,16 +254,11 @@ def block_simulations(environment, design, band, bias):
         for source in deck.groups[group]:
             control.append(f"alter {source} acmag = 0")
 
-    outputs = {"dev": "v(noise_dev)", "cas": "v(noise_cas)", "buf_in": "v(noise_buf_in)",
-               "buf_out": "v(noise_buf_out)", "buf_diff": "v(noise_buf_in,noise_buf_out)",
-               "buf_quad": "v(noise_buf_in,noise_buf_q)"}
+    outputs = {"dev": "v(noise_dev)", "cas": "v(noise_cas)", "fol": "v(noise_fol)", "cs": "v(noise_cs)"}
     for name, output in outputs.items():
         control += [f"noise {output} vdev_g {centre}", "setplot previous",
                     f"let noise_{name} = onoise_spectrum[1]", f"print noise_{name}", "setplot const"]
 
-    low, high = bias["vg"] - DC_SPAN, bias["vg"] + DC_SPAN
-    control += [f"dc vdc_g {low:.6f} {high:.6f} {DC_STEP}",
-                f"wrdata {band.name}_dc.txt {deck.current('dc', 'casc')}"]
     control += [".endc", ".end"]
     text = "\n".join([f"* {band.name} block simulations", header(environment), coil_library(design.root)]
                      + deck.subcircuits + deck.lines + control) + "\n"
@@ -271,26 +268,64 @@ def block_simulations(environment, design, band, bias):
     return deck, runs, values
 
 
-# BUFFER NONLINEARITY
+# DC SWEEPS FOR THE NONLINEAR COEFFICIENTS
 
-def buffer_two_tone(environment, design, band, bias):
-    """Two tones at the buffer's input from an ideal source, its output into 50 ohm, at two levels."""
-    buffer = design.cells["buffer"]
-    text = piece(buffer, [r"X\w+"], buffer.ports, "buffer_block", design.parameters("Xbuf"))
-    first, second = band.centre, band.centre + TONE_SPACING
-    lines = [f"* {band.name} buffer two-tone", header(environment), text,
-             f"Vdd vdd 0 dc {environment['vdd']}", f"Vnbias nbias 0 dc {bias['vnbias']}"]
-    saved = []
-    for index, amplitude in enumerate(BUFFER_TONES_V):
-        lines += [f"Vone{index} one{index} 0 dc {bias['vbuf_in']} sin({bias['vbuf_in']} {amplitude} {first})",
-                  f"Vtwo{index} in{index} one{index} dc 0 sin(0 {amplitude} {second})",
-                  f"Xbuf{index} in{index} out{index} nbias vdd 0 buffer_block",
-                  f"Rload{index} out{index} 0 50"]
-        saved += [f"v(in{index})", f"v(out{index})"]
-    stop = BUFFER_START + 1 / TONE_SPACING
-    lines += [".options trtol=20", ".control", "set wr_vecnames", "set wr_singlescale", f"save {' '.join(saved)}",
-              f"tran {BUFFER_STEP} {stop:.6g} 0 {BUFFER_STEP}", f"wrdata {band.name}_buffer_tones.txt {' '.join(saved)}",
-              ".endc", ".end"]
-    spice.run(environment["folder"], f"buffer_tones_{band.name}", "\n".join(lines) + "\n")
-    data = read_wrdata(environment["folder"] / f"{band.name}_buffer_tones.txt", required=tuple(saved))
-    return data, (first, second), (BUFFER_START, stop)
+SWEPT = ("g", "d", "s")
+
+
+def sweep_points():
+    step = 2 * SWEEP_SPAN / SWEEP_STEPS
+    return [round(-SWEEP_SPAN + index * step, 9) for index in range(SWEEP_STEPS + 1)]
+
+
+def device_sweeps(environment, design, bias):
+    """Drain current of each nonlinear device over a box of gate, drain and source voltages.
+
+    Every device rides on three common sweep sources, so one nested sweep covers all of them:
+    gate and drain by the dc analysis, the source by an outer loop.
+    """
+    vdd = environment["vdd"]
+    path, buffer = design.cells["input_path"], design.cells["buffer"]
+    devices = {
+        "input": (piece(path, [r"XMin\d+"], ["casc", "g", "src", "vss"], "input_cells", design.parameters("Xlb")),
+                  {"g": bias["vg"], "d": bias["vcasc"], "s": bias["vsrc"]}),
+        "follower": (piece(buffer, ["XMbuf"], ["vdd", "bg", "bs", "vss"], "follower", design.parameters("Xbuf")),
+                     {"g": bias["vbg"], "d": vdd, "s": bias["vbs"]}),
+        "source": (piece(buffer, ["XMcs"], ["bs", "nbias", "vss"], "current_source", design.parameters("Xbuf")),
+                   {"g": bias["vnbias"], "d": bias["vbs"], "s": 0.0}),
+    }
+    lines = ["* nonlinear devices swept about their bias", header(environment)]
+    lines += [text for text, _ in devices.values()]
+    lines += [f"Vsweep_{terminal} sweep_{terminal} 0 dc 0" for terminal in SWEPT]
+    for name, (text, levels) in devices.items():
+        for terminal in SWEPT:
+            lines.append(f"V{name}_{terminal} {name}_{terminal} sweep_{terminal} dc {levels[terminal]}")
+        # The current source's piece has its source and bulk on one port
+        bulk = "" if name == "source" else " 0"
+        lines.append(f"X{name} {name}_d {name}_g {name}_s{bulk} {text.split()[1]}")
+    points = sweep_points()
+    step = points[1] - points[0]
+    control = [".control", "set wr_vecnames", "set wr_singlescale"]
+    for index, source_level in enumerate(points):
+        control += [f"alter vsweep_s dc = {source_level}",
+                    f"dc vsweep_g {points[0]} {points[-1]} {step:.6g} vsweep_d {points[0]} {points[-1]} {step:.6g}"]
+        control += [f"let {name}_current = -i(v{name}_d)" for name in devices]
+        control.append(f"wrdata sweep_{index}.txt {' '.join(name + '_current' for name in devices)}")
+        control.append("destroy all")
+    control += [".endc", ".end"]
+    spice.run(environment["folder"], "device_sweeps", "\n".join(lines + control) + "\n")
+
+    grid = []
+    currents = {name: [] for name in devices}
+    for index, source_level in enumerate(points):
+        data = read_wrdata(environment["folder"] / f"sweep_{index}.txt",
+                           required=tuple(name + "_current" for name in devices))
+        count = len(points) ** 2
+        if len(data["input_current"]) != count:
+            raise spice.SimulationError(f"sweep_{index}.txt holds {len(data['input_current'])} points, not {count}")
+        for drain_index, drain_level in enumerate(points):
+            for gate_index, gate_level in enumerate(points):
+                grid.append((gate_level, drain_level, source_level))
+        for name in devices:
+            currents[name] += list(data[name + "_current"])
+    return np.array(grid), {name: np.array(values) for name, values in currents.items()}

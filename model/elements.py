@@ -84,9 +84,25 @@ def fit_device(y, omega):
     return values
 
 
-def polynomial_coefficients(voltage, current, at, order=5):
-    """gm1, gm2 and gm3 of a DC sweep as Taylor coefficients at one gate voltage."""
-    if voltage.size < 2 * order or not (voltage.min() < at < voltage.max()):
-        raise ModelError("the DC sweep does not span the bias point")
-    fit = np.polynomial.Polynomial.fit(voltage - at, current, order).convert()
-    return {"gm1": fit.coef[1], "gm2": fit.coef[2], "gm3": fit.coef[3]}
+def monomials(degree):
+    """Exponents (gate, drain, source) of every term up to a total degree."""
+    return [(a, b, c) for total in range(degree + 1) for a in range(total + 1) for b in range(total + 1 - a)
+            for c in [total - a - b]]
+
+
+def taylor_coefficients(points, current, degree=4):
+    """Taylor coefficients of a drain current about the bias point, from a sweep of terminal voltages.
+
+    points holds the (gate, drain, source) deviations in volts. The fit goes to the fourth degree,
+    so that the terms up to the third, which the distortion uses, are not bent by the ones above.
+    """
+    points = np.asarray(points, dtype=float)
+    terms = monomials(degree)
+    if points.shape[0] < 2 * len(terms) or not np.all(points.min(axis=0) < 0) or not np.all(points.max(axis=0) > 0):
+        raise ModelError("the DC sweep does not surround the bias point")
+    matrix = np.column_stack([np.prod(points ** np.array(term), axis=1) for term in terms])
+    solution, *_ = np.linalg.lstsq(matrix, np.asarray(current, dtype=float), rcond=None)
+    misfit = np.max(np.abs(matrix @ solution - current)) / np.ptp(current)
+    if misfit > 1e-3:
+        raise ModelError(f"the polynomial misses the swept current by {misfit:.2e} of its span")
+    return {term: float(value) for term, value in zip(terms, solution) if 1 <= sum(term) <= 3}

@@ -2,6 +2,7 @@ import numpy as np
 from scipy.constants import k as BOLTZMANN
 
 from .elements import add_device, admittance_matrix, fit_device, series
+from .distortion import Nonlinear, two_tone
 from .noisy import Circuit, ModelError, noise_figure_db
 
 CENTRE = 10  # index of the centre frequency in the block sweep
@@ -79,27 +80,31 @@ def extract(deck, runs, noise, band, temperature):
         z = series(admittance_matrix(deck, runs, label, ["a", "b"])[CENTRE])
         p[coil], p["r_" + coil] = inductance(z, omega), resistance(z)
 
-    # Buffer: measured Y over the sweep, noise currents at the centre
-    p["buffer_y"] = admittance_matrix(deck, runs, "buf", ["in", "out"])
-    p["buffer_noise"] = buffer_noise(noise)
-    y = p["buffer_y"][CENTRE]
-    p["buffer_gain"] = complex(-y[1, 0] / y[1, 1])
-    p["buffer_rout"] = float((1 / y[1, 1]).real)
+    # Buffer
+    buffer = {name: admittance_matrix(deck, runs, name, ports)[CENTRE] for name, ports in {
+        "damp": ["in", "in_d"], "cc": ["in_d", "bg"], "rbg": ["bg", "vdd"], "fol": ["bg", "vdd", "bs"],
+        "cs": ["bs"], "cout": ["bs", "out"], "buf": ["in", "out"]}.items()}
+    p["r_damp"] = resistance(series(buffer["damp"]))
+    p["c_c"] = capacitance(series(buffer["cc"]), omega)
+    p["r_bg"] = resistance(series(buffer["rbg"]))
+    p["follower"] = fit_device(buffer["fol"], omega)
+    p["follower"]["channel_noise"] = channel_noise(noise["noise_fol"] ** 2, buffer["fol"], p["follower"], kelvin)
+    p["g_source"], p["c_source"] = buffer["cs"][0, 0].real, buffer["cs"][0, 0].imag / omega
+    p["source_noise"] = noise["noise_cs"] ** 2
+    p["c_out"], p["r_out"] = capacitance(series(buffer["cout"]), omega), resistance(series(buffer["cout"]))
+    check_buffer(p, buffer["buf"], omega)
     return p
 
 
-def buffer_noise(noise):
-    """Correlation of the buffer's short-circuit noise currents, from four .noise outputs.
-
-    |i1 - i2|^2 gives the real part of <i1 i2*> and |i1 + j i2|^2 its imaginary part.
-    """
-    inner, outer = noise["noise_buf_in"] ** 2, noise["noise_buf_out"] ** 2
-    real = (inner + outer - noise["noise_buf_diff"] ** 2) / 2
-    imaginary = (noise["noise_buf_quad"] ** 2 - inner - outer) / 2
-    cross = complex(real, imaginary)
-    if abs(cross) ** 2 > inner * outer * (1 + 1e-6):
-        raise ModelError("the buffer's noise correlation exceeds one")
-    return np.array([[inner, cross], [np.conj(cross), outer]])
+def check_buffer(p, measured, omega, tolerance=0.03):
+    """The buffer built from its pieces must match the whole buffer simulated at once."""
+    built = buffer_stage(p).circuit.reduce(["buf_in", "rfout"], omega)[0]
+    misfit = float(np.max(np.abs(built - measured)) / np.max(np.abs(measured)))
+    if misfit > tolerance:
+        raise ModelError(f"the buffer's pieces miss the whole buffer's Y by {misfit:.3f}")
+    p["buffer_misfit"] = misfit
+    p["buffer_gain"] = complex(-built[1, 0] / built[1, 1])
+    p["buffer_rout"] = float((1 / built[1, 1]).real)
 
 
 # STAGES OF ONE BAND
@@ -141,22 +146,22 @@ def cascode_stage(p):
     return Stage("cascode stage", circuit, "casc", "buf_in")
 
 
-def buffer_stage(p, frequencies):
+def buffer_stage(p):
     circuit = Circuit(p["temperature"] + 273.15)
-    table = {round(f): index for index, f in enumerate(frequencies)}
-
-    def stamp(omega):
-        index = table.get(round(omega / (2 * np.pi)))
-        if index is None:
-            raise ModelError(f"the buffer was simulated only over its sweep, not at {omega / 2 / np.pi:.4g} Hz")
-        return p["buffer_y"][index], p["buffer_noise"]
-
-    circuit.multiport(["buf_in", "rfout"], stamp)
+    follower = p["follower"]
+    circuit.resistor("buf_in", "buf_d", p["r_damp"])
+    circuit.capacitor("buf_d", "buf_g", p["c_c"])
+    circuit.resistor("buf_g", "0", p["r_bg"])
+    add_device(circuit, "buf_g", "0", "buf_s", follower, "follower")
+    circuit.noise_current("0", "buf_s", follower["channel_noise"])
+    circuit.shunt("buf_s", p["g_source"], p["c_source"])
+    circuit.noise_current("buf_s", "0", p["source_noise"])
+    circuit.capacitor("buf_s", "rfout", p["c_out"], p["r_out"])
     return Stage("buffer", circuit, "buf_in", "rfout")
 
 
-def stages(p, frequencies):
-    return [input_network(p), input_stage(p), cascode_stage(p), buffer_stage(p, frequencies)]
+def stages(p):
+    return [input_network(p), input_stage(p), cascode_stage(p), buffer_stage(p)]
 
 
 def cascade(parts, frequencies):
@@ -176,7 +181,7 @@ def whole(parts):
 
 
 def figures(p, frequencies):
-    two_port = cascade(stages(p, frequencies), frequencies)
+    two_port = cascade(stages(p), frequencies)
     return {
         "frequency": np.asarray(frequencies),
         "s21_db": 20 * np.log10(np.abs(two_port.s[:, 1, 0])),
@@ -210,63 +215,46 @@ def dbm_from_emf(amplitude, source_ohms=50.0):
     return float(10 * np.log10(amplitude ** 2 / (8 * source_ohms) / 1e-3))
 
 
-def buffer_coefficients(data, tones, window, amplitudes):
-    """b1, b2 and b3 of the buffer from its two-tone run, one set for each input level."""
-    from measure import phasors
-
-    first, second = tones
-    products = (first, second, 2 * first - second, first + second)
-    sets = []
-    for index, _ in enumerate(amplitudes):
-        time = data["time"]
-        drive = phasors(time, data[f"v(in{index})"], (first, second), *window)
-        out = phasors(time, data[f"v(out{index})"], products, *window)
-        sets.append({
-            "b1": out[0] / drive[0],
-            "b2": out[3] / (drive[0] * drive[1]),
-            "b3": 4 / 3 * out[2] / (drive[0] ** 2 * np.conj(drive[1])),
-        })
-    return sets
+def nonlinear_devices(coefficients):
+    return {
+        "input": Nonlinear("input", "input_gi", "casc", "src", coefficients["input"]),
+        "follower": Nonlinear("follower", "follower_gi", "0", "buf_s", coefficients["follower"]),
+        "source": Nonlinear("source", "0", "buf_s", "0", coefficients["source"]),
+    }
 
 
-def gate_feedback(circuit, omega):
-    """Gate-source voltage per ampere injected from drain to source of the input device."""
-    voltages = circuit.voltages(omega, {"casc": -1.0, "src": 1.0})
-    return voltages["input_gi"] - voltages["src"]
+def stage_coefficients(result, node, low, high):
+    """(a1, a3) at one node, averaged over both tones and both products as the two-tone bench does."""
+    tones, products = result["tones"][node], result["products"][node]
+    fundamental = np.sqrt((abs(tones[low]) ** 2 + abs(tones[high]) ** 2) / 2)
+    third = np.sqrt((abs(products[2 * low - high]) ** 2 + abs(products[2 * high - low]) ** 2) / 2)
+    return fundamental, 4 / 3 * third
 
 
-def iip3(p, frequencies, device, buffer, spacing):
-    """IIP3 at the centre frequency, in dBm of available power a tone, from the 50 ohm source.
-
-    The input device's third-order current, with the second-order terms that its source and gate
-    network feed back at the tone spacing and at twice the tone, is carried to the buffer input by
-    the linear network; the buffer adds its own third-order term there.
-    """
-    omega = 2 * np.pi * p["frequency"]
-    parts = stages(p, frequencies)
-    circuit = whole(parts)
+def iip3(p, coefficients, spacing):
+    """IIP3 at the centre frequency, in dBm of available power a tone from the 50 ohm source."""
+    circuit = whole(stages(p))
     circuit.resistor("rfin", "0", 50.0, noisy=False)
     circuit.resistor("rfout", "0", 50.0, noisy=False)
+    devices = nonlinear_devices(coefficients)
+    low, high = p["frequency"], p["frequency"] + spacing
 
-    signal = circuit.voltages(omega, {"rfin": 1 / 50.0})
-    gate_source = signal["input_gi"] - signal["src"]
-    to_buffer = signal["buf_in"]
-    nonlinear = circuit.voltages(omega, {"casc": -1.0, "src": 1.0})["buf_in"]
+    def run(names):
+        return two_tone(circuit, "rfin", [devices[name] for name in names], p["frequency"], spacing)
 
-    front = whole(parts[:3])
-    front.resistor("rfin", "0", 50.0, noisy=False)
-    difference = -gate_feedback(front, 2 * np.pi * spacing)
-    double = -gate_feedback(front, 2 * omega)
-    epsilon = device["gm3"] - 2 / 3 * device["gm2"] ** 2 * (2 * difference + double)
-
-    input_stage_coefficients = (to_buffer, nonlinear * epsilon * gate_source * abs(gate_source) ** 2)
-    buffer_stage_coefficients = (buffer["b1"], buffer["b3"])
-    total = cascade_coefficients(input_stage_coefficients, buffer_stage_coefficients)
+    every = run(devices)
+    front = run(["input"])
+    back = run(["follower", "source"])
+    front_stage = stage_coefficients(front, "buf_in", low, high)
+    buffer_alone = stage_coefficients(back, "rfout", low, high)
+    to_buffer = stage_coefficients(back, "buf_in", low, high)[0]
+    # The buffer referred to its own input, for the two-stage cascade
+    buffer_stage_coefficients = (buffer_alone[0] / to_buffer, buffer_alone[1] / to_buffer ** 3)
+    cascaded = cascade_coefficients(front_stage, buffer_stage_coefficients)
     return {
-        "iip3_dbm": dbm_from_emf(intercept_amplitude(*total)),
-        "iip3_input_stage_dbm": dbm_from_emf(intercept_amplitude(*input_stage_coefficients)),
-        "iip3_buffer_dbm": dbm_from_emf(intercept_amplitude(*buffer_stage_coefficients) / abs(to_buffer)),
-        "gain_to_buffer_db": float(20 * np.log10(abs(to_buffer))),
-        "buffer_gain_linear": complex(signal["rfout"] / to_buffer),
-        "epsilon_ratio": complex(epsilon / device["gm3"]),
+        "iip3_dbm": dbm_from_emf(intercept_amplitude(*stage_coefficients(every, "rfout", low, high))),
+        "iip3_buf_in_dbm": dbm_from_emf(intercept_amplitude(*stage_coefficients(every, "buf_in", low, high))),
+        "iip3_input_stage_dbm": dbm_from_emf(intercept_amplitude(*front_stage)),
+        "iip3_buffer_dbm": dbm_from_emf(intercept_amplitude(*buffer_alone)),
+        "iip3_cascade_dbm": dbm_from_emf(intercept_amplitude(*cascaded)),
     }

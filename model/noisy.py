@@ -80,10 +80,6 @@ class Circuit:
 
         self.add([out_positive, out_negative, in_positive, in_negative], stamp)
 
-    def multiport(self, nodes, stamp):
-        """Any element given as a function of omega returning (Y, CY) over its nodes, ground implied."""
-        self.add(nodes, stamp)
-
     # SOLUTION
 
     def matrices(self, omega):
@@ -150,13 +146,6 @@ def network(frequencies, admittance, correlation):
     result.noise = transform @ correlation @ np.conj(np.transpose(transform, (0, 2, 1)))
     result.noise_freq = frequency
     return result
-
-
-def passive(frequencies, admittance, temperature):
-    """A passive two-port at one temperature: its Y-form noise is 2 k T (Y + Y^H)."""
-    admittance = np.asarray(admittance, dtype=complex)
-    correlation = 2 * BOLTZMANN * temperature * (admittance + np.conj(np.transpose(admittance, (0, 2, 1))))
-    return network(frequencies, admittance, correlation)
 
 
 def noise_figure_db(two_port, source_impedance=Z0):

@@ -3,11 +3,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.constants import k as BOLTZMANN
 
 from model import spice
-from model.elements import DEVICE_PARAMETERS, device_y, fit_device, polynomial_coefficients
-from model.lna import buffer_noise, cascade_coefficients, intercept_amplitude
+from model.distortion import Nonlinear, two_tone
+from model.elements import DEVICE_PARAMETERS, device_y, fit_device, taylor_coefficients
+from model.lna import cascade_coefficients, intercept_amplitude
 from model.noisy import Circuit, ModelError, noise_figure_db
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -121,27 +121,67 @@ def test_device_fit_refuses_a_negative_transconductance():
         fit_device(y, omega)
 
 
-def test_polynomial_coefficients_of_a_known_law():
-    voltage = np.linspace(0.4, 0.6, 101)
-    current = 1e-3 + 0.06 * (voltage - 0.5) + 0.2 * (voltage - 0.5) ** 2 - 0.3 * (voltage - 0.5) ** 3
-    found = polynomial_coefficients(voltage, current, 0.5)
-    assert found["gm1"] == pytest.approx(0.06, rel=1e-6)
-    assert found["gm2"] == pytest.approx(0.2, rel=1e-6)
-    assert found["gm3"] == pytest.approx(-0.3, rel=1e-6)
+def test_taylor_coefficients_of_a_known_law():
+    axis = np.linspace(-0.04, 0.04, 9)
+    points = np.array([(g, d, s) for s in axis for d in axis for g in axis])
+    g, d, s = points.T
+    current = 5e-3 + 0.06 * g + 0.004 * d + 0.2 * g ** 2 - 0.3 * g ** 3 + 0.05 * g * d - 0.02 * g ** 2 * s
+    found = taylor_coefficients(points, current)
+    assert found[(1, 0, 0)] == pytest.approx(0.06, rel=1e-6)
+    assert found[(2, 0, 0)] == pytest.approx(0.2, rel=1e-6)
+    assert found[(3, 0, 0)] == pytest.approx(-0.3, rel=1e-6)
+    assert found[(1, 1, 0)] == pytest.approx(0.05, rel=1e-6)
+    assert found[(2, 0, 1)] == pytest.approx(-0.02, rel=1e-6)
     with pytest.raises(ModelError):
-        polynomial_coefficients(voltage, current, 0.7)
+        taylor_coefficients(points + 0.05, current)
 
 
-def test_correlation_of_a_known_two_port(tmp_path):
-    # noise of 100 ohm at node x, reaching port 1 through 1 pF and port 2 through 50 ohm
-    deck = (CASES / "correlated_noise.sp").read_text()
-    values = spice.run(tmp_path, "correlated", deck, ["a", "b", "d", "q"])
-    found = buffer_noise({"noise_buf_in": values["a"], "noise_buf_out": values["b"],
-                          "noise_buf_diff": values["d"], "noise_buf_quad": values["q"]})
-    conductance, admittance, other = 1 / 100, 2j * math.pi * 1e9 * 1e-12, 1 / 50
-    share = np.array([admittance, other]) / (conductance + admittance + other)
-    expected = 4 * BOLTZMANN * 300.15 * conductance * np.outer(share, np.conj(share))
-    np.testing.assert_allclose(found, expected, rtol=1e-3, atol=1e-3 * np.abs(expected).max())
+# VOLTERRA TWO-TONE
+
+def degenerated_stage(g1, g2, g3, degeneration, load):
+    """A transconductor with its source resistor; the gate sits on a 50 ohm termination."""
+    circuit = Circuit(290.0)
+    circuit.resistor("in", "0", 50.0, noisy=False)
+    circuit.resistor("in", "0", 50.0, noisy=False)  # source
+    circuit.transconductance("out", "src", "in", "src", g1)
+    circuit.resistor("src", "0", degeneration, noisy=False)
+    circuit.resistor("out", "0", load, noisy=False)
+    # the law in the gate-source voltage, written in terminal voltages to ground
+    law = {(2, 0, 0): g2, (1, 0, 1): -2 * g2, (0, 0, 2): g2,
+           (3, 0, 0): g3, (2, 0, 1): -3 * g3, (1, 0, 2): 3 * g3, (0, 0, 3): -g3}
+    return circuit, Nonlinear("m", "in", "out", "src", law)
+
+
+def time_domain_intercept(g1, g2, g3, degeneration, load, emf=1e-3):
+    """The same stage solved point by point in time, its products read by an FFT."""
+    count, first, second = 4096, 100, 101
+    time = np.arange(count) / count
+    gate = emf / 2 * (np.cos(2 * np.pi * first * time) + np.cos(2 * np.pi * second * time))
+    current = g1 * gate / (1 + g1 * degeneration)
+    for _ in range(60):
+        control = gate - degeneration * current
+        law = g1 * control + g2 * control ** 2 + g3 * control ** 3
+        slope = -degeneration * (g1 + 2 * g2 * control + 3 * g3 * control ** 2) - 1
+        current = current - (law - current) / slope
+    spectrum = np.abs(np.fft.rfft(load * current)) * 2 / count
+    return emf * math.sqrt(spectrum[first] / spectrum[2 * first - second])
+
+
+@pytest.mark.parametrize("degeneration", [0.0, 10.0])
+def test_two_tone_matches_a_time_domain_solution(degeneration):
+    g1, g2, g3, load = 0.06, 0.23, -0.3, 200.0
+    circuit, device = degenerated_stage(g1, g2, g3, max(degeneration, 1e-9), load)
+    result = two_tone(circuit, "in", [device], 2.4e9, 20e6, emf=1.0)
+    fundamental = abs(result["tones"]["out"][2.4e9])
+    product = abs(result["products"]["out"][2.38e9])
+    expected = time_domain_intercept(g1, g2, g3, degeneration, load)
+    assert intercept_amplitude(fundamental, 4 / 3 * product) == pytest.approx(expected, rel=0.01)
+
+
+def test_two_tone_needs_whole_multiples():
+    circuit, device = degenerated_stage(0.06, 0.2, -0.3, 1.0, 100.0)
+    with pytest.raises(ModelError):
+        two_tone(circuit, "in", [device], 2.41e9, 20e6)
 
 
 # SIMULATOR OUTPUT

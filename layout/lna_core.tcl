@@ -121,8 +121,8 @@ proc gatecover {w l nf x y} {
     }
 }
 
-proc nmos {name w l nf x y} {
-    place $name sg13_lv_nmos [fetparams $w $l $nf] $x $y
+proc nmos {name w l nf x y {extra {}}} {
+    place $name sg13_lv_nmos [concat [fetparams $w $l $nf] $extra] $x $y
     gatecover $w $l $nf $x $y
 }
 
@@ -362,8 +362,25 @@ proc series_switch {tag wsw sel} {
     set x_sw 12.0
     set d_sw [expr {3.33 + [ring_half_y $wsw]}]
     set y_sw [gy $d_sw]
-    nmos sw${tag} $wsw 0.13 $nsw $x_sw $y_sw
+    nmos sw${tag} $wsw 0.13 $nsw $x_sw $y_sw {viadrn 0 viasrc 0 metal_surround 0}
     lassign [straps $x_sw $y_sw $wsw 0.13 $nsw [expr {-$s}]] dr sr xa xb
+
+    # Via1 only under each stripe's own strap, and Metal1 only contact-wide elsewhere.
+    # rfin and sw stripes alternate, so the generator's full-length Via1 stripes and 0.26 um
+    # Metal1 put 64 fF across the open low-band switch. Both contact ends keep 0.26 um for
+    # the Metal1 endcap.
+    set e [expr {$wsw/2.0 - 0.07}]    ;# contact column end
+    for {set i 0} {$i <= $nsw} {incr i} {
+        set x [stripe_x $x_sw 0.13 $nsw $i]
+        lassign [expr {$i % 2 == 0 ? $dr : $sr}] ya yb
+        rect metal1 [expr {$x-0.105}] $ya [expr {$x+0.105}] $yb
+        rect metal2 [expr {$x-0.1}] $ya [expr {$x+0.1}] $yb
+        box [expr {$x-0.1}] [expr {$ya+0.05}] [expr {$x+0.1}] [expr {$yb-0.05}]
+        paint via1
+        foreach end {-1 1} {
+            rect metal1 [expr {$x-0.13}] [expr {$y_sw + $end*($e-0.3)}] [expr {$x+0.13}] [expr {$y_sw + $end*$e}]
+        }
+    }
     via via3 [expr {$xa+0.1}] [expr {[lindex $dr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $dr 1]-0.1}]
     via via3 [expr {$xa+0.1}] [expr {[lindex $sr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $sr 1]-0.1}]
     grect metal4 0 0 [expr {$xb+0.1}] [expr {$d_sw - 0.5}]

@@ -76,7 +76,24 @@ The first sign-off of the extracted core met every row, but the high band had lo
 
 - Cause: the extraction puts 106 fF between ``casc`` and ``src_lb`` and 119 fF between ``casc`` and ``src_hb``, mostly between the generator's full-length drain and source stripes of the 40 fingers, and 48 to 64 fF across each band switch. A smaller load coil did not help, so the loss is at the input device and not in the load.
 - Fix: the high-band coils outside the core were retuned on the extracted core, to a 3.0 nH gate coil and a 0.3 nH source coil. At ss_hot S21 is back to 9.54 dB and S11 to -8.46 dB, with NF at 4.30 dB. The master PMOS diode grew by 2.4% to lower every copy leg.
-- Open: NF at 5 GHz stays 0.2 dB inside its limit at ss_hot. Less drain-to-source metal in the input cells is the cure, and it needs the cells redrawn.
+- Cause of the remaining NF: the noise table of ``make noise`` gave the idle low-band path 0.102 of F - 1 at 5 GHz at ss_hot, against 0.005 on the schematic. Most of it was the noise of that path's gate coil (0.069) and gate clamp (0.023), reached through the 64 fF between ``rfin`` and ``sw_lb`` across the open low-band switch. Nearly all of that capacitance lay inside the switch, whose 21 drain and source stripes alternate between ``rfin`` and ``sw_lb``. The generator's full-length Via1 and Metal2 stripes gave about half of it and the Metal1 over the contacts most of the rest. The Metal3 straps and Metal4 plates of the two nets add little, and narrower straps saved only 1 fF.
+- Fix: each stripe of both switches takes Via1 and Metal2 only under its own strap. The generator draws the contact Metal1 contact-wide (``metal_surround 0``), and the script widens it again under the vias and at the contact ends, where the Metal1 endcap needs it. The capacitance across the low-band switch fell from 64.0 to 26.5 fF and across the high-band switch from 48.0 to 20.2 fF, of which the shorter Via1 stripes alone took them to 33.9 and 25.7 fF. ``rfin`` to vss fell from 11.2 to 10.0 fF, and ``sw_lb`` and ``sw_hb`` to vss stayed at 16.4 and 11.2 fF. What remains is mostly the side capacitance of the contact Metal1 between the fingers, which the device needs, so the drawn switches cannot go much lower.
+- Result: ``make noise`` now gives the idle path 0.021 at 5 GHz, and high-band NF at ss_hot fell from 4.30 to 3.86 dB. ``signoff run signoff/lna_core.toml`` ends in SIGNOFF PASS. The table compares ``signoff sim signoff/tyrian_twopath.toml lowband highband --corner ss_hot,ss_bcs,ff_cold`` before and after the fix.
+
+  =================================  ===============  ===============  ===============
+  Figure                             ss_hot           ss_bcs           ff_cold
+  =================================  ===============  ===============  ===============
+  S21 at 2.4 GHz (dB)                11.88 to 11.92   11.75 to 11.80   14.57 to 14.63
+  NF at 2.4 GHz (dB)                 2.97 to 2.96     2.97 to 2.94     1.68 to 1.66
+  S11 worst, low band (dB)           -11.6 to -11.8   -10.7 to -11.0   -11.7 to -12.0
+  S21 least, high band (dB)          9.54 to 9.83     9.65 to 9.85     11.99 to 12.22
+  NF greatest, high band (dB)        4.30 to 3.86     4.25 to 3.90     2.57 to 2.29
+  S11 worst, high band (dB)          -8.5 to -8.8     -8.3 to -8.6     -9.8 to -10.2
+  K least to 30 GHz, low band        14.4 to 15.5     14.4 to 15.5     10.2 to 10.7
+  K least to 30 GHz, high band       12.8 to 13.2     12.8 to 13.1     9.1 to 9.3
+  =================================  ===============  ===============  ===============
+
+- Status: high-band NF now keeps 0.60 dB from its limit at ss_bcs, the worst of the three corners run. The input cells keep the generator's full-length stripes, with 106 and 119 fF between ``casc`` and the sources, and the high-band coils were tuned with that capacitance in place.
 
 Function bench passed with BAND stuck low
 -----------------------------------------
@@ -105,5 +122,6 @@ Met while drawing the core and taking it through ``signoff run signoff/lna_core.
 - M2.d on the unused gate bar of single-finger devices and on rhigh pads, which the generator draws below 0.144 um2. Both get a Metal2 cover.
 - Open nets with a clean DRC: contact areas too small for one cut (a TopVia1 area 0.6 um tall at the gate-source capacitor, Via2 areas 0.16 um tall at the de-Q resistor) were written without cuts, and Magic only left feedback entries. The script now deletes its GDS when any feedback entry stands after writing.
 - LVS: the two switch-feed risers shared one x and shorted band to band_b, a 0.45 um gap split casc between the rows' plate and the cascode's, and the gate clamps' rings reached vss only through the substrate. Each was mended in metal.
+- M2.c1 and M1.c1 on the band switches' own Via1 stripes: a Via1 area as long as its Metal2 left no Metal2 endcap, and contact-wide Metal1 left the contacts at the ends of the 7.5 um fingers without a Metal1 endcap. Via1 now stops 0.05 um inside its Metal2, and both contact ends keep the generator's 0.26 um of Metal1.
 - A Tcl procedure named ``switch`` in the script replaced Tcl's own command and broke the kit's generators.
 - The PMOS generator drew the 4.125 um fingers of the buffer copy leg 4.13 um wide, with no message, and half of 4.125 um is off the 5 nm grid. The script asks for 4.13 um, so its own straps follow the drawn width. The schematic now gives the leg the drawn 33.04 um.

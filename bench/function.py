@@ -6,7 +6,7 @@ from bench.twoport import report, run_folder
 from measure import MeasureError, read_wrdata
 
 COMMON_PERIOD = 1.25e-9  # 2.4 GHz and 4.0 GHz both repeat every 1.25 ns
-GAIN_SPAN = 20 * COMMON_PERIOD
+GAIN_SPAN = 5 * COMMON_PERIOD  # read within 0.005 dB of 20 periods at tt
 SETTLED = 0.02
 SELECTED_MIN = 4.4e-3
 IDLE_MAX = 1e-6

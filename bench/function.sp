@@ -15,22 +15,24 @@ Vband band_drive 0 pwl(0 0 380n 0 380.1n {vdd} 750n {vdd} 750.1n 0)
 Rband band_drive band 100
 
 * TONES THROUGH 50 OHM, -40 DBM EACH
-* The tones run in bursts from 6 ns before each gain window until it closes, so that the bias
-* settles at long steps in between. The windows open at 330, 640 and 1010 ns, as in bench/function.py.
-Vburst burst 0 pwl(0 0 324n 0 325n 1 355n 1 356n 0 634n 0 635n 1 665n 1 666n 0 1004n 0 1005n 1 1035n 1 1036n 0)
+* The tones run in bursts from 3 ns before each gain window until it closes, so that the bias
+* settles at long steps in between. The windows open at 330, 640 and 1010 ns and last 6.25 ns,
+* as in bench/function.py.
+Vburst burst 0 pwl(0 0 327n 0 328n 1 336.25n 1 337.25n 0 637n 0 638n 1 646.25n 1 647.25n 0 1007n 0 1008n 1 1016.25n 1 1017.25n 0)
 Btones emf 0 v = v(burst) * 6.3m * (sin(2 * pi * 2.4g * time) + sin(2 * pi * 4g * time))
 Rs1 emf rfin 50
 Rs2 rfout 0 50
 
 Xdut rfin rfout band en iref vdd 0 tyrian_twopath
 
-* The truncation-error test sets the step, up to 1 ns between the bursts. Against a 5 ps cap the
-* gains read 0.06 dB low at 2.4 GHz and 0.28 dB low at 4.0 GHz, in a fifth of the time.
+* The truncation-error test sets the step. Against a 5 ps cap the gains read 0.06 dB low at
+* 2.4 GHz and 0.28 dB low at 4.0 GHz, in a fifth of the time. Between the bursts the step may grow
+* to 5 ns, which moved the gains by at most 0.005 dB and the currents by under 1% against 1 ns.
 .options trtol=20
 
 .control
 save v(emf) v(rfout) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch
-tran 5p 1120n 0 1n
+tran 5p 1120n 0 5n
 linearize v(emf) v(rfout) l.xdut.xls_lb.l1#branch l.xdut.xls_hb.l1#branch
 set wr_vecnames
 set wr_singlescale

@@ -7,17 +7,22 @@ from measure import MeasureError, read_wrdata
 
 COMMON_PERIOD = 1.25e-9  # 2.4 GHz and 4.0 GHz both repeat every 1.25 ns
 GAIN_SPAN = 5 * COMMON_PERIOD  # read within 0.005 dB of 20 periods at tt
+BURST_LEAD = 3e-9  # tones start this long before each window opens
 SETTLED = 0.02
 SELECTED_MIN = 4.4e-3
 IDLE_MAX = 1e-6
+STEP_SETTLED = 1e-3
+SPAN = 10e-9  # mean of the disabled current, and of rfout before a BAND edge
 
 # EDGES OF THE DECK
 ENABLE = 30e-9
 BAND_RISE = 380e-9
 BAND_FALL = 750e-9
-STOP = 1120e-9
+DISABLE = 1130e-9
+STOP = DISABLE + 1000e-9 + SPAN
 
 CURRENTS = {"lb": "l.xdut.xls_lb.l1#branch", "hb": "l.xdut.xls_hb.l1#branch"}
+SUPPLY = "i(vdd)"
 TONES = {"lb": 2.4e9, "hb": 4.0e9}
 
 # Settled current of each mode, 360 ns after a band change into it. In a longer run at ss_cold the
@@ -36,6 +41,15 @@ WINDOWS = {
     "fall": ("lb", BAND_FALL + 260e-9),
 }
 
+# Supply current after EN falls, read this long after the edge
+DISABLED = {"100ns": 100e-9, "1us": 1000e-9}
+
+# Output step of each BAND edge, read from the edge until the next tone burst starts
+STEPS = {
+    "rise": (BAND_RISE, WINDOWS["rise"][1] - BURST_LEAD),
+    "fall": (BAND_FALL, WINDOWS["fall"][1] - BURST_LEAD),
+}
+
 
 def tone(time, values, frequency, start, stop):
     inside = (time >= start) & (time < stop)
@@ -52,15 +66,31 @@ def mean_between(time, values, start, stop):
     return float(np.mean(values[inside]))
 
 
+def output_step(time, output, edge, end):
+    """Largest excursion of the output from its level before the edge, and when it last left 1 mV of it."""
+    before = mean_between(time, output, edge - SPAN, edge)
+    inside = (time >= edge) & (time < end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {edge:g} and {end:g} s")
+    excursion = output[inside] - before
+    peak = excursion[np.argmax(np.abs(excursion))]
+    outside = np.nonzero(np.abs(excursion) > STEP_SETTLED)[0]
+    if outside.size == 0:
+        return peak, 0.0
+    if outside[-1] == excursion.size - 1:
+        return peak, np.inf
+    return peak, time[inside][outside[-1] + 1] - edge
+
+
 def evaluate(path):
     """Figures of every window, and the list of reasons the run fails."""
-    data = read_wrdata(path, required=("time", "v(emf)", "v(rfout)", *CURRENTS.values()))
+    data = read_wrdata(path, required=("time", "v(emf)", "v(rfout)", *CURRENTS.values(), SUPPLY))
     time = data["time"]
     step = np.diff(time)
     if step.size == 0 or not np.allclose(step, step[0], rtol=1e-3):
         raise MeasureError(f"{path} is not on a uniform time grid, the deck must linearize")
     if time[-1] < STOP - 2 * step[0]:
-        raise MeasureError(f"{path} ends at {time[-1]:g} s, before the last settled span")
+        raise MeasureError(f"{path} ends at {time[-1]:g} s, before the last span it reads")
     emf = data["v(emf)"]
     output = data["v(rfout)"]
     currents = {mode: data[name] for mode, name in CURRENTS.items()}
@@ -91,6 +121,21 @@ def evaluate(path):
             faults.append(f"{name}: the {mode} input device is {100 * error:.2f}% from its settled current when the window opens")
 
     figures["gain_db"] = min(figures[f"gain_{name}_db"] for name in WINDOWS)
+
+    # DISABLED SUPPLY CURRENT
+    supply = -data[SUPPLY]
+    for name, after in DISABLED.items():
+        figures[f"i_off_{name}_ua"] = 1e6 * mean_between(time, supply, DISABLE + after, DISABLE + after + SPAN)
+
+    # OUTPUT STEP ON BAND EDGES
+    for name, (edge, end) in STEPS.items():
+        peak, settling = output_step(time, output, edge, end)
+        figures[f"band_step_{name}_mv"] = 1e3 * peak
+        if np.isfinite(settling):
+            figures[f"band_settle_{name}_ns"] = 1e9 * settling
+        else:
+            faults.append(f"{name}: rfout is not back within {1e3 * STEP_SETTLED:g} mV of its level before the BAND edge "
+                          f"when the tones start {1e9 * (end - edge):g} ns later")
     return figures, faults
 
 

@@ -66,7 +66,7 @@ Buffer and bias, low band     3.75    3.32     3.36    3.36    4.14
 Power, greater mode (mW)      11.06   8.93     9.01    9.02    13.42
 ============================  ======  =======  ======  ======  =======
 
-The power row is defined at 1.2 V and the typical corner, so the 13.42 mW at ff_cold (1.32 V) is outside its condition. The idle input device carries under 0.02 uA at every corner. With EN low the supply carries 100 to 112 uA, almost all of it the reference. The cascode source sits at 0.29 V and ``drain`` at 0.80 V at ss_cold in low-band mode.
+The power row is defined at 1.2 V and the typical corner, so the 13.42 mW at ff_cold (1.32 V) is outside its condition. The idle input device carries under 0.02 uA at every corner. With EN low the supply carries 100 to 112 uA, almost all of it the reference. After EN falls the supply takes 10 to 20 us to get there, as the mode changes below describe. The cascode source sits at 0.29 V and ``drain`` at 0.80 V at ss_cold in low-band mode.
 
 Noise contributors
 ------------------
@@ -126,7 +126,7 @@ ff_wcs is ff at 1.32 V and -40 C with wcs passives, and ff_hot_low is ff at 1.08
 Mode changes
 ------------
 
-The ``function`` bench starts with every node at 0 V. It ramps vdd and the 100 uA reference up in 20 ns, raises EN at 30 ns, raises BAND at 380 ns and lowers it again at 750 ns. EN and BAND have 100 ps edges through 100 ohm. Tones at 2.4 and 4.0 GHz (-40 dBm each) drive ``rfin`` through 50 ohm in bursts that start 6 ns before each window and end with it, so that the bias settles at long time steps in between. The gain of each mode is read at its own tone in a 25 ns window, 20 periods of both tones. Against a run held at 5 ps steps these gains read 0.06 dB low at 2.4 GHz and 0.28 dB low at 4.0 GHz.
+The ``function`` bench starts with every node at 0 V. It ramps vdd and the 100 uA reference up in 20 ns, raises EN at 30 ns, raises BAND at 380 ns, lowers BAND again at 750 ns and lowers EN at 1130 ns. It ends 1.01 us after EN falls. EN and BAND have 100 ps edges through 100 ohm. Tones at 2.4 and 4.0 GHz (-40 dBm each) drive ``rfin`` through 50 ohm in bursts that start 3 ns before each window and end with it, so that the bias settles at long time steps in between. The gain of each mode is read at its own tone in a 6.25 ns window, 5 periods common to both tones. At tt this reads within 0.005 dB of a 25 ns window after a 6 ns lead, and within 0.03 dB of that window's figures at the other corners. Against a run held at 5 ps steps these gains read 0.06 dB low at 2.4 GHz and 0.28 dB low at 4.0 GHz.
 
 =========  =========  ==================  =======
 Window     Mode       Opens               Tone
@@ -140,24 +140,35 @@ A run fails unless, in every window, the selected input device carries at least 
 
 The window after power-up opens 40 ns later than the others, because the bias settles more slowly from a cold start. In that longer run the low-band input device was 2.15% short of its settled current 260 ns after EN and 0.83% short at 300 ns, against 1.0 to 1.3% 260 ns after a BAND edge.
 
-From ``signoff run signoff/tyrian_twopath.toml``, extracted core.
+No tone reaches ``rfout`` between a BAND edge and the next burst, so the bench reads the output step of each edge there. The step is the largest excursion of ``rfout`` from its mean over the 10 ns before the edge, and the settling time is when ``rfout`` last leaves 1 mV of that mean. A run also fails if ``rfout`` has not settled when the next burst starts. The step is a positive pulse of 1 to 2 ns on both edges. The gate clamp turns the old input device off within 2 ns, while the new one comes up through its 4.3 kohm feed and carries only about 0.3 mA 30 ns after the edge, so the drain rises briefly and the follower passes its edge on. A tail of about -2 mV follows and sets the settling time.
+
+The disabled supply current is the mean over 10 ns that start 100 ns and 1 us after EN falls. It includes the 100 uA reference, as does the current with EN held low (103.7 uA at tt, 100.0 to 111.5 uA over the corners). EN low pulls down only the reference diode. The master PMOS gate then rises through its own diode, and the bias nodes of the input devices and of the buffer current source discharge only through their own diode-connected mirror devices. Once those are in weak inversion, each node drops by about 70 mV per decade of time, and the mirrored currents fall roughly as 1/t. At tt the low-band input device still carries 27 uA 1 us after EN falls, 5.8 uA after 5 us and 2.4 uA when settled, and the buffer current source with the bias legs carries 14.7 uA after 1 us. The supply comes within 1 uA of its level with EN held low 10 to 20 us after EN falls.
+
+From ``signoff sim signoff/tyrian_twopath.toml function --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold``, extracted core.
 
 =====================================  ======  =======  ======  ======  =======
 Figure                                 tt      ss_cold  ss_hot  ss_bcs  ff_cold
 =====================================  ======  =======  ======  ======  =======
-Gain, enable window (dB)               13.30   13.19    11.79   11.74   14.55
-Gain, rise window (dB)                 14.60   14.81    13.28   13.30   15.59
-Gain, fall window (dB)                 13.33   13.40    11.85   11.75   14.56
-Settling error, enable window (%)      0.02    0.72     0.06    0.04    0.04
-Settling error, rise window (%)        0.03    0.92     0.06    0.05    0.05
-Settling error, fall window (%)        0.00    1.16     0.12    0.04    0.03
+Gain, enable window (dB)               13.30   13.16    11.79   11.74   14.56
+Gain, rise window (dB)                 14.60   14.80    13.28   13.30   15.59
+Gain, fall window (dB)                 13.33   13.39    11.85   11.75   14.56
+Settling error, enable window (%)      0.02    0.70     0.06    0.03    0.03
+Settling error, rise window (%)        0.03    0.89     0.06    0.05    0.05
+Settling error, fall window (%)        0.00    1.13     0.11    0.04    0.03
 Selected device, enable window (mA)    5.31    4.80     4.85    4.86    5.85
-Selected device, rise window (mA)      5.46    4.91     4.98    4.99    6.02
-Selected device, fall window (mA)      5.31    4.79     4.85    4.86    5.85
-Idle device, greatest (nA)             29      15       26      15      29
+Selected device, rise window (mA)      5.46    4.90     4.98    4.99    6.02
+Selected device, fall window (mA)      5.31    4.78     4.85    4.86    5.85
+Idle device, greatest (nA)             40      33       38      37      32
+Output step, BAND rise (mV)            94.9    65.8     50.4    46.8    151.7
+Output step, BAND fall (mV)            55.4    45.3     36.1    29.5    105.6
+Settling to 1 mV, BAND rise (ns)       64      97       74      44      54
+Settling to 1 mV, BAND fall (ns)       65      94       71      42      55
+Supply, 100 ns after EN falls (uA)     1490    1599     1617    1070    1282
+Supply, 1 us after EN falls (uA)       142.0   123.1    146.5   142.5   135.4
+Supply, EN held low (uA)               103.7   100.0    111.5   111.5   100.7
 =====================================  ======  =======  ======  ======  =======
 
-In that run each corner took 270 to 306 s of ngspice time with eight runs sharing the machine's eight cores, and 185 s at tt and ss_cold with two runs at once.
+The last row comes from the ``power`` bench. The idle device reads up to 40 nA in the shorter window, against 15 to 29 nA in the 25 ns window, still 25 times under its bound. The schematic gives a larger step at tt (113 mV on the rise, 93 mV on the fall), with the same settling time. In that run each corner took 91 to 102 s of ngspice time, one corner at a time beside the ``ringdown`` bench.
 
 Linearity
 ---------
@@ -182,11 +193,10 @@ At ss_cold the intercept is 1.29 dB above the -10 dBm of the specification. Abov
 Stability
 ---------
 
-The ``ringdown`` bench kicks both ports with a 10 ps, 20 mV pulse and compares the peak-to-peak swing at ``rfout`` and ``buf_in`` 5 ns later with the first nanosecond. The ratio is at most 2.0e-4 at every corner on the extracted core, against a bound of 0.01.
+The ``ringdown`` bench kicks both ports with a 10 ps, 20 mV pulse and compares the peak-to-peak swing at ``rfout`` and ``buf_in`` 5 ns later with the first nanosecond. It runs at steps of at most 10 ps, which read both ratios within 5% of a 2 ps cap at tt. From ``signoff sim signoff/tyrian_twopath.toml ringdown --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold`` the ratio is at most 1.9e-4 (ss_hot) on the extracted core, against a bound of 0.01. Each corner took 24 to 32 s of ngspice time.
 
 Not yet measured
 ----------------
 
 - The IIP3 row and the model's NF agreement wait for the two-port model.
 - The two-tone IIP3 comes from the schematic, not from the extracted core.
-- The disabled supply current is read only with EN held low, not after EN falls.

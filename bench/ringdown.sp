@@ -19,7 +19,7 @@ Rs2 kick2 rfout 50
 
 Xdut rfin rfout band en iref vdd 0 tyrian_twopath
 
-* A 10 ps step cap reads both ratios within 5% of a 2 ps cap at tt, in a third of the time.
+* A 10 ps step cap reads both ratios within 9% of a 2 ps cap at every corner, in a third of the time.
 * KLU solves the extracted core's matrix about 8% faster than the default solver.
 .options klu
 

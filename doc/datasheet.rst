@@ -193,7 +193,7 @@ At ss_cold the intercept is 1.29 dB above the -10 dBm of the specification. Abov
 Stability
 ---------
 
-The ``ringdown`` bench kicks both ports with a 10 ps, 20 mV pulse and compares the peak-to-peak swing at ``rfout`` and ``buf_in`` 5 ns later with the first nanosecond. It runs at steps of at most 10 ps, which read both ratios within 5% of a 2 ps cap at tt. From ``signoff sim signoff/tyrian_twopath.toml ringdown --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold`` the ratio is at most 1.9e-4 (ss_hot) on the extracted core, against a bound of 0.01. Each corner took 24 to 32 s of ngspice time.
+The ``ringdown`` bench kicks both ports with a 10 ps, 20 mV pulse and compares the peak-to-peak swing at ``rfout`` and ``buf_in`` 5 ns later with the first nanosecond. It runs at steps of at most 10 ps, which read both ratios within 9% of a 2 ps cap at every corner (5% at tt). From ``signoff sim signoff/tyrian_twopath.toml ringdown --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold`` the ratio is at most 1.9e-4 (ss_hot) on the extracted core, against a bound of 0.01. Each corner took 24 to 32 s of ngspice time.
 
 Not yet measured
 ----------------

@@ -4,7 +4,7 @@ CONFIG := signoff/tyrian_twopath.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := lowband highband power function ringdown
 TYPICAL := build/signoff/tyrian_twopath.sim.$(subst $() $(),+,$(BENCHES))
-# nf_hb, the row with least margin, is worst at ss_hot
+# nf_lb, the row with least margin, is worst at ss_hot
 WORST := ss_hot
 EXTRACTED := build/signoff/tyrian_twopath.worst
 SCHEMATIC := build/signoff/tyrian_twopath.worst.schematic

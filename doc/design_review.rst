@@ -64,9 +64,9 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - 9
      - An IIP3 model of the input device alone reads -5 dBm where the LNA lands near -8.5 dBm.
      - medium
-     - The model cascades the buffer's coefficients.
+     - The model carries the second- and third-order currents of the input device, the follower and its current source through the whole network.
      - Row iip3_lb and the two-tone transient.
-     - open, the model is not built. The two-tone transient reads -8.71 dBm at ss_cold on the schematic
+     - met, the model reads -8.38 dBm at ss_cold, its worst corner, and the two-tone transient -8.71 dBm on the schematic
    * - 10
      - An oscillation near 16 GHz at the buffer gate passes every row, because K stops at 10 GHz, the 30 GHz sweep was only printed, and ``.ac`` linearises an unstable circuit.
      - high
@@ -116,7 +116,7 @@ The landed first cut was reviewed as a designer would at ss_cold, ss_hot and the
      - medium
      - A 200 um follower at 3.3 mA, a 17 um low-band Cex and a 5.2 nH gate coil, paid for by a 50 uA master leg.
      - ``make iip3`` at tt and ss_cold, recorded in the datasheet. Row iip3_lb from the model.
-     - the two-tone reads -7.19 dBm at tt and -8.71 dBm at ss_cold on the schematic. Row iip3_lb open, the model is not built
+     - met, the two-tone reads -7.19 dBm at tt and -8.71 dBm at ss_cold on the schematic, and the model -6.97 and -8.38 dBm
    * - 15
      - Low-band NF was 3.16 dB at ss_bcs and 3.12 dB over mismatch at ss_hot, before any layout.
      - medium

@@ -95,6 +95,23 @@ The first sign-off of the extracted core met every row, but the high band had lo
 
 - Status: high-band NF now keeps 0.60 dB from its limit at ss_bcs, the worst of the three corners run. The input cells keep the generator's full-length stripes, with 106 and 119 fF between ``casc`` and the sources, and the high-band coils were tuned with that capacitance in place.
 
+Model IIP3 from the gate voltage alone
+--------------------------------------
+
+The first model took the input device's second- and third-order coefficients from a DC sweep of its gate voltage with the drain held, the follower's from a two-tone run of the buffer driven from an ideal source, and cascaded the two. It read -6.35 dBm at tt and -7.73 dBm at ss_cold, against -7.19 and -8.71 dBm from ``make iip3``, so within 1 dB but for the wrong reason. Probing the two-tone transient at tt put the intercept at ``buf_in`` near -1 dBm, where that model's input stage read +10 dBm, and its buffer made up the difference.
+
+- Cause: the drain of the input device swings about twice its gate-source voltage, in quadrature, because the shared node carries the idle device and the cascode's source. With the drain held by an ideal source the same input stage read +4.2 dBm in a probe run, and +0.5 dBm with 33 ohm at the drain. The drain-voltage terms of the device current were missing.
+- Fix: every nonlinear device (the input device, the follower and its current source) is swept in gate, drain and source voltage about its bias, and a Volterra analysis of the whole small-signal network carries their second- and third-order currents. The buffer is built from its pieces so that the follower's terminal voltages are known. The model now reads -6.97 dBm at tt and -8.38 dBm at ss_cold. A sweep of plus and minus 60 mV in place of 40 mV read 0.2 dB lower, so the coefficients are taken over the smaller box.
+- Open: at ``buf_in`` the model still reads about 4 dB less third-order product than the transient, so part of the agreement at ``rfout`` may be compensation. Capacitance nonlinearity is not in the model.
+
+Drawn wiring in the model
+-------------------------
+
+We tried adding the wiring capacitors of the extracted core (1.9 pF over 290 capacitors) to the model, each between the model's nodes or to AC ground. The high band came close to the extracted core at tt (least S21 10.77 dB against 10.96 dB), but the low-band NF moved 0.22 dB away from the transistors (2.49 dB against 2.28 dB).
+
+- Cause: the schematic devices, from which the model takes its blocks, carry the kit's estimated overlap and fringe capacitance (``pre_layout=1``), and the extraction draws the same fringes as wiring, so they count twice. The schematic devices with ``pre_layout=0`` and the wiring together missed the low band by 0.9 dB of S21.
+- Fix: none. The model describes the schematic blocks, and the datasheet draws its curves beside both the schematic and the extracted core. Its rows are judged at 2.4 GHz, where at tt the schematic and the extracted core differ by 0.45 dB of S21 and 0.08 dB of NF, and the model lies between them.
+
 Function bench passed with BAND stuck low
 -----------------------------------------
 

@@ -62,25 +62,27 @@ def stability_plot(runs, corner, output):
 
 
 def model_plot(runs, corner, output):
-    """S21 and NF of the model beside the extracted transistors, both bands."""
+    """S21 and NF of the model beside the extracted core and the schematic, both bands."""
     curves = json.loads((runs["extracted"] / "model" / corner / "model_curves.json").read_text())
-    figure, axes = plt.subplots(1, 2, figsize=(7, 2.6))
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
     for (bench, band), color in zip((("lowband", "lb"), ("highband", "hb")), ["tab:blue", "tab:green"]):
-        folder = runs["extracted"] / bench / corner
-        frequency, s = sparameters(folder, "band")
-        noise = read_wrdata(folder / "noise.txt")
+        for netlist, style in NETLISTS:
+            folder = runs[netlist] / bench / corner
+            frequency, s = sparameters(folder, "band")
+            noise = read_wrdata(folder / "noise.txt")
+            label = f"{bench}, {netlist}"
+            axes[0].plot(frequency / 1e9, decibels(s[:, 1, 0]), style, color=color, label=label)
+            axes[1].plot(noise["frequency"] / 1e9, noise_figure_db(noise["inoise_spectrum"]), style, color=color)
         model = curves[band]
         model_ghz = [value / 1e9 for value in model["frequency"]]
-        axes[0].plot(frequency / 1e9, decibels(s[:, 1, 0]), "-", color=color, label=f"{bench}, transistors")
-        axes[0].plot(model_ghz, model["s21_db"], "--", color=color, label=f"{bench}, model")
-        axes[1].plot(noise["frequency"] / 1e9, noise_figure_db(noise["inoise_spectrum"]), "-", color=color)
-        axes[1].plot(model_ghz, model["nf_db"], "--", color=color)
+        axes[0].plot(model_ghz, model["s21_db"], ":", color=color, linewidth=2, label=f"{bench}, model")
+        axes[1].plot(model_ghz, model["nf_db"], ":", color=color, linewidth=2)
     for axis, label in zip(axes, ["S21 (dB)", "NF (dB)"]):
         axis.set_xlabel("Frequency (GHz)")
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=7)
-    figure.suptitle(f"Model and extracted transistors at {corner}", fontsize=10)
+    axes[0].legend(fontsize=6)
+    figure.suptitle(f"Model beside the transistors at {corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     plt.close(figure)

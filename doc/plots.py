@@ -21,6 +21,18 @@ def limit_line(axis, value):
     axis.axhline(value, color="black", linestyle=":", linewidth=0.8)
 
 
+def finish(figure, axes, labels, title, output, legend_size):
+    for axis, label in zip(axes, labels):
+        axis.set_xlabel("Frequency (GHz)")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=legend_size)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 def band_plot(runs, corner, bench, output):
     figure, axes = plt.subplots(1, 3, figsize=(9, 2.6))
     for (netlist, style), color in zip(NETLISTS, ["tab:blue", "tab:orange"]):
@@ -32,16 +44,9 @@ def band_plot(runs, corner, bench, output):
         axes[1].plot(ghz, decibels(s[:, 0, 0]), style, color=color)
         axes[2].plot(noise["frequency"] / 1e9, noise_figure_db(noise["inoise_spectrum"]), style, color=color)
 
-    for axis, label, value in zip(axes, ["S21 (dB)", "S11 (dB)", "NF (dB)"], LIMITS[bench]):
+    for axis, value in zip(axes, LIMITS[bench]):
         limit_line(axis, value)
-        axis.set_xlabel("Frequency (GHz)")
-        axis.set_ylabel(label)
-        axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=8)
-    figure.suptitle(f"{TITLES[bench]} at {corner}, lumped coils", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, ["S21 (dB)", "S11 (dB)", "NF (dB)"], f"{TITLES[bench]} at {corner}, lumped coils", output, 8)
 
 
 def stability_plot(runs, corner, output):
@@ -77,15 +82,7 @@ def model_plot(runs, corner, output):
         model_ghz = [value / 1e9 for value in model["frequency"]]
         axes[0].plot(model_ghz, model["s21_db"], ":", color=color, linewidth=2, label=f"{bench}, model")
         axes[1].plot(model_ghz, model["nf_db"], ":", color=color, linewidth=2)
-    for axis, label in zip(axes, ["S21 (dB)", "NF (dB)"]):
-        axis.set_xlabel("Frequency (GHz)")
-        axis.set_ylabel(label)
-        axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=6)
-    figure.suptitle(f"Model beside the transistors at {corner}", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, ["S21 (dB)", "NF (dB)"], f"Model beside the transistors at {corner}", output, 6)
 
 
 def main():

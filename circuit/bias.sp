@@ -8,12 +8,13 @@ XMei_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * REFERENCE DIODE
 XMref iref iref vss vss sg13_lv_nmos w=16u l=2u ng=4  ; 32 um2, so the master leg copies it within 1%
-XMoff iref en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low takes every mirror down
+XMoff iref en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low takes the reference diode down
 
 * MASTER LEG
 XMm pgate iref vss vss sg13_lv_nmos w=8u l=2u ng=2  ; 50 uA, half the reference, saves power
 XMpd pgate pgate pm vdd sg13_lv_pmos w=16.8u l=2u ng=4  ; long, so the copies hold their ratio at low Vsd
 XMpsw_m pm vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; always-on copy of the rail switch at the copy legs' density, so its drop cancels
+XMoff_pgate pgate en vdd vdd sg13_lv_pmos w=4u l=0.13u  ; EN low lifts pgate to vdd and stops every copy leg at once
 
 * BUFFER REFERENCE LEG
 XMpsw_b pb vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; always on, as in the master leg
@@ -27,6 +28,7 @@ XMrc_lb vb_lb vdd dl vss sg13_lv_nmos w=6u l=0.13u  ; replica cascode, holds the
 XMd_lb dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; 1:20 of the low-band input device, two of its fingers
 XMd_lb2 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; repeated, each finger draws its own length
 XCd_lb vb_lb vss cap_cmim w=20u l=20u  ; 0.6 pF, slewed by the copy leg in a few ns
+XMoff_lb vb_lb en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low drains the input device's gate through its feed, which the diode alone leaves on for 10 us
 
 * HIGH-BAND COPY LEG
 XMpsw_hb ph band_b vdd vdd sg13_lv_pmos w=22u l=0.13u ng=4
@@ -35,8 +37,10 @@ XMrc_hb vb_hb vdd dh vss sg13_lv_nmos w=6u l=0.13u
 XMd_hb dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u  ; 1:20 of the high-band input device, two of its fingers
 XMd_hb2 dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
 XCd_hb vb_hb vss cap_cmim w=20u l=20u
+XMoff_hb vb_hb en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; as in the low-band leg
 
 * BUFFER SOURCE BIAS
 XRnb bref nbias vss rhigh w=0.5u l=8u  ; 26k with 1.35 pF keeps the reference noise out of the band
 XCnb nbias vss cap_cmim w=30u l=30u
+XMoff_nbias nbias en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low drains the filter capacitor, which the diode alone empties through 26k over microseconds
 .ends bias

@@ -39,6 +39,8 @@ set pswb_w 4.0       ;# always-on rail switch of the buffer leg
 set pswb_nf 2
 set rc_w 6.0         ;# replica cascodes
 set off_w 2.0
+set pull_w 2.0       ;# turn-off pull-downs
+set lift_w 4.0       ;# turn-off pull-up of pgate
 set inv_nw 1.0       ;# BAND and EN inverters
 set inv_pw 2.0
 set cd_side 20
@@ -617,7 +619,8 @@ rect metal4 [expr {$x_rnb-0.5}] [expr {$yrt-0.4}] [expr {$x_rnb+0.5}] 136.0
 via via3 [expr {$x_rnb-0.3}] 135.4 [expr {$x_rnb+0.3}] 135.6
 
 # BIAS
-# Three rows: NMOS mirror and logic (r1), PMOS master and copy legs (r2), PMOS rail switches (r3).
+# Three rows: NMOS mirror, logic and turn-off pull-downs (r1), PMOS master and copy legs (r2),
+# PMOS rail switches and the pgate pull-up (r3).
 # Channel A between r1 and r2 carries Metal3 tracks, which run on to the centre line for the
 # six control nets. Metal4 jumpers cross the rows where no other Metal4 runs.
 set y_r1 131.0
@@ -729,6 +732,29 @@ foreach tag {lb hb} x {200.0 250.0} {
     rect metal2 [expr {$x-0.2}] [lindex [gatebar $y_r1 $rc_w 1] 0] [expr {$x+1.55}] [lindex [gatebar $y_r1 $rc_w 1] 1]
 }
 
+# Turn-off pull-downs, gates on en_b
+foreach tag {lb hb} x {205.0 255.0} {
+    r1dev off_$tag $pull_w 0.13 1 $x
+    lassign [straps $x $y_r1 $pull_w 0.13 1 1] dr sr
+    r1src $x $sr
+    jump vb_$tag $x [mid $dr]
+    gstub en_b [expr {$x+1.1}] [lindex [gatebar $y_r1 $pull_w 1] 0]
+    rect metal2 [expr {$x-0.2}] [lindex [gatebar $y_r1 $pull_w 1] 0] [expr {$x+1.35}] [lindex [gatebar $y_r1 $pull_w 1] 1]
+}
+
+# The nbias pull-down sits in r1 too, and its drain runs down on Metal4 to the filter's
+# Metal2 plate. It keeps 10 um from the bref riser, because coupling between the two
+# lines would bypass the 26k filter resistor.
+set x_offnb 212.0
+r1dev off_nbias $pull_w 0.13 1 $x_offnb
+lassign [straps $x_offnb $y_r1 $pull_w 0.13 1 1] dr sr
+r1src $x_offnb $sr
+gstub en_b [expr {$x_offnb+1.1}] [lindex [gatebar $y_r1 $pull_w 1] 0]
+rect metal2 [expr {$x_offnb-0.2}] [lindex [gatebar $y_r1 $pull_w 1] 0] [expr {$x_offnb+1.35}] [lindex [gatebar $y_r1 $pull_w 1] 1]
+via via3 [expr {$x_offnb-0.15}] [expr {[mid $dr]-0.1}] [expr {$x_offnb+0.15}] [expr {[mid $dr]+0.1}]
+rect metal4 [expr {$x_offnb-0.3}] [expr {$yn1+0.5}] [expr {$x_offnb+0.3}] [expr {[mid $dr]+0.2}]
+stack metal2 metal4 [expr {$x_offnb-0.15}] [expr {$yn1+0.7}] [expr {$x_offnb+0.15}] [expr {$yn1+1.0}]
+
 # Inverters, NMOS halves
 foreach tag {bi ei} x {286.5 291.0} in {band en} out {band_b en_b} {
     r1dev ${tag}_n $inv_nw 0.13 1 $x
@@ -816,6 +842,16 @@ foreach {name x leg sel} {pswlb 210.0 pclb band pswhb 262.0 pchb band_b} {
     rect metal4 [expr {$x+3.7}] $tk($sel) [expr {$x+4.4}] 155.1
     via via3 [expr {$x+3.9}] [expr {$tk($sel)-0.1}] [expr {$x+4.2}] [expr {$tk($sel)+0.1}]
 }
+
+# Turn-off pull-up of pgate, drain and gate down across r2 on Metal4
+set x_lift 203.0
+lassign [r3switch lift $lift_w 1 $x_lift en] dr gt gbt
+jump pgate $x_lift [mid $dr]
+rect metal2 [expr {$x_lift-0.3}] 154.6 [expr {$x_lift+0.3}] [lindex $gbt 1]
+rect metal2 [expr {$x_lift-0.3}] 154.6 [expr {$x_lift+3.3}] 155.0
+stack metal2 metal4 [expr {$x_lift+2.8}] 154.55 [expr {$x_lift+3.3}] 155.05
+rect metal4 [expr {$x_lift+2.7}] $tk(en) [expr {$x_lift+3.4}] 155.1
+via via3 [expr {$x_lift+2.9}] [expr {$tk(en)-0.1}] [expr {$x_lift+3.2}] [expr {$tk(en)+0.1}]
 
 # Buffer reference leg: always-on switch beside its copy device, sources joined on Metal3
 set x_pswb 172.0

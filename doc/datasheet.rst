@@ -66,7 +66,7 @@ Buffer and bias, low band     3.75    3.32     3.36    3.36    4.14
 Power, greater mode (mW)      11.06   8.93     9.01    9.02    13.42
 ============================  ======  =======  ======  ======  =======
 
-The power row is defined at 1.2 V and the typical corner, so the 13.42 mW at ff_cold (1.32 V) is outside its condition. The idle input device carries under 0.02 uA at every corner. With EN low the supply carries 100 to 112 uA, almost all of it the reference. After EN falls the supply takes 10 to 20 us to get there, as the mode changes below describe. The cascode source sits at 0.29 V and ``drain`` at 0.80 V at ss_cold in low-band mode.
+The power row is defined at 1.2 V and the typical corner, so the 13.42 mW at ff_cold (1.32 V) is outside its condition. The idle input device carries under 0.02 uA at every corner. With EN low the supply carries 100.0 to 100.2 uA, almost all of it the reference, and it comes within 1 uA of that level 38 to 73 ns after EN falls, as the mode changes below describe. The cascode source sits at 0.29 V and ``drain`` at 0.80 V at ss_cold in low-band mode.
 
 Noise contributors
 ------------------
@@ -142,33 +142,39 @@ The window after power-up opens 40 ns later than the others, because the bias se
 
 No tone reaches ``rfout`` between a BAND edge and the next burst, so the bench reads the output step of each edge there. The step is the largest excursion of ``rfout`` from its mean over the 10 ns before the edge, and the settling time is when ``rfout`` last leaves 1 mV of that mean. A run also fails if ``rfout`` has not settled when the next burst starts. The step is a positive pulse of 1 to 2 ns on both edges. The gate clamp turns the old input device off within 2 ns, while the new one comes up through its 4.3 kohm feed and carries only about 0.3 mA 30 ns after the edge, so the drain rises briefly and the follower passes its edge on. A tail of about -2 mV follows and sets the settling time.
 
-The disabled supply current is the mean over 10 ns that start 100 ns and 1 us after EN falls. It includes the 100 uA reference, as does the current with EN held low (103.7 uA at tt, 100.0 to 111.5 uA over the corners). EN low pulls down only the reference diode. The master PMOS gate then rises through its own diode, and the bias nodes of the input devices and of the buffer current source discharge only through their own diode-connected mirror devices. Once those are in weak inversion, each node drops by about 70 mV per decade of time, and the mirrored currents fall roughly as 1/t. At tt the low-band input device still carries 27 uA 1 us after EN falls, 5.8 uA after 5 us and 2.4 uA when settled, and the buffer current source with the bias legs carries 14.7 uA after 1 us. The supply comes within 1 uA of its level with EN held low 10 to 20 us after EN falls.
+The disabled supply current is the mean over 10 ns that start 100 ns and 1 us after EN falls. It includes the 100 uA reference, as does the current with EN held low (100.1 uA at tt, 100.0 to 100.2 uA over the corners). EN low turns every bias off actively:
+
+- ``XMoff`` pulls the reference diode down, which stops the master leg.
+- ``XMoff_pgate`` (PMOS, 4 um by 0.13 um) lifts the master PMOS gate ``pgate`` to vdd, which stops every copy leg within a few nanoseconds.
+- ``XMoff_lb``, ``XMoff_hb`` and ``XMoff_nbias`` (NMOS, 2 um by 0.13 um, gates on ``en_b``) pull ``vb_lb``, ``vb_hb`` and ``nbias`` to vss.
+
+The gate of each input device then empties through its 4.3 kohm feed with a time constant near 24 ns, which sets how fast the supply falls. The supply is within 1 uA of its 1 us level from 38 to 73 ns after EN falls, and 100 ns after the edge it lies 0.17 to 0.41 uA above the level with EN held low. With EN held low the gates of the input devices now sit at 0 V rather than at the voltage of their unbiased diodes, so at ss_hot the EN-low current fell from 111.5 to 100.2 uA. While EN is high the switches are off. An operating point of the schematic gives each of them at most 0.15 nA, and with them the path currents of the ``power`` bench moved by at most 15 nA and the buffer and bias current by at most 34 nA at any corner. Since ``pgate`` now starts from vdd when EN rises, the enable window at ss_cold opens 0.86% from the settled current, against 0.70% without the switches.
 
 From ``signoff sim signoff/tyrian_twopath.toml function --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold``, extracted core.
 
 =====================================  ======  =======  ======  ======  =======
 Figure                                 tt      ss_cold  ss_hot  ss_bcs  ff_cold
 =====================================  ======  =======  ======  ======  =======
-Gain, enable window (dB)               13.30   13.16    11.79   11.74   14.56
-Gain, rise window (dB)                 14.60   14.80    13.28   13.30   15.59
-Gain, fall window (dB)                 13.33   13.39    11.85   11.75   14.56
-Settling error, enable window (%)      0.02    0.70     0.06    0.03    0.03
+Gain, enable window (dB)               13.33   13.13    11.78   11.79   14.60
+Gain, rise window (dB)                 14.63   14.83    13.32   13.33   15.61
+Gain, fall window (dB)                 13.36   13.41    11.87   11.78   14.62
+Settling error, enable window (%)      0.01    0.86     0.08    0.03    0.04
 Settling error, rise window (%)        0.03    0.89     0.06    0.05    0.05
-Settling error, fall window (%)        0.00    1.13     0.11    0.04    0.03
-Selected device, enable window (mA)    5.31    4.80     4.85    4.86    5.85
+Settling error, fall window (%)        0.00    1.12     0.11    0.04    0.04
+Selected device, enable window (mA)    5.31    4.79     4.85    4.86    5.85
 Selected device, rise window (mA)      5.46    4.90     4.98    4.99    6.02
 Selected device, fall window (mA)      5.31    4.78     4.85    4.86    5.85
-Idle device, greatest (nA)             40      33       38      37      32
-Output step, BAND rise (mV)            94.9    65.8     50.4    46.8    151.7
-Output step, BAND fall (mV)            55.4    45.3     36.1    29.5    105.6
-Settling to 1 mV, BAND rise (ns)       64      97       74      44      54
+Idle device, greatest (nA)             26      19       35      26      30
+Output step, BAND rise (mV)            95.3    65.9     50.6    47.1    152.2
+Output step, BAND fall (mV)            55.4    45.3     36.1    29.5    106.3
+Settling to 1 mV, BAND rise (ns)       64      98       74      44      54
 Settling to 1 mV, BAND fall (ns)       65      94       71      42      55
-Supply, 100 ns after EN falls (uA)     1490    1599     1617    1070    1282
-Supply, 1 us after EN falls (uA)       142.0   123.1    146.5   142.5   135.4
-Supply, EN held low (uA)               103.7   100.0    111.5   111.5   100.7
+Supply, 100 ns after EN falls (uA)     100.4   100.2    100.6   100.6   100.2
+Supply, 1 us after EN falls (uA)       100.1   100.0    100.2   100.3   100.1
+Supply, EN held low (uA)               100.1   100.0    100.2   100.2   100.1
 =====================================  ======  =======  ======  ======  =======
 
-The last row comes from the ``power`` bench. The idle device reads up to 40 nA in the shorter window, against 15 to 29 nA in the 25 ns window, still 25 times under its bound. The schematic gives a larger step at tt (113 mV on the rise, 93 mV on the fall), with the same settling time. In that run each corner took 91 to 102 s of ngspice time, one corner at a time beside the ``ringdown`` bench.
+The last row comes from the ``power`` bench. The idle device reads up to 35 nA in the shorter window, still 28 times under its bound. The schematic gives a larger step at tt (113 mV on the rise, 93 mV on the fall), with the same settling time. In that run each corner took 73 to 82 s, two corners at a time.
 
 Linearity
 ---------

@@ -123,6 +123,29 @@ With BAND held at 0 V, the earlier function bench gave a lesser gain of 10.8 dB 
 
   ``function: rise: the hb input device carries 1.222e-05 mA, under 4.4 mA; rise: the idle lb input device carries 4928 uA, not under 1 uA; rise: the hb input device is 2.08% from its settled current when the window opens``
 
+Slow turn-off after EN falls
+----------------------------
+
+A receiver that duty-cycles the LNA expects it off well within a microsecond. The function bench read 1490 uA 100 ns after EN fell at tt and 142 uA after 1 us, against 104 uA with EN held low. The supply came within 1 uA of the EN-low level only 10 to 20 us after the edge.
+
+- Cause: EN low pulled down only the reference diode. The master PMOS gate ``pgate`` rose only through its own diode, and ``vb_lb``, ``vb_hb`` and ``nbias`` discharged only through their diode-connected mirror devices. Those enter weak inversion, so the mirrored currents fell roughly as 1/t.
+- Fix: a PMOS of 4 um by 0.13 um lifts ``pgate`` to vdd while EN is low, and NMOS switches of 2 um by 0.13 um on ``en_b`` pull ``vb_lb``, ``vb_hb`` and ``nbias`` to vss. The input device's gate then empties through its 4.3 kohm feed, which sets the turn-off time. A pull-down on ``bref`` as well moved the schematic's supply by 0.04 uA at most 100 ns after the edge, so it was left out. On the schematic, switches half as wide read at most 0.1 uA higher there.
+- Layout: the three NMOS switches sit in the bias block's NMOS row, each with its own substrate ring strapped to the vss rail. The PMOS sits beside the low-band rail switch, with its drain and gate lines crossing the copy legs on Metal4. The drain of the ``nbias`` switch runs down to the filter on Metal4, 10 um from the ``bref`` riser, because coupling between the two lines would bypass the 26 kohm filter resistor. ``signoff run signoff/lna_core.toml`` ends in SIGNOFF PASS, and our own measurement still gives 5.44 um for LU.b and no wide-spacing violation.
+- Result: the table compares ``signoff sim signoff/tyrian_twopath.toml function --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold`` on the extracted core before and after the fix, with the EN-low current of the ``power`` bench. With EN high the path currents of the ``power`` bench moved by at most 15 nA and the buffer and bias current by at most 34 nA.
+
+  ======================================  ===============  ===============  ===============  ===============  ===============
+  Figure                                  tt               ss_cold          ss_hot           ss_bcs           ff_cold
+  ======================================  ===============  ===============  ===============  ===============  ===============
+  Supply, 100 ns after EN falls (uA)      1490 to 100.4    1599 to 100.2    1617 to 100.6    1070 to 100.6    1282 to 100.2
+  Supply, 1 us after EN falls (uA)        142.0 to 100.1   123.1 to 100.0   146.5 to 100.2   142.5 to 100.3   135.4 to 100.1
+  Supply, EN held low (uA)                103.7 to 100.1   100.0 to 100.0   111.5 to 100.2   111.5 to 100.2   100.7 to 100.1
+  Least gain (dB)                         13.33 to 13.33   13.18 to 13.13   11.80 to 11.78   11.78 to 11.78   14.60 to 14.60
+  Settling error, enable window (%)       0.02 to 0.01     0.70 to 0.86     0.06 to 0.08     0.03 to 0.03     0.04 to 0.04
+  Settling error, worst window (%)        0.03 to 0.03     1.13 to 1.12     0.11 to 0.11     0.05 to 0.05     0.05 to 0.05
+  ======================================  ===============  ===============  ===============  ===============  ===============
+
+- Status: the enable window at ss_cold opens 0.16 points further from its settled current, because ``pgate`` now starts from vdd when EN rises. It stays well inside the 2% bound.
+
 Bench faults
 ------------
 

@@ -45,15 +45,5 @@ if power_hb > power_mw
 end
 print power_mw
 
-* DISABLED
-* Taken from a transient with EN low, because a failed operating point silently becomes a transient one
-alter vband dc = 0
-alter ven dc = 0
-save i(vdd)
-tran 1n 20n 0 2n
-let supply = -i(vdd)
-meas tran supply_off avg supply from=10n to=19n
-let i_off_ua = 1e6 * supply_off
-print i_off_ua
 .endc
 .end

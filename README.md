@@ -26,32 +26,35 @@ Coils in brackets are lumped models (an L with a fixed series R for Q = 10) outs
 
 ## Results
 
-Each row gives the worst value over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), first on the extracted core and then on the schematic, both with the six lumped coils. The extracted figures come from the run `signoff run signoff/tyrian_twopath.toml` (SIGNOFF OPEN, only the two model rows open). The schematic figures come from `signoff sim signoff/tyrian_twopath.toml lowband highband power function ringdown --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold --schematic`, which simulates `lna_core` without wire loads.
+Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml`, which ended in SIGNOFF PASS. The source column says where a figure comes from: the extracted layout is the drawn `lna_core` after extraction with the six lumped coils, and the model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner.
 
-| Parameter | Limit | Extracted | At | Schematic | At |
-|---|---|---|---|---|---|
-| S21 at 2.4 GHz, low-band mode | at least 10 dB | 11.75 dB | ss_bcs | 11.36 dB | ss_bcs |
-| NF at 2.4 GHz, low-band mode | at most 3.5 dB | 2.97 dB | ss_hot | 3.04 dB | ss_bcs |
-| S11 over 2.3 to 2.5 GHz, low-band mode | at most -7 dB | -10.7 dB | ss_bcs | -11.7 dB | ss_bcs |
-| S21 over 3 to 5 GHz, high-band mode | at least 8 dB | 9.54 dB | ss_hot | 13.68 dB | ss_bcs |
-| NF over 3 to 5 GHz, high-band mode | at most 4.5 dB | 4.30 dB | ss_hot | 3.79 dB | ss_bcs |
-| S11 over 3 to 5 GHz, high-band mode | at most -7 dB | -8.3 dB | ss_bcs | -6.9 dB (missed) | ff_cold |
-| K, 0.1 to 30 GHz, both modes | at least 1 | 9.1 | ff_cold | 6.4 | ff_cold |
-| \|delta\|, 0.1 to 10 GHz, both modes | at most 1 | 0.91 | ff_cold | 0.91 | ff_cold |
-| Power at 1.2 V, tt, 16 mismatch samples | at most 12 mW | 11.54 mW | tt, one sample | 11.58 mW | tt, one sample |
-| Input device current, 16 samples at each corner | 4.4 to 6.6 mA | 4.46 to 6.47 mA | ss_cold, ff_cold | 4.49 to 6.39 mA | ss_cold, ff_cold |
-| Transient gain after EN and BAND changes | at least 8 dB | 11.74 dB | ss_bcs | 11.31 dB | ss_bcs |
-| Ringing 5 ns after a kick, both modes | at most 0.01 | 2.0e-4 | ss_hot | 1.8e-4 | ss_hot |
-| IIP3 at 2.4 GHz, from the model | at least -10 dBm | not measured | model not built | not measured | model not built |
-| Model NF against transistors | at most 0.5 dB | not measured | model not built | not measured | model not built |
+<!-- Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml. -->
+| Parameter | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| S21 at 2.4 GHz, low band (dB) | >= 10 | 11.80 | ss_bcs | extracted |
+| NF at 2.4 GHz, low band (dB) | <= 3.5 | 2.96 | ss_hot | extracted |
+| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -11.0 | ss_bcs | extracted |
+| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 9.83 | ss_hot | extracted |
+| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 3.90 | ss_bcs | extracted |
+| S11 worst, 3 to 5 GHz (dB) | <= -7 | -8.6 | ss_bcs | extracted |
+| K least to 30 GHz, low band | >= 1 | 10.7 | ff_cold | extracted |
+| K least to 30 GHz, high band | >= 1 | 9.3 | ff_cold | extracted |
+| \|delta\| greatest to 10 GHz, low band | <= 1 | 0.91 | ff_cold | extracted |
+| \|delta\| greatest to 10 GHz, high band | <= 1 | 0.91 | ff_cold | extracted |
+| Ringing after 5 ns, low band | <= 0.01 | 1.9e-04 | ss_hot | extracted |
+| Ringing after 5 ns, high band | <= 0.01 | 1.4e-04 | ss_hot | extracted |
+| Transient gain, least window (dB) | >= 8 | 11.78 | ss_hot | extracted |
+| Input device current, low band (mA) | 4.4 to 6.6 | 4.56 to 6.35 | every corner | extracted |
+| Input device current, high band (mA) | 4.4 to 6.6 | 4.74 to 6.36 | every corner | extracted |
+| IIP3 at 2.4 GHz (dBm) | >= -10 | -8.38 | ss_cold | model |
+| Model NF less transistor NF (dB) | <= 0.5 | 0.069 | ff_cold | model, extracted |
+| Power at 1.2 V, greater mode (mW) | <= 12 | 11.49 | tt, 16 samples | extracted |
 
-The high-band coils are tuned for the extracted core, where the drawn input cells add drain-to-source capacitance, so the schematic misses the high-band S11 row at ff_cold. The rows are judged on the extracted core. The IIP3 row waits for the model. On the schematic's transistors, the two-tone transient of `make iip3` reads -7.19 dBm at tt and -8.71 dBm at ss_cold.
-
-The stretch goals are printed and gate nothing. On the extracted core NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (2.97 dB), S11 meets -10 dB in the low band, and the high band reaches -8.3 dB against the -10 dB stretch. `doc/datasheet.rst` holds the curves and the figures of every corner.
+The two-tone transient of `make iip3` on the schematic reads -7.19 dBm at tt and -8.71 dBm at ss_cold, against -6.97 and -8.38 dBm from the model. The stretch goals are printed and gate nothing. NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (2.96 dB), S11 meets -10 dB in the low band, and the high band reaches -8.6 dB against the -10 dB stretch. `doc/datasheet.rst` holds the figures of every corner, the curves, the schematic beside the extracted layout, the model's parameters and the mode changes.
 
 ## Layout
 
-The core is drawn by a Magic script that places the kit's generated devices and wires them with straight metal. A KLayout step then adds the EXTBlock, pSD and nSD layers that Magic leaves off the rppd and rhigh bodies. The core measures 300 um by 176 um (52,717 um2).
+The core is drawn by a Magic script that places the kit's generated devices and wires them with straight metal. A KLayout step then adds the EXTBlock, pSD and nSD layers that Magic leaves off the rppd and rhigh bodies. The core measures 299.5 um by 176 um (52,717 um2).
 
 ![Drawn core](doc/plots/layout.png)
 
@@ -70,7 +73,7 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 | `sw_hb`, `src_hb`, `vdd`, `iref`, `en`, `band` | top | Metal4 |
 | `gate_hb` | top | TopMetal1 |
 
-The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the extracted core with its coils to 10 dB of low-band S21 at five corners (11.75 dB worst, at ss_bcs). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
+The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the extracted core with its coils to 10 dB of low-band S21 at five corners (11.80 dB worst, at ss_bcs). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
 
 ## Tools
 
@@ -89,7 +92,7 @@ The project needs these tools, which the platform provides:
 | `make check` | Runs the measurement tests, draws the core, then signs off the macro and the drawn core. `.ci/run` calls it |
 | `make layout` | Draws the core in Magic and adds the resistor layers, giving `build/layout/lna_core.gds` |
 | `make layout-plot` | Redraws `doc/plots/layout.png` from the drawn core |
-| `make plots` | Runs both band benches at ss_hot on the extracted core and on the schematic, and redraws the band and stability curves in `doc/plots` |
+| `make plots` | Runs both band benches and the model at ss_hot on the extracted core, the band benches again on the schematic, and redraws the band, stability and model curves in `doc/plots` |
 | `make noise` | Runs both band benches at ss_hot on the extracted core and prints the noise contributors at 2.4 and 5 GHz |
 | `make crossings` | Runs the benches on the extracted core at the process and passive crossings, outside the sign-off |
 | `make iip3` | Runs the two-tone IIP3 bench on the schematic at tt and ss_cold, outside the sign-off, and redraws `doc/plots/iip3.png` |
@@ -100,8 +103,9 @@ The project needs these tools, which the platform provides:
 |---|---|
 | `circuit/` | Hand-written SPICE, one block a file |
 | `bench/` | ngspice decks and their Python post steps |
-| `measure/` | S-parameters, NF, K and delta, band figures and Touchstone I/O |
+| `measure/` | S-parameters, NF, K and delta, band figures, tone phasors and Touchstone I/O |
+| `model/` | The noisy two-port model of each band: block simulations, element values, the scikit-rf cascade and the Volterra IIP3 |
 | `layout/` | The Magic script that draws `lna_core` from the kit's generators, the GDS fix-up, the layout plot and our own measurement of LU.b and of the wide-line spacing |
 | `signoff/` | The sign-off configurations of the macro and the drawn core, the locked limits and the open list |
-| `tests/` | Tests of the measurement code, with our own decks and test layouts in `tests/cases/` and the planted circuit and layout faults in `tests/faults/` |
-| `doc/` | Datasheet, design review, design failures, plot and noise-table scripts |
+| `tests/` | Tests of the measurement code and the model, with our own decks and test layouts in `tests/cases/` and the planted circuit and layout faults in `tests/faults/` |
+| `doc/` | Datasheet, design review, design failures, and the scripts of its plots and tables |

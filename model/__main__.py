@@ -13,6 +13,16 @@ from .netlist import NetlistError
 from .noisy import ModelError
 
 
+def check_sweeps(coefficients, parameters, tolerance=0.1):
+    """The linear terms of the DC sweeps must agree with the devices fitted at RF, or the sweep grid is misread."""
+    pairs = [("input", "device", (1, 0, 0), "gm"), ("input", "device", (0, 1, 0), "gds"),
+             ("follower", "follower", (1, 0, 0), "gm")]
+    for swept, fitted, term, name in pairs:
+        direct, small_signal = coefficients[swept][term], parameters[fitted][name]
+        if abs(direct / small_signal - 1) > tolerance:
+            raise ModelError(f"{swept} {name} reads {direct:.4g} from its DC sweep and {small_signal:.4g} at RF")
+
+
 def band_model(environment, design, band, bias):
     deck, runs, noise = blocks.block_simulations(environment, design, band, bias)
     parameters = lna.extract(deck, runs, noise, band, environment["temp"])
@@ -29,6 +39,7 @@ def main(root):
     parameters, low_curves = band_model(environment, design, low, bias["lb"])
     grid, currents = blocks.device_sweeps(environment, design, bias["lb"])
     coefficients = {name: taylor_coefficients(grid, current) for name, current in currents.items()}
+    check_sweeps(coefficients, parameters)
     intercept = lna.iip3(parameters, coefficients, blocks.TONE_SPACING)
 
     # HIGH BAND

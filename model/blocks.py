@@ -246,7 +246,7 @@ def block_simulations(environment, design, band, bias):
     sweep = f"lin {SWEEP_POINTS} {band.low} {band.high}"
     centre = f"lin 3 {band.centre * 0.999} {band.centre * 1.001}"
     control = [".control", "set wr_vecnames", "set wr_singlescale", "op"]
-    currents = [deck.current(*key) for key in deck.ports if key[0] != "dc"]
+    currents = [deck.current(*key) for key in deck.ports]
     for group in sorted(deck.groups):
         for source in deck.groups[group]:
             control.append(f"alter {source} acmag = 1")
@@ -323,9 +323,8 @@ def device_sweeps(environment, design, bias):
         count = len(points) ** 2
         if len(data["input_current"]) != count:
             raise spice.SimulationError(f"sweep_{index}.txt holds {len(data['input_current'])} points, not {count}")
-        for drain_index, drain_level in enumerate(points):
-            for gate_index, gate_level in enumerate(points):
-                grid.append((gate_level, drain_level, source_level))
+        # ngspice sweeps the first source of a nested dc fastest
+        grid += [(gate_level, drain_level, source_level) for drain_level in points for gate_level in points]
         for name in devices:
             currents[name] += list(data[name + "_current"])
     return np.array(grid), {name: np.array(values) for name, values in currents.items()}

@@ -43,7 +43,7 @@ def main(root):
     intercept = lna.iip3(parameters, coefficients, blocks.TONE_SPACING)
 
     # HIGH BAND
-    high_parameters, high_curves = band_model(environment, design, high, bias["hb"])
+    _, high_curves = band_model(environment, design, high, bias["hb"])
 
     # TRANSISTORS, FOR THE COMPARISON
     measured = transistors.noise_figure(environment, root, low.centre)
@@ -51,7 +51,6 @@ def main(root):
     centre = lna.CENTRE
     model_nf = float(low_curves["nf_db"][centre])
     in_band = (high_curves["frequency"] >= high.low) & (high_curves["frequency"] <= high.high)
-    kelvin = environment["temp"] + 273.15
     figures = {
         "iip3_lb_dbm": intercept["iip3_dbm"],
         "nf_error_db": abs(model_nf - measured["nf_db"]),
@@ -70,7 +69,7 @@ def main(root):
         "cgs_lb_ff": 1e15 * parameters["device"]["cgs"],
         "gds_lb_ms": 1e3 * parameters["device"]["gds"],
         "rg_lb_ohm": parameters["device"]["rg"],
-        "gamma_lb": parameters["device"]["channel_noise"] / (4 * BOLTZMANN * kelvin * parameters["device"]["gm"]),
+        "gamma_lb": parameters["device"]["channel_noise"] / (4 * BOLTZMANN * parameters["kelvin"] * parameters["device"]["gm"]),
         "gm2_lb_ma_per_v2": 1e3 * coefficients["input"][(2, 0, 0)],
         "gm3_lb_ma_per_v3": 1e3 * coefficients["input"][(3, 0, 0)],
         "buffer_gain_db": float(20 * np.log10(abs(parameters["buffer_gain"]))),

@@ -30,6 +30,11 @@ def capacitance(z, omega):
     return float(-1 / (omega * z.imag))
 
 
+def conductance_and_capacitance(y, omega):
+    """A shunt admittance read as G + j omega C."""
+    return float(y.real), float(y.imag / omega)
+
+
 def channel_noise(sc_density, y, p, kelvin):
     """Drain channel noise of a device, from its short-circuit drain noise less that of its gate resistance."""
     gate_part = 4 * BOLTZMANN * kelvin * p["rg"] * abs(y[1, 0]) ** 2
@@ -40,7 +45,7 @@ def channel_noise(sc_density, y, p, kelvin):
 
 
 def extract(deck, runs, noise, band, temperature):
-    """Every element value of one band at the centre frequency, and the buffer over the sweep."""
+    """Every element value of one band, read at the centre frequency."""
     frequencies = band.frequencies
     omega = 2 * np.pi * frequencies[CENTRE]
     at = {name: admittance_matrix(deck, runs, name, ports)[CENTRE] for name, ports in {
@@ -49,27 +54,27 @@ def extract(deck, runs, noise, band, temperature):
         "deq": ["drain", "load"], "dev": ["g", "casc", "src"], "cas": ["cg", "drain", "src"],
     }.items()}
     kelvin = temperature + 273.15
-    p = {"temperature": temperature, "frequency": frequencies[CENTRE]}
+    p = {"temperature": temperature, "kelvin": kelvin, "frequency": frequencies[CENTRE]}
 
     # Band switches
     switch = at["sw"]
     p["ron"] = resistance(series(switch))
-    p["g_sw_in"], p["c_sw_in"] = (switch[0, 0] + switch[0, 1]).real, (switch[0, 0] + switch[0, 1]).imag / omega
-    p["g_sw_out"], p["c_sw_out"] = (switch[1, 1] + switch[0, 1]).real, (switch[1, 1] + switch[0, 1]).imag / omega
-    p["g_off"], p["c_off"] = at["swoff"][0, 0].real, at["swoff"][0, 0].imag / omega
+    p["g_sw_in"], p["c_sw_in"] = conductance_and_capacitance(switch[0, 0] + switch[0, 1], omega)
+    p["g_sw_out"], p["c_sw_out"] = conductance_and_capacitance(switch[1, 1] + switch[0, 1], omega)
+    p["g_off"], p["c_off"] = conductance_and_capacitance(at["swoff"][0, 0], omega)
 
     # Gate network
     p["c_blk"], p["r_blk"] = capacitance(series(at["blk"]), omega), resistance(series(at["blk"]))
     p["c_ex"] = capacitance(series(at["ex"]), omega)
     p["r_feed"] = resistance(series(at["feed"]))
-    p["g_clamp"], p["c_clamp"] = at["clamp"][0, 0].real, at["clamp"][0, 0].imag / omega
+    p["g_clamp"], p["c_clamp"] = conductance_and_capacitance(at["clamp"][0, 0], omega)
 
     # Input device and cascode
     p["device"] = fit_device(at["dev"], omega)
     p["device"]["channel_noise"] = channel_noise(noise["noise_dev"] ** 2, at["dev"], p["device"], kelvin)
     p["cascode"] = fit_device(at["cas"], omega)
     p["cascode"]["channel_noise"] = channel_noise(noise["noise_cas"] ** 2, at["cas"], p["cascode"], kelvin)
-    p["g_idle"], p["c_idle"] = at["idle"][0, 0].real, at["idle"][0, 0].imag / omega
+    p["g_idle"], p["c_idle"] = conductance_and_capacitance(at["idle"][0, 0], omega)
     p["c_cg"] = capacitance(1 / at["ccg"][0, 0], omega)
     p["r_cg"] = resistance(series(at["rcg"]))
     p["r_deq"] = resistance(series(at["deq"]))
@@ -89,7 +94,7 @@ def extract(deck, runs, noise, band, temperature):
     p["r_bg"] = resistance(series(buffer["rbg"]))
     p["follower"] = fit_device(buffer["fol"], omega)
     p["follower"]["channel_noise"] = channel_noise(noise["noise_fol"] ** 2, buffer["fol"], p["follower"], kelvin)
-    p["g_source"], p["c_source"] = buffer["cs"][0, 0].real, buffer["cs"][0, 0].imag / omega
+    p["g_source"], p["c_source"] = conductance_and_capacitance(buffer["cs"][0, 0], omega)
     p["source_noise"] = noise["noise_cs"] ** 2
     p["c_out"], p["r_out"] = capacitance(series(buffer["cout"]), omega), resistance(series(buffer["cout"]))
     check_buffer(p, buffer["buf"], omega)
@@ -110,7 +115,7 @@ def check_buffer(p, measured, omega, tolerance=0.03):
 # STAGES OF ONE BAND
 
 def input_network(p):
-    circuit = Circuit(p["temperature"] + 273.15)
+    circuit = Circuit(p["kelvin"])
     circuit.shunt("rfin", p["g_off"], p["c_off"])
     circuit.shunt("rfin", p["g_sw_in"], p["c_sw_in"])
     circuit.resistor("rfin", "sw", p["ron"])
@@ -121,7 +126,7 @@ def input_network(p):
 
 
 def input_stage(p):
-    circuit = Circuit(p["temperature"] + 273.15)
+    circuit = Circuit(p["kelvin"])
     device = p["device"]
     circuit.resistor("g", "0", p["r_feed"])
     circuit.shunt("g", p["g_clamp"], p["c_clamp"])
@@ -133,7 +138,7 @@ def input_stage(p):
 
 
 def cascode_stage(p):
-    circuit = Circuit(p["temperature"] + 273.15)
+    circuit = Circuit(p["kelvin"])
     device = p["cascode"]
     circuit.shunt("casc", p["g_idle"], p["c_idle"])
     add_device(circuit, "cg", "drain", "casc", device, "cascode")
@@ -147,7 +152,7 @@ def cascode_stage(p):
 
 
 def buffer_stage(p):
-    circuit = Circuit(p["temperature"] + 273.15)
+    circuit = Circuit(p["kelvin"])
     follower = p["follower"]
     circuit.resistor("buf_in", "buf_d", p["r_damp"])
     circuit.capacitor("buf_d", "buf_g", p["c_c"])

@@ -10,23 +10,32 @@ EXTRACTED := build/signoff/tyrian_twopath.worst
 SCHEMATIC := build/signoff/tyrian_twopath.worst.schematic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+DRAWN := build/drawn/lna_core.spice
 
 IIP3_RUNS := build/signoff/tyrian_twopath_iip3.sim.iip3/spec
 
-.PHONY: all check test signoff plots noise crossings iip3 clean layout layout-plot
+.PHONY: all check test signoff plots noise crossings iip3 clean layout layout-plot netlist tools
 
 # Every bench at the typical corner, with the results table
-all:
+all: $(DRAWN) | tools
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 	@cat $(TYPICAL)/spec/table.md
 
-check: test layout signoff
+check: test signoff
 
-test:
+test: | tools
 	python3 -m pytest -q tests
 
+# The platform's tools, and the pinned Python packages that are missing
+tools:
+	@for tool in python3 ngspice magic signoff; do \
+	  command -v $$tool > /dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: the IHP SG13G2 kit is not under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
 # The whole sign-off of every configuration; only PASS and OPEN end it well
-signoff:
+signoff: $(DRAWN) | tools
 	mkdir -p build
 	@for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).log; \
@@ -37,7 +46,7 @@ signoff:
 # Drawn core: Magic places and wires the kit's devices, KLayout adds the resistor layers
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core_raw.gds: layout/lna_core.tcl
+build/layout/lna_core_raw.gds: layout/lna_core.tcl | tools
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/layout/magic.log 2>&1
@@ -47,20 +56,29 @@ build/layout/lna_core_raw.gds: layout/lna_core.tcl
 build/layout/lna_core.gds: build/layout/lna_core_raw.gds layout/fix_gds.py
 	$(KLAYOUT_PYTHON) layout/fix_gds.py $< $@
 
+# Drawn cells: Magic's netlist has one instance per RF finger, merged back into the cells as drawn.
+# Emptying drawn_netlist makes signoff extract run Magic rather than hand back the merged netlist.
+netlist: $(DRAWN)
+
+$(DRAWN): build/layout/lna_core.gds layout/merge_fingers.py $(wildcard circuit/*.sp)
+	rm -f $@
+	signoff extract signoff/lna_core.toml lna_core -D drawn_netlist=
+	python3 layout/merge_fingers.py build/extracted/lna_core.spice circuit/lna_core.sp $@
+
 layout-plot: build/layout/lna_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/plots/layout.png 1000
 
 # Datasheet curves at the worst corner, extracted core beside the schematic and the model
 # Both runs go to their own folders, since by default they share one. The curves are drawn even
 # when a row misses, and the target still fails then.
-plots: layout
+plots: $(DRAWN)
 	status=0; \
 	signoff sim $(CONFIG) lowband highband model --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
 	signoff sim $(CONFIG) lowband highband --corner $(WORST) --schematic --out $(SCHEMATIC) || status=$$?; \
 	python3 doc/plots.py $(WORST) $(EXTRACTED)/spec $(SCHEMATIC)/spec doc/plots && exit $$status
 
 # Noise contributors on the extracted core at the worst corner
-noise: layout
+noise: $(DRAWN)
 	status=0; \
 	signoff sim $(CONFIG) lowband highband --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
 	python3 doc/noise_table.py $(EXTRACTED)/spec/lowband/$(WORST) 2.4e9 $(EXTRACTED)/spec/highband/$(WORST) 5e9 \
@@ -71,7 +89,7 @@ clean:
 
 # Process and passive crossings, outside the sign-off, each bench once without mismatch
 # The power row is defined at 1.2 V, so at the 1.32 V crossing the power bench runs at 1.2 V.
-crossings: layout
+crossings: $(DRAWN)
 	signoff sim bench/crossings.toml lowband highband ringdown function --corner ff_wcs,ff_hot_low
 	signoff sim bench/crossings.toml power --corner ff_hot_low --samples 0
 	signoff sim bench/crossings.toml power --corner ff_wcs --at vdd=1.2 --samples 0

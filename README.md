@@ -75,6 +75,15 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 
 The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the extracted core with its coils to 10 dB of low-band S21 at five corners (11.80 dB worst, at ss_bcs). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
 
+## Set-up
+
+```
+make
+make check
+```
+
+On a fresh clone, `make` installs the pinned Python packages of `requirements.txt` that are missing, draws the core, builds the netlist of the drawn cells and prints the results table of the typical corner. `make check` runs the tests and both sign-off runs, and builds what they need first. Both stop with a message that names a missing tool: ngspice, Magic, signoff, python3 or the IHP SG13G2 kit under `$PDK_ROOT`.
+
 ## Tools
 
 The project needs these tools, which the platform provides:
@@ -88,9 +97,10 @@ The project needs these tools, which the platform provides:
 
 | Command | What it does |
 |---|---|
-| `make` | Runs every bench at the typical corner and prints the results table |
+| `make` | Installs the missing Python packages, builds the netlist of the drawn cells, runs every bench at the typical corner and prints the results table |
 | `make check` | Runs the measurement tests, draws the core, then signs off the macro and the drawn core. `.ci/run` calls it |
 | `make layout` | Draws the core in Magic and adds the resistor layers, giving `build/layout/lna_core.gds` |
+| `make netlist` | Extracts the drawn core and merges the fingers of each RF cell back into one instance, giving `build/drawn/lna_core.spice`, which both sign-off configurations simulate |
 | `make layout-plot` | Redraws `doc/plots/layout.png` from the drawn core |
 | `make plots` | Runs both band benches and the model at ss_hot on the extracted core, the band benches again on the schematic, and redraws the band, stability and model curves in `doc/plots` |
 | `make noise` | Runs both band benches at ss_hot on the extracted core and prints the noise contributors at 2.4 and 5 GHz |

@@ -9,12 +9,12 @@
 Xbias iref en band band_b vb_lb vb_hb nbias vdd vss bias
 
 * INPUT
-* The low-band switch is wider, since its Ron counts at 2.4 GHz and the 3 GHz match has room for its junctions
+* The high-band switch is the wider, since its Ron sets the noise at 5 GHz, and the low-band match has room for the junctions
 XRin rfin vss vss rhigh w=0.5u l=8u  ; 26k holds rfin and both switch channels at 0 V DC
 Xlb rfin sw_lb gate_lb src_lb casc vb_lb band_b band vss input_path
-+ w_in=320u ng_in=40 c_ex_w=17u c_ex_l=17u c_blk_w=58u c_blk_l=58u w_sw=200u ng_sw=20
++ w_in=320u ng_in=40 c_ex_w=17u c_ex_l=17u c_blk_w=58u c_blk_l=58u w_sw=150u ng_sw=20
 Xhb rfin sw_hb gate_hb src_hb casc vb_hb band band_b vss input_path
-+ w_in=360u ng_in=40 c_ex_w=6u c_ex_l=6u c_blk_w=58u c_blk_l=58u w_sw=150u ng_sw=20
++ w_in=360u ng_in=40 c_ex_w=6u c_ex_l=6u c_blk_w=58u c_blk_l=58u w_sw=200u ng_sw=20
 
 * GAIN
 Xcas casc drain load vdd vss cascode

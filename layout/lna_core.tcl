@@ -4,8 +4,8 @@ set gds_out build/layout/lna_core_raw.gds
 
 # BUFFER SIZES
 # Finger widths are the schematic's w over ng.
-set buf_w 2.5        ;# follower
-set buf_nf 80
+set buf_w 10.0       ;# follower
+set buf_nf 20
 set cs_w 4.0         ;# current source
 set cs_l 0.5
 set cs_nf 33
@@ -199,6 +199,26 @@ proc gatebar {y0 w side} {
     return [list [expr {min($a,$b)}] [expr {max($a,$b)}]]
 }
 
+# Via1 only under each stripe's own strap, and Metal1 only contact-wide elsewhere.
+# Drain and source stripes alternate, so the generator's full-length Via1 stripes and 0.26 um
+# Metal1 couple the two over the whole finger (64 fF across the open low-band switch).
+# Both contact ends keep 0.26 um for the Metal1 endcap.
+set lean {viadrn 0 viasrc 0 metal_surround 0}
+proc own_stripes {xc y0 w nf dr sr} {
+    set e [expr {$w/2.0 - 0.07}]    ;# contact column end
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [stripe_x $xc 0.13 $nf $i]
+        lassign [expr {$i % 2 == 0 ? $dr : $sr}] ya yb
+        rect metal1 [expr {$x-0.105}] $ya [expr {$x+0.105}] $yb
+        rect metal2 [expr {$x-0.1}] $ya [expr {$x+0.1}] $yb
+        box [expr {$x-0.1}] [expr {$ya+0.05}] [expr {$x+0.1}] [expr {$yb-0.05}]
+        paint via1
+        foreach end {-1 1} {
+            rect metal1 [expr {$x-0.13}] [expr {$y0 + $end*($e-0.3)}] [expr {$x+0.13}] [expr {$y0 + $end*$e}]
+        }
+    }
+}
+
 # PORTS
 # Labels take their index from the schematic's port order
 set port_order {rfin rfout band en iref sw_lb gate_lb src_lb sw_hb gate_hb src_hb drain load buf_in vdd vss}
@@ -240,7 +260,7 @@ proc to_chan {net x y} {
 }
 
 proc input_path {tag w cex_side sel clamp} {
-    global xr s yc
+    global xr s yc lean
     set ncell 10
     set cpitch 3.06      ;# guard rings of neighbouring cells coincide
     set d_row [expr {$w/2.0 + 4.0}]
@@ -252,8 +272,9 @@ proc input_path {tag w cex_side sel clamp} {
 
     # RF cells
     for {set i 0} {$i < $ncell} {incr i} {
-        nmos in${tag}$i $w 0.13 4 [expr {$x0 + $i*$cpitch}] $y_row
+        nmos in${tag}$i $w 0.13 4 [expr {$x0 + $i*$cpitch}] $y_row $lean
         lassign [straps [expr {$x0 + $i*$cpitch}] $y_row $w 0.13 4 [expr {-$s}]] dr sr
+        own_stripes [expr {$x0 + $i*$cpitch}] $y_row $w 4 $dr $sr
     }
     rect metal3 [expr {$x0-1.22}] [lindex $dr 0] [expr {$x9+1.22}] [lindex $dr 1]
     rect metal3 [expr {$x0-1.22}] [lindex $sr 0] [expr {$x9+1.22}] [lindex $sr 1]
@@ -359,30 +380,14 @@ proc input_path {tag w cex_side sel clamp} {
 
 # Series switch, its gate feed and the rfin plate
 proc series_switch {tag wsw sel} {
-    global s yc
+    global s yc lean
     set nsw 20
     set x_sw 12.0
     set d_sw [expr {3.33 + [ring_half_y $wsw]}]
     set y_sw [gy $d_sw]
-    nmos sw${tag} $wsw 0.13 $nsw $x_sw $y_sw {viadrn 0 viasrc 0 metal_surround 0}
+    nmos sw${tag} $wsw 0.13 $nsw $x_sw $y_sw $lean
     lassign [straps $x_sw $y_sw $wsw 0.13 $nsw [expr {-$s}]] dr sr xa xb
-
-    # Via1 only under each stripe's own strap, and Metal1 only contact-wide elsewhere.
-    # rfin and sw stripes alternate, so the generator's full-length Via1 stripes and 0.26 um
-    # Metal1 put 64 fF across the open low-band switch. Both contact ends keep 0.26 um for
-    # the Metal1 endcap.
-    set e [expr {$wsw/2.0 - 0.07}]    ;# contact column end
-    for {set i 0} {$i <= $nsw} {incr i} {
-        set x [stripe_x $x_sw 0.13 $nsw $i]
-        lassign [expr {$i % 2 == 0 ? $dr : $sr}] ya yb
-        rect metal1 [expr {$x-0.105}] $ya [expr {$x+0.105}] $yb
-        rect metal2 [expr {$x-0.1}] $ya [expr {$x+0.1}] $yb
-        box [expr {$x-0.1}] [expr {$ya+0.05}] [expr {$x+0.1}] [expr {$yb-0.05}]
-        paint via1
-        foreach end {-1 1} {
-            rect metal1 [expr {$x-0.13}] [expr {$y_sw + $end*($e-0.3)}] [expr {$x+0.13}] [expr {$y_sw + $end*$e}]
-        }
-    }
+    own_stripes $x_sw $y_sw $wsw $nsw $dr $sr
     via via3 [expr {$xa+0.1}] [expr {[lindex $dr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $dr 1]-0.1}]
     via via3 [expr {$xa+0.1}] [expr {[lindex $sr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $sr 1]-0.1}]
     grect metal4 0 0 [expr {$xb+0.1}] [expr {$d_sw - 0.5}]
@@ -405,10 +410,10 @@ proc series_switch {tag wsw sel} {
 
 set s -1
 set lb [input_path lb 8 17 band_b band]
-series_switch lb 10 band_b
+series_switch lb 7.5 band_b
 set s 1
 set hb [input_path hb 9 6 band band_b]
-series_switch hb 7.5 band
+series_switch hb 10 band
 
 # Control lines
 foreach net [array names chan] {
@@ -432,44 +437,63 @@ set x_cas [expr {143.0 + [ring_half_x 0.13 $cas_nf] + 0.1}]
 nmos cas $cas_w 0.13 $cas_nf $x_cas $yc
 lassign [straps $x_cas $yc $cas_w 0.13 $cas_nf 1] cdr csr cxa cxb
 
-# Source to the casc plate, drain out on a Metal3 plate
+# Source to the casc plate
 via via3 [expr {$cxa+0.1}] [expr {[lindex $csr 0]+0.1}] [expr {$cxb-0.1}] [expr {[lindex $csr 1]-0.1}]
-rect metal4 140.0 [expr {$yc-7.5}] [expr {$cxb+0.1}] [expr {$yc-0.2}]
-rect metal3 $cxa [lindex $cdr 0] 176.0 [expr {$yc+3.0}]
+rect metal4 140.0 [expr {$yc-4.0}] [expr {$cxb+0.1}] [expr {$yc-0.2}]
+
+# Drain up to TopMetal1 along the whole strap, then out to the drain line.
+# The drain stays off the gate side, since 10 fF from drain to gate cost 0.4 dB at 5 GHz.
 set x_drain 173.0
-stack metal3 metal6 [expr {$x_drain-1.6}] [expr {$yc+0.6}] [expr {$x_drain+1.6}] [expr {$yc+2.6}]
-rect metal6 [expr {$x_drain-2.5}] 0 [expr {$x_drain+2.5}] [expr {$yc+3.0}]
+lassign $cdr d0 d1
+set xt [expr {$cxa + 3.0}]   ;# the gate feed rises at the left end
+via via3 [expr {$cxa+0.1}] [expr {$d0+0.1}] [expr {$cxb-0.1}] [expr {$d1-0.1}]
+via via4 [expr {$cxa+0.1}] [expr {$d0+0.1}] [expr {$cxb-0.1}] [expr {$d1-0.1}]
+rect metal5 $xt $d0 [expr {$x_drain+1.6}] [expr {$yc+1.5}]
+via via5 [expr {$xt+0.2}] [expr {$yc+0.35}] [expr {$x_drain+1.2}] [expr {$yc+1.35}]
+rect metal6 [expr {$x_drain-2.5}] 0 [expr {$x_drain+2.5}] [expr {$yc+1.8}]
 
-# Gate plate up to the gate capacitor and the vdd feed
-set gb [gatebar $yc $cas_w 1]
-set cgx1 [expr {$x_cas - $cas_nf*0.51/2.0}]
-set cgx2 [expr {$x_cas + $cas_nf*0.51/2.0}]
-rect metal2 $cgx1 [lindex $gb 0] $cgx2 [expr {$yc+6.5}]
-set ccg 20
-mim ccg $ccg $ccg [expr {143.5 + ($ccg+1.2)/2.0}] [expr {$yc + 8.5 + ($ccg+1.2)/2.0}]
-rect metal6 [expr {$cgx1+2.0}] [expr {$yc+5.2}] [expr {$cgx1+5.0}] [expr {$yc+10.0}]
-stack metal2 metal6 [expr {$cgx1+2.4}] [expr {$yc+5.3}] [expr {$cgx1+4.6}] [expr {$yc+6.2}]
-rhigh rcg 0.5 4 167.0 [expr {$yc + 5.7 + 2.24}]
+# Gate down from the lower bar to its capacitor. The capacitor is large, since the gate
+# impedance at 5 GHz sets the cascode's loss there.
+set ccg_w 25
+set ccg_l 60
+set x_ccg [expr {142.9 + ($ccg_w+1.2)/2.0}]
+set y_ccg_top 82.0
+mim ccg $ccg_w $ccg_l $x_ccg [expr {$y_ccg_top - ($ccg_l+1.2)/2.0}]
+set gb [gatebar $yc $cas_w -1]
+rect metal2 [expr {$x_cas-3.0}] 83.0 [expr {$x_cas+3.0}] [lindex $gb 1]
+stack metal2 metal6 [expr {$x_cas-2.5}] 83.1 [expr {$x_cas+2.5}] 84.6
+rect metal6 [expr {$x_cas-2.95}] 78.0 [expr {$x_cas+2.95}] 85.0
 
-# Gate capacitor's bottom plate to vss beside the casc plate
-rect metal5 141.8 [expr {$yc+5.0}] 145.0 [expr {$yc+12.0}]
-stack metal1 metal5 141.9 [expr {$yc+5.2}] 142.7 [expr {$yc+6.0}]
-rect metal1 141.8 [expr {$yc-1.9}] 142.8 [expr {$yc+6.1}]
+# Capacitor's bottom plate down to the edge ring
+rect metal5 [expr {$x_ccg-5.0}] 0.5 [expr {$x_ccg+5.0}] [expr {$y_ccg_top - $ccg_l - 0.6}]
+stack metal2 metal5 [expr {$x_ccg-4.8}] 0.6 [expr {$x_ccg+4.8}] 1.6
+
+# Gate feed from vdd, on the upper bar's free end
+set gt [gatebar $yc $cas_w 1]
+set x_rcg [expr {$cxa+1.0}]
+set y_rcg [expr {$yc + 4.6}]
+rhigh rcg 0.5 4 $x_rcg $y_rcg
+rect metal2 [expr {$x_rcg-0.4}] [lindex $gt 0] [expr {$x_rcg+0.4}] [expr {$y_rcg - 2.0}]
+set yrcg [expr {$y_rcg + 2.24}]
 rect metal1 140.0 [expr {$yc-1.9}] [expr {$x_cas - [ring_half_x 0.13 $cas_nf] + 0.16}] [expr {$yc+1.9}]
 
-# De-Q resistor between the drain and load lines
-set r_deq_w 4.3
-set r_deq_l 0.5
+# De-Q resistor between the drain and load lines, wide enough for the cascode current
+# in its body and its one row of contacts at each end
+set r_deq_w 9.0
+set r_deq_l 1.34
 set x_load 181.0
-rppd rdeq $r_deq_w $r_deq_l 177.0 [expr {$yc-12.0}]
+set x_rd 171.0
+set y_rd 94.0
+rppd rdeq $r_deq_w $r_deq_l $x_rd $y_rd
 set rdh [expr {$r_deq_l/2.0 + 0.24}]
-rect metal3 [expr {177.0-1.9}] [expr {$yc-12.0+$rdh-0.18}] [expr {$x_drain}] [expr {$yc-12.0+$rdh+3.0}]
-via via2 [expr {177.0-1.8}] [expr {$yc-12.0+$rdh-0.1}] [expr {177.0+1.8}] [expr {$yc-12.0+$rdh+0.1}]
-stack metal3 metal6 [expr {$x_drain-1.6}] [expr {$yc-12.0+$rdh+0.6}] [expr {$x_drain+1.2}] [expr {$yc-12.0+$rdh+2.6}]
-rect metal3 [expr {177.0-1.9}] [expr {$yc-12.0-$rdh+0.18}] [expr {$x_load+1.6}] [expr {$yc-12.0-$rdh-3.0}]
-via via2 [expr {177.0-1.8}] [expr {$yc-12.0-$rdh-0.1}] [expr {177.0+1.8}] [expr {$yc-12.0-$rdh+0.1}]
-stack metal3 metal6 [expr {$x_load-1.2}] [expr {$yc-12.0-$rdh-0.6}] [expr {$x_load+1.6}] [expr {$yc-12.0-$rdh-2.6}]
-rect metal6 [expr {$x_load-1.6}] 0 [expr {$x_load+3.4}] [expr {$yc-12.0-$rdh-0.2}]
+set hx [expr {$r_deq_w/2.0 - 0.4}]
+via via2 [expr {$x_rd-$hx}] [expr {$y_rd+$rdh-0.1}] [expr {$x_rd+$hx}] [expr {$y_rd+$rdh+0.1}]
+rect metal3 [expr {$x_rd-$hx-0.2}] [expr {$y_rd+$rdh-0.18}] [expr {$x_drain+2.2}] [expr {$y_rd+$rdh+3.2}]
+stack metal3 metal6 [expr {$x_drain-2.0}] [expr {$y_rd+$rdh+0.6}] [expr {$x_drain+2.0}] [expr {$y_rd+$rdh+3.0}]
+via via2 [expr {$x_rd-$hx}] [expr {$y_rd-$rdh-0.1}] [expr {$x_rd+$hx}] [expr {$y_rd-$rdh+0.1}]
+rect metal3 [expr {$x_rd-$hx-0.2}] [expr {$y_rd-$rdh+0.18}] [expr {$x_load+2.4}] [expr {$y_rd-$rdh-3.2}]
+stack metal3 metal6 [expr {$x_load-1.6}] [expr {$y_rd-$rdh-0.6}] [expr {$x_load+2.2}] [expr {$y_rd-$rdh-3.0}]
+rect metal6 [expr {$x_load-1.6}] 0 [expr {$x_load+3.4}] [expr {$y_rd-$rdh-0.2}]
 
 # VSS
 # Substrate ring along the core's edge, joined to the Metal1 band between the paths
@@ -552,10 +576,10 @@ rect metal5 [expr {$x_rbg-0.4}] [expr {$ytop-0.4}] [expr {$x_rbg+0.4}] [expr {$y
 rect metal2 [expr {$xv_buf-0.5}] [expr {$ybot-0.185}] [expr {$x_rbg+0.3}] [expr {$ybot+0.185}]
 stack metal2 metal4 [expr {$xv_buf-0.4}] [expr {$ybot-0.3}] [expr {$xv_buf+0.4}] [expr {$ybot+0.3}]
 
-# Drain to the vdd riser
-set ydr [lindex [lsort -real $bdr] 0]
-rect metal3 $bxb [expr {$ydr}] [expr {$xv_buf+0.5}] [expr {$ydr+0.5}]
-via via3 [expr {$xv_buf-0.35}] [expr {$ydr+0.1}] [expr {$xv_buf+0.35}] [expr {$ydr+0.4}]
+# Drain to the vdd riser, on the strap's full width
+lassign [lsort -real $bdr] ydr1 ydr2
+rect metal3 $bxb $ydr1 [expr {$xv_buf+1.0}] $ydr2
+via via3 [expr {$xv_buf-0.8}] [expr {$ydr1+0.1}] [expr {$xv_buf+0.8}] [expr {$ydr2-0.1}]
 rect metal4 [expr {$xv_buf-1.0}] [expr {$ybot-0.5}] [expr {$xv_buf+1.0}] 145.0
 
 # Current source, drain facing the follower's source
@@ -584,11 +608,21 @@ rect metal6 [expr {$xco1-3.0}] [expr {$bs1}] [expr {$xco1+3.0}] [expr {$y_co2 - 
 rect metal5 [expr {$x_co-8.0}] [expr {$y_co1 + $cop/2.0 - 0.5}] [expr {$x_co+8.0}] [expr {$y_co2 - $cop/2.0 + 0.5}]
 label_port rfout metal5 [expr {$x_co-8.0}] 0 [expr {$x_co+8.0}] 3.5
 
-# Current source's source to the vss rail, gate up to nbias
-set ys1 [lindex [lsort -real $csr] 0]
-set ys2 [lindex [lsort -real $csr] 1]
-rect metal3 [expr {$xs_buf-0.7}] $ys1 $cxa $ys2
-stack metal1 metal3 [expr {$xs_buf-0.6}] [expr {$ys1+0.2}] [expr {$xs_buf+0.6}] [expr {$ys2-0.2}]
+# Current source's source to the vss rail, gate up to nbias.
+# The strap is doubled on Metal4 and Metal5 and meets the rail in a taller pad, because
+# one strap of Metal3 carries only 2 mA.
+lassign [lsort -real $csr] ys1 ys2
+via via3 [expr {$cxa+0.1}] [expr {$ys1+0.2}] [expr {$cxb-0.1}] [expr {$ys2-0.1}]
+via via4 [expr {$cxa+0.1}] [expr {$ys1+0.2}] [expr {$cxb-0.1}] [expr {$ys2-0.1}]
+set yp1 [expr {$ys1-1.5}]
+set yp2 [expr {$ys2+1.5}]
+rect metal3 [expr {$xs_buf-0.75}] $yp1 [expr {$cxa-0.6}] $yp2
+rect metal3 [expr {$cxa-0.6}] $ys1 $cxa $ys2
+foreach layer {metal4 metal5} {
+    rect $layer [expr {$xs_buf+1.0}] [expr {$ys1+0.1}] [expr {$cxa+0.1}] $ys2  ;# 0.7 um off the wide bs plate
+}
+stack metal3 metal5 [expr {$xs_buf+1.1}] [expr {$ys1+0.2}] [expr {$xs_buf+3.0}] [expr {$ys2-0.1}]
+stack metal1 metal3 [expr {$xs_buf-0.65}] [expr {$yp1+0.1}] [expr {$xs_buf+0.65}] [expr {$yp2-0.1}]
 rect metal1 [expr {$xs_buf-0.7}] $ys1 [expr {$x_b - [ring_half_x $cs_l $cs_nf] + 0.16}] $ys2
 rect metal1 [expr {$xs_buf-0.75}] 1.0 [expr {$xs_buf+0.75}] 100.0
 rect metal2 [expr {$xs_buf-0.75}] 1.0 [expr {$xs_buf+0.75}] 100.0
@@ -891,8 +925,7 @@ rect metal4 [expr {$x_vdd-1.5}] 100.0 [expr {$x_vdd+1.5}] [expr {$core_h-0.5}]
 foreach y [list $tk(vdd) $yb_vdd $yc_vdd] {
     via via3 [expr {$x_vdd-1.3}] [expr {$y-0.1}] [expr {$x_vdd+1.3}] [expr {$y+0.1}]
 }
-set yrcg [expr {$yc + 5.7 + 4.48}]
-rect metal2 167.0 [expr {$yrcg-0.185}] 169.75 [expr {$yrcg+0.185}]
+rect metal2 [expr {$x_rcg-0.3}] [expr {$yrcg-0.185}] 169.75 [expr {$yrcg+0.185}]
 rect metal2 169.25 [expr {$yrcg-0.185}] 169.75 [expr {$tk(vdd)+0.25}]
 via via2 169.4 [expr {$tk(vdd)-0.1}] 169.6 [expr {$tk(vdd)+0.1}]
 
@@ -930,7 +963,7 @@ foreach tag {lb hb} y1 [list 0 $yt] y2 [list 3.0 $core_h] {
 }
 label_port drain metal6 [expr {$x_drain-2.5}] 0 [expr {$x_drain+2.5}] 3.0
 label_port load metal6 [expr {$x_load-1.6}] 0 [expr {$x_load+3.4}] 3.0
-label_port vss metal2 4.0 0.5 [expr {$xr - 20.0}] 1.7
+label_port vss metal2 186.0 0.5 236.0 1.7  ;# beside the buffer, whose current is the only large one to vss
 
 # OUTPUT
 # A contact area too small for one cut is written without it, and Magic only leaves feedback

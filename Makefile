@@ -2,7 +2,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/tyrian_twopath.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := lowband highband power function ringdown
+BENCHES := lowband highband power function ringdown density
 TYPICAL := build/signoff/tyrian_twopath.sim.$(subst $() $(),+,$(BENCHES))
 # nf_lb, the row with least margin, is worst at ss_hot
 WORST := ss_hot

@@ -439,7 +439,7 @@ lassign [straps $x_cas $yc $cas_w 0.13 $cas_nf 1] cdr csr cxa cxb
 
 # Source to the casc plate
 via via3 [expr {$cxa+0.1}] [expr {[lindex $csr 0]+0.1}] [expr {$cxb-0.1}] [expr {[lindex $csr 1]-0.1}]
-rect metal4 140.0 [expr {$yc-4.0}] [expr {$cxb+0.1}] [expr {$yc-0.2}]
+rect metal4 140.0 [expr {$yc-5.0}] [expr {$cxb+0.1}] [expr {$yc-0.2}]
 
 # Drain up to TopMetal1 along the whole strap, then out to the drain line.
 # The drain stays off the gate side, since 10 fF from drain to gate cost 0.4 dB at 5 GHz.
@@ -488,11 +488,11 @@ rppd rdeq $r_deq_w $r_deq_l $x_rd $y_rd
 set rdh [expr {$r_deq_l/2.0 + 0.24}]
 set hx [expr {$r_deq_w/2.0 - 0.4}]
 via via2 [expr {$x_rd-$hx}] [expr {$y_rd+$rdh-0.1}] [expr {$x_rd+$hx}] [expr {$y_rd+$rdh+0.1}]
-rect metal3 [expr {$x_rd-$hx-0.2}] [expr {$y_rd+$rdh-0.18}] [expr {$x_drain+2.2}] [expr {$y_rd+$rdh+3.2}]
-stack metal3 metal6 [expr {$x_drain-2.0}] [expr {$y_rd+$rdh+0.6}] [expr {$x_drain+2.0}] [expr {$y_rd+$rdh+3.0}]
+rect metal3 [expr {$x_rd-$hx-0.2}] [expr {$y_rd+$rdh-0.18}] [expr {$x_drain+2.2}] [expr {$y_rd+$rdh+4.2}]
+stack metal3 metal6 [expr {$x_drain-2.0}] [expr {$y_rd+$rdh+0.6}] [expr {$x_drain+2.0}] [expr {$y_rd+$rdh+4.0}]
 via via2 [expr {$x_rd-$hx}] [expr {$y_rd-$rdh-0.1}] [expr {$x_rd+$hx}] [expr {$y_rd-$rdh+0.1}]
-rect metal3 [expr {$x_rd-$hx-0.2}] [expr {$y_rd-$rdh+0.18}] [expr {$x_load+2.4}] [expr {$y_rd-$rdh-3.2}]
-stack metal3 metal6 [expr {$x_load-1.6}] [expr {$y_rd-$rdh-0.6}] [expr {$x_load+2.2}] [expr {$y_rd-$rdh-3.0}]
+rect metal3 [expr {$x_rd-$hx-0.2}] [expr {$y_rd-$rdh+0.18}] [expr {$x_load+2.4}] [expr {$y_rd-$rdh-4.2}]
+stack metal3 metal6 [expr {$x_load-1.6}] [expr {$y_rd-$rdh-0.6}] [expr {$x_load+2.2}] [expr {$y_rd-$rdh-4.0}]
 rect metal6 [expr {$x_load-1.6}] 0 [expr {$x_load+3.4}] [expr {$y_rd-$rdh-0.2}]
 
 # VSS
@@ -580,7 +580,7 @@ stack metal2 metal4 [expr {$xv_buf-0.4}] [expr {$ybot-0.3}] [expr {$xv_buf+0.4}]
 lassign [lsort -real $bdr] ydr1 ydr2
 rect metal3 $bxb $ydr1 [expr {$xv_buf+1.0}] $ydr2
 via via3 [expr {$xv_buf-0.8}] [expr {$ydr1+0.1}] [expr {$xv_buf+0.8}] [expr {$ydr2-0.1}]
-rect metal4 [expr {$xv_buf-1.0}] [expr {$ybot-0.5}] [expr {$xv_buf+1.0}] 145.0
+rect metal4 [expr {$xv_buf-1.5}] [expr {$ybot-0.5}] [expr {$xv_buf+1.5}] 145.0
 
 # Current source, drain facing the follower's source
 set y_cs [expr {$y_mb + [ring_half_y $buf_w] + 2.2 + [ring_half_y $cs_w]}]
@@ -592,8 +592,8 @@ set bs1 [lindex [lsort -real $bsr] 0]
 set bs2 [lindex [lsort -real $cdr] 1]
 via via3 [expr {$bxa+0.1}] [expr {$bs1+0.1}] [expr {$bxb-0.1}] [expr {[lindex [lsort -real $bsr] 1]-0.1}]
 via via3 [expr {$cxa+0.1}] [expr {[lindex [lsort -real $cdr] 0]+0.1}] [expr {$cxb-0.1}] [expr {$bs2-0.1}]
-rect metal4 [expr {min($bxa,$cxa)}] $bs1 [expr {$xv_buf-2.0}] $bs2
-stack metal4 metal6 [expr {$cxb+0.8}] [expr {$bs1+0.6}] [expr {$xv_buf-2.6}] [expr {$bs2-0.6}]
+rect metal4 [expr {min($bxa,$cxa)}] $bs1 [expr {$xv_buf-2.2}] $bs2
+stack metal4 metal6 [expr {$cxb+0.8}] [expr {$bs1+0.6}] [expr {$xv_buf-2.8}] [expr {$bs2-0.6}]
 
 # Output capacitors, top plates joined on TopMetal1, bottom plates on Metal5 to rfout
 set cop [expr {$cout_side + 1.2}]
@@ -624,8 +624,8 @@ foreach layer {metal4 metal5} {
 stack metal3 metal5 [expr {$xs_buf+1.1}] [expr {$ys1+0.2}] [expr {$xs_buf+3.0}] [expr {$ys2-0.1}]
 stack metal1 metal3 [expr {$xs_buf-0.65}] [expr {$yp1+0.1}] [expr {$xs_buf+0.65}] [expr {$yp2-0.1}]
 rect metal1 [expr {$xs_buf-0.7}] $ys1 [expr {$x_b - [ring_half_x $cs_l $cs_nf] + 0.16}] $ys2
-rect metal1 [expr {$xs_buf-0.75}] 1.0 [expr {$xs_buf+0.75}] 100.0
-rect metal2 [expr {$xs_buf-0.75}] 1.0 [expr {$xs_buf+0.75}] 100.0
+rect metal1 [expr {$xs_buf-1.1}] 1.0 [expr {$xs_buf+1.1}] 100.0
+rect metal2 [expr {$xs_buf-1.1}] 1.0 [expr {$xs_buf+1.1}] 100.0
 set ymb [expr {$y_mb + 0.2}]
 rect metal1 [expr {$xs_buf}] [expr {$ymb-0.4}] [expr {$x_b - [ring_half_x 0.13 $buf_nf] + 0.16}] [expr {$ymb+0.4}]
 

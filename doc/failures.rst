@@ -112,6 +112,68 @@ We tried adding the wiring capacitors of the extracted core (1.9 pF over 290 cap
 - Cause: the schematic devices, from which the model takes its blocks, carry the kit's estimated overlap and fringe capacitance (``pre_layout=1``), and the extraction draws the same fringes as wiring, so they count twice. The schematic devices with ``pre_layout=0`` and the wiring together missed the low band by 0.9 dB of S21.
 - Fix: none. The model describes the schematic blocks, and the datasheet draws its curves beside both the schematic and the extracted core. Its rows are judged at 2.4 GHz, where at tt the schematic and the extracted core differ by 0.45 dB of S21 and 0.08 dB of NF, and the model lies between them.
 
+Signed off on fingers that were not drawn
+-----------------------------------------
+
+Magic's extraction writes every transistor finger by finger, and signoff gives each finger of an RF cell ``rfmode=1``. The kit's RF model adds its fixed gate resistance to every instance and lengthens a device of fewer than three fingers, so an input device of ten 4-finger cells simulated as 40 one-finger devices. The operating point at tt gave about 326 fF and 2.1 ohm for the fingers against 242 fF and 4.8 ohm for the cells as drawn. The high-band coils had been tuned on the larger capacitance.
+
+- Fix: ``make netlist`` runs ``signoff extract`` and ``layout/merge_fingers.py``, which merges the fingers of each row back into its drawn cells (the schematic's ``ng`` and width per cell, the diffusion areas and perimeters summed per net, every wiring capacitor kept). Both configurations name that netlist as ``extracted``, so every row simulates the cells as drawn.
+- Result: on the same layout the high band at ss_bcs went from 9.85 to 10.43 dB of least S21, 3.90 to 3.78 dB of greatest NF and -8.6 to -7.47 dB of worst S11 (``signoff sim signoff/tyrian_twopath.toml lowband highband --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold``), so the S11 margin had been an artefact of the fingers.
+
+High band lost to the drawn core
+--------------------------------
+
+On the netlist of the drawn cells the high band kept 10.43 dB of least S21 and 3.78 dB of greatest NF at ss_bcs, against 13.96 dB of S21 at 5 GHz on the schematic at ss_hot. We removed or scaled single capacitances and devices in copies of that netlist and ran the band decks on them at all five corners, outside signoff. At ss_bcs, against the 10.43 dB:
+
+======================================================================  ==============
+Change in the copy                                                      S21 at ss_bcs
+======================================================================  ==============
+Follower gate to vss halved (46.7 fF)                                   +0.71 dB
+Drain to cascode gate removed (10.6 fF)                                 +0.42 dB
+``casc`` to both sources halved (106 and 119 fF)                        +0.33 dB
+All of the above, with the gates' and follower source's wiring halved   +1.59 dB
+Then the cascode gate capacitor from 0.6 to 1.35 pF (30 um square)      +2.58 dB
+Then 2.4 pF (40 um square)                                              +3.01 dB
+======================================================================  ==============
+
+- Cause: besides the wiring, the cascode gate was held by only 0.6 pF, 53 ohm at 5 GHz. The gate then moves with the cascode's own source and drain currents, and the drain's coupling to it feeds back.
+- Fix in the layout: a 2.2 pF gate capacitor (25 um by 60 um) below the cascode, fed from the lower gate bar, with the drain taken up to TopMetal1 along the whole strap and out clear of the gate. The input cells take Via1 only under each stripe's own strap, as the band switches already did, which took ``casc`` to the two sources from 225 to 95 fF. The follower is 20 fingers of 10 um instead of 80 of 2.5 um, which took its gate from 46.7 to 22.3 fF to vss.
+- Result: on the redrawn cells with the old coils the high band read 13.60 dB of least S21 and 3.43 dB of greatest NF at ss_bcs, but its S11 at 3 GHz fell to -5.98 dB, outside the specification's -7 dB, because the input now sees less Miller capacitance. The next note retunes it.
+
+High-band S11 against NF
+------------------------
+
+With more gain, the 3 to 5 GHz match became the limit: S11 is worst at 3 GHz and NF at 5 GHz, and every move that helped one hurt the other. Each attempt was run at all five corners on copies of the netlist of the drawn cells, outside signoff. The figures are the worst over the corners.
+
+- Attempt 1, the gate and source coils (3.0 to 3.9 nH and 0.2 to 0.4 nH): S11 from -5.5 to -8.3 dB, with NF from 3.36 to 3.90 dB. S11 of -7 dB came only with NF of 3.60 dB or more. A smaller load coil (3 to 4 nH) and a larger L_peak raised NF at 5 GHz.
+- Attempt 2, a smaller high-band device (0.6 and 0.75 of its width, Cex 6 to 11 um, gate coil up to 5 nH): NF down to 3.29 dB, but the higher Q of the input loop narrowed the match, and S11 stayed between -4.1 and -7.9 dB.
+- Attempt 3, the band switches: the high-band switch at 200 um and the low-band one at 150 um, in place of 150 and 200 um, with a 3.6 nH gate coil and a 0.25 nH source coil. The high-band switch's Ron counts at 5 GHz, and the low-band match has room for the junction capacitance on ``rfin``. This gave -7.28 dB and 3.46 dB on the copy, and was kept.
+- Result, on the redrawn core (``signoff sim signoff/tyrian_twopath.toml lowband highband --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold``): least S21 13.17 dB at ss_hot, greatest NF 3.45 dB and worst S11 -7.33 dB at ss_bcs. The low-band gate coil went from 5.2 to 5.4 nH, which brought low-band S11 to -10.39 dB.
+- Status: the -10 dB stretch of S11 in the high band is out of reach in this topology. The best that keeps NF at 3.5 dB or less is -7.33 dB. One series-resonant loop of Lg and Cgs + Cex, with Re(Zin) set by gm Ls over that capacitance, cannot hold -10 dB over an octave without a lower Q, and a lower Q means a larger capacitance and less gain and NF margin at 5 GHz. The reference paper's wideband match (section 2.2 of "A Multimode CMOS Low Noise Amplifier Using Wideband Matching") is the same single loop.
+
+Low-band NF stretch
+-------------------
+
+The stretch of 2.8 dB at 2.4 GHz is missed at ss_hot and ss_bcs. Three attempts on copies of the netlist of the drawn cells, outside signoff, worst over five corners:
+
+- Attempt 1, the low-band coils (gate 5.0 to 6.0 nH, source 0.25 to 0.5 nH): NF from 2.96 to 3.06 dB.
+- Attempt 2, the low-band switch back at 200 um: NF 2.89 dB, but high-band NF 3.51 dB and S11 -7.15 dB.
+- Attempt 3, a 300 um low-band switch: NF 2.79 dB, but high-band S11 -6.80 dB, which fails the specification's -7 dB, and high-band NF 3.94 dB.
+- Status: out of reach while the high band keeps its rows. The best figure that keeps every row is 3.01 dB at ss_bcs. The low-band switch's Ron sets it at 85 C, and its junction capacitance on ``rfin`` is what the high-band match cannot absorb.
+
+Current density of the drawn core
+---------------------------------
+
+``layout/density.py`` computes, for each DC path above 0.5 mA, the largest current that the drawn metal and cuts can carry within the kit's figures, as a maximum flow through the shapes of the path's net, and compares it with the current of an operating point at each corner. On the core as signed off before, five paths were over at tt (``signoff sim signoff/tyrian_twopath.toml density --corner tt``):
+
+- the cascode drain left through a 0.38 um neck of Metal3 at the de-Q resistor (7.2 times over);
+- the follower drain left on a 0.5 um Metal3 line through two Via3 cuts (4.7 times over);
+- the current source's source reached the vss rail on one 1.08 um Metal3 strap through six Via2 cuts (1.7 times);
+- the de-Q rppd's nine Via2 cuts on the load side (1.5 times) and its 4.3 um body (1.06 times).
+
+- Fix: the de-Q rppd is 9 um by 1.34 um (the same 46 ohm), so its one row of 26 contacts at each end carries 7.8 mA, with Metal3 plates over 4 um wide at both ends. The cascode drain runs on TopMetal1. The follower drain meets a 3 um vdd riser on its full strap through 27 Via3 cuts. The current source's source strap is doubled on Metal4 and Metal5, the vss rail is 2.2 um wide, and the vss port sits on the edge ring beside the buffer, since the buffer's is the one large current to vss.
+- Result: no path over at any corner. The datasheet gives the table of ff_cold, where the currents are highest.
+
 Function bench passed with BAND stuck low
 -----------------------------------------
 

@@ -13,8 +13,10 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 DRAWN := build/drawn/lna_core.spice
 
 IIP3_RUNS := build/signoff/tyrian_twopath_iip3.sim.iip3/spec
+MIRROR := build/signoff/tyrian_twopath.mirror
+MIRROR_SAMPLES := 64
 
-.PHONY: all check test signoff plots noise crossings iip3 clean layout layout-plot netlist tools
+.PHONY: all check test signoff plots noise crossings iip3 mirror clean layout layout-plot netlist tools
 
 # Every bench at the typical corner, with the results table
 all: $(DRAWN) | tools
@@ -100,3 +102,11 @@ crossings: $(DRAWN)
 iip3:
 	signoff sim bench/iip3.toml iip3 --corner tt,ss_cold --schematic; status=$$?; \
 	python3 doc/iip3_plot.py $(IIP3_RUNS) doc/plots/iip3.png && exit $$status
+
+# Mirror tails on the extracted core, 64 mismatch samples at both extremes, outside the sign-off
+# signoff sim also judges the power row at these corners, where it does not apply, so its status
+# is not used. The table fails instead on a missing sample or a current outside its row.
+mirror: $(DRAWN)
+	rm -rf $(MIRROR)
+	signoff sim $(CONFIG) power --corner ss_cold,ff_cold --samples $(MIRROR_SAMPLES) --out $(MIRROR) || true
+	python3 doc/mirror_table.py $(MIRROR)/spec $(MIRROR_SAMPLES)

@@ -7,35 +7,93 @@ XMei_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u
 XMei_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * REFERENCE DIODE
-XMref iref iref vss vss sg13_lv_nmos w=16u l=2u ng=4  ; 32 um2, so the master leg copies it within 1%
+* The reference diode and the master are drawn as one-finger units interleaved about a common
+* centroid (ref, m, ref, ref, m, ref), so each unit is its own instance here. The dummies at the
+* ends of this array and of the PMOS array have every terminal on one rail, and LVS drops them.
+XMref iref iref vss vss sg13_lv_nmos w=4u l=2u  ; 32 um2 in four units, so the master leg copies it within 1%
+XMref2 iref iref vss vss sg13_lv_nmos w=4u l=2u
+XMref3 iref iref vss vss sg13_lv_nmos w=4u l=2u
+XMref4 iref iref vss vss sg13_lv_nmos w=4u l=2u
 XMoff iref en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low takes the reference diode down
 
 * MASTER LEG
-XMm pgate iref vss vss sg13_lv_nmos w=8u l=2u ng=2  ; 50 uA, half the reference, saves power
-XMpd pgate pgate pm vdd sg13_lv_pmos w=16.8u l=2u ng=4  ; long, so the copies hold their ratio at low Vsd
+XMm pgate iref vss vss sg13_lv_nmos w=4u l=2u  ; 50 uA, half the reference, saves power
+XMm2 pgate iref vss vss sg13_lv_nmos w=4u l=2u
+* The master diode and the copy legs are one-finger units of one PMOS array, each its own instance.
+XMpd pgate pgate pm vdd sg13_lv_pmos w=4u l=1u  ; 4 um fingers as in every copy leg, so each ratio is a unit count, and 1 um long so the doubled legs fit the array
+XMpd2 pgate pgate pm vdd sg13_lv_pmos w=4u l=1u
 XMpsw_m pm vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; always-on copy of the rail switch at the copy legs' density, so its drop cancels
 XMoff_pgate pgate en vdd vdd sg13_lv_pmos w=4u l=0.13u  ; EN low lifts pgate to vdd and stops every copy leg at once
 
 * BUFFER REFERENCE LEG
 XMpsw_b pb vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; always on, as in the master leg
-XMpc_b bref pgate pb vdd sg13_lv_pmos w=33.04u l=2u ng=8  ; 100 uA, in the 4.13 um fingers that the generator draws
+XMpc_b bref pgate pb vdd sg13_lv_pmos w=4u l=1u  ; 100 uA, twice the master
+XMpc_b2 bref pgate pb vdd sg13_lv_pmos w=4u l=1u
+XMpc_b3 bref pgate pb vdd sg13_lv_pmos w=4u l=1u
+XMpc_b4 bref pgate pb vdd sg13_lv_pmos w=4u l=1u
 XMbd bref bref vss vss sg13_lv_nmos w=4u l=0.5u  ; unit of the buffer current source
 
 * LOW-BAND COPY LEG
-XMpsw_lb pl band vdd vdd sg13_lv_pmos w=22u l=0.13u ng=4  ; rail switch, on for BAND low, same density as the master copy
-XMpc_lb vb_lb pgate pl vdd sg13_lv_pmos w=92u l=2u ng=23  ; 5.5 times the master leg, centres the path current over the corners
-XMrc_lb vb_lb vdd dl vss sg13_lv_nmos w=6u l=0.13u  ; replica cascode, holds the diode at the input device's Vds
-XMd_lb dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; 1:20 of the low-band input device, two of its fingers
+XMpsw_lb pl band vdd vdd sg13_lv_pmos w=44u l=0.13u ng=8  ; rail switch, on for BAND low, at the density of the master leg's own so both drops cancel
+XMpc_lb vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u  ; 11 times the master leg, even so the array pairs every unit
+XMpc_lb2 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb3 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb4 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb5 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb6 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb7 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb8 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb9 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb10 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb11 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb12 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb13 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb14 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb15 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb16 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb17 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb18 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb19 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb20 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb21 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMpc_lb22 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
+XMrc_lb vb_lb vdd dl vss sg13_lv_nmos w=7.2u l=0.13u  ; replica cascode, denser than the cascode so the diode's Vds falls at ss_cold, which offsets the mirror's drift from ss_cold to ff_cold
+XMd_lb dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; 1:10 of the low-band input device, drawn as one more cell of its row, since its own mismatch sets most of the path current's spread
 XMd_lb2 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; repeated, each finger draws its own length
+XMd_lb3 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u
+XMd_lb4 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u
 XCd_lb vb_lb vss cap_cmim w=20u l=20u  ; 0.6 pF, slewed by the copy leg in a few ns
 XMoff_lb vb_lb en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low drains the input device's gate through its feed, which the diode alone leaves on for 10 us
 
 * HIGH-BAND COPY LEG
-XMpsw_hb ph band_b vdd vdd sg13_lv_pmos w=22u l=0.13u ng=4
-XMpc_hb vb_hb pgate ph vdd sg13_lv_pmos w=96u l=2u ng=24
-XMrc_hb vb_hb vdd dh vss sg13_lv_nmos w=6u l=0.13u
-XMd_hb dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u  ; 1:20 of the high-band input device, two of its fingers
+XMpsw_hb ph band_b vdd vdd sg13_lv_pmos w=44u l=0.13u ng=8
+XMpc_hb vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u  ; 11 times the master leg
+XMpc_hb2 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb3 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb4 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb5 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb6 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb7 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb8 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb9 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb10 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb11 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb12 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb13 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb14 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb15 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb16 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb17 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb18 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb19 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb20 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb21 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMpc_hb22 vb_hb pgate ph vdd sg13_lv_pmos w=4u l=1u
+XMrc_hb vb_hb vdd dh vss sg13_lv_nmos w=6.5u l=0.13u  ; narrower than the low band's, since its input device draws less for the same copy current
+XMd_hb dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u  ; 1:10 of the high-band input device
 XMd_hb2 dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
+XMd_hb3 dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
+XMd_hb4 dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
 XCd_hb vb_hb vss cap_cmim w=20u l=20u
 XMoff_hb vb_hb en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; as in the low-band leg
 

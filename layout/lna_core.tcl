@@ -16,28 +16,20 @@ set damp_l 0.5
 set rbg_l 8          ;# gate bias rhigh
 
 # BIAS SIZES
-set ref_w 4.0        ;# reference diode
+set ref_w 4.0        ;# reference diode and master NMOS, one-finger units
 set ref_l 2.0
-set ref_nf 4
-set m_w 4.0          ;# master NMOS
-set m_nf 2
 set bd_w 4.0         ;# buffer reference diode
 set bd_l 0.5
-set pc_w 4.0         ;# PMOS copy legs
-set pc_l 2.0
-set pd_w 4.2         ;# PMOS master diode
-set pd_nf 4
-set pcb_w 4.13       ;# buffer copy leg
-set pcb_nf 8
-set pclb_nf 23
-set pchb_nf 24
+set pc_w 4.0         ;# PMOS array units: master diode and copy legs
+set pc_l 1.0
 set psw_w 5.5        ;# band rail switches
-set psw_nf 4
+set psw_nf 8
 set pswm_w 4.0       ;# always-on rail switch of the master leg
 set pswm_nf 1
 set pswb_w 4.0       ;# always-on rail switch of the buffer leg
 set pswb_nf 2
-set rc_w 6.0         ;# replica cascodes
+set rc_lb_w 7.2     ;# replica cascodes
+set rc_hb_w 6.5
 set off_w 2.0
 set pull_w 2.0       ;# turn-off pull-downs
 set lift_w 4.0       ;# turn-off pull-up of pgate
@@ -310,13 +302,14 @@ proc input_path {tag w cex_side sel clamp} {
     gstack metal3 metal5 [expr {$x_g+0.2}] [expr {$d_t1+0.2}] [expr {$x_g+1.2}] [expr {$d_t2-0.2}]
     grect metal5 79.0 $d_t1 [expr {$x_g+1.3}] $d_t2
 
-    # Path diode beside cell 0, drains towards the centre as in the row
-    set x_md [expr {$xr - 1.7}]
-    nmos d${tag} $w 0.13 2 $x_md $y_row
-    lassign [straps $x_md $y_row $w 0.13 2 [expr {-$s}]] mdr msr
-    set xl [expr {[stripe_x $x_md 0.13 2 0] - 0.2}]
+    # Path diode: one more cell of the row at its pitch, drains towards the centre as in the row
+    set x_md [expr {$x0 - $cpitch}]
+    nmos d${tag} $w 0.13 4 $x_md $y_row $lean
+    lassign [straps $x_md $y_row $w 0.13 4 [expr {-$s}]] mdr msr
+    own_stripes $x_md $y_row $w 4 $mdr $msr
+    set xl [expr {[stripe_x $x_md 0.13 4 0] - 0.2}]
     rect metal3 105.4 [lindex $msr 0] $xl [lindex $msr 1]
-    rect metal1 105.4 [lindex $msr 0] [expr {$x_md - [ring_half_x 0.13 2] + 0.16}] [lindex $msr 1]
+    rect metal1 105.4 [lindex $msr 0] [expr {$x_md - [ring_half_x 0.13 4] + 0.16}] [lindex $msr 1]
     stack metal1 metal3 105.6 [expr {[lindex $msr 0]+0.2}] 106.4 [expr {[lindex $msr 1]-0.2}]
 
     # Drain of the path diode to its replica cascode in the bias block
@@ -516,8 +509,7 @@ proc spoke {x} {
     rect metal1 [expr {$x-0.3}] [expr {$yc-3.45}] [expr {$x+0.3}] [expr {$yc+3.45}]
 }
 for {set i 0} {$i <= 10} {incr i} { spoke [expr {$xr + 0.18 + $i*3.06}] }
-spoke [expr {$xr - 1.7 - 1.02}]
-spoke [expr {$xr - 1.7 + 1.02}]
+spoke [expr {$xr + 1.71 - 3.06 - [ring_half_x 0.13 4] + 0.08}]
 spoke [expr {12.0 - [ring_half_x 0.13 20] + 0.08}]
 spoke [expr {12.0 + [ring_half_x 0.13 20] - 0.08}]
 
@@ -653,13 +645,13 @@ rect metal4 [expr {$x_rnb-0.5}] [expr {$yrt-0.4}] [expr {$x_rnb+0.5}] 136.0
 via via3 [expr {$x_rnb-0.3}] 135.4 [expr {$x_rnb+0.3}] 135.6
 
 # BIAS
-# Three rows: NMOS mirror, logic and turn-off pull-downs (r1), PMOS master and copy legs (r2),
-# PMOS rail switches and the pgate pull-up (r3).
-# Channel A between r1 and r2 carries Metal3 tracks, which run on to the centre line for the
-# six control nets. Metal4 jumpers cross the rows where no other Metal4 runs.
+# Rows from the bottom: NMOS mirror, logic and turn-off pull-downs (r1), the PMOS array of master
+# and copy legs in two rows from r2 up, then the PMOS rail switches and the pgate pull-up (r3).
+# Channel A between r1 and the array carries Metal3 tracks, which run on to the centre line for
+# the six control nets. Metal4 jumpers cross the rows where no other Metal4 runs.
 set y_r1 131.0
 set y_r2 149.35
-set y_r3 159.3
+set y_r3 165.4
 set x_vdd 227.0      ;# main vdd riser, 3 um wide, from the top edge to the buffer
 set bias_x1 146.8
 
@@ -710,7 +702,7 @@ set y_vs 126.0
 rect metal1 $bias_x1 [expr {$y_vs-0.4}] [expr {$core_w-0.5}] [expr {$y_vs+0.4}]
 rect metal3 $bias_x1 [expr {$y_vs-0.4}] [expr {$core_w-0.5}] [expr {$y_vs+0.4}]
 via via2 [expr {$core_w-1.5}] [expr {$y_vs-0.25}] [expr {$core_w-0.9}] [expr {$y_vs+0.25}]
-foreach x {150.0 200.0 250.0 296.0} {
+foreach x [list [expr {$bias_x1 + 0.5 + [ring_half_x $ref_l 1]}] 200.0 250.0 296.0] {
     stack metal1 metal3 [expr {$x-0.5}] [expr {$y_vs-0.2}] [expr {$x+0.5}] [expr {$y_vs+0.2}]
 }
 
@@ -727,36 +719,52 @@ proc r1src {x sr} {
     rect metal3 [expr {$x-0.3}] [expr {$y_vs}] [expr {$x+0.3}] [lindex $sr 1]
 }
 
-# Master beside the reference, in the same orientation
-set x_ref 162.5
-set x_m [expr {$x_ref - [ring_half_x $ref_l $ref_nf] - 0.8 - [ring_half_x $ref_l $m_nf]}]
-r1dev m $m_w $ref_l $m_nf $x_m
-lassign [straps $x_m $y_r1 $m_w $ref_l $m_nf 1] dr sr
-r1src $x_m $sr
-jump pgate [expr {$x_m-1.2}] [mid $dr]
-gstub iref [expr {$x_m+1.2}] [lindex [gatebar $y_r1 $m_w 1] 0]
+# Reference and master units about one centre, a dummy at each end, rings abutted.
+# Every gate is iref, so one Metal2 bar joins the upper gate bars of the six live units.
+set ref_pitch [expr {2*[ring_half_x $ref_l 1] - 0.16}]
+set ref_x0 [expr {$bias_x1 + 0.5 + [ring_half_x $ref_l 1]}]
+set k 0
+foreach unit {dummy ref m ref ref m ref dummy} {
+    set x [expr {$ref_x0 + $k*$ref_pitch}]
+    lappend ref_xs $x
+    r1dev ${unit}$k $ref_w $ref_l 1 $x
+    lassign [straps $x $y_r1 $ref_w $ref_l 1 1] dr sr
+    if {$unit eq "dummy"} {
+        # Dummy: drain, source and gate on vss
+        rect metal3 [expr {$x-1.0}] $y_vs [expr {$x+1.0}] [lindex $dr 1]
+        set gb [gatebar $y_r1 $ref_w -1]
+        rect metal2 [expr {$x-0.25}] [expr {$y_vs-0.2}] [expr {$x+0.25}] [lindex $gb 1]
+        via via2 [expr {$x-0.1}] [expr {$y_vs-0.1}] [expr {$x+0.1}] [expr {$y_vs+0.1}]
+    } else {
+        r1src [expr {$x+0.6}] $sr
+        jump [expr {$unit eq "ref" ? "iref" : "pgate"}] [expr {$x-0.6}] [mid $dr]
+    }
+    incr k
+}
+set gb [gatebar $y_r1 $ref_w 1]
+set xa [expr {[lindex $ref_xs 1] - ($ref_l+0.38)/2.0}]
+set xb [expr {[lindex $ref_xs 6] + ($ref_l+0.38)/2.0}]
+rect metal2 $xa [lindex $gb 0] $xb [expr {[lindex $gb 1] + 0.1}]
+gstub iref [lindex $ref_xs 1] [lindex $gb 0]
 
-r1dev ref $ref_w $ref_l $ref_nf $x_ref
-lassign [straps $x_ref $y_r1 $ref_w $ref_l $ref_nf 1] dr sr
-r1src $x_ref $sr
-jump iref 160.5 [mid $dr]
-gstub iref 165.0 [lindex [gatebar $y_r1 $ref_w 1] 0]
+set x_off 177.5
+r1dev off $off_w 0.13 1 $x_off
+lassign [straps $x_off $y_r1 $off_w 0.13 1 1] dr sr
+r1src $x_off $sr
+jump iref $x_off [mid $dr]
+gstub en_b [expr {$x_off+1.1}] [lindex [gatebar $y_r1 $off_w 1] 0]
+rect metal2 [expr {$x_off-0.2}] [lindex [gatebar $y_r1 $off_w 1] 0] [expr {$x_off+1.35}] [lindex [gatebar $y_r1 $off_w 1] 1]
 
-r1dev off $off_w 0.13 1 172.5
-lassign [straps 172.5 $y_r1 $off_w 0.13 1 1] dr sr
-r1src 172.5 $sr
-jump iref 172.5 [mid $dr]
-gstub en_b 173.6 [lindex [gatebar $y_r1 $off_w 1] 0]
-rect metal2 172.3 [lindex [gatebar $y_r1 $off_w 1] 0] 173.85 [lindex [gatebar $y_r1 $off_w 1] 1]
+set x_bd 182.0
+r1dev bd $bd_w $bd_l 1 $x_bd
+lassign [straps $x_bd $y_r1 $bd_w $bd_l 1 1] dr sr
+r1src $x_bd $sr
+jump bref $x_bd [mid $dr]
+gstub bref [expr {$x_bd+1.3}] [lindex [gatebar $y_r1 $bd_w 1] 0]
+rect metal2 [expr {$x_bd-0.4}] [lindex [gatebar $y_r1 $bd_w 1] 0] [expr {$x_bd+1.55}] [lindex [gatebar $y_r1 $bd_w 1] 1]
 
-r1dev bd $bd_w $bd_l 1 177.0
-lassign [straps 177.0 $y_r1 $bd_w $bd_l 1 1] dr sr
-r1src 177.0 $sr
-jump bref 177.0 [mid $dr]
-gstub bref 178.3 [lindex [gatebar $y_r1 $bd_w 1] 0]
-rect metal2 176.6 [lindex [gatebar $y_r1 $bd_w 1] 0] 178.55 [lindex [gatebar $y_r1 $bd_w 1] 1]
-
-foreach tag {lb hb} x {200.0 250.0} {
+# Both jumpers of the low-band replica cascode fall between the PMOS array's drain jumpers
+foreach tag {lb hb} x {200.7 250.0} rc_w [list $rc_lb_w $rc_hb_w] {
     r1dev rc$tag $rc_w 0.13 1 $x
     lassign [straps $x $y_r1 $rc_w 0.13 1 1] dr sr
     rect metal3 $x [lindex $sr 0] [expr {$x+2.1}] [lindex $sr 1]
@@ -804,24 +812,62 @@ foreach tag {bi ei} x {286.5 291.0} in {band en} out {band_b en_b} {
     gstub $in [expr {$x-0.8}] [lindex $gb 0]
 }
 
-# PMOS rows in one NWell
-# The copy legs line up with their rail switches in r3, and the master leg abuts them on the left.
-set x_pclb 195.78
-set x_pd [expr {$x_pclb - [ring_half_x $pc_l $pclb_nf] - 0.7 - [ring_half_x $pc_l $pd_nf]}]
-set x_pchb [expr {$x_pclb + [ring_half_x $pc_l $pclb_nf] + 0.7 + [ring_half_x $pc_l $pchb_nf]}]
-set x_nw1 [expr {$x_pd - [ring_half_x $pc_l $pd_nf] - 0.5}]
-set x_nw2 [expr {$x_pchb + [ring_half_x $pc_l $pchb_nf] + 0.5}]
-rect nwell $x_nw1 [expr {$y_r2-3.05}] $x_nw2 [expr {$y_r3+3.8}]
-rect nwell $x_nw2 [expr {$y_r3-3.05}] 293.0 [expr {$y_r3+3.8}]
+# PMOS ARRAY
+# The master diode and the three copy legs are one-finger units in two rows (p1 below, p2 above),
+# rings abutted. Each unit in p1 pairs with the unit of the same device at the mirrored column of
+# p2, so every device has its centroid at the array's centre. A dummy column closes each end.
+# p1 drains go down to channel A and p2 drains up to channel B, and the sources reach their
+# rail switches over Metal5 buses between the rows.
+set pu_pitch [expr {2*[ring_half_x $pc_l 1] - 0.16}]
+set pu_pitch_y [expr {2*[ring_half_y $pc_w] - 0.16}]
+set y_p1 $y_r2
+set y_p2 [expr {$y_r2 + $pu_pitch_y}]
+set pu_cols 25
+set pu_x0 159.0      ;# dummy column on the left; the array ends short of the vdd riser
+set p1_order {lb hb lb hb lb hb b lb hb lb hb lb pd hb lb hb lb hb b lb hb lb hb lb hb}
+array set pu_drain {pd pgate b bref lb vb_lb hb vb_hb}
+array set pu_source {pd pm b pb lb pl hb ph}
+array set bus_y {pm 151.1 pb 151.85 pl 152.6 ph 153.35}
+set bus_x2 256.0
+set x_nw1 [expr {$pu_x0 - [ring_half_x $pc_l 1] - 0.5}]
+rect nwell $x_nw1 [expr {$y_p1-3.05}] 293.0 [expr {$y_r3+3.8}]
 
-# Channel B and C tracks
-set yb_vdd 153.25
-set yc_vdd 163.9
-set yc_vss 165.05
+# Channel B above p2 and channel C above r3
+array set tb {pgate 157.75 bref 158.65 vb_lb 159.55 vb_hb 160.45}
+set yb_vdd 161.35
+set yc_vdd 169.6
+set yc_vss 170.75
+set tb_x1 147.4
+set tb_x2 [expr {$pu_x0 + ($pu_cols+1)*$pu_pitch}]
+foreach net [array names tb] {
+    rect metal3 $tb_x1 [expr {$tb($net)-0.225}] $tb_x2 [expr {$tb($net)+0.225}]
+}
 rect metal3 $bias_x1 [expr {$yb_vdd-0.25}] 292.5 [expr {$yb_vdd+0.25}]
 rect metal3 $bias_x1 [expr {$yc_vdd-0.3}] 292.5 [expr {$yc_vdd+0.3}]
 rect metal3 $bias_x1 [expr {$yc_vss-0.25}] [expr {$core_w-0.5}] [expr {$yc_vss+0.25}]
 via via2 [expr {$core_w-1.5}] [expr {$yc_vss-0.15}] [expr {$core_w-0.9}] [expr {$yc_vss+0.15}]
+
+# Channel B tracks down to their channel A twins at the array's left end
+foreach net {bref pgate vb_lb vb_hb} x {148.0 149.2 150.4 153.4} {
+    rect metal4 [expr {$x-0.3}] [expr {$tk($net)-0.2}] [expr {$x+0.3}] [expr {$tb($net)+0.2}]
+    foreach y [list $tk($net) $tb($net)] {
+        via via3 [expr {$x-0.15}] [expr {$y-0.1}] [expr {$x+0.15}] [expr {$y+0.1}]
+    }
+}
+
+# Source buses
+foreach net [array names bus_y] {
+    rect metal5 [expr {$pu_x0 + 0.3}] [expr {$bus_y($net)-0.25}] $bus_x2 [expr {$bus_y($net)+0.25}]
+}
+
+# Metal4 riser from a strap at y to a bus, with Via3 and Via4
+proc to_bus {net x y} {
+    global bus_y
+    set yb $bus_y($net)
+    rect metal4 [expr {$x-0.3}] [expr {min($y,$yb)-0.25}] [expr {$x+0.3}] [expr {max($y,$yb)+0.25}]
+    via via3 [expr {$x-0.15}] [expr {$y-0.1}] [expr {$x+0.15}] [expr {$y+0.1}]
+    via via4 [expr {$x-0.15}] [expr {$yb-0.1}] [expr {$x+0.15}] [expr {$yb+0.1}]
+}
 
 # PMOS ring spoke to the channel B vdd track
 proc pspoke {x y_dev w side} {
@@ -831,18 +877,57 @@ proc pspoke {x y_dev w side} {
     stack metal1 metal3 [expr {$x-0.3}] [expr {$yb_vdd-0.15}] [expr {$x+0.3}] [expr {$yb_vdd+0.15}]
 }
 
-# r2: master and copy legs, drains down, sources up to their rail switches
-foreach {name w nf x djump dnet gx} [list \
-        pd $pd_w $pd_nf $x_pd 160.0 pgate 158.0 \
-        pclb $pc_w $pclb_nf $x_pclb 180.0 vb_lb 196.0 \
-        pchb $pc_w $pchb_nf $x_pchb 242.0 vb_hb 254.0] {
-    pmos $name $w $pc_l $nf $x $y_r2
-    lassign [straps $x $y_r2 $w $pc_l $nf -1] dr sr
-    jump $dnet $djump [mid $dr]
-    set srm($name) [mid $sr]
-    gstub pgate $gx [lindex [gatebar $y_r2 $w -1] 1]
-    pspoke [expr {$x - [ring_half_x $pc_l $nf] + 0.6}] $y_r2 $w 1
-    pspoke [expr {$x + [ring_half_x $pc_l $nf] - 0.6}] $y_r2 $w 1
+for {set c 0} {$c <= $pu_cols + 1} {incr c} {
+    set x [expr {$pu_x0 + $c*$pu_pitch}]
+    foreach row {p1 p2} y [list $y_p1 $y_p2] side {-1 1} {
+        pmos ${row}_$c $pc_w $pc_l 1 $x $y
+        lassign [straps $x $y $pc_w $pc_l 1 $side] dr sr
+        if {$c == 0 || $c == $pu_cols + 1} { continue }
+        if {$row eq "p1"} {
+            set dev [lindex $p1_order [expr {$c-1}]]
+            jump $pu_drain($dev) [expr {$x-0.6}] [mid $dr]
+            to_bus $pu_source($dev) [expr {$x+0.6}] [mid $sr]
+        } else {
+            set dev [lindex $p1_order [expr {$pu_cols-$c}]]
+            set yt $tb($pu_drain($dev))
+            rect metal4 [expr {$x+0.3}] [expr {[mid $dr]-0.2}] [expr {$x+0.9}] [expr {$yt+0.2}]
+            foreach yv [list [mid $dr] $yt] {
+                via via3 [expr {$x+0.45}] [expr {$yv-0.1}] [expr {$x+0.75}] [expr {$yv+0.1}]
+            }
+            to_bus $pu_source($dev) [expr {$x-0.6}] [mid $sr]
+        }
+    }
+}
+
+# Dummy columns: drains, sources and gates on vdd
+foreach c [list 0 [expr {$pu_cols+1}]] {
+    set x [expr {$pu_x0 + $c*$pu_pitch}]
+    set ya [lindex [lindex [straps $x $y_p1 $pc_w $pc_l 1 -1] 0] 0]
+    set yz [lindex [lindex [straps $x $y_p2 $pc_w $pc_l 1 1] 0] 1]
+    rect metal3 [expr {$x-0.89}] $ya [expr {$x+0.89}] $yz
+    rect metal4 [expr {$x-0.3}] [expr {$yz-0.5}] [expr {$x+0.3}] [expr {$yb_vdd+0.25}]
+    foreach yv [list [expr {$yz-0.3}] $yb_vdd] {
+        via via3 [expr {$x-0.15}] [expr {$yv-0.1}] [expr {$x+0.15}] [expr {$yv+0.1}]
+    }
+    rect metal2 [expr {$x-0.25}] [lindex [gatebar $y_p1 $pc_w -1] 0] [expr {$x+0.25}] [expr {$yb_vdd+0.25}]
+    via via2 [expr {$x-0.1}] [expr {$yb_vdd-0.1}] [expr {$x+0.1}] [expr {$yb_vdd+0.1}]
+}
+
+# Gate bars of the live units, p1's to channel A and p2's to channel B
+set gx1 [expr {$pu_x0 + $pu_pitch - ($pc_l+0.38)/2.0}]
+set gx2 [expr {$pu_x0 + $pu_cols*$pu_pitch + ($pc_l+0.38)/2.0}]
+set g1 [gatebar $y_p1 $pc_w -1]
+set g2 [gatebar $y_p2 $pc_w 1]
+rect metal2 $gx1 [expr {[lindex $g1 0]-0.1}] $gx2 [lindex $g1 1]
+rect metal2 $gx1 [lindex $g2 0] $gx2 [expr {[lindex $g2 1]+0.1}]
+set xg [expr {$pu_x0 + 13*$pu_pitch}]
+gstub pgate $xg [lindex $g1 0]
+rect metal2 [expr {$xg-0.25}] [lindex $g2 1] [expr {$xg+0.25}] [expr {$tb(pgate)+0.2}]
+via via2 [expr {$xg-0.1}] [expr {$tb(pgate)-0.1}] [expr {$xg+0.1}] [expr {$tb(pgate)+0.1}]
+
+# Ring spokes from p2 to the vdd track
+foreach c {0 6 13 20 26} {
+    pspoke [expr {$pu_x0 + $c*$pu_pitch + $pu_pitch/2.0}] $y_p2 $pc_w 1
 }
 
 # Metal4 jumper between two straps
@@ -851,7 +936,7 @@ proc link {x y1 y2} {
     foreach y [list $y1 $y2] { via via3 [expr {$x-0.15}] [expr {$y-0.1}] [expr {$x+0.15}] [expr {$y+0.1}] }
 }
 
-# r3: rail switches, drains down to their legs, sources up to vdd
+# r3: rail switches and the pgate pull-up, right of the vdd riser, drains down to the buses
 proc r3switch {name w nf x gnet} {
     global y_r3 yc_vdd yc_vss
     pmos $name $w 0.13 $nf $x $y_r3
@@ -861,52 +946,32 @@ proc r3switch {name w nf x gnet} {
     return [list $dr [gatebar $y_r3 $w 1] [gatebar $y_r3 $w -1]]
 }
 
-lassign [r3switch pswm $pswm_w $pswm_nf $x_pd vss] dr gt gbt
-link $x_pd [mid $dr] $srm(pd)
-rect metal2 [expr {$x_pd-0.3}] [lindex $gt 0] [expr {$x_pd+0.3}] [expr {$yc_vss+0.25}]
-via via2 [expr {$x_pd-0.1}] [expr {$yc_vss-0.1}] [expr {$x_pd+0.1}] [expr {$yc_vss+0.1}]
-
-# Band rail switches, gates down across r2 to their select tracks
-foreach {name x leg sel} {pswlb 210.0 pclb band pswhb 262.0 pchb band_b} {
-    lassign [r3switch $name $psw_w $psw_nf $x $sel] dr gt gbt
-    link $x [mid $dr] $srm($leg)
-    rect metal2 [expr {$x-0.3}] 154.6 [expr {$x+0.3}] [lindex $gbt 1]
-    rect metal2 [expr {$x-0.3}] 154.6 [expr {$x+4.3}] 155.0
-    stack metal2 metal4 [expr {$x+3.8}] 154.55 [expr {$x+4.3}] 155.05
-    rect metal4 [expr {$x+3.7}] $tk($sel) [expr {$x+4.4}] 155.1
-    via via3 [expr {$x+3.9}] [expr {$tk($sel)-0.1}] [expr {$x+4.2}] [expr {$tk($sel)+0.1}]
+# Gate from the lower bar down past channel B, then on Metal4 to a channel A track
+proc r3gate {x gbt xg net {dx 0}} {
+    global tk
+    rect metal2 [expr {$x+$dx-0.3}] 155.6 [expr {$x+$dx+0.3}] [lindex $gbt 1]
+    rect metal2 [expr {min($x,$xg)-0.3}] 155.6 [expr {max($x,$xg)+0.3}] 156.0
+    stack metal2 metal4 [expr {$xg-0.25}] 155.55 [expr {$xg+0.25}] 156.05
+    rect metal4 [expr {$xg-0.35}] [expr {$tk($net)-0.2}] [expr {$xg+0.35}] 156.1
+    via via3 [expr {$xg-0.15}] [expr {$tk($net)-0.1}] [expr {$xg+0.15}] [expr {$tk($net)+0.1}]
 }
 
-# Turn-off pull-up of pgate, drain and gate down across r2 on Metal4
-set x_lift 203.0
+foreach {name w nf x bus} [list pswm $pswm_w $pswm_nf 235.5 pm pswb $pswb_w $pswb_nf 238.5 pb] {
+    lassign [r3switch $name $w $nf $x vss] dr gt gbt
+    to_bus $bus $x [mid $dr]
+    rect metal2 [expr {$x-0.3}] [lindex $gt 0] [expr {$x+0.3}] [expr {$yc_vss+0.25}]
+    via via2 [expr {$x-0.1}] [expr {$yc_vss-0.1}] [expr {$x+0.1}] [expr {$yc_vss+0.1}]
+}
+foreach {name x bus sel xg} {pswlb 243.5 pl band 246.9 pswhb 250.0 ph band_b 253.1} {
+    lassign [r3switch $name $psw_w $psw_nf $x $sel] dr gt gbt
+    to_bus $bus $x [mid $dr]
+    r3gate $x $gbt $xg $sel
+}
+set x_lift 256.5
 lassign [r3switch lift $lift_w 1 $x_lift en] dr gt gbt
 jump pgate $x_lift [mid $dr]
-rect metal2 [expr {$x_lift-0.3}] 154.6 [expr {$x_lift+0.3}] [lindex $gbt 1]
-rect metal2 [expr {$x_lift-0.3}] 154.6 [expr {$x_lift+3.3}] 155.0
-stack metal2 metal4 [expr {$x_lift+2.8}] 154.55 [expr {$x_lift+3.3}] 155.05
-rect metal4 [expr {$x_lift+2.7}] $tk(en) [expr {$x_lift+3.4}] 155.1
-via via3 [expr {$x_lift+2.9}] [expr {$tk(en)-0.1}] [expr {$x_lift+3.2}] [expr {$tk(en)+0.1}]
-
-# Buffer reference leg: always-on switch beside its copy device, sources joined on Metal3
-set x_pswb 172.0
-set x_pcb [expr {$x_pswb + 1.2 + 0.7 + [ring_half_x $pc_l $pcb_nf]}]
-lassign [r3switch pswb $pswb_w $pswb_nf $x_pswb vss] dr gt gbt
-rect metal2 [expr {$x_pswb-0.3}] [lindex $gt 0] [expr {$x_pswb+0.3}] [expr {$yc_vss+0.25}]
-via via2 [expr {$x_pswb-0.1}] [expr {$yc_vss-0.1}] [expr {$x_pswb+0.1}] [expr {$yc_vss+0.1}]
-pmos pcb $pcb_w $pc_l $pcb_nf $x_pcb $y_r3
-lassign [straps $x_pcb $y_r3 $pcb_w $pc_l $pcb_nf 1] pdr psr pxa pxb
-rect metal3 $x_pswb [lindex $psr 0] $pxa [lindex $psr 1]
-pspoke [expr {$x_pcb + [ring_half_x $pc_l $pcb_nf] - 0.6}] $y_r3 $pcb_w -1
-
-# Its gate to pgate over r2, its drain to bref
-set gcb [gatebar $y_r3 $pcb_w -1]
-rect metal2 [expr {$x_pcb-6.0}] 153.9 [expr {$x_pcb-5.4}] [lindex $gcb 1]
-rect metal2 169.7 153.9 [expr {$x_pcb-5.4}] 154.3
-stack metal2 metal4 169.75 153.85 170.25 154.35
-rect metal4 169.7 $tk(pgate) 170.3 154.4
-via via3 169.85 [expr {$tk(pgate)-0.1}] 170.15 [expr {$tk(pgate)+0.1}]
-rect metal3 $pxb [lindex $pdr 0] 197.8 [lindex $pdr 1]
-jump bref 197.5 [mid $pdr]
+# Its gate runs down beside its ring spoke, off the centre
+r3gate $x_lift $gbt 258.6 en 0.4
 
 # Inverters, PMOS halves
 foreach tag {bi ei} x {286.5 291.0} in {band en} out {band_b en_b} {
@@ -925,9 +990,10 @@ rect metal4 [expr {$x_vdd-1.5}] 100.0 [expr {$x_vdd+1.5}] [expr {$core_h-0.5}]
 foreach y [list $tk(vdd) $yb_vdd $yc_vdd] {
     via via3 [expr {$x_vdd-1.3}] [expr {$y-0.1}] [expr {$x_vdd+1.3}] [expr {$y+0.1}]
 }
-rect metal2 [expr {$x_rcg-0.3}] [expr {$yrcg-0.185}] 169.75 [expr {$yrcg+0.185}]
-rect metal2 169.25 [expr {$yrcg-0.185}] 169.75 [expr {$tk(vdd)+0.25}]
-via via2 169.4 [expr {$tk(vdd)-0.1}] 169.6 [expr {$tk(vdd)+0.1}]
+set x_feed 175.65     ;# between the reference array and the EN pull-down
+rect metal2 [expr {$x_rcg-0.3}] [expr {$yrcg-0.185}] [expr {$x_feed+0.25}] [expr {$yrcg+0.185}]
+rect metal2 [expr {$x_feed-0.25}] [expr {$yrcg-0.185}] [expr {$x_feed+0.25}] [expr {$tk(vdd)+0.25}]
+via via2 [expr {$x_feed-0.1}] [expr {$tk(vdd)-0.1}] [expr {$x_feed+0.1}] [expr {$tk(vdd)+0.1}]
 
 # Ports on the top edge
 label_port vdd metal4 [expr {$x_vdd-1.5}] [expr {$core_h-3.0}] [expr {$x_vdd+1.5}] $core_h

@@ -147,3 +147,55 @@ The landed first cut was reviewed as a designer would at ss_cold, ss_hot and the
      - ``.ci/run`` prints ``signoff/pending`` when it ends, whatever the outcome.
      - The CI log.
      - met
+
+Review of the drawn core
+------------------------
+
+The signed-off macro was reviewed by reading the layout script and the extracted netlist, by removing single capacitances from that netlist and rerunning the high-band bench, by a netlist of the drawn cells at ss_bcs, by the kit's current-density figures and by a new user's run from a fresh clone. No row of the specification failed as signed off. Status is that of ``signoff run`` of both configurations on the netlist of the drawn cells, at five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 20
+     - The extracted netlist simulated each RF input device as 40 one-finger instances, about 326 fF and 2.1 ohm at tt, where the layout draws ten 4-finger cells of about 242 fF and 4.8 ohm. The high-band coils were tuned on the larger capacitance. On the drawn cells at ss_bcs high-band S11 was -7.47 dB, 0.47 dB inside its limit.
+     - high
+     - ``layout/merge_fingers.py``, run by ``make netlist`` after ``signoff extract``, merges the fingers back into the drawn cells, and both configurations sign off on its netlist. The high band was retuned on it.
+     - Every row of both configurations at five corners. Tests of the merge: device count and width against the schematic, capacitance against Magic's, fingers in either orientation, other devices unchanged, and missing, empty or garbled input.
+     - met
+   * - 21
+     - From schematic to extracted the high band lost 3.6 dB of S21 at 5 GHz at tt. The follower gate's 46.7 fF to vss cost 1.46 dB, the drain plate over the cascode gate 0.40 dB and ``casc`` to the sources 0.42 and 0.19 dB.
+     - medium
+     - A follower of 20 fingers of 10 um, the cascode drain on TopMetal1 clear of the gate, Via1 only under each stripe's own strap in the input cells, and a 2.2 pF cascode gate capacitor in place of 0.6 pF. The band switches traded widths and the high-band gate coils were retuned. The datasheet tabulates each RF node's wiring against the schematic's former estimate.
+     - Rows s21_hb and nf_hb, and the project rows s21_hb_drawn (at least 12 dB) and nf_hb_drawn (at most 3.5 dB), at five corners.
+     - met, least S21 13.17 dB at ss_hot and greatest NF 3.45 dB at ss_bcs, against 9.83 and 3.90 dB before
+   * - 22
+     - The follower's 3.3 mA left its drain on a 0.5 um Metal3 line through two Via3 cuts, and the de-Q rppd carried 5.5 to 6.4 mA in a 4.3 um body with 10 Via1 and 9 Via2 cuts at each end. Our own check later found the cascode drain's 0.38 um Metal3 neck and the current source's one Metal3 strap to vss as well.
+     - high
+     - Every path above 0.5 mA was sized to the figures of the SG13G2 Process Specification (sections 2.8 and 2.15) at ff_cold, where its current is highest, with arrays of cuts at each change of layer. The de-Q rppd is 9 um by 1.34 um at the same resistance.
+     - ``layout/density.py``, a maximum flow through each path's drawn shapes against the current of each corner's operating point, with its tests. Project row density_over at five corners.
+     - met, utilisation at most 0.78 (the de-Q rppd's contacts at ff_cold)
+   * - 23
+     - The bias mirror was matched by placement alone: a path diode at the row's end 17 um from its input device's centroid, the PMOS copy legs 34 and 92 um from their master, finger widths of 4.2, 4.0 and 4.13 um, and no common centroid or dummy. The kit's mismatch has no gradient, so no simulation shows it.
+     - medium
+     - The reference diode and NMOS master are equal units in one row about a common centroid, and the PMOS master and copy legs equal units in a two-row array in which each unit pairs with one of the same device in the mirrored column, with dummies at the ends of both. Each path diode is one more 4-finger cell of its input row at the row's pitch, at its left end.
+     - The layout plot, DRC and LVS of ``signoff run signoff/lna_core.toml``, and rows mirror_lb and mirror_hb with 16 samples. No simulation covers a gradient.
+     - met in the drawing. The path diode sits at the row's end, 17 um from the row's centroid. Centring it would move five cells, the gate comb and the plates
+   * - 24
+     - A new user's ``make`` in a fresh clone stopped at once, because ``all`` did not build the GDS, and then for want of scipy, because the README gave no install command and the Python packages were not pinned.
+     - medium
+     - ``make`` and ``make check`` install the pinned packages that are missing, build the GDS and the netlist of the drawn cells, and stop with a message that names a missing tool. The README gives the two commands first under its set-up heading.
+     - A fresh clone with an empty HOME runs ``make`` and ``.ci/run``, which calls ``make check``.
+     - met
+   * - 25
+     - With 64 samples the low-band mirror reached 4.430 mA at ss_cold on the schematic, 2.5 to 2.9 sigma above its 4.4 mA floor, and the 16 samples of CI reached only 4.611 mA. The extracted spread was 10 to 25% wider than the schematic's, for a reason not found.
+     - medium
+     - The path diode, whose own mismatch set most of the spread, is four repeated fingers at 1:10. The wider extracted spread was sampling error: over 256 seeds at ss_cold the per-finger extraction and the schematic agreed within 4%.
+     - ``make mirror``, 64 samples at ss_cold and ff_cold on the drawn cells, recorded in the datasheet. Rows mirror_lb and mirror_hb with 16 samples at every corner.
+     - met, every mean at least 3.78 sigma inside both limits

@@ -174,6 +174,16 @@ Current density of the drawn core
 - Fix: the de-Q rppd is 9 um by 1.34 um (the same 46 ohm), so its one row of 26 contacts at each end carries 7.8 mA, with Metal3 plates over 4 um wide at both ends. The cascode drain runs on TopMetal1. The follower drain meets a 3 um vdd riser on its full strap through 27 Via3 cuts. The current source's source strap is doubled on Metal4 and Metal5, the vss rail is 2.2 um wide, and the vss port sits on the edge ring beside the buffer, since the buffer's is the one large current to vss.
 - Result: no path over at any corner. The datasheet gives the table of ff_cold, where the currents are highest.
 
+Mirror tails at 64 samples
+--------------------------
+
+With 64 samples the low-band path reached 4.430 mA at ss_cold on the schematic, 2.5 to 2.9 sigma above the 4.4 mA floor of its row, while the 16 samples of CI reached only 4.611 mA. On the netlist of the drawn cells the 16 samples of the sign-off fell to 4.403 mA (``signoff run signoff/tyrian_twopath.toml`` before the repair), because ten merged cells average fewer per-instance length errors than forty fingers.
+
+- Cause: the path diode's own mismatch, two one-finger instances at 1:20 that each draw their own 2 nm length error and a threshold error of 3.9 mV um over the root of their area. Switching mismatch on one device group at a time (128 seeds, outside the sign-off) gave the path diodes 3.0 to 3.6% and every other group 1% or less. A wider spread seen on the per-finger extraction than on the schematic was sampling error: over 256 seeds the two agreed within 4%.
+- Fix: four repeated path-diode fingers at 1:10 of the input device, drawn as one more cell of the input row, so each copy leg carries twice its former current. The PMOS master and copy legs are equal 4 um by 1 um units in a common-centroid array (2, 4, 22 and 22 units), the reference diode and NMOS master equal 4 um by 2 um units in one common-centroid row, with dummies at the ends. The rail switches grew to 44 um to keep the master's current density, and the replica cascodes were resized to 7.2 and 6.5 um to trim the drift from ss_cold to ff_cold.
+- Result: ``make mirror`` gives every mean at least 3.78 sigma inside both limits (high band at ff_cold), and the 16 samples of the sign-off span 4.62 to 6.19 mA. Power at tt over 16 samples rose from 11.58 to 11.74 mW at worst, against 12 mW.
+- Status: the sign-off's power row now has 0.26 mW of margin, and 11.93 mW at the ff_wcs crossing at 1.2 V.
+
 Function bench passed with BAND stuck low
 -----------------------------------------
 

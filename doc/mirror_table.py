@@ -10,7 +10,7 @@ CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "tyrian_twopath.toml"
 
 # Row, label
 ROWS = [("mirror_lb", "Low band"), ("mirror_hb", "High band")]
-NETLISTS = {"configured": "extracted core", "schematic": "schematic"}
+NETLISTS = {"configured": "drawn cells", "schematic": "schematic"}
 WHERE = re.compile(r"^(\w+) sample (\d+)$")
 
 

@@ -7,23 +7,26 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ss_bcs", "ff_cold"]
 
 # Label, row, limit, source, format
 ROWS = [
-    ("S21 at 2.4 GHz, low band (dB)", "s21_lb", ">= 10", "extracted", "{:.2f}"),
-    ("NF at 2.4 GHz, low band (dB)", "nf_lb", "<= 3.5", "extracted", "{:.2f}"),
-    ("S11 worst, 2.3 to 2.5 GHz (dB)", "s11_lb", "<= -7", "extracted", "{:.1f}"),
-    ("S21 least, 3 to 5 GHz, high band (dB)", "s21_hb", ">= 8", "extracted", "{:.2f}"),
-    ("NF greatest, 3 to 5 GHz (dB)", "nf_hb", "<= 4.5", "extracted", "{:.2f}"),
-    ("S11 worst, 3 to 5 GHz (dB)", "s11_hb", "<= -7", "extracted", "{:.1f}"),
-    ("K least to 30 GHz, low band", "k30_lb", ">= 1", "extracted", "{:.1f}"),
-    ("K least to 30 GHz, high band", "k30_hb", ">= 1", "extracted", "{:.1f}"),
-    ("\\|delta\\| greatest to 10 GHz, low band", "delta_lb", "<= 1", "extracted", "{:.2f}"),
-    ("\\|delta\\| greatest to 10 GHz, high band", "delta_hb", "<= 1", "extracted", "{:.2f}"),
-    ("Ringing after 5 ns, low band", "ring_lb", "<= 0.01", "extracted", "{:.1e}"),
-    ("Ringing after 5 ns, high band", "ring_hb", "<= 0.01", "extracted", "{:.1e}"),
-    ("Transient gain, least window (dB)", "function", ">= 8", "extracted", "{:.2f}"),
-    ("Input device current, low band (mA)", "mirror_lb", "4.4 to 6.6", "extracted", "{:.2f}"),
-    ("Input device current, high band (mA)", "mirror_hb", "4.4 to 6.6", "extracted", "{:.2f}"),
+    ("S21 at 2.4 GHz, low band (dB)", "s21_lb", ">= 10", "drawn cells", "{:.2f}"),
+    ("NF at 2.4 GHz, low band (dB)", "nf_lb", "<= 3.5", "drawn cells", "{:.2f}"),
+    ("S11 worst, 2.3 to 2.5 GHz (dB)", "s11_lb", "<= -7", "drawn cells", "{:.1f}"),
+    ("S21 least, 3 to 5 GHz, high band (dB)", "s21_hb", ">= 8", "drawn cells", "{:.2f}"),
+    ("NF greatest, 3 to 5 GHz (dB)", "nf_hb", "<= 4.5", "drawn cells", "{:.2f}"),
+    ("S11 worst, 3 to 5 GHz (dB)", "s11_hb", "<= -7", "drawn cells", "{:.1f}"),
+    ("S21 least, high band, drawn-cell target (dB)", "s21_hb_drawn", ">= 12", "drawn cells", "{:.2f}"),
+    ("NF greatest, high band, drawn-cell target (dB)", "nf_hb_drawn", "<= 3.5", "drawn cells", "{:.2f}"),
+    ("K least to 30 GHz, low band", "k30_lb", ">= 1", "drawn cells", "{:.1f}"),
+    ("K least to 30 GHz, high band", "k30_hb", ">= 1", "drawn cells", "{:.1f}"),
+    ("\\|delta\\| greatest to 10 GHz, low band", "delta_lb", "<= 1", "drawn cells", "{:.2f}"),
+    ("\\|delta\\| greatest to 10 GHz, high band", "delta_hb", "<= 1", "drawn cells", "{:.2f}"),
+    ("Ringing after 5 ns, low band", "ring_lb", "<= 0.01", "drawn cells", "{:.1e}"),
+    ("Ringing after 5 ns, high band", "ring_hb", "<= 0.01", "drawn cells", "{:.1e}"),
+    ("Transient gain, least window (dB)", "function", ">= 8", "drawn cells", "{:.2f}"),
+    ("Input device current, low band (mA)", "mirror_lb", "4.4 to 6.6", "drawn cells", "{:.2f}"),
+    ("Input device current, high band (mA)", "mirror_hb", "4.4 to 6.6", "drawn cells", "{:.2f}"),
+    ("DC paths over the kit's current density", "density_over", "<= 0", "drawn cells", "{:.0f}"),
     ("IIP3 at 2.4 GHz (dBm)", "iip3_lb", ">= -10", "model", "{:.2f}"),
-    ("Model NF less transistor NF (dB)", "model_nf", "<= 0.5", "model, extracted", "{:.3f}"),
+    ("Model NF less transistor NF (dB)", "model_nf", "<= 0.5", "model, drawn cells", "{:.3f}"),
 ]
 
 # Figure printed by the model bench, label, format
@@ -107,10 +110,12 @@ def readme(values, run):
         if found is None:
             numbers = [number for corner in CORNERS for number in values[name].get(corner, [])]
             print(f"| {label} | {limit} | {cell(numbers, style)} | every corner | {source} |")
+        elif len({number for corner in CORNERS for number in values[name].get(corner, [])}) == 1:
+            print(f"| {label} | {limit} | {style.format(found[0])} | every corner | {source} |")
         else:
             print(f"| {label} | {limit} | {style.format(found[0])} | {found[1]} | {source} |")
     power = values["power"]["tt"]
-    print(f"| Power at 1.2 V, greater mode (mW) | <= 12 | {max(power):.2f} | tt, 16 samples | extracted |")
+    print(f"| Power at 1.2 V, greater mode (mW) | <= 12 | {max(power):.2f} | tt, 16 samples | drawn cells |")
 
 
 def main():
@@ -133,7 +138,7 @@ def main():
 
     print(f".. Printed by doc/performance_table.py from the values of {run}.\n")
     print(table(["Figure", "Limit", "Source"] + CORNERS, rows))
-    print(f"Power at 1.2 V and tt, greater mode, 16 mismatch samples, extracted: {min(power):.2f} to "
+    print(f"Power at 1.2 V and tt, greater mode, 16 mismatch samples, drawn cells: {min(power):.2f} to "
           f"{max(power):.2f} mW against at most 12 mW. The input device currents are the least and greatest of "
           f"16 mismatch samples at each corner.\n")
     print(".. _model-figures:\n")

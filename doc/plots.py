@@ -13,7 +13,7 @@ from measure import noise_figure_db, read_wrdata, rollett_k  # noqa: E402
 
 TITLES = {"lowband": "Low-band mode", "highband": "High-band mode"}
 LIMITS = {"lowband": (10, -7, 3.5), "highband": (8, -7, 4.5)}
-NETLISTS = [("extracted", "-"), ("schematic", "--")]
+NETLISTS = [("drawn cells", "-"), ("schematic", "--")]
 DPI = 80
 
 
@@ -67,8 +67,8 @@ def stability_plot(runs, corner, output):
 
 
 def model_plot(runs, corner, output):
-    """S21 and NF of the model beside the extracted core and the schematic, both bands."""
-    curves = json.loads((runs["extracted"] / "model" / corner / "model_curves.json").read_text())
+    """S21 and NF of the model beside the drawn cells and the schematic, both bands."""
+    curves = json.loads((runs["drawn cells"] / "model" / corner / "model_curves.json").read_text())
     figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
     for (bench, band), color in zip((("lowband", "lb"), ("highband", "hb")), ["tab:blue", "tab:green"]):
         for netlist, style in NETLISTS:
@@ -89,7 +89,7 @@ def main():
     if len(sys.argv) != 5:
         sys.exit("usage: plots.py CORNER EXTRACTED_RUNS SCHEMATIC_RUNS TARGET")
     corner, target = sys.argv[1], Path(sys.argv[4])
-    runs = {"extracted": Path(sys.argv[2]), "schematic": Path(sys.argv[3])}
+    runs = {"drawn cells": Path(sys.argv[2]), "schematic": Path(sys.argv[3])}
     target.mkdir(parents=True, exist_ok=True)
     for bench in TITLES:
         band_plot(runs, corner, bench, target / f"{bench}.png")

@@ -40,7 +40,7 @@ def test_known_statistics(tmp_path):
     assert rows["Low ss_cold"][3:10] == ["3", "5.000", "5.400", "5.200", "0.200", "4.00", "7.00"]
     assert rows["High ss_cold"][6:8] == ["5.600", "0.173"]
     assert outside == 0
-    assert text.startswith("Input device current on the extracted core")
+    assert text.startswith("Input device current on the drawn cells")
 
 
 @pytest.mark.parametrize("values", [[4.6, 6.2], [6.2, 4.6]])

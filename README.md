@@ -26,31 +26,34 @@ Coils in brackets are lumped models (an L with a fixed series R for Q = 10) outs
 
 ## Results
 
-Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml`, which ended in SIGNOFF PASS. The source column says where a figure comes from: the extracted layout is the drawn `lna_core` after extraction with the six lumped coils, and the model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner.
+Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml`, which ended in SIGNOFF PASS. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner. The two drawn-cell targets and the current-density row are the project's own rows, held like the specification's.
 
 <!-- Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml. -->
 | Parameter | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| S21 at 2.4 GHz, low band (dB) | >= 10 | 11.80 | ss_bcs | extracted |
-| NF at 2.4 GHz, low band (dB) | <= 3.5 | 2.96 | ss_hot | extracted |
-| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -11.0 | ss_bcs | extracted |
-| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 9.83 | ss_hot | extracted |
-| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 3.90 | ss_bcs | extracted |
-| S11 worst, 3 to 5 GHz (dB) | <= -7 | -8.6 | ss_bcs | extracted |
-| K least to 30 GHz, low band | >= 1 | 10.7 | ff_cold | extracted |
-| K least to 30 GHz, high band | >= 1 | 9.3 | ff_cold | extracted |
-| \|delta\| greatest to 10 GHz, low band | <= 1 | 0.91 | ff_cold | extracted |
-| \|delta\| greatest to 10 GHz, high band | <= 1 | 0.91 | ff_cold | extracted |
-| Ringing after 5 ns, low band | <= 0.01 | 1.9e-04 | ss_hot | extracted |
-| Ringing after 5 ns, high band | <= 0.01 | 1.4e-04 | ss_hot | extracted |
-| Transient gain, least window (dB) | >= 8 | 11.78 | ss_hot | extracted |
-| Input device current, low band (mA) | 4.4 to 6.6 | 4.56 to 6.35 | every corner | extracted |
-| Input device current, high band (mA) | 4.4 to 6.6 | 4.74 to 6.36 | every corner | extracted |
-| IIP3 at 2.4 GHz (dBm) | >= -10 | -8.38 | ss_cold | model |
-| Model NF less transistor NF (dB) | <= 0.5 | 0.069 | ff_cold | model, extracted |
-| Power at 1.2 V, greater mode (mW) | <= 12 | 11.49 | tt, 16 samples | extracted |
+| S21 at 2.4 GHz, low band (dB) | >= 10 | 13.08 | ss_bcs | drawn cells |
+| NF at 2.4 GHz, low band (dB) | <= 3.5 | 2.98 | ss_bcs | drawn cells |
+| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -10.5 | ss_bcs | drawn cells |
+| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 13.21 | ss_hot | drawn cells |
+| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 3.44 | ss_bcs | drawn cells |
+| S11 worst, 3 to 5 GHz (dB) | <= -7 | -7.4 | ss_bcs | drawn cells |
+| S21 least, high band, drawn-cell target (dB) | >= 12 | 13.21 | ss_hot | drawn cells |
+| NF greatest, high band, drawn-cell target (dB) | <= 3.5 | 3.44 | ss_bcs | drawn cells |
+| K least to 30 GHz, low band | >= 1 | 19.8 | ff_cold | drawn cells |
+| K least to 30 GHz, high band | >= 1 | 9.8 | ff_cold | drawn cells |
+| \|delta\| greatest to 10 GHz, low band | <= 1 | 0.91 | ff_cold | drawn cells |
+| \|delta\| greatest to 10 GHz, high band | <= 1 | 0.91 | ff_cold | drawn cells |
+| Ringing after 5 ns, low band | <= 0.01 | 1.6e-04 | ss_hot | drawn cells |
+| Ringing after 5 ns, high band | <= 0.01 | 9.3e-05 | ss_hot | drawn cells |
+| Transient gain, least window (dB) | >= 8 | 13.08 | ss_bcs | drawn cells |
+| Input device current, low band (mA) | 4.4 to 6.6 | 4.62 to 6.18 | every corner | drawn cells |
+| Input device current, high band (mA) | 4.4 to 6.6 | 4.80 to 6.19 | every corner | drawn cells |
+| DC paths over the kit's current density | <= 0 | 0 | every corner | drawn cells |
+| IIP3 at 2.4 GHz (dBm) | >= -10 | -8.54 | ss_cold | model |
+| Model NF less transistor NF (dB) | <= 0.5 | 0.065 | ss_hot | model, drawn cells |
+| Power at 1.2 V, greater mode (mW) | <= 12 | 11.74 | tt, 16 samples | drawn cells |
 
-The two-tone transient of `make iip3` on the schematic reads -7.19 dBm at tt and -8.71 dBm at ss_cold, against -6.97 and -8.38 dBm from the model. The stretch goals are printed and gate nothing. NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (2.96 dB), S11 meets -10 dB in the low band, and the high band reaches -8.6 dB against the -10 dB stretch. `doc/datasheet.rst` holds the figures of every corner, the curves, the schematic beside the extracted layout, the model's parameters and the mode changes.
+The two-tone transient of `make iip3` on the schematic reads -7.42 dBm at tt and -8.84 dBm at ss_cold, against -7.24 and -8.54 dBm from the model. The stretch goals are printed and gate nothing. NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (2.98 dB), S11 meets -10 dB in the low band (-10.5 dB at ss_bcs), and the high band reaches -7.4 dB against the -10 dB stretch. Both misses were taken through three recorded attempts, which `doc/failures.rst` gives with what limits them. `doc/datasheet.rst` holds the figures of every corner, the curves, the schematic beside the drawn cells, the model's parameters, the current densities, the mirror's tails and the mode changes.
 
 ## Layout
 
@@ -58,9 +61,11 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 
 ![Drawn core](doc/plots/layout.png)
 
-- The low-band path lies below the centre line and the high-band path mirrors it above. Each input device is a row of ten RF cells with a gate comb fed at its middle, and its path diode sits at the left end of the row in the same orientation.
-- The shared node `casc` is a Metal4 plate between the two rows that runs on to the source straps of the cascode.
-- The buffer with its two output MIMs fills the lower right corner. The bias block fills the upper right corner in three rows: the NMOS mirror and logic, the PMOS master and copy legs side by side, and the PMOS rail switches.
+- The low-band path lies below the centre line and the high-band path mirrors it above. Each input device is a row of ten RF cells with a gate comb fed at its middle. Its path diode is one more 4-finger cell of the row at the same pitch, at the row's left end. Every stripe of the input cells, the path diodes and the band switches takes Via1 only under its own strap.
+- The shared node `casc` is a Metal4 plate between the two rows that runs on to the source straps of the cascode. The cascode's drain rises to TopMetal1 along its whole strap and leaves clear of the gate, which is fed from its lower bar by a 2.2 pF MIM below the cascode.
+- The buffer with its two output MIMs fills the lower right corner. Its follower is 20 fingers of 10 um.
+- The bias block fills the upper right corner. The reference diode and the NMOS master are one row of equal units about a common centroid (dummy, ref, m, ref, ref, m, ref, dummy). The PMOS master diode and its three copy legs are an array of two rows of equal 4 um by 1 um units, each unit paired with one of the same device in the mirrored column of the other row, with a dummy column at each end. The rail switches and the pgate pull-up sit to the right of the vdd riser.
+- Every DC path above 0.5 mA is sized to the kit's current densities at its highest corner current (`layout/density.py`, table in the datasheet). The de-Q rppd is 9 um wide for that, and the vss port sits on the edge ring beside the buffer, whose current is the one large current to vss.
 - Every NMOS device has its own substrate ring, strapped to vss in metal, and a substrate ring runs along the edge of the core.
 
 | Port | Edge | Layer |
@@ -69,11 +74,11 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 | `sw_lb`, `src_lb`, `buf_in` | bottom | Metal4 |
 | `gate_lb`, `drain`, `load` | bottom | TopMetal1 |
 | `rfout` | bottom | Metal5 |
-| `vss` | bottom, on the edge ring | Metal2 |
+| `vss` | bottom, on the edge ring beside the buffer | Metal2 |
 | `sw_hb`, `src_hb`, `vdd`, `iref`, `en`, `band` | top | Metal4 |
 | `gate_hb` | top | TopMetal1 |
 
-The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the extracted core with its coils to 10 dB of low-band S21 at five corners (11.80 dB worst, at ss_bcs). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
+The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the drawn cells with their coils to 10 dB of low-band S21 at five corners (13.08 dB worst, at ss_bcs). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
 
 ## Set-up
 
@@ -102,10 +107,11 @@ The project needs these tools, which the platform provides:
 | `make layout` | Draws the core in Magic and adds the resistor layers, giving `build/layout/lna_core.gds` |
 | `make netlist` | Extracts the drawn core and merges the fingers of each RF cell back into one instance, giving `build/drawn/lna_core.spice`, which both sign-off configurations simulate |
 | `make layout-plot` | Redraws `doc/plots/layout.png` from the drawn core |
-| `make plots` | Runs both band benches and the model at ss_hot on the extracted core, the band benches again on the schematic, and redraws the band, stability and model curves in `doc/plots` |
-| `make noise` | Runs both band benches at ss_hot on the extracted core and prints the noise contributors at 2.4 and 5 GHz |
-| `make crossings` | Runs the benches on the extracted core at the process and passive crossings, outside the sign-off |
+| `make plots` | Runs both band benches and the model at ss_hot on the drawn cells, the band benches again on the schematic, and redraws the band, stability and model curves in `doc/plots` |
+| `make noise` | Runs both band benches at ss_hot on the drawn cells and prints the noise contributors at 2.4 and 5 GHz |
+| `make crossings` | Runs the benches on the drawn cells at the process and passive crossings, outside the sign-off |
 | `make iip3` | Runs the two-tone IIP3 bench on the schematic at tt and ss_cold, outside the sign-off, and redraws `doc/plots/iip3.png` |
+| `make mirror` | Runs the power bench with 64 mismatch samples at ss_cold and ff_cold on the drawn cells, outside the sign-off, and prints each path current's least, greatest, mean and sigma |
 
 ## Layout of the repository
 
@@ -115,7 +121,7 @@ The project needs these tools, which the platform provides:
 | `bench/` | ngspice decks and their Python post steps |
 | `measure/` | S-parameters, NF, K and delta, band figures, tone phasors and Touchstone I/O |
 | `model/` | The noisy two-port model of each band: block simulations, element values, the scikit-rf cascade and the Volterra IIP3 |
-| `layout/` | The Magic script that draws `lna_core` from the kit's generators, the GDS fix-up, the layout plot and our own measurement of LU.b and of the wide-line spacing |
+| `layout/` | The Magic script that draws `lna_core` from the kit's generators, the GDS fix-up, the merge of the RF fingers into the drawn cells, the layout plot, our own measurement of LU.b and of the wide-line spacing, and the current-density check |
 | `signoff/` | The sign-off configurations of the macro and the drawn core, the locked limits and the open list |
 | `tests/` | Tests of the measurement code and the model, with our own decks and test layouts in `tests/cases/` and the planted circuit and layout faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, design failures, and the scripts of its plots and tables |

@@ -15,6 +15,8 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import breadth_first_order, maximum_flow
 
+import rules  # the same GDS reader, from beside this script
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # KIT FIGURES
@@ -98,27 +100,10 @@ class DensityError(Exception):
 # LAYOUT
 
 def load(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise DensityError(f"{path}: no such file")
-
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise DensityError(f"{path}: not a readable layout ({error})") from None
-
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise DensityError(f"{path}: no cell named {cell_name}")
-        return layout, cell
-
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise DensityError(f"{path}: name the top cell, the file has these top cells: {names}")
-    return layout, tops[0]
+        return rules.load(path, cell_name)
+    except rules.RuleError as error:
+        raise DensityError(str(error)) from None
 
 
 def boxes_of(polygons):

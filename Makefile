@@ -70,7 +70,7 @@ $(DRAWN): build/layout/lna_core.gds layout/merge_fingers.py $(wildcard circuit/*
 layout-plot: build/layout/lna_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/plots/layout.png 1000
 
-# Datasheet curves at the worst corner, extracted core beside the schematic and the model
+# Datasheet curves at the worst corner, drawn cells beside the schematic and the model
 # Both runs go to their own folders, since by default they share one. The curves are drawn even
 # when a row misses, and the target still fails then.
 plots: $(DRAWN)
@@ -79,7 +79,7 @@ plots: $(DRAWN)
 	signoff sim $(CONFIG) lowband highband --corner $(WORST) --schematic --out $(SCHEMATIC) || status=$$?; \
 	python3 doc/plots.py $(WORST) $(EXTRACTED)/spec $(SCHEMATIC)/spec doc/plots && exit $$status
 
-# Noise contributors on the extracted core at the worst corner
+# Noise contributors on the drawn cells at the worst corner
 noise: $(DRAWN)
 	status=0; \
 	signoff sim $(CONFIG) lowband highband --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
@@ -103,7 +103,7 @@ iip3:
 	signoff sim bench/iip3.toml iip3 --corner tt,ss_cold --schematic; status=$$?; \
 	python3 doc/iip3_plot.py $(IIP3_RUNS) doc/plots/iip3.png && exit $$status
 
-# Mirror tails on the extracted core, 64 mismatch samples at both extremes, outside the sign-off
+# Mirror tails on the drawn cells, 64 mismatch samples at both extremes, outside the sign-off
 # signoff sim also judges the power row at these corners, where it does not apply, so its status
 # is not used. The table fails instead on a missing sample or a current outside its row.
 mirror: $(DRAWN)

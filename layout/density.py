@@ -4,7 +4,6 @@ import fnmatch
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -18,6 +17,8 @@ from scipy.sparse.csgraph import breadth_first_order, maximum_flow
 import rules  # the same GDS reader, from beside this script
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.spice import SimulationError, run  # noqa: E402
 
 # KIT FIGURES
 # SG13G2 Process Specification, Rev. 1.2, section 2.15 Maximum Current Densities, for 11 years at
@@ -89,8 +90,6 @@ MACRO = ROOT / "circuit" / "tyrian_twopath.sp"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.#]*)\s*=\s*({NUMBER})\s*$")
-FAILED = re.compile(r"error|warning|simulation interrupted|no simulations run|timestep too small|singular matrix",
-                    re.IGNORECASE)
 
 
 class DensityError(Exception):
@@ -548,25 +547,13 @@ def simulate(cell):
         ".end",
     ]) + "\n"
 
-    deck_path = folder / "density.sp"
-    deck_path.write_text(deck)
+    expect = [f"{name}_{mode}" for mode in MODES for name in PROBES]
     try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=900, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise DensityError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise DensityError(f"{deck_path}: no operating point after 900 s") from None
-    log = done.stdout + done.stderr
-    (folder / "density.log").write_text(log)
-    if done.returncode != 0:
-        raise DensityError(f"{deck_path}: ngspice exited {done.returncode}, see density.log")
-    failed = [line for line in log.splitlines() if FAILED.search(line)]
-    if failed:
-        raise DensityError(f"{deck_path}: {failed[0].strip()}")
+        values = run(folder, "density", deck, expect=expect, timeout=900)
+    except SimulationError as error:
+        raise DensityError(str(error)) from None
 
-    printed = [f"{match.group(1).lower()} = {match.group(2)}" for match in map(FIGURE.match, log.splitlines())
-               if match]
+    printed = [f"{name} = {values[name]!r}" for name in expect]
     operating_point = folder / "operating_point.txt"
     operating_point.write_text("".join(line + "\n" for line in printed))
     return read_operating_point(operating_point), operating_point

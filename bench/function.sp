@@ -12,6 +12,7 @@ Iref vdd iref pwl(0 0 20n 100u)
 * bench/function.py holds the same times.
 Ven en_drive 0 pwl(0 0 30n 0 30.1n {vdd} 1130n {vdd} 1130.1n 0)
 Ren en_drive en 100
+Vbyp byp 0 dc 0
 Vband band_drive 0 pwl(0 0 380n 0 380.1n {vdd} 750n {vdd} 750.1n 0)
 Rband band_drive band 100
 
@@ -24,7 +25,7 @@ Btones emf 0 v = v(burst) * 6.3m * (sin(2 * pi * 2.4g * time) + sin(2 * pi * 4g 
 Rs1 emf rfin 50
 Rs2 rfout 0 50
 
-Xdut rfin rfout band en iref vdd 0 tyrian_twopath
+Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath
 
 * The truncation-error test sets the step. Against a 5 ps cap the gains read 0.06 dB low at
 * 2.4 GHz and 0.28 dB low at 4.0 GHz, in a fifth of the time. Between the bursts the step may grow

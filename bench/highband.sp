@@ -8,6 +8,7 @@ Vdd vdd 0 dc {vdd}
 Iref vdd iref dc 100u
 Vband band 0 dc {vdd}
 Ven en 0 dc {vdd}
+Vbyp byp 0 dc 0
 
 * PORTS
 Vs1 p1 0 dc 0 ac 2
@@ -15,7 +16,7 @@ Rs1 p1 rfin 50 noisy=0
 Vs2 p2 0 dc 0 ac 0
 Rs2 p2 rfout 50 noisy=0
 
-Xdut rfin rfout band en iref vdd 0 tyrian_twopath
+Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath
 
 .control
 set wr_vecnames

@@ -8,6 +8,7 @@ Vdd vdd 0 dc {vdd}
 Iref vdd iref dc 100u
 Vband band 0 dc 0
 Ven en 0 dc {vdd}
+Vbyp byp 0 dc 0
 
 * TWO TONES THROUGH 50 OHM, AMPLITUDES SET PER LEVEL BELOW
 Vt1 tone 0 sin(0 1m 2.40g)
@@ -15,7 +16,7 @@ Vt2 emf tone sin(0 1m 2.42g)
 Rs1 emf rfin 50
 Rs2 rfout 0 50
 
-Xdut rfin rfout band en iref vdd 0 tyrian_twopath
+Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath
 
 * Steps are held at 5 ps. Against a run at 2 ps the intercept moved by 0.1 dB at 10 ps and by 0.01 dB at 5 ps.
 .options trtol=20

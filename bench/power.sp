@@ -10,12 +10,13 @@ Vband band_drive 0 dc 0
 Rband band_drive band 100
 Ven en_drive 0 dc {vdd}
 Ren en_drive en 100
+Vbyp byp 0 dc 0
 
 * PORTS, NO RF
 Rs1 rfin 0 50
 Rs2 rfout 0 50
 
-Xdut rfin rfout band en iref vdd 0 tyrian_twopath
+Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath
 
 .control
 * LOW-BAND MODE

@@ -10,6 +10,7 @@ Vband band_drive 0 dc 0
 Rband band_drive band 100
 Ven en_drive 0 dc {vdd}
 Ren en_drive en 100
+Vbyp byp 0 dc 0
 
 * KICKS, 20 MV FOR 10 PS AT EACH PORT
 Vk1 kick1 0 pulse(0 20m 100p 2p 2p 10p 1)
@@ -17,7 +18,7 @@ Rs1 kick1 rfin 50
 Vk2 kick2 0 pulse(0 20m 100p 2p 2p 10p 1)
 Rs2 kick2 rfout 50
 
-Xdut rfin rfout band en iref vdd 0 tyrian_twopath
+Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath
 
 * A 10 ps step cap reads both ratios within 9% of a 2 ps cap at every corner, in a third of the time.
 * KLU solves the extracted core's matrix about 8% faster than the default solver.

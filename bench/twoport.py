@@ -84,3 +84,22 @@ def highband():
         "s11_max_db": s11, "s11_max_ghz": s11_at / 1e9,
     }
     report(figures | stability(folder))
+
+
+def bypass():
+    folder = run_folder()
+    frequency, s = sparameters(folder, "band")
+    s21 = decibels(s[:, 1, 0])
+    s21_min, s21_min_at = worst_in_band(frequency, s21, 2.3e9, 5e9, "min")
+    s21_max, s21_max_at = worst_in_band(frequency, s21, 2.3e9, 5e9, "max")
+    s11, s11_at = worst_in_band(frequency, decibels(s[:, 0, 0]), 2.3e9, 5e9, "max")
+    s22, s22_at = worst_in_band(frequency, decibels(s[:, 1, 1]), 2.3e9, 5e9, "max")
+    figures = {
+        "s21_min_db": s21_min, "s21_min_ghz": s21_min_at / 1e9,
+        "s21_max_db": s21_max, "s21_max_ghz": s21_max_at / 1e9,
+        "s11_max_db": s11, "s11_max_ghz": s11_at / 1e9,
+        "s22_max_db": s22, "s22_max_ghz": s22_at / 1e9,
+        "s21_2g44_db": value_at(frequency, s21, 2.44e9),
+        "s21_4g_db": value_at(frequency, s21, 4.0e9),
+    }
+    report(figures | stability(folder))

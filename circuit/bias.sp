@@ -1,10 +1,37 @@
-.subckt bias iref en band band_b vb_lb vb_hb nbias vdd vss
+.subckt bias iref en band byp lna sel_lb sel_hb clamp_lb clamp_hb byp_on vb_lb vb_hb nbias vdd vss
 
 * COMPLEMENTS
-XMbi_n band_b band vss vss sg13_lv_nmos w=1u l=0.13u  ; drives only gates and rhigh feeds
+XMbi_n band_b band vss vss sg13_lv_nmos w=1u l=0.13u  ; every control drives only gates and rhigh feeds
 XMbi_p band_b band vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMei_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u
 XMei_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMyi_n byp_b byp vss vss sg13_lv_nmos w=1u l=0.13u
+XMyi_p byp_b byp vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* MODE DECODE
+* Static CMOS gates of single devices. lna is high in the two LNA modes and byp_on in bypass.
+XMlna_n1 lna en_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMlna_n2 lna byp vss vss sg13_lv_nmos w=1u l=0.13u
+XMlna_p1 lna_p en_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMlna_p2 lna byp lna_p vdd sg13_lv_pmos w=2u l=0.13u  ; feeds the cascode and follower gates through rhigh, so it carries no DC current
+XMlnai_n lna_b lna vss vss sg13_lv_nmos w=1u l=0.13u
+XMlnai_p lna_b lna vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMslb_n1 sel_lb lna_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMslb_n2 sel_lb band vss vss sg13_lv_nmos w=1u l=0.13u
+XMslb_p1 sel_lb_p lna_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMslb_p2 sel_lb band sel_lb_p vdd sg13_lv_pmos w=2u l=0.13u
+XMclb_n clamp_lb sel_lb vss vss sg13_lv_nmos w=1u l=0.13u
+XMclb_p clamp_lb sel_lb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMshb_n1 sel_hb lna_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMshb_n2 sel_hb band_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMshb_p1 sel_hb_p lna_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMshb_p2 sel_hb band_b sel_hb_p vdd sg13_lv_pmos w=2u l=0.13u
+XMchb_n clamp_hb sel_hb vss vss sg13_lv_nmos w=1u l=0.13u
+XMchb_p clamp_hb sel_hb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMbyp_n1 byp_on en_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMbyp_n2 byp_on byp_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMbyp_p1 byp_on_p en_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMbyp_p2 byp_on byp_b byp_on_p vdd sg13_lv_pmos w=2u l=0.13u
 
 * REFERENCE DIODE
 * The reference diode and the master are drawn as one-finger units interleaved about a common
@@ -14,7 +41,7 @@ XMref iref iref vss vss sg13_lv_nmos w=4u l=2u  ; 32 um2 in four units, so the m
 XMref2 iref iref vss vss sg13_lv_nmos w=4u l=2u
 XMref3 iref iref vss vss sg13_lv_nmos w=4u l=2u
 XMref4 iref iref vss vss sg13_lv_nmos w=4u l=2u
-XMoff iref en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low takes the reference diode down
+XMoff iref lna_b vss vss sg13_lv_nmos w=2u l=0.13u  ; the reference diode goes down with the LNA, so the master does not pull against the pgate pull-up
 
 * MASTER LEG
 XMm pgate iref vss vss sg13_lv_nmos w=4u l=2u  ; 50 uA, half the reference, saves power
@@ -23,7 +50,7 @@ XMm2 pgate iref vss vss sg13_lv_nmos w=4u l=2u
 XMpd pgate pgate pm vdd sg13_lv_pmos w=4u l=1u  ; 4 um fingers as in every copy leg, so each ratio is a unit count, and 1 um long so the doubled legs fit the array
 XMpd2 pgate pgate pm vdd sg13_lv_pmos w=4u l=1u
 XMpsw_m pm vss vdd vdd sg13_lv_pmos w=4u l=0.13u  ; always-on copy of the rail switch at the copy legs' density, so its drop cancels
-XMoff_pgate pgate en vdd vdd sg13_lv_pmos w=4u l=0.13u  ; EN low lifts pgate to vdd and stops every copy leg at once
+XMoff_pgate pgate lna vdd vdd sg13_lv_pmos w=4u l=0.13u  ; lna low lifts pgate to vdd and stops every copy leg at once
 
 * BUFFER REFERENCE LEG
 XMpsw_b pb vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; always on, as in the master leg
@@ -63,7 +90,7 @@ XMd_lb2 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; repeated, each finger draw
 XMd_lb3 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u
 XMd_lb4 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u
 XCd_lb vb_lb vss cap_cmim w=20u l=20u  ; 0.6 pF, slewed by the copy leg in a few ns
-XMoff_lb vb_lb en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low drains the input device's gate through its feed, which the diode alone leaves on for 10 us
+XMoff_lb vb_lb lna_b vss vss sg13_lv_nmos w=2u l=0.13u  ; lna low drains the input device's gate through its feed, which the diode alone leaves on for 10 us
 
 * HIGH-BAND COPY LEG
 XMpsw_hb ph band_b vdd vdd sg13_lv_pmos w=44u l=0.13u ng=8
@@ -95,10 +122,10 @@ XMd_hb2 dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
 XMd_hb3 dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
 XMd_hb4 dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
 XCd_hb vb_hb vss cap_cmim w=20u l=20u
-XMoff_hb vb_hb en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; as in the low-band leg
+XMoff_hb vb_hb lna_b vss vss sg13_lv_nmos w=2u l=0.13u  ; as in the low-band leg
 
 * BUFFER SOURCE BIAS
 XRnb bref nbias vss rhigh w=0.5u l=8u  ; 26k with 1.35 pF keeps the reference noise out of the band
 XCnb nbias vss cap_cmim w=30u l=30u
-XMoff_nbias nbias en_b vss vss sg13_lv_nmos w=2u l=0.13u  ; EN low drains the filter capacitor, which the diode alone empties through 26k over microseconds
+XMoff_nbias nbias lna_b vss vss sg13_lv_nmos w=2u l=0.13u  ; lna low drains the filter capacitor, which the diode alone empties through 26k over microseconds
 .ends bias

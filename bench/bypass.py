@@ -1,0 +1,3 @@
+from bench.twoport import bypass
+
+bypass()

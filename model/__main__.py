@@ -7,7 +7,7 @@ from scipy.constants import k as BOLTZMANN
 
 from measure import MeasureError
 
-from . import blocks, lna, spice, transistors
+from . import blocks, bypass, lna, spice, transistors
 from .elements import taylor_coefficients
 from .netlist import NetlistError
 from .noisy import ModelError
@@ -45,8 +45,12 @@ def main(root):
     # HIGH BAND
     _, high_curves = band_model(environment, design, high, bias["hb"])
 
+    # BYPASS
+    pad = bypass.figures(environment, design)
+
     # TRANSISTORS, FOR THE COMPARISON
     measured = transistors.noise_figure(environment, root, low.centre)
+    bypass_errors = [abs(pad[f"s21_{index}"] - value) for index, value in enumerate(measured["bypass_s21_db"])]
 
     centre = lna.CENTRE
     model_nf = float(low_curves["nf_db"][centre])
@@ -75,6 +79,13 @@ def main(root):
         "buffer_gain_db": float(20 * np.log10(abs(parameters["buffer_gain"]))),
         "buffer_rout_ohm": parameters["buffer_rout"],
         "buffer_misfit": parameters["buffer_misfit"],
+        "bypass_s21_error_db": max(bypass_errors),
+        "bypass_s21_model_2g44_db": pad["s21_0"],
+        "bypass_s21_model_4g_db": pad["s21_1"],
+        "bypass_s21_transistors_2g44_db": measured["bypass_s21_db"][0],
+        "bypass_s21_transistors_4g_db": measured["bypass_s21_db"][1],
+        "bypass_iip3_model_dbm": pad["iip3_dbm"],
+        "bypass_shunt_ohm": pad["shunt_ohm"],
     }
     for name, value in figures.items():
         if not np.isfinite(value):

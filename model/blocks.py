@@ -46,7 +46,7 @@ class Design:
     def __init__(self, root, cells_path):
         self.root = root
         self.cells = netlist.subcircuits(cells_path.read_text())
-        for name in ("input_path", "cascode", "buffer", "bias"):
+        for name in ("input_path", "cascode", "buffer", "bias", "bypass"):
             if name not in self.cells:
                 raise netlist.NetlistError(f"{cells_path} holds no {name}; list it in the model bench's cell")
         self.core = read_subcircuit(root / "circuit/lna_core.sp", "lna_core")
@@ -114,9 +114,10 @@ def operating_points(environment, design):
         f"Iref vdd iref dc {REFERENCE_AMPS}",
         "Vband band 0 dc 0",
         f"Ven en 0 dc {vdd}",
+        "Vbyp byp 0 dc 0",
         "Rs rfin 0 50",
         "Rl rfout 0 50",
-        "Xdut rfin rfout band en iref vdd 0 macro_blocks",
+        "Xdut rfin rfout band en byp iref vdd 0 macro_blocks",
     ] + control) + "\n"
     expect = [f"{band}_{key}" for band in BANDS for key in OPERATING_POINT]
     values = spice.run(environment["folder"], "operating_points", deck, expect)
@@ -202,8 +203,8 @@ def block_deck(environment, design, band, bias):
              {"cg": 1, "drain": 2, "src": 3})
     deck.add("ccg", piece(cascode, ["XCcg"], ["cg", "vss"], "cascode_gate_cap", cascode_parameters),
              ["cg", "vss"], {"cg": vdd, "vss": 0}, {"cg": 1})
-    deck.add("rcg", piece(cascode, ["XRcg"], ["vdd", "cg", "vss"], "cascode_gate_feed", cascode_parameters),
-             ["vdd", "cg", "vss"], {"vdd": vdd, "cg": vdd, "vss": 0}, {"cg": 1, "vdd": 2})
+    deck.add("rcg", piece(cascode, ["XRcg"], ["on", "cg", "vss"], "cascode_gate_feed", cascode_parameters),
+             ["on", "cg", "vss"], {"on": vdd, "cg": vdd, "vss": 0}, {"cg": 1, "on": 2})
     deck.add("deq", piece(cascode, ["XRdeq"], ["drain", "load", "vss"], "deq_resistor", cascode_parameters),
              ["drain", "load", "vss"], {"drain": bias["vdrain"], "load": vdd, "vss": 0}, {"drain": 1, "load": 2})
 
@@ -214,17 +215,21 @@ def block_deck(environment, design, band, bias):
              ["in", "in_d", "vss"], {"in": bias["vbuf_in"], "in_d": bias["vbuf_in"], "vss": 0}, {"in": 1, "in_d": 2})
     deck.add("cc", piece(buffer, ["XCc"], ["in_d", "bg"], "coupling_cap", buffer_parameters),
              ["in_d", "bg"], {"in_d": bias["vbuf_in"], "bg": bias["vbg"]}, {"in_d": 1, "bg": 2})
-    deck.add("rbg", piece(buffer, ["XRbg"], ["vdd", "bg", "vss"], "follower_gate_feed", buffer_parameters),
-             ["vdd", "bg", "vss"], {"vdd": vdd, "bg": bias["vbg"], "vss": 0}, {"bg": 1, "vdd": 2})
+    deck.add("rbg", piece(buffer, ["XRbg"], ["on", "bg", "vss"], "follower_gate_feed", buffer_parameters),
+             ["on", "bg", "vss"], {"on": vdd, "bg": bias["vbg"], "vss": 0}, {"bg": 1, "on": 2})
     deck.add("fol", piece(buffer, ["XMbuf"], ["vdd", "bg", "bs", "vss"], "follower", buffer_parameters),
              ["vdd", "bg", "bs", "vss"], {"vdd": vdd, "bg": bias["vbg"], "bs": bias["vbs"], "vss": 0},
              {"bg": 1, "vdd": 2, "bs": 3})
     deck.add("cs", piece(buffer, ["XMcs"], ["bs", "nbias", "vss"], "current_source", buffer_parameters),
              ["bs", "nbias", "vss"], {"bs": bias["vbs"], "nbias": bias["vnbias"], "vss": 0}, {"bs": 1})
-    deck.add("cout", piece(buffer, [r"XCout\d"], ["bs", "out"], "output_caps", buffer_parameters),
-             ["bs", "out"], {"bs": bias["vbs"], "out": 0}, {"bs": 1, "out": 2})
+    deck.add("cout", piece(buffer, [r"XCout\d"], ["bs", "out_lna"], "output_caps", buffer_parameters),
+             ["bs", "out_lna"], {"bs": bias["vbs"], "out_lna": 0}, {"bs": 1, "out_lna": 2})
+    deck.add("osw", piece(buffer, ["XMosw", "XRog", "XRodc"], ["out_lna", "out", "on", "vss"], "output_switch",
+                          buffer_parameters),
+             ["out_lna", "out", "on", "vss"], {"out_lna": 0, "out": 0, "on": vdd, "vss": 0}, {"out_lna": 1, "out": 2})
     deck.add("buf", piece(buffer, [r"X\w+"], buffer.ports, "buffer_block", buffer_parameters), buffer.ports,
-             {"in": bias["vbuf_in"], "out": 0, "nbias": bias["vnbias"], "vdd": vdd, "vss": 0}, {"in": 1, "out": 2})
+             {"in": bias["vbuf_in"], "out": 0, "nbias": bias["vnbias"], "on": vdd, "vdd": vdd, "vss": 0},
+             {"in": 1, "out": 2})
 
     # Coils, each between two grounded sources
     for coil in ("Xlg_" + band.name, "Xls_" + band.name, "Xl_load", "Xl_peak", "Xlg_" + band.idle):
@@ -279,11 +284,7 @@ def sweep_points():
 
 
 def device_sweeps(environment, design, bias):
-    """Drain current of each nonlinear device over a box of gate, drain and source voltages.
-
-    Every device rides on three common sweep sources, so one nested sweep covers all of them:
-    gate and drain by the dc analysis, the source by an outer loop.
-    """
+    """Drain current of each nonlinear device of the LNA over a box of gate, drain and source voltages."""
     vdd = environment["vdd"]
     path, buffer = design.cells["input_path"], design.cells["buffer"]
     devices = {
@@ -294,14 +295,25 @@ def device_sweeps(environment, design, bias):
         "source": (piece(buffer, ["XMcs"], ["bs", "nbias", "vss"], "current_source", design.parameters("Xbuf")),
                    {"g": bias["vnbias"], "d": bias["vbs"], "s": 0.0}),
     }
-    lines = ["* nonlinear devices swept about their bias", header(environment)]
+    # The current source's piece has its source and bulk on one port
+    return sweep_devices(environment, devices, "device_sweeps", merged_bulk=("source",))
+
+
+def sweep_devices(environment, devices, title, merged_bulk=()):
+    """Drain current of each device over a box of gate, drain and source voltages about its bias.
+
+    devices maps a name to (piece, levels), the piece's ports being drain, gate, source and bulk in
+    that order, unless the name is in merged_bulk. Every device rides on three common sweep sources,
+    so one nested sweep covers all of them: gate and drain by the dc analysis, the source by an
+    outer loop.
+    """
+    lines = [f"* {title}: devices swept about their bias", header(environment)]
     lines += [text for text, _ in devices.values()]
     lines += [f"Vsweep_{terminal} sweep_{terminal} 0 dc 0" for terminal in SWEPT]
     for name, (text, levels) in devices.items():
         for terminal in SWEPT:
             lines.append(f"V{name}_{terminal} {name}_{terminal} sweep_{terminal} dc {levels[terminal]}")
-        # The current source's piece has its source and bulk on one port
-        bulk = "" if name == "source" else " 0"
+        bulk = "" if name in merged_bulk else " 0"
         lines.append(f"X{name} {name}_d {name}_g {name}_s{bulk} {text.split()[1]}")
     points = sweep_points()
     step = points[1] - points[0]
@@ -310,19 +322,20 @@ def device_sweeps(environment, design, bias):
         control += [f"alter vsweep_s dc = {source_level}",
                     f"dc vsweep_g {points[0]} {points[-1]} {step:.6g} vsweep_d {points[0]} {points[-1]} {step:.6g}"]
         control += [f"let {name}_current = -i(v{name}_d)" for name in devices]
-        control.append(f"wrdata sweep_{index}.txt {' '.join(name + '_current' for name in devices)}")
+        control.append(f"wrdata {title}_{index}.txt {' '.join(name + '_current' for name in devices)}")
         control.append("destroy all")
     control += [".endc", ".end"]
-    spice.run(environment["folder"], "device_sweeps", "\n".join(lines + control) + "\n")
+    spice.run(environment["folder"], title, "\n".join(lines + control) + "\n")
 
     grid = []
     currents = {name: [] for name in devices}
+    first = next(iter(devices))
     for index, source_level in enumerate(points):
-        data = read_wrdata(environment["folder"] / f"sweep_{index}.txt",
+        data = read_wrdata(environment["folder"] / f"{title}_{index}.txt",
                            required=tuple(name + "_current" for name in devices))
         count = len(points) ** 2
-        if len(data["input_current"]) != count:
-            raise spice.SimulationError(f"sweep_{index}.txt holds {len(data['input_current'])} points, not {count}")
+        if len(data[first + "_current"]) != count:
+            raise spice.SimulationError(f"{title}_{index}.txt holds {len(data[first + '_current'])} points, not {count}")
         # ngspice sweeps the first source of a nested dc fastest
         grid += [(gate_level, drain_level, source_level) for drain_level in points for gate_level in points]
         for name in devices:

@@ -50,7 +50,7 @@ def extract(deck, runs, noise, band, temperature):
     omega = 2 * np.pi * frequencies[CENTRE]
     at = {name: admittance_matrix(deck, runs, name, ports)[CENTRE] for name, ports in {
         "sw": ["rfin", "sw"], "swoff": ["rfin"], "blk": ["coil_gate", "g"], "ex": ["g", "src"],
-        "feed": ["g", "bias"], "clamp": ["g"], "idle": ["casc"], "ccg": ["cg"], "rcg": ["cg", "vdd"],
+        "feed": ["g", "bias"], "clamp": ["g"], "idle": ["casc"], "ccg": ["cg"], "rcg": ["cg", "on"],
         "deq": ["drain", "load"], "dev": ["g", "casc", "src"], "cas": ["cg", "drain", "src"],
     }.items()}
     kelvin = temperature + 273.15
@@ -87,8 +87,8 @@ def extract(deck, runs, noise, band, temperature):
 
     # Buffer
     buffer = {name: admittance_matrix(deck, runs, name, ports)[CENTRE] for name, ports in {
-        "damp": ["in", "in_d"], "cc": ["in_d", "bg"], "rbg": ["bg", "vdd"], "fol": ["bg", "vdd", "bs"],
-        "cs": ["bs"], "cout": ["bs", "out"], "buf": ["in", "out"]}.items()}
+        "damp": ["in", "in_d"], "cc": ["in_d", "bg"], "rbg": ["bg", "on"], "fol": ["bg", "vdd", "bs"],
+        "cs": ["bs"], "cout": ["bs", "out_lna"], "osw": ["out_lna", "out"], "buf": ["in", "out"]}.items()}
     p["r_damp"] = resistance(series(buffer["damp"]))
     p["c_c"] = capacitance(series(buffer["cc"]), omega)
     p["r_bg"] = resistance(series(buffer["rbg"]))
@@ -97,6 +97,10 @@ def extract(deck, runs, noise, band, temperature):
     p["g_source"], p["c_source"] = conductance_and_capacitance(buffer["cs"][0, 0], omega)
     p["source_noise"] = noise["noise_cs"] ** 2
     p["c_out"], p["r_out"] = capacitance(series(buffer["cout"]), omega), resistance(series(buffer["cout"]))
+    output_switch = buffer["osw"]
+    p["r_osw"] = resistance(series(output_switch))
+    p["g_osw_in"], p["c_osw_in"] = conductance_and_capacitance(output_switch[0, 0] + output_switch[0, 1], omega)
+    p["g_osw_out"], p["c_osw_out"] = conductance_and_capacitance(output_switch[1, 1] + output_switch[0, 1], omega)
     check_buffer(p, buffer["buf"], omega)
     return p
 
@@ -161,7 +165,10 @@ def buffer_stage(p):
     circuit.noise_current("0", "buf_s", follower["channel_noise"])
     circuit.shunt("buf_s", p["g_source"], p["c_source"])
     circuit.noise_current("buf_s", "0", p["source_noise"])
-    circuit.capacitor("buf_s", "rfout", p["c_out"], p["r_out"])
+    circuit.capacitor("buf_s", "out_lna", p["c_out"], p["r_out"])
+    circuit.shunt("out_lna", p["g_osw_in"], p["c_osw_in"])
+    circuit.resistor("out_lna", "rfout", p["r_osw"])
+    circuit.shunt("rfout", p["g_osw_out"], p["c_osw_out"])
     return Stage("buffer", circuit, "buf_in", "rfout")
 
 

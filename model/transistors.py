@@ -4,19 +4,21 @@ from measure import noise_figure_db
 
 from . import spice
 from .blocks import REFERENCE_AMPS, header
+from .bypass import FREQUENCIES as BYPASS_FREQUENCIES
 from .netlist import without_includes
 
 
 def noise_figure(environment, root, frequency):
-    """S21 and NF of the whole macro at one frequency, low-band mode, on the netlist that signoff hands over.
+    """S21 and NF of the whole macro at one frequency, low-band mode, and S21 in bypass, on the netlist that
+    signoff hands over.
 
     The source and load are noiseless, so the input-referred noise is what the macro adds.
     """
     macro = without_includes(root / "circuit/tyrian_twopath.sp")
     vdd = environment["vdd"]
     points = f"lin 3 {frequency * 0.999} {frequency * 1.001}"
-    deck = "\n".join([
-        "* macro noise figure for the model's comparison",
+    lines = [
+        "* macro noise figure and bypass S21 for the model's comparison",
         header(environment),
         (root / "circuit/coil.sp").read_text(),
         macro,
@@ -24,10 +26,11 @@ def noise_figure(environment, root, frequency):
         f"Iref vdd iref dc {REFERENCE_AMPS}",
         "Vband band 0 dc 0",
         f"Ven en 0 dc {vdd}",
+        "Vbyp byp 0 dc 0",
         "Vs1 p1 0 dc 0 ac 2",
         "Rs1 p1 rfin 50 noisy=0",
         "Rs2 rfout 0 50 noisy=0",
-        "Xdut rfin rfout band en iref vdd 0 tyrian_twopath",
+        "Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath",
         ".control",
         f"ac {points}",
         "let s21_magnitude = abs(v(rfout)[1])",
@@ -36,11 +39,20 @@ def noise_figure(environment, root, frequency):
         "setplot previous",
         "let input_noise = inoise_spectrum[1]",
         "print input_noise",
+        f"alter vbyp dc = {vdd}",
+    ]
+    for index, bypass_frequency in enumerate(BYPASS_FREQUENCIES):
+        lines += [f"ac lin 1 {bypass_frequency} {bypass_frequency}",
+                  f"let bypass_s21_{index} = abs(v(rfout))", f"print bypass_s21_{index}"]
+    lines += [
         ".endc",
         ".end",
-    ]) + "\n"
-    values = spice.run(environment["folder"], "transistors", deck, ["s21_magnitude", "input_noise"])
+    ]
+    expect = ["s21_magnitude", "input_noise"] + [f"bypass_s21_{index}" for index in range(len(BYPASS_FREQUENCIES))]
+    values = spice.run(environment["folder"], "transistors", "\n".join(lines) + "\n", expect)
     return {
         "s21_db": float(20 * np.log10(values["s21_magnitude"])),
         "nf_db": float(noise_figure_db(values["input_noise"])),
+        "bypass_s21_db": [float(20 * np.log10(values[f"bypass_s21_{index}"]))
+                          for index in range(len(BYPASS_FREQUENCIES))],
     }

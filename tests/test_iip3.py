@@ -100,3 +100,24 @@ def test_post_step_fails_on_missing_run(tmp_path):
 
     assert result.returncode != 0
     assert "iip3: " in result.stderr and "no such file" in result.stderr
+
+
+def test_bypass_setup_reads_its_own_tones(tmp_path):
+    setup = iip3.BYPASS
+    a1, a3 = 0.55, cubic_a3(0.55, 24.0)
+    generator = np.random.default_rng(11)
+    time = np.concatenate(([0.0], np.cumsum(generator.uniform(4e-12, 10e-12, 6000))))
+    time = time[time <= setup.start + setup.beat + 1e-9]
+    for level in setup.levels:
+        amplitude = np.sqrt(8 * iip3.SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
+        emf = amplitude * (np.sin(2 * np.pi * setup.tones[0] * time) + np.sin(2 * np.pi * setup.tones[1] * time))
+        table = np.column_stack([time, emf, a1 * emf + a3 * emf ** 3])
+        np.savetxt(iip3.level_file(tmp_path, level), table, header="time v(emf) v(rfout)", comments="", fmt="%.15e")
+
+    figures = iip3.analyse(tmp_path, setup)
+    assert figures["iip3_dbm"] == pytest.approx(24.0, abs=0.2)
+    assert figures["iip3_p0_dbm"] == pytest.approx(24.0, abs=0.2)
+    assert figures["im3_slope"] == pytest.approx(3, abs=0.01)
+    # The low-band set-up looks for other tones and levels in the same folder
+    with pytest.raises(MeasureError):
+        iip3.analyse(tmp_path)

@@ -33,6 +33,43 @@ Control levels              0 V and vdd on ``band`` and ``en``
 
 The five corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives), ss_bcs (1.08 V, 85 C, bcs passives) and ff_cold (1.32 V, -40 C, bcs passives).
 
+Modes and large signals
+=======================
+
+``byp`` selects a bypass of about 6 dB of loss: a resistive T pad of two 40 um sg13_lv switches and an 87 ohm rppd between ``rfin`` and ``rfout``, with the LNA's bias off and an output switch of 240 um opening the buffer from ``rfout``. ``doc/bypass.rst`` gives the plan, its review and its budgets, and the README gives the truth table of EN, BAND and BYP. The rest of this datasheet, from the drawn core on, was written from the sign-off before the bypass and has not been redone; the output switch costs about 0.5 dB of S21 in the LNA modes.
+
+Figures by mode, on the drawn cells with the bypass drawn (``make netlist`` of the current layout), from single runs of ``signoff sim signoff/tyrian_twopath.toml BENCH --corner CORNER`` outside the sign-off, at the corner named. CI runs every one of these benches at every corner, and its ``signoff run`` prints the worst of each.
+
+=============================================  ==============  ==============  ==============  ================================
+Figure                                         LNA, 2.4 GHz    LNA, 3 to 5     Bypass          Run
+=============================================  ==============  ==============  ==============  ================================
+S21 (dB)                                       12.60           12.92 least     -6.46 to -6.88  ``lowband``, ``highband``, ``bypass`` at ss_bcs
+NF (dB)                                        3.01            3.48 greatest                   ``lowband``, ``highband`` at ss_bcs
+S11, worst in band (dB)                        -10.3           -7.17           -11.0           the same, bypass over 2.3 to 5 GHz
+S22, worst in band (dB)                                                        -13.7           ``bypass`` at ss_bcs
+K least, 0.1 to 10 GHz                         33.2            14.7            2.23            the same
+IIP3 (dBm)                                     -7.24 (model)                   +23.5           ``model`` at ss_bcs, ``iip3_bypass`` at tt
+Input P1dB (dBm)                               -18.8           -24.6 at 4 GHz  4 or more       ``p1db_lb``, ``p1db_hb`` at tt, ``p1db_bypass`` at ss_cold
+Supply current (uA)                                                            100.0           ``modes`` at ss_cold
+=============================================  ==============  ==============  ==============  ================================
+
+The bypass P1dB is a lower bound: no level up to +4 dBm compressed the pad by 1 dB (0.22 dB at +4 dBm). Above that level the gain drifts between the bench's two windows, since the open switches rectify on the negative peaks, and the bench reads no level it cannot settle. The bypass IIP3 is read from tones of -5 dBm at 2.44 and 2.48 GHz, with the products rising 3.02 dB per dB from -10 to -5 dBm; at 0 dBm a tone it reads +22.0 dBm. The model's bypass, the pad's switches and shunt from block simulations, reads -6.39 and -6.47 dB of S21 at 2.44 and 4 GHz at ss_bcs against -6.47 and -6.67 dB on the drawn cells, and +23.1 dBm of IIP3 from the switches' channels alone.
+
+Mode changes, from ``modes`` at ss_cold on the drawn cells: 1 us after each edge (BYP rising and falling in each band, EN falling and rising in bypass) the gain stands at most 0.039 dB from its value 400 ns later, where the row allows 0.5 dB. The off mode's gain is -65.9 dB at 2.4 GHz and -57.2 dB at 4.0 GHz.
+
+Large signals of the LNA modes on the drawn cells, from the benches ``p1db_lb``, ``p1db_hb``, ``blocker_lb`` and ``blocker_hb`` at each corner, run outside the sign-off before the bypass was added. The blockers stand 10 MHz off the named frequencies (5.49 GHz against a 2.44 GHz wanted tone, 2.45 GHz against 3.5 GHz), so that both tones repeat within a short window. No row holds these yet.
+
+=============================================  ======  =======  ======  ======  =======
+Figure                                         tt      ss_cold  ss_hot  ss_bcs  ff_cold
+=============================================  ======  =======  ======  ======  =======
+Input P1dB, low band at 2.44 GHz (dBm)         -18.78  -20.26   -18.80  -18.39  -18.96
+Input P1dB, high band at 4.0 GHz (dBm)         -24.62  -25.59   -23.98  -24.41  -25.46
+Gain lost to a -20 dBm blocker, low band (dB)  0.090   0.115    0.076   0.092   0.111
+Gain lost to a -20 dBm blocker, high band (dB) 3.22    3.98     2.78    2.17    3.90
+=============================================  ======  =======  ======  ======  =======
+
+Survival at ff_cold, 0 dBm for 50 ns: in the LNA modes the follower's gate reaches 2.66 V (low band) and 2.62 V (high band) against its bulk, over the kit's 1.65 V, and in bypass the largest is 1.57 V (``survival`` at ff_cold on the drawn cells with the bypass). The two LNA rows stand open in ``signoff/pending``.
+
 Drawn core
 ----------
 

@@ -218,8 +218,28 @@ A receiver that duty-cycles the LNA expects it off well within a microsecond. Th
 
 - Status: the enable window at ss_cold opens 0.16 points further from its settled current, because ``pgate`` now starts from vdd when EN rises. It stays well inside the 2% bound.
 
+Bypass S22 with the buffer on ``rfout``
+---------------------------------------
+
+The first plan of the bypass joined its pad to ``rfout`` beside the buffer's output capacitors. Its review emulated that plan on the netlist of the drawn cells with the pad added at the top level, and read S22 at 5 GHz of -9.57 dB at tt and -9.01 dB at ss_hot, against the -10 dB of the bypass row, at every corner.
+
+- Cause: ``rfout`` saw 0.35 to 0.37 pF through the 9.8 pF output capacitors, most of it the off follower's source node (its two devices, 0.21 pF on the schematic, and 0.11 pF of drawn wiring) and 63 fF of MIM bottom plate. With 0.4 pF on a resistive 50 ohm port S22 is -10.5 dB at 5 GHz, and no resistive pad reaches -10.8 dB.
+- Tried on the schematic: holding the off source node at 1.2 V to shrink its junctions took its capacitance from 206 to 163 fF at tt, not enough.
+- Fix: an output switch of 240 um between the output capacitors and ``rfout``, open in bypass. The schematic gives -14.9 dB of bypass S22 at ss_hot and -18.3 dB at ff_cold (``signoff sim`` of the bypass bench). In the LNA modes it costs about 0.6 dB of S21 at ss_bcs with a 160 um switch on the schematic.
+
+Bypass supply current through the master leg
+--------------------------------------------
+
+The review of the plan found 155 to 158 uA from the supply in bypass, where the plan expected the 100 uA reference alone.
+
+- Cause: in bypass the ``pgate`` pull-up held the master PMOS off, but the NMOS master, whose gate is the live ``iref``, sank about 55 uA from the pulled-up node.
+- Fix: the pull-down on ``iref`` moved from ``en_b`` to ``lna_b``, so the reference diode and the master go down together in bypass. An operating point of the schematic at tt then reads 100.03 uA in bypass in both bands and 100.02 uA with EN low.
+
 Bench faults
 ------------
+
+- The mode-change bench first read its gains over 12.5 ns windows, and at ss_cold the simulator's own steps left only 880 points in one of them, below the 1000 that the tone reader needs. The windows are now 25 ns.
+- The bypass two-tone first fitted the slope of its third-order products from -10 to 0 dBm a tone, and read 3.36 dB per dB at tt on the schematic, since the 0 dBm level is already past the cubic region (+22.2 dBm read there against +24.0 dBm at -10 and -5 dBm). The slope is now fitted from -10 to -5 dBm, and 0 dBm is printed beside it.
 
 - ``setplot noise1`` failed once the band benches ran four ``.ac`` sweeps first, because ngspice numbers its plots across analyses. The decks use ``setplot previous`` after the noise run.
 - A ``save`` of two nodes before ``.noise`` left the noise analysis with no data. The band decks save everything, which is small for ``.ac``.

@@ -39,6 +39,14 @@ set cd_side 20
 set cnb_side 30
 set rnb_l 8
 
+# BYPASS SIZES
+set byp_w 5.0        ;# pad switches, one finger
+set byp_nf 8
+set osw_w 10.0       ;# output switch
+set osw_nf 24
+set sh_w 2.6         ;# shunt rppd
+set sh_l 0.6
+
 # FLOORPLAN
 set yc 105.0         ;# centre line between the two paths
 set xr 110.0         ;# left end of the RF cell rows
@@ -213,7 +221,7 @@ proc own_stripes {xc y0 w nf dr sr} {
 
 # PORTS
 # Labels take their index from the schematic's port order
-set port_order {rfin rfout band en iref sw_lb gate_lb src_lb sw_hb gate_hb src_hb drain load buf_in vdd vss}
+set port_order {rfin rfout band en byp iref sw_lb gate_lb src_lb sw_hb gate_hb src_hb drain load buf_in vdd vss}
 
 proc label_port {name layer x1 y1 x2 y2} {
     global port_order
@@ -239,7 +247,7 @@ proc gstack {from to x1 d1 x2 d2} { stack $from $to $x1 [gy $d1] $x2 [gy $d2] }
 proc srt {a b} { return [list [expr {min($a,$b)}] [expr {max($a,$b)}]] }
 
 # Control lines on Metal3 along the centre line, offset from yc
-array set chan {dl_lb -3.0 vb_lb -2.0 band -1.0 band_b 0.0 vb_hb 1.0 dl_hb 2.0}
+array set chan {sel_lb -4.0 dl_lb -3.0 vb_lb -2.0 clamp_lb -1.0 byp_on 0.0 clamp_hb 1.0 vb_hb 2.0 dl_hb 3.0 sel_hb 4.0}
 set chan_x1 19.25
 set chan_x2 106.0
 proc chan_y {net} { global yc chan; return [expr {$yc + $chan($net)}] }
@@ -251,7 +259,7 @@ proc to_chan {net x y} {
     via via2 [expr {$x-0.15}] [expr {$yl-0.15}] [expr {$x+0.15}] [expr {$yl+0.15}]
 }
 
-proc input_path {tag w cex_side sel clamp} {
+proc input_path {tag w cex_side clamp} {
     global xr s yc lean
     set ncell 10
     set cpitch 3.06      ;# guard rings of neighbouring cells coincide
@@ -383,7 +391,7 @@ proc series_switch {tag wsw sel} {
     own_stripes $x_sw $y_sw $wsw $nsw $dr $sr
     via via3 [expr {$xa+0.1}] [expr {[lindex $dr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $dr 1]-0.1}]
     via via3 [expr {$xa+0.1}] [expr {[lindex $sr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $sr 1]-0.1}]
-    grect metal4 0 0 [expr {$xb+0.1}] [expr {$d_sw - 0.5}]
+    grect metal4 [expr {$xa-0.1}] 4.0 [expr {$xb+0.1}] [expr {$d_sw - 0.5}]
     grect metal4 [expr {$xa-0.1}] [expr {$d_sw + 0.5}] [expr {$xb+0.1}] [edge_d]
 
     # Gate bar nearer the centre to the feed resistor
@@ -397,22 +405,15 @@ proc series_switch {tag wsw sel} {
     set d_far [expr {$d_r + 4.24}]
     set xsel [expr {$s > 0 ? 20.5 : 19.5}]
     grect metal2 18.32 [expr {$d_far - 0.18}] [expr {$xsel+0.25}] [expr {$d_far + 0.18}]
-    grect metal2 [expr {$xsel-0.25}] [expr {$d_far + 0.18}] [expr {$xsel+0.25}] 1.0
-    to_chan $sel $xsel [gy 1.0]
+    to_chan $sel $xsel [gy [expr {$d_far + 0.18}]]
 }
 
 set s -1
-set lb [input_path lb 8 17 band_b band]
-series_switch lb 7.5 band_b
+set lb [input_path lb 8 17 clamp_lb]
+series_switch lb 7.5 sel_lb
 set s 1
-set hb [input_path hb 9 6 band band_b]
-series_switch hb 10 band
-
-# Control lines
-foreach net [array names chan] {
-    set y [chan_y $net]
-    rect metal3 $chan_x1 [expr {$y-0.25}] $chan_x2 [expr {$y+0.25}]
-}
+set hb [input_path hb 9 6 clamp_hb]
+series_switch hb 10 sel_hb
 
 # Block capacitors, top plate out to the edge as the gate port
 foreach {tag s} {lb -1 hb 1} {
@@ -461,7 +462,7 @@ rect metal6 [expr {$x_cas-2.95}] 78.0 [expr {$x_cas+2.95}] 85.0
 rect metal5 [expr {$x_ccg-5.0}] 0.5 [expr {$x_ccg+5.0}] [expr {$y_ccg_top - $ccg_l - 0.6}]
 stack metal2 metal5 [expr {$x_ccg-4.8}] 0.6 [expr {$x_ccg+4.8}] 1.6
 
-# Gate feed from vdd, on the upper bar's free end
+# Gate feed from lna, on the upper bar's free end
 set gt [gatebar $yc $cas_w 1]
 set x_rcg [expr {$cxa+1.0}]
 set y_rcg [expr {$yc + 4.6}]
@@ -489,10 +490,12 @@ stack metal3 metal6 [expr {$x_load-1.6}] [expr {$y_rd-$rdh-0.6}] [expr {$x_load+
 rect metal6 [expr {$x_load-1.6}] 0 [expr {$x_load+3.4}] [expr {$y_rd-$rdh-0.2}]
 
 # VSS
-# Substrate ring along the core's edge, joined to the Metal1 band between the paths
-proc tie_ring {x1 y1 x2 y2 w} {
+# Substrate ring along the core's edge, joined to the Metal1 band between the paths.
+# Its left side leaves a gap from ya to yb for the input pad switch, whose own ring closes it.
+proc tie_ring {x1 y1 x2 y2 w ya yb} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+$w}]  $x1 [expr {$y2-$w}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1+$w}] $y2  [expr {$x2-$w}] $y1 $x2 $y2] {
+                            $x1 $y1 [expr {$x1+$w}] $ya  $x1 $yb [expr {$x1+$w}] $y2 \
+                            [expr {$x2-$w}] $y1 $x2 $y2] {
         rect ptap $a $b $c $d
         rect ptapc [expr {$a+0.3}] [expr {$b+0.3}] [expr {$c-0.3}] [expr {$d-0.3}]
         rect metal1 $a $b $c $d
@@ -500,10 +503,12 @@ proc tie_ring {x1 y1 x2 y2 w} {
         via via1 [expr {$a+0.2}] [expr {$b+0.2}] [expr {$c-0.2}] [expr {$d-0.2}]
     }
 }
-tie_ring 0.5 0.5 [expr {$core_w-0.5}] [expr {$core_h-0.5}] 1.2
+set hy_pin [ring_half_y $byp_w]
+tie_ring 0.5 0.5 [expr {$core_w-0.5}] [expr {$core_h-0.5}] 1.2 [expr {$yc-$hy_pin}] [expr {$yc+$hy_pin}]
 # The band keeps clear of the guard rings and meets them only at spokes away from the gate bars,
 # because a widened ring breaks the wide-line spacing to the bars inside it.
-rect metal1 1.0 [expr {$yc-3.0}] 141.0 [expr {$yc+3.0}]
+set x_pin [expr {0.4 + [ring_half_x 0.13 $byp_nf]}]  ;# its pSD stays 0.45 um off the band switches'
+rect metal1 [expr {$x_pin + [ring_half_x 0.13 $byp_nf] - 0.16}] [expr {$yc-3.0}] 141.0 [expr {$yc+3.0}]
 proc spoke {x} {
     global yc
     rect metal1 [expr {$x-0.3}] [expr {$yc-3.45}] [expr {$x+0.3}] [expr {$yc+3.45}]
@@ -513,15 +518,45 @@ spoke [expr {$xr + 1.71 - 3.06 - [ring_half_x 0.13 4] + 0.08}]
 spoke [expr {12.0 - [ring_half_x 0.13 20] + 0.08}]
 spoke [expr {12.0 + [ring_half_x 0.13 20] - 0.08}]
 
-# Input pull-down on rfin
-rhigh rin 0.5 8 3.2 $yc
-rect metal1 2.97 [expr {$yc-2.9}] 3.43 [expr {$yc-4.1}]
-stack metal2 metal4 2.9 [expr {$yc+4.0}] 3.5 [expr {$yc+4.5}]
+# BYPASS INPUT
+# The input pad switch fills the gap in the edge ring at the rfin port. rfin takes its four inner
+# stripes under the rfin plate, and mid leaves downwards to TopMetal2 below the plate.
+nmos bypin $byp_w 0.13 $byp_nf $x_pin $yc $lean
+lassign [straps $x_pin $yc $byp_w 0.13 $byp_nf -1] dr sr xa xb
+own_stripes $x_pin $yc $byp_w $byp_nf $dr $sr
+via via3 [expr {$xa+0.1}] [expr {[lindex $sr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $sr 1]-0.1}]
+
+# rfin plate over the upper half only, joined to the band switches' plates by a narrow bridge.
+# The gap between the switches stays open, since a plate there put 2 fF of byp_on and 2 fF of the
+# vss band on rfin.
+rect metal4 0 [expr {$yc+0.2}] 6.7 [expr {$yc+8.5}]
+rect metal4 6.6 [expr {$yc-4.0}] 7.6 [expr {$yc+4.0}]
+set y_mid [expr {$yc - 12.0}]
+rect metal3 4.0 $y_mid 5.0 [lindex $dr 1]
+stack metal3 metal7 3.5 [expr {$y_mid-1.0}] 5.5 [expr {$y_mid+1.0}]
+rect metal7 2.95 0.6 6.05 $y_mid
+
+# Gate feed below the switch, from byp_on on the centre line
+set y_rpin [expr {$yc - 8.6}]
+rhigh rbypin 0.5 8 3.2 $y_rpin
+rect metal2 2.9 [expr {$y_rpin+4.24}] 3.5 [expr {$yc - $byp_w/2.0 - 0.12}]
+set yf [expr {$y_rpin-4.24}]
+rect metal2 2.9 [expr {$yf-0.185}] 6.15 [expr {$yf+0.185}]
+rect metal2 5.85 [expr {$yf-0.185}] 6.15 $yc
+via via2 5.9 [expr {$yc-0.1}] 6.1 [expr {$yc+0.1}]
+
+# Input pull-down on rfin, above the switch
+set y_rin [expr {$yc + 8.6}]
+rhigh rin 0.5 8 3.2 $y_rin
+stack metal2 metal4 2.9 [expr {$y_rin-4.49}] 3.5 [expr {$y_rin-3.99}]
+rect metal1 1.0 [expr {$y_rin+4.095}] 3.43 [expr {$y_rin+4.385}]
 
 # BUFFER
 set x_b 204.0
 set xv_buf 227.0     ;# vdd riser on Metal4
 set x_rbg 232.0
+set x_lna 230.0      ;# lna and byp_on down from the bias block on Metal4
+set x_bon 234.0
 set xs_buf 181.0     ;# vss rail on Metal1 and Metal2, under the load port
 
 # Damping resistor, buf_in below it and in_d above
@@ -557,7 +592,7 @@ rect metal2 [expr {$x_b-$gx}] $yg1 [expr {$x_b+$gx}] [lindex $gb 1]
 rect metal5 [expr {$x_b-$gx}] [expr {$y_cc + $ccp/2.0 - 0.6}] [expr {$x_b+$gx}] [expr {$yg1+1.2}]
 stack metal2 metal5 [expr {$x_b-$gx+0.3}] [expr {$yg1+0.2}] [expr {$x_b+$gx-0.3}] [expr {$yg1+1.0}]
 
-# Gate bias resistor from vdd
+# Gate bias resistor from lna
 set y_rbg [expr {$yg1 - 2.0 - $rbg_l/2.0 - 0.24}]
 rhigh rbg 0.5 $rbg_l $x_rbg $y_rbg
 set ytop [expr {$y_rbg + $rbg_l/2.0 + 0.24}]
@@ -565,14 +600,14 @@ set ybot [expr {$y_rbg - $rbg_l/2.0 - 0.24}]
 stack metal2 metal5 [expr {$x_rbg-0.3}] [expr {$ytop-0.3}] [expr {$x_rbg+0.3}] [expr {$ytop+0.3}]
 rect metal5 [expr {$x_b+$gx-1.0}] $yg1 [expr {$x_rbg+0.4}] [expr {$yg1+1.2}]
 rect metal5 [expr {$x_rbg-0.4}] [expr {$ytop-0.4}] [expr {$x_rbg+0.4}] [expr {$yg1+1.2}]
-rect metal2 [expr {$xv_buf-0.5}] [expr {$ybot-0.185}] [expr {$x_rbg+0.3}] [expr {$ybot+0.185}]
-stack metal2 metal4 [expr {$xv_buf-0.4}] [expr {$ybot-0.3}] [expr {$xv_buf+0.4}] [expr {$ybot+0.3}]
+rect metal2 [expr {$x_rbg-0.3}] [expr {$ybot-0.185}] [expr {$x_lna+0.3}] [expr {$ybot+0.185}]
+stack metal2 metal4 [expr {$x_lna-0.3}] [expr {$ybot-0.3}] [expr {$x_lna+0.3}] [expr {$ybot+0.3}]
 
 # Drain to the vdd riser, on the strap's full width
 lassign [lsort -real $bdr] ydr1 ydr2
 rect metal3 $bxb $ydr1 [expr {$xv_buf+1.0}] $ydr2
 via via3 [expr {$xv_buf-0.8}] [expr {$ydr1+0.1}] [expr {$xv_buf+0.8}] [expr {$ydr2-0.1}]
-rect metal4 [expr {$xv_buf-1.5}] [expr {$ybot-0.5}] [expr {$xv_buf+1.5}] 145.0
+rect metal4 [expr {$xv_buf-1.5}] [expr {$ydr1-0.5}] [expr {$xv_buf+1.5}] 145.0
 
 # Current source, drain facing the follower's source
 set y_cs [expr {$y_mb + [ring_half_y $buf_w] + 2.2 + [ring_half_y $cs_w]}]
@@ -587,7 +622,7 @@ via via3 [expr {$cxa+0.1}] [expr {[lindex [lsort -real $cdr] 0]+0.1}] [expr {$cx
 rect metal4 [expr {min($bxa,$cxa)}] $bs1 [expr {$xv_buf-2.2}] $bs2
 stack metal4 metal6 [expr {$cxb+0.8}] [expr {$bs1+0.6}] [expr {$xv_buf-2.8}] [expr {$bs2-0.6}]
 
-# Output capacitors, top plates joined on TopMetal1, bottom plates on Metal5 to rfout
+# Output capacitors, top plates joined on TopMetal1, bottom plates on Metal5 as out_lna
 set cop [expr {$cout_side + 1.2}]
 set x_co [expr {$core_w - 2.7 - $cop/2.0}]
 set y_co1 [expr {3.0 + $cop/2.0}]
@@ -598,7 +633,69 @@ set xco1 [expr {$x_co - $cop/2.0}]
 rect metal6 [expr {$cxb+0.3}] [expr {$bs1}] [expr {$xco1+3.0}] [expr {$bs2}]
 rect metal6 [expr {$xco1-3.0}] [expr {$bs1}] [expr {$xco1+3.0}] [expr {$y_co2 - $cop/2.0 + 3.0}]
 rect metal5 [expr {$x_co-8.0}] [expr {$y_co1 + $cop/2.0 - 0.5}] [expr {$x_co+8.0}] [expr {$y_co2 - $cop/2.0 + 0.5}]
-label_port rfout metal5 [expr {$x_co-8.0}] 0 [expr {$x_co+8.0}] 3.5
+
+# OUTPUT SWITCH AND BYPASS OUTPUT
+# Ring spokes down to the edge ring at both lower corners, clear of the gate bar
+proc ring_spokes {x y w nf} {
+    set hx [ring_half_x 0.13 $nf]
+    set yr [expr {$y - [ring_half_y $w] + 0.16}]
+    rect metal1 [expr {$x-$hx}] 1.6 [expr {$x-$hx+0.3}] $yr
+    rect metal1 [expr {$x+$hx-0.3}] 1.6 [expr {$x+$hx}] $yr
+}
+
+# The output switch sits left of the capacitors, out_lna on its even stripes up to their Metal5
+# plates and rfout on its odd stripes down to the port. The output pad switch abuts it on the left.
+set x_osw 231.5
+set y_osw 7.7
+nmos osw $osw_w 0.13 $osw_nf $x_osw $y_osw $lean
+lassign [straps $x_osw $y_osw $osw_w 0.13 $osw_nf 1] odr osr oxa oxb
+own_stripes $x_osw $y_osw $osw_w $osw_nf $odr $osr
+stack metal3 metal5 [expr {$oxa+0.1}] [expr {[lindex $odr 0]+0.1}] [expr {$oxb-0.1}] [expr {[lindex $odr 1]-0.1}]
+rect metal5 $oxa [lindex $odr 0] [expr {$xco1+0.5}] [lindex $odr 1]
+via via3 229.6 [expr {[lindex $osr 0]+0.1}] 233.4 [expr {[lindex $osr 1]-0.1}]
+rect metal4 229.5 0 233.5 [lindex $osr 1]
+label_port rfout metal4 229.5 0 233.5 3.0
+ring_spokes $x_osw $y_osw $osw_w $osw_nf
+
+set x_pout 221.5
+set y_pout 5.4
+nmos bypout $byp_w 0.13 $byp_nf $x_pout $y_pout $lean
+lassign [straps $x_pout $y_pout $byp_w 0.13 $byp_nf -1] mdr msr mxa mxb
+own_stripes $x_pout $y_pout $byp_w $byp_nf $mdr $msr
+rect metal3 [expr {$mxb-0.2}] [lindex $msr 0] [expr {$oxa+0.2}] [lindex $osr 1]
+ring_spokes $x_pout $y_pout $byp_w $byp_nf
+
+# mid on TopMetal2 along the bottom edge from the input pad switch, for its low resistance
+stack metal3 metal7 215.5 2.5 217.5 4.5
+rect metal3 217.4 [lindex $mdr 0] [expr {$mxa+0.3}] 4.6
+rect metal7 2.95 0.6 218.05 3.6
+
+# Shunt rppd, mid below and vss above to the switch's ring
+set x_sh 212.5
+set y_sh 5.5
+rppd rbypsh $sh_w $sh_l $x_sh $y_sh
+set hsh [expr {$sh_l/2.0 + 0.24}]
+via via2 [expr {$x_sh-0.7}] [expr {$y_sh-$hsh-0.1}] [expr {$x_sh+0.7}] [expr {$y_sh-$hsh+0.1}]
+rect metal3 [expr {$x_sh-1.0}] 4.2 215.6 [expr {$y_sh-$hsh+0.2}]
+rect metal1 [expr {$x_sh-0.5}] [expr {$y_sh+$hsh-0.15}] [expr {$x_pout-2.5}] [expr {$y_sh+$hsh+0.15}]
+
+# Gate feeds above the switches: byp_on to the pad switch, lna to the output switch, and the
+# out_lna pull-down from the capacitors' plates to the output switch's ring
+set y_rf 14.0
+rhigh rbypout 0.5 8 $x_pout $y_rf
+rect metal2 [expr {$x_pout-0.3}] [expr {$y_pout + $byp_w/2.0 + 0.12}] [expr {$x_pout+0.3}] [expr {$y_rf-4.24}]
+rect metal2 [expr {$x_pout-0.3}] [expr {$y_rf+4.24}] [expr {$x_pout+0.3}] 25.685
+rect metal2 [expr {$x_pout-0.3}] 25.315 [expr {$x_bon+0.3}] 25.685
+stack metal2 metal4 [expr {$x_bon-0.3}] 25.2 [expr {$x_bon+0.3}] 25.8
+set y_rf 19.0
+rhigh rog 0.5 8 226.5 $y_rf
+rect metal2 226.2 [expr {$y_osw + $osw_w/2.0 + 0.12}] 226.8 [expr {$y_rf-4.24}]
+rect metal2 226.2 [expr {$y_rf+4.055}] [expr {$x_lna+0.3}] [expr {$y_rf+4.425}]
+stack metal2 metal4 [expr {$x_lna-0.3}] [expr {$y_rf+3.94}] [expr {$x_lna+0.3}] [expr {$y_rf+4.54}]
+rhigh rodc 0.5 8 237.0 $y_rf
+rect metal1 236.77 [expr {$y_osw + [ring_half_y $osw_w] - 0.16}] 237.23 [expr {$y_rf-4.24}]
+stack metal2 metal5 236.7 [expr {$y_rf+3.94}] 237.3 [expr {$y_rf+4.54}]
+rect metal5 236.6 [expr {$y_rf+3.84}] [expr {$xco1+0.5}] [expr {$y_rf+4.64}]
 
 # Current source's source to the vss rail, gate up to nbias.
 # The strap is doubled on Metal4 and Metal5 and meets the rail in a taller pad, because
@@ -618,6 +715,10 @@ stack metal1 metal3 [expr {$xs_buf-0.65}] [expr {$yp1+0.1}] [expr {$xs_buf+0.65}
 rect metal1 [expr {$xs_buf-0.7}] $ys1 [expr {$x_b - [ring_half_x $cs_l $cs_nf] + 0.16}] $ys2
 rect metal1 [expr {$xs_buf-1.1}] 1.0 [expr {$xs_buf+1.1}] 100.0
 rect metal2 [expr {$xs_buf-1.1}] 1.0 [expr {$xs_buf+1.1}] 100.0
+# The rail's foot is widened along the edge ring to the vss port. The ring's left side gives way
+# to the input pad switch, so the ring no longer carries current round to the port's far end.
+foreach layer {metal1 metal2} { rect $layer [expr {$xs_buf-1.1}] 0.5 186.5 3.0 }
+via via1 [expr {$xs_buf-0.9}] 1.8 186.3 2.8
 set ymb [expr {$y_mb + 0.2}]
 rect metal1 [expr {$xs_buf}] [expr {$ymb-0.4}] [expr {$x_b - [ring_half_x 0.13 $buf_nf] + 0.16}] [expr {$ymb+0.4}]
 
@@ -648,16 +749,20 @@ via via3 [expr {$x_rnb-0.3}] 135.4 [expr {$x_rnb+0.3}] 135.6
 # Rows from the bottom: NMOS mirror, logic and turn-off pull-downs (r1), the PMOS array of master
 # and copy legs in two rows from r2 up, then the PMOS rail switches and the pgate pull-up (r3).
 # Channel A between r1 and the array carries Metal3 tracks, which run on to the centre line for
-# the six control nets. Metal4 jumpers cross the rows where no other Metal4 runs.
+# the nine control nets. Channel D, right of the array, carries the inputs of the mode logic and
+# their complements. Metal4 jumpers cross the rows where no other Metal4 runs.
 set y_r1 131.0
 set y_r2 149.35
 set y_r3 165.4
 set x_vdd 227.0      ;# main vdd riser, 3 um wide, from the top edge to the buffer
 set bias_x1 146.8
 
-set tracks {bref iref pgate en_b en vdd vb_lb vb_hb dl_lb dl_hb band band_b}
+set tracks {bref iref pgate lna_b lna vdd vb_lb vb_hb dl_lb dl_hb sel_lb sel_hb clamp_lb clamp_hb byp_on}
+set logic_tracks {band band_b en en_b byp byp_b}
 set k 0
-foreach net $tracks { set tk($net) [expr {135.5 + 0.9*$k}]; incr k }
+foreach net $tracks { set tk($net) [expr {135.5 + 0.75*$k}]; incr k }
+set k 0
+foreach net $logic_tracks { set tk($net) [expr {148.0 + 0.9*$k}]; incr k }
 proc track {net x1 x2} {
     global tk
     rect metal3 $x1 [expr {$tk($net)-0.225}] $x2 [expr {$tk($net)+0.225}]
@@ -680,19 +785,31 @@ proc gstub {net x y} {
 }
 proc mid {range} { return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}] }
 
+set centre_nets {dl_lb vb_lb vb_hb dl_hb sel_lb sel_hb clamp_lb clamp_hb byp_on}
 foreach net $tracks { track $net $bias_x1 292.6 }
-foreach net {dl_lb vb_lb band band_b vb_hb dl_hb} { track $net 80.25 $bias_x1 }
+foreach net $centre_nets { track $net 80.25 $bias_x1 }
+foreach net $logic_tracks { track $net 246.5 292.6 }
 track en 292.6 294.4
 track band 292.6 295.9
+track byp 292.6 297.4
 track iref 228.5 232.4
 
-# Control lines up from the centre line to their tracks
+# Control lines up from the centre line to their tracks. Along the centre line each runs only to
+# where it is used: the band selects out to their switches' feeds at the left, the clamps to the
+# clamps, and byp_on on between the band switches to the input pad switch's feed.
 set xv 80.5
-foreach net {dl_lb vb_lb band band_b vb_hb dl_hb} {
+foreach net $centre_nets {
     set y1 [chan_y $net]
     rect metal2 [expr {$xv-0.25}] [expr {$y1-0.25}] [expr {$xv+0.25}] [expr {$tk($net)+0.25}]
     via via2 [expr {$xv-0.1}] [expr {$y1-0.1}] [expr {$xv+0.1}] [expr {$y1+0.1}]
     via via2 [expr {$xv-0.1}] [expr {$tk($net)-0.1}] [expr {$xv+0.1}] [expr {$tk($net)+0.1}]
+    switch -glob $net {
+        sel_* { set xa $chan_x1; set xb [expr {$xv+0.25}] }
+        clamp_* { set xa [expr {$xv-0.25}]; set xb 101.5 }
+        byp_on { set xa 5.8; set xb [expr {$xv+0.25}] }
+        default { set xa [expr {$xv-0.25}]; set xb $chan_x2 }
+    }
+    rect metal3 $xa [expr {$y1-0.25}] $xb [expr {$y1+0.25}]
     set xvl($net) $xv
     set xv [expr {$xv + 1.0}]
 }
@@ -752,7 +869,7 @@ r1dev off $off_w 0.13 1 $x_off
 lassign [straps $x_off $y_r1 $off_w 0.13 1 1] dr sr
 r1src $x_off $sr
 jump iref $x_off [mid $dr]
-gstub en_b [expr {$x_off+1.1}] [lindex [gatebar $y_r1 $off_w 1] 0]
+gstub lna_b [expr {$x_off+1.1}] [lindex [gatebar $y_r1 $off_w 1] 0]
 rect metal2 [expr {$x_off-0.2}] [lindex [gatebar $y_r1 $off_w 1] 0] [expr {$x_off+1.35}] [lindex [gatebar $y_r1 $off_w 1] 1]
 
 set x_bd 182.0
@@ -774,13 +891,13 @@ foreach tag {lb hb} x {200.7 250.0} rc_w [list $rc_lb_w $rc_hb_w] {
     rect metal2 [expr {$x-0.2}] [lindex [gatebar $y_r1 $rc_w 1] 0] [expr {$x+1.55}] [lindex [gatebar $y_r1 $rc_w 1] 1]
 }
 
-# Turn-off pull-downs, gates on en_b
+# Turn-off pull-downs, gates on lna_b
 foreach tag {lb hb} x {205.0 255.0} {
     r1dev off_$tag $pull_w 0.13 1 $x
     lassign [straps $x $y_r1 $pull_w 0.13 1 1] dr sr
     r1src $x $sr
     jump vb_$tag $x [mid $dr]
-    gstub en_b [expr {$x+1.1}] [lindex [gatebar $y_r1 $pull_w 1] 0]
+    gstub lna_b [expr {$x+1.1}] [lindex [gatebar $y_r1 $pull_w 1] 0]
     rect metal2 [expr {$x-0.2}] [lindex [gatebar $y_r1 $pull_w 1] 0] [expr {$x+1.35}] [lindex [gatebar $y_r1 $pull_w 1] 1]
 }
 
@@ -791,26 +908,11 @@ set x_offnb 212.0
 r1dev off_nbias $pull_w 0.13 1 $x_offnb
 lassign [straps $x_offnb $y_r1 $pull_w 0.13 1 1] dr sr
 r1src $x_offnb $sr
-gstub en_b [expr {$x_offnb+1.1}] [lindex [gatebar $y_r1 $pull_w 1] 0]
+gstub lna_b [expr {$x_offnb+1.1}] [lindex [gatebar $y_r1 $pull_w 1] 0]
 rect metal2 [expr {$x_offnb-0.2}] [lindex [gatebar $y_r1 $pull_w 1] 0] [expr {$x_offnb+1.35}] [lindex [gatebar $y_r1 $pull_w 1] 1]
 via via3 [expr {$x_offnb-0.15}] [expr {[mid $dr]-0.1}] [expr {$x_offnb+0.15}] [expr {[mid $dr]+0.1}]
 rect metal4 [expr {$x_offnb-0.3}] [expr {$yn1+0.5}] [expr {$x_offnb+0.3}] [expr {[mid $dr]+0.2}]
 stack metal2 metal4 [expr {$x_offnb-0.15}] [expr {$yn1+0.7}] [expr {$x_offnb+0.15}] [expr {$yn1+1.0}]
-
-# Inverters, NMOS halves
-foreach tag {bi ei} x {286.5 291.0} in {band en} out {band_b en_b} {
-    r1dev ${tag}_n $inv_nw 0.13 1 $x
-    stubs $x $y_r1 $inv_nw 0.13
-    set xd [stripe_x $x 0.13 1 0]
-    set xs [stripe_x $x 0.13 1 1]
-    set ytop [expr {$y_r1 + [ring_half_y $inv_nw] + 0.6}]
-    rect metal3 [expr {$xd-0.1}] [expr {$ytop-0.5}] [expr {$xd+0.6}] $ytop
-    jump $out [expr {$xd+0.3}] [expr {$ytop-0.25}]
-    rect metal3 [expr {$xs-0.1}] $y_vs [expr {$xs+0.1}] $y_r1
-    set gb [gatebar $y_r1 $inv_nw 1]
-    rect metal2 [expr {$x-1.05}] [lindex $gb 0] [expr {$x+0.4}] [expr {[lindex $gb 1]+0.1}]
-    gstub $in [expr {$x-0.8}] [lindex $gb 0]
-}
 
 # PMOS ARRAY
 # The master diode and the three copy legs are one-finger units in two rows (p1 below, p2 above),
@@ -968,36 +1070,70 @@ foreach {name x bus sel xg} {pswlb 243.5 pl band 246.9 pswhb 250.0 ph band_b 253
     r3gate $x $gbt $xg $sel
 }
 set x_lift 256.5
-lassign [r3switch lift $lift_w 1 $x_lift en] dr gt gbt
+lassign [r3switch lift $lift_w 1 $x_lift lna] dr gt gbt
 jump pgate $x_lift [mid $dr]
 # Its gate runs down beside its ring spoke, off the centre
-r3gate $x_lift $gbt 258.6 en 0.4
+r3gate $x_lift $gbt 258.6 lna 0.4
 
-# Inverters, PMOS halves
-foreach tag {bi ei} x {286.5 291.0} in {band en} out {band_b en_b} {
-    pmos ${tag}_p $inv_pw 0.13 1 $x $y_r3
+# MODE LOGIC
+# One column per device pair, NMOS in r1 and PMOS in r3, gates and outputs on the tracks.
+# A NOR's series PMOS pair takes two columns: the upper device (top) feeds the node between
+# them to the lower one (bottom), whose drain is the output.
+set x 260.5
+foreach {name in out kind} {
+    yi byp byp_b inv  lna1 en_b lna top  lna2 byp lna bottom  lnai lna lna_b inv
+    slb1 lna_b sel_lb top  slb2 band sel_lb bottom  clb sel_lb clamp_lb inv
+    shb1 lna_b sel_hb top  shb2 band_b sel_hb bottom  chb sel_hb clamp_hb inv
+    byp1 en_b byp_on top  byp2 byp_b byp_on bottom  bi band band_b inv  ei en en_b inv
+} {
+    r1dev ${name}_n $inv_nw 0.13 1 $x
+    stubs $x $y_r1 $inv_nw 0.13
+    set xd [stripe_x $x 0.13 1 0]
+    set xs [stripe_x $x 0.13 1 1]
+    set ytop [expr {$y_r1 + [ring_half_y $inv_nw] + 0.6}]
+    rect metal3 [expr {$xd-0.1}] [expr {$ytop-0.5}] [expr {$xd+0.6}] $ytop
+    jump $out [expr {$xd+0.3}] [expr {$ytop-0.25}]
+    rect metal3 [expr {$xs-0.1}] $y_vs [expr {$xs+0.1}] $y_r1
+    set gb [gatebar $y_r1 $inv_nw 1]
+    rect metal2 [expr {$x-1.05}] [lindex $gb 0] [expr {$x+0.4}] [expr {[lindex $gb 1]+0.1}]
+    gstub $in [expr {$x-0.8}] [lindex $gb 0]
+
+    pmos ${name}_p $inv_pw 0.13 1 $x $y_r3
     lassign [straps $x $y_r3 $inv_pw 0.13 1 -1] dr sr
     rect metal3 $x [lindex $dr 0] [expr {$x+1.2}] [lindex $dr 1]
-    jump $out [expr {$x+1.0}] [mid $dr]
-    link $x [mid $sr] $yc_vdd
+    if {$kind ne "bottom"} { link $x [mid $sr] $yc_vdd }
+    if {$kind eq "top"} {
+        rect metal3 [expr {$x+0.95}] [lindex $dr 0] [expr {$x+1.2}] [lindex $sr 1]
+        rect metal3 [expr {$x+0.95}] [lindex $sr 0] [expr {$x+2.1}] [lindex $sr 1]
+    } else {
+        jump $out [expr {$x+1.0}] [mid $dr]
+    }
     set gb [gatebar $y_r3 $inv_pw -1]
     rect metal2 [expr {$x-1.05}] [expr {[lindex $gb 0]-0.1}] [expr {$x+0.4}] [lindex $gb 1]
     gstub $in [expr {$x-0.8}] [lindex $gb 1]
+    set x [expr {$x + 2.1}]
 }
 
-# vdd: main riser, tracks and the cascode gate feed
+# vdd: main riser and tracks, and the cascode gate feed from lna
 rect metal4 [expr {$x_vdd-1.5}] 100.0 [expr {$x_vdd+1.5}] [expr {$core_h-0.5}]
 foreach y [list $tk(vdd) $yb_vdd $yc_vdd] {
     via via3 [expr {$x_vdd-1.3}] [expr {$y-0.1}] [expr {$x_vdd+1.3}] [expr {$y+0.1}]
 }
-set x_feed 175.65     ;# between the reference array and the EN pull-down
+set x_feed 175.65     ;# between the reference array and the lna_b pull-down
 rect metal2 [expr {$x_rcg-0.3}] [expr {$yrcg-0.185}] [expr {$x_feed+0.25}] [expr {$yrcg+0.185}]
-rect metal2 [expr {$x_feed-0.25}] [expr {$yrcg-0.185}] [expr {$x_feed+0.25}] [expr {$tk(vdd)+0.25}]
-via via2 [expr {$x_feed-0.1}] [expr {$tk(vdd)-0.1}] [expr {$x_feed+0.1}] [expr {$tk(vdd)+0.1}]
+rect metal2 [expr {$x_feed-0.25}] [expr {$yrcg-0.185}] [expr {$x_feed+0.25}] [expr {$tk(lna)+0.25}]
+via via2 [expr {$x_feed-0.1}] [expr {$tk(lna)-0.1}] [expr {$x_feed+0.1}] [expr {$tk(lna)+0.1}]
+
+# lna and byp_on down to the buffer's feeds and the output switches
+foreach {net x y} [list lna $x_lna $ybot byp_on $x_bon 25.5] {
+    rect metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$tk($net)+0.2}]
+    via via3 [expr {$x-0.15}] [expr {$tk($net)-0.1}] [expr {$x+0.15}] [expr {$tk($net)+0.1}]
+}
+rect metal4 [expr {$x_lna-0.3}] 22.94 [expr {$x_lna+0.3}] $ybot
 
 # Ports on the top edge
 label_port vdd metal4 [expr {$x_vdd-1.5}] [expr {$core_h-3.0}] [expr {$x_vdd+1.5}] $core_h
-foreach {net x} {iref 232.0 en 294.0 band 295.5} {
+foreach {net x} {iref 232.0 en 294.0 band 295.5 byp 297.0} {
     rect metal4 [expr {$x-0.3}] $tk($net) [expr {$x+0.3}] $core_h
     via via3 [expr {$x-0.15}] [expr {$tk($net)-0.1}] [expr {$x+0.15}] [expr {$tk($net)+0.1}]
     label_port $net metal4 [expr {$x-0.5}] [expr {$core_h-3.0}] [expr {$x+0.5}] $core_h
@@ -1019,7 +1155,7 @@ foreach tag {lb hb} s {-1 1} {
 
 # COIL AND SIGNAL PORTS
 set yt [expr {$core_h - 3.0}]
-label_port rfin metal4 0 [expr {$yc-3.0}] 3.0 [expr {$yc+3.0}]
+label_port rfin metal4 0 [expr {$yc+0.5}] 3.0 [expr {$yc+6.5}]
 foreach tag {lb hb} y1 [list 0 $yt] y2 [list 3.0 $core_h] {
     set xa [expr {[stripe_x 12.0 0.13 20 0] - 0.1}]
     set xb [expr {[stripe_x 12.0 0.13 20 20] + 0.1}]
@@ -1029,7 +1165,7 @@ foreach tag {lb hb} y1 [list 0 $yt] y2 [list 3.0 $core_h] {
 }
 label_port drain metal6 [expr {$x_drain-2.5}] 0 [expr {$x_drain+2.5}] 3.0
 label_port load metal6 [expr {$x_load-1.6}] 0 [expr {$x_load+3.4}] 3.0
-label_port vss metal2 186.0 0.5 236.0 1.7  ;# beside the buffer, whose current is the only large one to vss
+label_port vss metal2 186.0 0.5 210.0 1.7  ;# beside the buffer, whose current is the only large one to vss
 
 # OUTPUT
 # A contact area too small for one cut is written without it, and Magic only leaves feedback

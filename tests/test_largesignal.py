@@ -1,0 +1,383 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import largesignal
+from measure import (MeasureError, blocker_loss_db, input_p1db, mos_terminals, read_netlist, read_wrdata,
+                     terminal_stress)
+
+ROOT = Path(largesignal.__file__).resolve().parents[1]
+
+# Cubic y = A1 x - A3 x^3 of tests/cases/largesignal_cubic.txt, whose 1 dB point is -20 dBm
+A1 = 3.0
+A3 = 4 / 3 * A1 * (1 - 10 ** (-1 / 20)) / (8 * 50 * 1e-3 * 10 ** (-20 / 10))
+P1DB_DBM = -20.0
+INTERPOLATION_DB = 0.15  # a straight line over 2 dB steps reads 0.09 dB low on this cubic
+
+DEVICES = {
+    "xdut.xc.xm1": ("xdut.mid", "a", "0", "0"),
+    "xdut.xp1": ("y", "xdut.mid", "xdut.src", "vdd"),
+}
+
+
+def emf_amplitude(level):
+    return np.sqrt(8 * largesignal.SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
+
+
+def cubic_gain_db(level, a1=A1, a3=A3):
+    return 20 * np.log10(2 * (a1 - 0.75 * a3 * emf_amplitude(level) ** 2))
+
+
+def cubic_p1db_dbm(a1, a3):
+    amplitude_squared = 4 / 3 * a1 / a3 * (1 - 10 ** (-1 / 20))
+    return 10 * np.log10(amplitude_squared / (8 * largesignal.SOURCE_OHMS) / 1e-3)
+
+
+def uneven_time(stop, seed=11):
+    # Steps of 4 to 5 ps, as the simulator takes them under a 5 ps cap
+    generator = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(generator.uniform(4e-12, 5e-12, int(stop / 4e-12) + 10))))
+    return time[time <= stop]
+
+
+def write_run(path, time, emf, output, names=("time", "v(emf)", "v(rfout)")):
+    columns = {"time": time, "v(emf)": emf, "v(rfout)": output}
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.15e")
+
+
+def write_p1db(folder, levels, a1=A1, a3=A3, tone=2.44e9, stop=17e-9, drift=0.0):
+    time = uneven_time(stop)
+    for level in levels:
+        emf = emf_amplitude(level) * np.sin(2 * np.pi * tone * time)
+        output = (a1 * emf - a3 * emf ** 3) * (1 + drift * time / 1e-9)
+        write_run(Path(folder) / f"p1db_{level}.txt", time, emf, output)
+
+
+def write_blocker(folder, wanted, blocker, a1=A1, a3=54.4, leak_db=None):
+    time = uneven_time(20e-9)
+    tone = emf_amplitude(-60) * np.sin(2 * np.pi * wanted * time)
+    strong = emf_amplitude(-20) * np.sin(2 * np.pi * blocker * time)
+    for name, emf in (("alone", tone), ("both", tone + strong), ("only", strong)):
+        output = a1 * emf - a3 * emf ** 3
+        if name == "only" and leak_db is not None:
+            output = output + 10 ** (leak_db / 20) * blocked_amplitude(a1, a3) * np.cos(2 * np.pi * wanted * time)
+        write_run(Path(folder) / f"blocker_{name}.txt", time, emf, output)
+
+
+def blocked_amplitude(a1, a3):
+    """Output amplitude of the wanted tone beside the blocker, from the cubic's describing function."""
+    wanted, strong = emf_amplitude(-60), emf_amplitude(-20)
+    return wanted * (a1 - 0.75 * a3 * wanted ** 2 - 1.5 * a3 * strong ** 2)
+
+
+def run_post(folder, *arguments):
+    return subprocess.run([sys.executable, "-m", "bench.largesignal", *arguments], cwd=ROOT, capture_output=True,
+                          text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+
+
+def survival_folder(folder, cases, runs):
+    shutil.copy(cases / "largesignal_run.sp", folder / "run.sp")
+    shutil.copy(cases / "largesignal_cells.spice", folder / "largesignal_cells.spice")
+    for mode, case in runs.items():
+        shutil.copy(cases / case, folder / f"survival_{mode}.txt")
+    return folder
+
+
+# INPUT 1 DB COMPRESSION
+
+def test_cubic_case_holds_its_curve(cases):
+    table = np.loadtxt(cases / "largesignal_cubic.txt", skiprows=1)
+
+    np.testing.assert_allclose(table[:, 1], cubic_gain_db(table[:, 0]), atol=1e-8)
+    assert cubic_p1db_dbm(A1, A3) == pytest.approx(P1DB_DBM)
+
+
+def test_cubic_p1db(cases):
+    table = np.loadtxt(cases / "largesignal_cubic.txt", skiprows=1)
+    result = input_p1db(table)
+
+    assert result.input_dbm == pytest.approx(P1DB_DBM, abs=INTERPOLATION_DB)
+    assert result.input_dbm < P1DB_DBM
+    assert result.small_signal_db == pytest.approx(cubic_gain_db(-40), abs=1e-6)
+    assert result.output_dbm == pytest.approx(result.input_dbm + result.small_signal_db - 1)
+    assert not result.lower_bound
+
+
+@pytest.mark.parametrize(
+    "points, expected",
+    [
+        ([(-30, 10.0), (-20, 9.8), (-10, 8.8), (0, 7.0)], -12.0),
+        ([(-30, 10.0), (-25, 10.5), (-20, 9.5), (-15, 8.0)], -20 + 5 / 3),
+        ([(-30, 10.0), (-20, 9.0), (-10, 8.0)], -20.0),
+    ],
+)
+def test_straight_line_between_bracketing_levels(points, expected):
+    result = input_p1db(points)
+
+    assert result.input_dbm == pytest.approx(expected, abs=1e-9)
+    assert result.small_signal_db == 10.0
+    assert not result.lower_bound
+
+
+def test_no_compression_is_a_lower_bound():
+    result = input_p1db([(-10, 0.5), (0, 0.3), (10, -0.4)])
+
+    assert result.lower_bound
+    assert result.input_dbm == 10
+    assert result.small_signal_db == 0.5
+
+
+@pytest.mark.parametrize(
+    "points, message",
+    [
+        ([(-30, 10.0), (-20, 8.0)], "at least 3 levels"),
+        ([(-30, 10.0), (-10, 8.0), (-20, 9.0)], "rise without repeats"),
+        ([(-30, 10.0), (-20, 9.5), (-20, 9.0), (-10, 8.0)], "rise without repeats"),
+        ([(-30, 10.0), (-20, np.nan), (-10, 8.0)], "NaN"),
+        ([(np.nan, 10.0), (-20, 9.0), (-10, 8.0)], "NaN"),
+        ([(-30, 10.0), (-20, 11.5), (-10, 8.0)], "undecided"),
+        ([(-30, 10.0), (-20, 8.5), (-10, 9.5)], "not bracketed once"),
+        ([(-30, "ten"), (-20, 8.5), (-10, 9.5)], "pairs"),
+    ],
+)
+def test_bad_compression_points_fail(points, message):
+    with pytest.raises(MeasureError, match=message):
+        input_p1db(points)
+
+
+# BLOCKER LOSS
+
+def test_blocker_loss_is_gain_alone_less_gain_blocked():
+    assert blocker_loss_db(15.0, 13.75) == pytest.approx(1.25)
+    assert blocker_loss_db(13.75, 15.0) == pytest.approx(-1.25)
+    with pytest.raises(MeasureError, match="finite"):
+        blocker_loss_db(15.0, np.nan)
+
+
+# TERMINAL VOLTAGES
+
+def test_terminals_follow_ngspice_names(cases):
+    assert mos_terminals(read_netlist(cases / "largesignal_run.sp")) == DEVICES
+    assert largesignal.terminals(cases / "largesignal_run.sp") == "v(a) v(vdd) v(xdut.mid) v(xdut.src) v(y)"
+
+
+@pytest.mark.parametrize(
+    "case, expected, worst",
+    [
+        ("largesignal_worst_first.txt",
+         {"xdut.xc.xm1": (1.9, ("g", "s"), 2e-9), "xdut.xp1": (1.4, ("g", "b"), 2e-9)}, "xdut.xc.xm1"),
+        ("largesignal_worst_last.txt",
+         {"xdut.xc.xm1": (0.9, ("g", "s"), 2e-9), "xdut.xp1": (2.1, ("d", "b"), 3e-9)}, "xdut.xp1"),
+    ],
+)
+def test_largest_terminal_voltage(cases, case, expected, worst):
+    stresses, found = terminal_stress(DEVICES, read_wrdata(cases / case))
+
+    assert set(stresses) == set(expected)
+    for device, (volts, pair, time) in expected.items():
+        assert stresses[device].volts == pytest.approx(volts)
+        assert stresses[device].terminals == pair
+        assert stresses[device].time == pytest.approx(time)
+    assert found.device == worst
+    assert found.volts == pytest.approx(expected[worst][0])
+
+
+def test_missing_terminal_waveform_fails(cases):
+    with pytest.raises(MeasureError, match=r"xdut\.src \(xdut\.xp1 s\)"):
+        terminal_stress(DEVICES, read_wrdata(cases / "largesignal_missing_node.txt"))
+
+
+def test_missing_include_fails(cases, tmp_path):
+    shutil.copy(cases / "largesignal_run.sp", tmp_path / "run.sp")
+
+    with pytest.raises(MeasureError, match="largesignal_cells.spice: no such file"):
+        read_netlist(tmp_path / "run.sp")
+
+
+def test_netlist_without_devices_fails(cases):
+    with pytest.raises(MeasureError, match="no sg13_lv MOS"):
+        terminal_stress(mos_terminals("* empty\nR1 a 0 1k\n"), read_wrdata(cases / "largesignal_worst_last.txt"))
+
+
+def test_wrong_port_count_fails():
+    text = "* deck\n.subckt cell a b\nXM1 a b 0 0 sg13_lv_nmos\n.ends\nX1 n1 cell\n"
+
+    with pytest.raises(MeasureError, match="joins 1 nodes to cell, which has 2 ports"):
+        mos_terminals(text)
+
+
+# SURVIVAL POST STEP
+
+def test_survival_figures(cases, tmp_path):
+    folder = survival_folder(tmp_path, cases, {"lb": "largesignal_worst_first.txt",
+                                               "hb": "largesignal_worst_last.txt"})
+    figures = largesignal.survival(folder)
+
+    assert figures["devices"] == 2
+    assert figures["v_max_lb_v"] == pytest.approx(1.9)
+    assert figures["v_max_hb_v"] == pytest.approx(2.1)
+    assert figures["v_max_v"] == pytest.approx(2.1)
+    assert figures["pin_lb_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert figures["span_hb_ns"] == pytest.approx(4.0)
+    table = (folder / "survival_devices.txt").read_text().splitlines()
+    assert table[0].split()[:2] == ["hb", "xdut.xp1"]
+    assert table[2].split()[:2] == ["lb", "xdut.xc.xm1"]
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("largesignal_missing_node.txt", "have no waveform"),
+        ("largesignal_truncated.txt", "line 6"),
+    ],
+)
+def test_survival_bad_waveforms_fail(cases, tmp_path, case, message):
+    folder = survival_folder(tmp_path, cases, {"lb": case})
+
+    with pytest.raises(MeasureError, match=message):
+        largesignal.survival(folder)
+
+
+def test_survival_without_runs_fails(cases, tmp_path):
+    result = run_post(survival_folder(tmp_path, cases, {}), "survival")
+
+    assert result.returncode != 0
+    assert "survival: " in result.stderr and "no survival_MODE.txt" in result.stderr
+
+
+# P1DB POST STEP
+
+def test_p1db_from_waveforms(tmp_path):
+    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17])
+    figures, result = largesignal.p1db(tmp_path, 2.44e9)
+
+    assert figures["p1db_dbm"] == pytest.approx(P1DB_DBM, abs=INTERPOLATION_DB)
+    assert figures["gain_db"] == pytest.approx(cubic_gain_db(-40), abs=0.002)
+    assert figures["gain_m21_db"] == pytest.approx(cubic_gain_db(-21), abs=0.002)
+    assert figures["gain_m19_db"] < figures["gain_m21_db"]
+    assert figures["p1db_lower_bound"] == 0
+    assert figures["window_change_db"] < 0.005
+    assert not result.lower_bound
+
+
+def test_p1db_of_other_cubic_and_tone(tmp_path):
+    a3 = 2 * A3
+    write_p1db(tmp_path, [-40, -29, -26, -24, -22, -20], a3=a3, tone=4e9)
+
+    figures, _ = largesignal.p1db(tmp_path, 4e9)
+
+    assert figures["p1db_dbm"] == pytest.approx(cubic_p1db_dbm(A1, a3), abs=INTERPOLATION_DB)
+    assert figures["p1db_dbm"] == pytest.approx(P1DB_DBM - 3.01, abs=INTERPOLATION_DB)
+
+
+def test_p1db_wrong_level_fails(tmp_path):
+    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17])
+    os.replace(tmp_path / "p1db_-21.txt", tmp_path / "p1db_-22.txt")
+
+    with pytest.raises(MeasureError, match="not -22 dBm"):
+        largesignal.p1db(tmp_path, 2.44e9)
+
+
+def test_p1db_missing_column_fails(tmp_path):
+    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17])
+    time = uneven_time(17e-9)
+    write_run(tmp_path / "p1db_-19.txt", time, np.sin(time), np.sin(time), names=("time", "v(emf)"))
+
+    with pytest.raises(MeasureError, match=r"no column v\(rfout\)"):
+        largesignal.p1db(tmp_path, 2.44e9)
+
+
+def test_p1db_truncated_run_fails(tmp_path):
+    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17])
+    path = tmp_path / "p1db_-17.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:3000]))
+
+    with pytest.raises(MeasureError, match="not 1.1.*e-08 to 1.6.*e-08 s"):
+        largesignal.p1db(tmp_path, 2.44e9)
+
+
+def test_p1db_unsettled_run_fails(tmp_path):
+    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17], drift=0.002)
+
+    with pytest.raises(MeasureError, match="has not settled"):
+        largesignal.p1db(tmp_path, 2.44e9)
+
+
+def test_p1db_reads_the_later_window(tmp_path):
+    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17], drift=0.0003)
+    figures, _ = largesignal.p1db(tmp_path, 2.44e9)
+
+    # A gain rising linearly in time reads its value at each window's centre
+    rises = [20 * np.log10(1 + 0.0003 * (start + stop) / 2 / 1e-9) for start, stop in largesignal.windows([2.44e9])]
+    assert figures["gain_m40_db"] == pytest.approx(cubic_gain_db(-40) + rises[1], abs=0.002)
+    assert figures["window_change_db"] == pytest.approx(rises[1] - rises[0], abs=0.002)
+
+
+def test_p1db_without_runs_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no p1db_LEVEL.txt"):
+        largesignal.p1db(tmp_path, 2.44e9)
+
+
+def test_p1db_post_fails_unless_a_bound_is_accepted(tmp_path):
+    write_p1db(tmp_path, [-40, -35, -30, -28])
+
+    refused = run_post(tmp_path, "p1db", "--tone", "2.44e9")
+    accepted = run_post(tmp_path, "p1db", "--tone", "2.44e9", "--lower-bound")
+
+    assert refused.returncode != 0
+    assert "p1db: " in refused.stderr and "do not bracket" in refused.stderr
+    assert accepted.returncode == 0, accepted.stderr
+    assert "p1db_lower_bound = 1" in accepted.stdout
+    assert "p1db_dbm = -28" in accepted.stdout
+
+
+# BLOCKER POST STEP
+
+@pytest.mark.parametrize("wanted, blocker", [(2.44e9, 5.49e9), (3.5e9, 2.45e9)])
+def test_blocker_loss_from_waveforms(tmp_path, wanted, blocker):
+    write_blocker(tmp_path, wanted, blocker, leak_db=-50)
+    figures = largesignal.blocker(tmp_path, wanted, blocker)
+
+    alone = emf_amplitude(-60) * (A1 - 0.75 * 54.4 * emf_amplitude(-60) ** 2)
+    assert figures["loss_db"] == pytest.approx(20 * np.log10(alone / blocked_amplitude(A1, 54.4)), abs=0.01)
+    assert figures["loss_db"] == pytest.approx(1.0, abs=0.02)
+    assert figures["gain_alone_db"] == pytest.approx(20 * np.log10(2 * A1), abs=0.01)
+    assert figures["wanted_dbm"] == pytest.approx(-60, abs=0.01)
+    assert figures["blocker_dbm"] == pytest.approx(-20, abs=0.01)
+    assert figures["leakage_db"] == pytest.approx(-50, abs=0.1)
+
+
+def test_blocker_leakage_fails_the_post(tmp_path):
+    write_blocker(tmp_path, 2.44e9, 5.49e9, leak_db=-30)
+    result = run_post(tmp_path, "blocker", "--wanted", "2.44e9", "--blocker", "5.49e9")
+
+    assert result.returncode != 0
+    assert "leakage_db = -30" in result.stdout
+    assert "above -40 dB" in result.stderr
+
+
+def test_blocker_missing_run_fails(tmp_path):
+    write_blocker(tmp_path, 2.44e9, 5.49e9)
+    (tmp_path / "blocker_only.txt").unlink()
+
+    with pytest.raises(MeasureError, match="blocker_only.txt: no such file"):
+        largesignal.blocker(tmp_path, 2.44e9, 5.49e9)
+
+
+# WINDOWS
+
+def test_windows_hold_whole_common_periods():
+    assert largesignal.common_period([2.44e9, 5.49e9]) == pytest.approx(4 / 2.44e9)
+    assert largesignal.common_period([3.5e9, 2.45e9]) == pytest.approx(10 / 3.5e9)
+    (first, second), (third, fourth) = largesignal.windows([2.44e9])
+    assert (second - first) * 2.44e9 == pytest.approx(13)
+    assert second == third and fourth - third == pytest.approx(second - first)
+    with pytest.raises(MeasureError, match="repeat together only every 5e-08 s"):
+        largesignal.common_period([2.44e9, 5.5e9])

@@ -18,15 +18,27 @@ Coils in brackets are lumped models (an L with a fixed series R for Q = 10) outs
 | Pin | Direction | Description |
 |---|---|---|
 | `rfin` | input | RF input, 50 ohm source, 0 V DC |
-| `rfout` | output | RF output into 50 ohm, DC-blocked |
+| `rfout` | output | RF output into 50 ohm. DC-blocked in the LNA modes, and about 100 ohm to vss through the pad in bypass, so the load must be AC-coupled or sit at 0 V |
 | `band` | input | 0 selects the 2.4 GHz path, 1 the 3 to 5 GHz path |
-| `en` | input | 1 enables the LNA, 0 turns every bias off |
+| `en` | input | 1 enables the macro, 0 turns every bias and switch off (the reference is still sunk) |
+| `byp` | input | 1 selects the bypass pad while `en` is 1 |
 | `iref` | input | 100 uA reference current, sunk by the reference diode |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
+| EN | BYP | BAND | Mode |
+|---|---|---|---|
+| 0 | any | any | Off: every switch open, every bias off, the 100 uA reference sunk to vss |
+| 1 | 0 | 0 | LNA, 2.4 GHz path |
+| 1 | 0 | 1 | LNA, 3 to 5 GHz path |
+| 1 | 1 | any | Bypass: a resistive T pad of two sg13_lv switches and an rppd joins `rfin` to `rfout`, the LNA's bias and its output switch are off |
+
+The bypass, its review and its budgets are described in `doc/bypass.rst`.
+
 ## Results
 
-Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml`, which ended in SIGNOFF PASS. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner. The two drawn-cell targets and the current-density row are the project's own rows, held like the specification's.
+The table below was printed from the sign-off run of the macro before the bypass pad, its output switch and the mode decode were added, and it has not been printed again since. The output switch costs about 0.5 dB of S21 in both LNA modes: one run of the band benches at ss_bcs on the drawn cells with the bypass (`signoff sim signoff/tyrian_twopath.toml bypass lowband highband model --corner ss_bcs`) read 12.60 dB of low-band S21, 12.92 dB of least high-band S21, 3.01 and 3.48 dB of NF and -10.3 and -7.17 dB of S11. The bypass figures of that run and of the other bypass benches are in `doc/datasheet.rst`, and the whole of `signoff run` on the current design is what CI prints.
+
+Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml` before the bypass, which ended in SIGNOFF PASS. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner. The two drawn-cell targets and the current-density row are the project's own rows, held like the specification's.
 
 <!-- Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml. -->
 | Parameter | Limit | Worst | At | Source |

@@ -7,9 +7,9 @@ PATHS = ("lb", "hb")
 
 # Nets of each input path, as lna_core names them
 PATH_NETS = {
-    "lb": {"g": "xlb_g", "swg": "xlb_swg", "sel": "band_b", "clamp": "band", "sw": "sw_lb", "gate": "gate_lb",
+    "lb": {"g": "xlb_g", "swg": "xlb_swg", "sel": "sel_lb", "clamp": "clamp_lb", "sw": "sw_lb", "gate": "gate_lb",
            "src": "src_lb", "vb": "vb_lb"},
-    "hb": {"g": "xhb_g", "swg": "xhb_swg", "sel": "band", "clamp": "band_b", "sw": "sw_hb", "gate": "gate_hb",
+    "hb": {"g": "xhb_g", "swg": "xhb_swg", "sel": "sel_hb", "clamp": "clamp_hb", "sw": "sw_hb", "gate": "gate_hb",
            "src": "src_hb", "vb": "vb_hb"},
 }
 
@@ -28,20 +28,29 @@ PATH_ROLES = [
 # SHARED DEVICES
 SHARED_ROLES = [
     ("Cascode", "sg13_lv_nmos", "xcas_cg", {"casc", "drain"}),
-    ("Cascode gate feed", "rhigh", None, {"vdd", "xcas_cg"}),
+    ("Cascode gate feed", "rhigh", None, {"lna", "xcas_cg"}),
     ("Cascode gate feed", "cap_cmim", None, {"xcas_cg", "vss"}),
     ("De-Q rppd", "rppd", None, {"drain", "load"}),
     ("Buffer damping rppd", "rppd", None, {"buf_in", "xbuf_in_d"}),
     ("Buffer coupling MIM", "cap_cmim", None, {"xbuf_in_d", "xbuf_bg"}),
-    ("Buffer gate rhigh", "rhigh", None, {"vdd", "xbuf_bg"}),
+    ("Buffer gate rhigh", "rhigh", None, {"lna", "xbuf_bg"}),
     ("Buffer follower", "sg13_lv_nmos", "xbuf_bg", {"vdd", "xbuf_bs"}),
     ("Buffer current source", "sg13_lv_nmos", "nbias", {"xbuf_bs", "vss"}),
-    ("Buffer output MIMs", "cap_cmim", None, {"xbuf_bs", "rfout"}),
+    ("Buffer output MIMs", "cap_cmim", None, {"xbuf_bs", "xbuf_out_lna"}),
+    ("Output switch", "sg13_lv_nmos", "xbuf_og", {"xbuf_out_lna", "rfout"}),
+    ("Output switch", "rhigh", None, {"lna", "xbuf_og"}),
+    ("Output switch", "rhigh", None, {"xbuf_out_lna", "vss"}),
+    ("Bypass pad", "sg13_lv_nmos", "xbyp_gin", {"rfin", "xbyp_mid"}),
+    ("Bypass pad", "sg13_lv_nmos", "xbyp_gout", {"xbyp_mid", "rfout"}),
+    ("Bypass pad", "rhigh", None, {"byp_on", "xbyp_gin"}),
+    ("Bypass pad", "rhigh", None, {"byp_on", "xbyp_gout"}),
+    ("Bypass pad", "rppd", None, {"xbyp_mid", "vss"}),
     ("rfin bleed rhigh", "rhigh", None, {"rfin", "vss"}),
 ]
 
 # The bias block reaches the rest of the core only through these nets
-BIAS_NETS = {"iref", "en", "band", "band_b", "vb_lb", "vb_hb", "nbias", "vdd", "vss"}
+BIAS_NETS = {"iref", "en", "band", "byp", "lna", "sel_lb", "sel_hb", "clamp_lb", "clamp_hb", "byp_on", "vb_lb", "vb_hb",
+             "nbias", "vdd", "vss"}
 BIAS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim"}
 
 COILS = {

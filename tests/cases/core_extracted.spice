@@ -1,5 +1,5 @@
 * lna_core, extracted by Magic, cut down to one device of each kind
-.subckt lna_core rfin rfout band en iref sw_lb gate_lb src_lb sw_hb gate_hb src_hb drain load buf_in vdd vss
+.subckt lna_core rfin rfout band en byp iref sw_lb gate_lb src_lb sw_hb gate_hb src_hb drain load buf_in vdd vss
 Rfloat0 net_12_5_40 0 1e15
 X0 casc xlb_g src_lb vss sg13_lv_nmos ad=1.52p pd=8.38u as=1.52p ps=8.38u w=8u l=0.13u pre_layout=0 rfmode=1
 X1 src_lb xlb_g casc vss sg13_lv_nmos ad=1.52p pd=8.38u as=2.72p ps=16.68u w=8u l=0.13u pre_layout=0 rfmode=1
@@ -11,7 +11,7 @@ X6 xlb_g vb_lb vss rhigh l=1.2u w=0.5u
 X7 xbuf_bs xbuf_bg vdd vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u pre_layout=0
 X8 xlb_g src_lb cap_cmim l=17u w=17u
 X9 vb_lb xbias_pgate xbias_pl vdd sg13_lv_pmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=2u pre_layout=0
-X10 vss band xlb_g vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X10 vss clamp_lb xlb_g vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
 Cw0 rfin sw_lb 6.4e-14
 Cw1 net_12_5_40 drain 1.2e-16
 .ends lna_core

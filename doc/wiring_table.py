@@ -19,7 +19,9 @@ NODES = [
     ("xbuf_in_d", "damping rppd to C_c", 15),
     ("xbuf_bg", "follower gate", None),
     ("xbuf_bs", "follower source", 25),
+    ("xbuf_out_lna", "output capacitors to output switch", None),
     ("rfout", "RF output", 25),
+    ("xbyp_mid", "bypass pad's common node", None),
 ]
 GROUND = "vss"
 

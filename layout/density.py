@@ -79,7 +79,6 @@ INNER_NETS = {  # unlabelled net: the source or drain net of a device other than
 
 # OPERATING POINT
 MODES = {"low": 0, "high": 1}  # BAND, with EN high and BYP low
-BAND_STEPS = 10
 PROBES = {
     "cascode": "-l.xdut.xl_load.l1#branch",
     "path_lb": "l.xdut.xls_lb.l1#branch",
@@ -524,15 +523,11 @@ def simulate(cell):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # BAND is swept from one mode to the other, each point starting from the last. A separate
-    # operating point for the high band overshot lna and the cascode gate on its way, and the
-    # kit's rhigh model warned, which fails the run.
-    control = [".control", f"dc vband 0 {vdd} {vdd / BAND_STEPS}"]
-    for name, probe in PROBES.items():
-        control.append(f"let sweep_{name} = {probe}")
+    control = [".control"]
     for mode, band in MODES.items():
-        for name in PROBES:
-            control += [f"let {name}_{mode} = sweep_{name}[{band * BAND_STEPS}]", f"print {name}_{mode}"]
+        control += [f"alter vband dc = {band * vdd}", "op"]
+        for name, probe in PROBES.items():
+            control += [f"let {name}_{mode} = {probe}", f"print {name}_{mode}"]
     deck = "\n".join([
         "* lna_core operating points for the current-density check",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -548,6 +543,9 @@ def simulate(cell):
         "Rs1 rfin 0 50",
         "Rs2 rfout 0 50",
         "Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath",
+        # 1 Tohm from every node to ground, because without it Newton's steps run past the kit rhigh
+        # model's vmax at some corners and its warning fails the run. It adds about 1 pA to a branch.
+        ".options rshunt=1e12",
         *control,
         ".endc",
         ".end",

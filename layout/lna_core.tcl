@@ -33,7 +33,7 @@ set rc_hb_w 6.5
 set off_w 2.0
 set pull_w 2.0       ;# turn-off pull-downs
 set lift_w 4.0       ;# turn-off pull-up of pgate
-set inv_nw 1.0       ;# BAND and EN inverters
+set inv_nw 1.0       ;# mode logic
 set inv_pw 2.0
 set cd_side 20
 set cnb_side 30
@@ -527,8 +527,8 @@ own_stripes $x_pin $yc $byp_w $byp_nf $dr $sr
 via via3 [expr {$xa+0.1}] [expr {[lindex $sr 0]+0.1}] [expr {$xb-0.1}] [expr {[lindex $sr 1]-0.1}]
 
 # rfin plate over the upper half only, joined to the band switches' plates by a narrow bridge.
-# The gap between the switches stays open, since a plate there put 2 fF of byp_on and 2 fF of the
-# vss band on rfin.
+# The gap between the switches stays open, since a plate there put 4 fF more on rfin, most of it
+# to byp_on, mid and the vss band.
 rect metal4 0 [expr {$yc+0.2}] 6.7 [expr {$yc+8.5}]
 rect metal4 6.6 [expr {$yc-4.0}] 7.6 [expr {$yc+4.0}]
 set y_mid [expr {$yc - 12.0}]

@@ -75,9 +75,12 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 
 - The low-band path lies below the centre line and the high-band path mirrors it above. Each input device is a row of ten RF cells with a gate comb fed at its middle. Its path diode is one more 4-finger cell of the row at the same pitch, at the row's left end. Every stripe of the input cells, the path diodes and the band switches takes Via1 only under its own strap.
 - The shared node `casc` is a Metal4 plate between the two rows that runs on to the source straps of the cascode. The cascode's drain rises to TopMetal1 along its whole strap and leaves clear of the gate, which is fed from its lower bar by a 2.2 pF MIM below the cascode.
-- The buffer with its two output MIMs fills the lower right corner. Its follower is 20 fingers of 10 um.
+- The buffer with its two output MIMs fills the lower right corner. Its follower is 20 fingers of 10 um. The Metal5 bottom plates of the MIMs are `out_lna`, and the output switch sits to their left at the bottom edge with `out_lna` on its even stripes and `rfout` on its odd ones, so `rfout` carries only the switches and a short patch down to the port.
+- The input switch of the bypass pad sits in the left side of the edge ring at the `rfin` port, and its own substrate ring closes the ring there. `rfin` takes its four inner stripes under the `rfin` plate. The plate leaves the gap between the band switches open and joins their plates by a 1 um bridge, since a plate over the gap put 4 fF more on `rfin`, most of it to `byp_on`, `mid` and the vss band. The bypass adds 5 fF of wiring to `rfin`.
+- The pad's common node `mid` runs on TopMetal2, 3 um wide, down the left edge and along the bottom edge to the output pad switch beside the output switch. Over about 310 um it adds about 1 ohm to the pad's series arms, where a Metal3 line 1 um wide would have added 27 ohm. It crosses the bottom ports high above them and couples at most 2.4 fF to any of them. The shunt rppd and the gate rhigh of the output switches sit beside them.
 - The bias block fills the upper right corner. The reference diode and the NMOS master are one row of equal units about a common centroid (dummy, ref, m, ref, ref, m, ref, dummy). The PMOS master diode and its three copy legs are an array of two rows of equal 4 um by 1 um units, each unit paired with one of the same device in the mirrored column of the other row, with a dummy column at each end. The rail switches and the pgate pull-up sit to the right of the vdd riser.
-- Every DC path above 0.5 mA is sized to the kit's current densities at its highest corner current (`layout/density.py`, table in the datasheet). The de-Q rppd is 9 um wide for that, and the vss port sits on the edge ring beside the buffer, whose current is the one large current to vss.
+- The mode logic is 14 columns right of the pgate pull-up, each column an NMOS in the bottom row and a PMOS in the top row. Its outputs run on the 15 tracks between the NMOS row and the PMOS array, nine of them on to the centre line, and its inputs and their complements run on six tracks right of the array. `lna` and `byp_on` come down to the buffer and the output switches on Metal4 beside the vdd riser.
+- Every DC path above 0.5 mA is sized to the kit's current densities at its highest corner current (`layout/density.py`, table in the datasheet). The de-Q rppd is 9 um wide for that. The vss port sits on the edge ring beside the buffer, whose current is the one large current to vss, and the foot of the buffer's vss rail is widened along the ring to the port.
 - Every NMOS device has its own substrate ring, strapped to vss in metal, and a substrate ring runs along the edge of the core.
 
 | Port | Edge | Layer |
@@ -85,12 +88,12 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 | `rfin` | left | Metal4 |
 | `sw_lb`, `src_lb`, `buf_in` | bottom | Metal4 |
 | `gate_lb`, `drain`, `load` | bottom | TopMetal1 |
-| `rfout` | bottom | Metal5 |
+| `rfout` | bottom, left of the output MIMs | Metal4 |
 | `vss` | bottom, on the edge ring beside the buffer | Metal2 |
-| `sw_hb`, `src_hb`, `vdd`, `iref`, `en`, `band` | top | Metal4 |
+| `sw_hb`, `src_hb`, `vdd`, `iref`, `en`, `band`, `byp` | top | Metal4 |
 | `gate_hb` | top | TopMetal1 |
 
-The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the drawn cells with their coils to 10 dB of low-band S21 at five corners (13.08 dB worst, at ss_bcs). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
+The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the drawn cells with their coils to 10 dB of low-band S21 at five corners (12.60 dB worst, at ss_bcs). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
 
 ## Set-up
 

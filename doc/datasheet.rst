@@ -38,7 +38,7 @@ Modes and large signals
 
 ``byp`` selects a bypass of about 6 dB of loss: a resistive T pad of two 40 um sg13_lv switches and an 87 ohm rppd between ``rfin`` and ``rfout``, with the LNA's bias off and an output switch of 240 um opening the buffer from ``rfout``. ``doc/bypass.rst`` gives the plan, its review and its budgets, and the README gives the truth table of EN, BAND and BYP. The rest of this datasheet, from the drawn core on, was written from the sign-off before the bypass and has not been redone; the output switch costs about 0.5 dB of S21 in the LNA modes.
 
-Figures by mode, on the drawn cells with the bypass drawn (``make netlist`` of the current layout), from single runs of ``signoff sim signoff/tyrian_twopath.toml BENCH --corner CORNER`` outside the sign-off, at the corner named. CI runs every one of these benches at every corner, and its ``signoff run`` prints the worst of each.
+Figures by mode, on the drawn cells with the bypass drawn, from an intermediate state of the layout before its last change (the ``rfin`` plate opened between the band switches, 4 fF less on ``rfin``, and the foot of the buffer's vss rail widened), from single runs of ``signoff sim signoff/tyrian_twopath.toml BENCH --corner CORNER`` outside the sign-off, at the corner named. CI runs every one of these benches at every corner, and its ``signoff run`` prints the worst of each.
 
 =============================================  ==============  ==============  ==============  ================================
 Figure                                         LNA, 2.4 GHz    LNA, 3 to 5     Bypass          Run

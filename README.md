@@ -36,7 +36,7 @@ The bypass, its review and its budgets are described in `doc/bypass.rst`.
 
 ## Results
 
-The table below was printed from the sign-off run of the macro before the bypass pad, its output switch and the mode decode were added, and it has not been printed again since. The output switch costs about 0.5 dB of S21 in both LNA modes: one run of the band benches at ss_bcs on the drawn cells with the bypass (`signoff sim signoff/tyrian_twopath.toml bypass lowband highband model --corner ss_bcs`) read 12.60 dB of low-band S21, 12.92 dB of least high-band S21, 3.01 and 3.48 dB of NF and -10.3 and -7.17 dB of S11. The bypass figures of that run and of the other bypass benches are in `doc/datasheet.rst`, and the whole of `signoff run` on the current design is what CI prints.
+The table below was printed from the sign-off run of the macro before the bypass pad, its output switch and the mode decode were added, and it has not been printed again since. The output switch costs about 0.5 dB of S21 in both LNA modes: one run of the band benches at ss_bcs on an intermediate state of the drawn bypass, before the layout's last change, (`signoff sim signoff/tyrian_twopath.toml bypass lowband highband model --corner ss_bcs`) read 12.60 dB of low-band S21, 12.92 dB of least high-band S21, 3.01 and 3.48 dB of NF and -10.3 and -7.17 dB of S11. The bypass figures of that run and of the other bypass benches are in `doc/datasheet.rst`, and the whole of `signoff run` on the current design is what CI prints.
 
 Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml` before the bypass, which ended in SIGNOFF PASS. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner. The two drawn-cell targets and the current-density row are the project's own rows, held like the specification's.
 

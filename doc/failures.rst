@@ -239,6 +239,7 @@ Bench faults
 ------------
 
 - The mode-change bench first read its gains over 12.5 ns windows, and at ss_cold the simulator's own steps left only 880 points in one of them, below the 1000 that the tone reader needs. The windows are now 25 ns.
+- The current-density check's operating point failed at ss_hot and ss_bcs once the bypass was drawn, because ngspice printed the kit's rhigh vmax warning and the model's runner fails on any warning. Its deck now sets ``rshunt=1e12``, which moves the branch currents by about 1 pA, and it drives the new ``byp`` pin.
 - The bypass two-tone first fitted the slope of its third-order products from -10 to 0 dBm a tone, and read 3.36 dB per dB at tt on the schematic, since the 0 dBm level is already past the cubic region (+22.2 dBm read there against +24.0 dBm at -10 and -5 dBm). The slope is now fitted from -10 to -5 dBm, and 0 dBm is printed beside it.
 
 - ``setplot noise1`` failed once the band benches ran four ``.ac`` sweeps first, because ngspice numbers its plots across analyses. The decks use ``setplot previous`` after the noise run.

@@ -71,9 +71,7 @@ class Design:
 
 
 def header(environment):
-    # As in the current-density check, the shunt keeps the kit's rhigh and rppd vmax warnings, on which
-    # every run fails, off an overdriven or faulted operating point; it moves branch currents by about 1 pA
-    return f".include {environment['header']}\n.include {environment['netlist']}\n.options rshunt=1e12\n"
+    return f".include {environment['header']}\n.include {environment['netlist']}\n"
 
 
 def coil_library(root):

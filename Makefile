@@ -15,8 +15,9 @@ DRAWN := build/drawn/lna_core.spice
 IIP3_RUNS := build/signoff/tyrian_twopath_iip3.sim.iip3/spec
 MIRROR := build/signoff/tyrian_twopath.mirror
 MIRROR_SAMPLES := 64
+LARGESIGNAL := build/signoff/tyrian_twopath.largesignal
 
-.PHONY: all check test signoff plots noise crossings iip3 mirror clean layout layout-plot netlist tools
+.PHONY: all check test signoff plots noise crossings iip3 mirror largesignal clean layout layout-plot netlist tools
 
 # Every bench at the typical corner, with the results table
 all: $(DRAWN) | tools
@@ -75,7 +76,7 @@ layout-plot: build/layout/lna_core.gds
 # when a row misses, and the target still fails then.
 plots: $(DRAWN)
 	status=0; \
-	signoff sim $(CONFIG) lowband highband model --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
+	signoff sim $(CONFIG) lowband highband bypass model --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
 	signoff sim $(CONFIG) lowband highband --corner $(WORST) --schematic --out $(SCHEMATIC) || status=$$?; \
 	python3 doc/plots.py $(WORST) $(EXTRACTED)/spec $(SCHEMATIC)/spec doc/plots && exit $$status
 
@@ -110,3 +111,11 @@ mirror: $(DRAWN)
 	rm -rf $(MIRROR)
 	signoff sim $(CONFIG) power --corner ss_cold,ff_cold --samples $(MIRROR_SAMPLES) --out $(MIRROR) || true
 	python3 doc/mirror_table.py $(MIRROR)/spec $(MIRROR_SAMPLES)
+
+# P1dB of every mode and the blocker curves of both bands at every corner on the drawn cells,
+# outside the sign-off, since these benches have no rows yet. The curves are drawn from the
+# waveforms, and the target fails when a run or its reading fails.
+largesignal: $(DRAWN)
+	signoff sim $(CONFIG) p1db_lb p1db_hb p1db_bypass blocker_lb blocker_hb --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold \
+	  --out $(LARGESIGNAL)
+	python3 doc/largesignal_plot.py $(LARGESIGNAL)/spec doc/plots

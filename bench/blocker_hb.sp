@@ -46,6 +46,17 @@ tran 5p 17.5n 0 5p
 wrdata blocker_both.txt v(emf) v(rfout)
 destroy all
 
+* The blocker curve: the wanted tone's loss at four weaker blocker levels. At -15 dBm in the high band
+* the wanted gain still moved by 0.08 dB between the two windows at tt.
+foreach level -40 -35 -30 -25
+  let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
+  alter @vblocker[sin] = [ 0 $&amplitude 2.45g ]
+  tran 5p 17.5n 0 5p
+  wrdata blocker_sweep_{$level}.txt v(emf) v(rfout)
+  destroy all
+end
+alter @vblocker[sin] = [ 0 $&blocker 2.45g ]
+
 * BLOCKER ALONE, FOR ITS LEAKAGE INTO THE WANTED TONE'S BIN
 alter @vwanted[sin] = [ 0 0 3.5g ]
 tran 5p 17.5n 0 5p

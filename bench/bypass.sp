@@ -35,5 +35,14 @@ ac dec 50 0.1g 30g
 wrdata rev_wide.txt v(rfin) v(rfout)
 ac lin 55 2.3g 5g
 wrdata rev_band.txt v(rfin) v(rfout)
+
+* OFF: EN low with BYP still high, 1 to 8 GHz
+alter ven dc = 0
+ac lin 71 1g 8g
+wrdata rev_off.txt v(rfin) v(rfout)
+alter vs1 acmag=2
+alter vs2 acmag=0
+ac lin 71 1g 8g
+wrdata fwd_off.txt v(rfin) v(rfout)
 .endc
 .end

@@ -127,7 +127,7 @@ def blocker(folder, wanted, blocker_tone):
     gain_blocked, moved_blocked = settled_gain(folder / "blocker_both.txt", both, 0, "wanted")
     blocker_gain, _ = settled_gain(folder / "blocker_both.txt", both, 1, "blocker")
     leakage = 20 * np.log10(max(abs(only[1][1][0]), LEAKAGE_FLOOR) / abs(both[1][1][0]))
-    return {
+    return blocker_sweep(folder, tones, gain_alone) | {
         "loss_db": blocker_loss_db(gain_alone, gain_blocked),
         "gain_alone_db": gain_alone,
         "gain_blocked_db": gain_blocked,
@@ -137,6 +137,19 @@ def blocker(folder, wanted, blocker_tone):
         "leakage_db": leakage,
         "window_change_db": max(moved_alone, moved_blocked),
     }
+
+
+def blocker_sweep(folder, tones, gain_alone):
+    """The wanted tone's loss at each blocker level of blocker_sweep_LEVEL.txt: the blocker curve."""
+    figures = {}
+    for level, path in level_files(folder, "blocker_sweep").items():
+        readings = read_run(path, tones)
+        source = available_dbm(readings[1][0][1])
+        if abs(source - level) > LEVEL_TOLERANCE_DB:
+            raise MeasureError(f"{path.name}: the source gives {source:.2f} dBm at {tones[1]:g} Hz, not {level:g} dBm")
+        gain, _ = settled_gain(path, readings, 0, "wanted")
+        figures[f"loss_{level_name(level)}_db"] = blocker_loss_db(gain_alone, gain)
+    return figures
 
 
 # SURVIVAL

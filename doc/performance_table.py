@@ -27,7 +27,23 @@ ROWS = [
     ("DC paths over the kit's current density", "density_over", "<= 0", "drawn cells", "{:.0f}"),
     ("IIP3 at 2.4 GHz (dBm)", "iip3_lb", ">= -10", "model", "{:.2f}"),
     ("Model NF less transistor NF (dB)", "model_nf", "<= 0.5", "model, drawn cells", "{:.3f}"),
+    ("Bypass S21 least, 2.3 to 5 GHz (dB)", "byp_s21_min", ">= -9", "drawn cells", "{:.2f}"),
+    ("Bypass S21 greatest, 2.3 to 5 GHz (dB)", "byp_s21_max", "<= -3", "drawn cells", "{:.2f}"),
+    ("Bypass S11 worst, 2.3 to 5 GHz (dB)", "byp_s11", "<= -10", "drawn cells", "{:.1f}"),
+    ("Bypass S22 worst, 2.3 to 5 GHz (dB)", "byp_s22", "<= -10", "drawn cells", "{:.1f}"),
+    ("Bypass K least to 10 GHz", "byp_k", ">= 1", "drawn cells", "{:.2f}"),
+    ("Bypass \\|delta\\| greatest to 10 GHz", "byp_delta", "<= 1", "drawn cells", "{:.2f}"),
+    ("Bypass IIP3 at 2.44 GHz (dBm)", "byp_iip3", ">= 10", "drawn cells", "{:.1f}"),
+    ("Bypass input P1dB at 2.44 GHz (dBm)", "byp_p1db", ">= 0", "drawn cells", "{:.1f}"),
+    ("Bypass supply current (uA)", "byp_supply", "<= 200", "drawn cells", "{:.1f}"),
+    ("Gain 1 us after a mode change, from final (dB)", "mode_settle", "<= 0.5", "drawn cells", "{:.3f}"),
+    ("Survival, bypass, 0 dBm (V)", "survival_byp", "<= 1.65", "drawn cells", "{:.3f}"),
+    ("Survival, low band, 0 dBm (V)", "survival_lb", "<= 1.65", "drawn cells", "{:.3f}"),
+    ("Survival, high band, 0 dBm (V)", "survival_hb", "<= 1.65", "drawn cells", "{:.3f}"),
+    ("Model bypass S21 less transistors' (dB)", "model_bypass", "<= 0.5", "model, drawn cells", "{:.3f}"),
 ]
+# Rows that run at some corners only; the others print as not run
+ONLY_AT = {"survival_byp": ["ff_cold"], "survival_lb": ["ff_cold"], "survival_hb": ["ff_cold"]}
 
 # Figure printed by the model bench, label, format
 MODEL = [
@@ -50,6 +66,12 @@ MODEL = [
     ("gm3_lb_ma_per_v3", "Third-order gm (mA/V3)", "{:.0f}"),
     ("buffer_gain_db", "Buffer voltage gain, open (dB)", "{:.2f}"),
     ("buffer_rout_ohm", "Buffer output resistance (ohm)", "{:.1f}"),
+    ("bypass_s21_model_2g44_db", "Bypass S21 at 2.44 GHz, model (dB)", "{:.2f}"),
+    ("bypass_s21_transistors_2g44_db", "Bypass S21 at 2.44 GHz, transistors (dB)", "{:.2f}"),
+    ("bypass_s21_model_4g_db", "Bypass S21 at 4 GHz, model (dB)", "{:.2f}"),
+    ("bypass_s21_transistors_4g_db", "Bypass S21 at 4 GHz, transistors (dB)", "{:.2f}"),
+    ("bypass_iip3_model_dbm", "Bypass IIP3, switch channels alone, model (dBm)", "{:.1f}"),
+    ("bypass_shunt_ohm", "Bypass shunt rppd (ohm)", "{:.1f}"),
 ]
 
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
@@ -131,7 +153,9 @@ def main():
         return
     rows = []
     for label, name, limit, source, style in ROWS:
-        rows.append([label, limit, source] + [cell(values[name].get(corner, []), style) for corner in CORNERS])
+        rows.append([label, limit, source] + [cell(values[name].get(corner, []), style)
+                                              if corner in ONLY_AT.get(name, CORNERS) else "not run"
+                                              for corner in CORNERS])
     power = values["power"]["tt"]
     model = {corner: model_values(spec, corner) for corner in CORNERS}
     model_rows = [[label] + [style.format(model[corner][name]) for corner in CORNERS] for name, label, style in MODEL]

@@ -85,6 +85,28 @@ def model_plot(runs, corner, output):
     finish(figure, axes, ["S21 (dB)", "NF (dB)"], f"Model beside the transistors at {corner}", output, 6)
 
 
+def modes_plot(runs, corner, output):
+    """Gain, S11 and S22 of every mode from 1 to 8 GHz on the drawn cells, with S21 of the off mode."""
+    figure, axes = plt.subplots(1, 3, figsize=(10, 2.8))
+    folder = runs["drawn cells"]
+    modes = [("low band", folder / "lowband" / corner, "wide", "tab:blue"),
+             ("high band", folder / "highband" / corner, "wide", "tab:green"),
+             ("bypass", folder / "bypass" / corner, "wide", "tab:red"),
+             ("off", folder / "bypass" / corner, "off", "tab:gray")]
+    for label, run, sweep, color in modes:
+        frequency, s = sparameters(run, sweep)
+        inside = (frequency >= 1e9 * (1 - 1e-9)) & (frequency <= 8e9 * (1 + 1e-9))
+        ghz = frequency[inside] / 1e9
+        axes[0].plot(ghz, decibels(s[inside, 1, 0]), color=color, label=label)
+        if label != "off":
+            axes[1].plot(ghz, decibels(s[inside, 0, 0]), color=color)
+            axes[2].plot(ghz, decibels(s[inside, 1, 1]), color=color)
+    for axis in axes[1:]:
+        limit_line(axis, -10)
+    finish(figure, axes, ["S21 (dB)", "S11 (dB)", "S22 (dB)"],
+           f"Every mode from 1 to 8 GHz at {corner}, drawn cells, lumped coils", output, 7)
+
+
 def main():
     if len(sys.argv) != 5:
         sys.exit("usage: plots.py CORNER EXTRACTED_RUNS SCHEMATIC_RUNS TARGET")
@@ -95,6 +117,7 @@ def main():
         band_plot(runs, corner, bench, target / f"{bench}.png")
     stability_plot(runs, corner, target / "stability.png")
     model_plot(runs, corner, target / "model.png")
+    modes_plot(runs, corner, target / "modes.png")
 
 
 if __name__ == "__main__":

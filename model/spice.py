@@ -8,6 +8,10 @@ PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*(?:,\s*({NUMBER}))?\s*$")
 # ngspice drops a line it cannot read with only a warning, so every warning fails the run
 FAILED = re.compile(r"error|warning|simulation interrupted|no simulations run|timestep too small|singular matrix",
                     re.IGNORECASE)
+# but one: the kit's rhigh and rppd (r3_cmc) leave vmax at its default of 9.9e9 V, and the model warns
+# whenever a Newton iterate, not the solution, puts more than that across a body junction. A solution
+# with 1e10 V on a node would print as such; the warning says nothing about the operating point.
+ITERATE = re.compile(r"^OSDI\(debug\) \S+: WARNING: V\(i[12],c\) voltage is greater than specified by vmax$")
 
 
 class SimulationError(RuntimeError):
@@ -41,6 +45,11 @@ def parse_printed(text):
     return values
 
 
+def failed_lines(log):
+    """The lines of a log that void its run."""
+    return [line for line in log.splitlines() if FAILED.search(line) and not ITERATE.match(line.strip())]
+
+
 def run(folder, name, deck, expect=(), timeout=600):
     """Run one deck in batch mode; fail on any error line or on a missing printed value."""
     folder = Path(folder)
@@ -57,7 +66,7 @@ def run(folder, name, deck, expect=(), timeout=600):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"{deck_path}: ngspice exited {done.returncode}, see {name}.log")
-    bad = [line for line in log.splitlines() if FAILED.search(line)]
+    bad = failed_lines(log)
     if bad:
         raise SimulationError(f"{deck_path}: {bad[0].strip()}")
     values = parse_printed(log)

@@ -59,20 +59,25 @@ def write_p1db(folder, levels, a1=A1, a3=A3, tone=2.44e9, stop=17e-9, drift=0.0)
         write_run(Path(folder) / f"p1db_{level}.txt", time, emf, output)
 
 
-def write_blocker(folder, wanted, blocker, a1=A1, a3=54.4, leak_db=None):
+SWEEP = (-30, -25, -15)
+
+
+def write_blocker(folder, wanted, blocker, a1=A1, a3=54.4, leak_db=None, sweep=SWEEP):
     time = uneven_time(20e-9)
     tone = emf_amplitude(-60) * np.sin(2 * np.pi * wanted * time)
     strong = emf_amplitude(-20) * np.sin(2 * np.pi * blocker * time)
-    for name, emf in (("alone", tone), ("both", tone + strong), ("only", strong)):
+    runs = [("alone", tone), ("both", tone + strong), ("only", strong)]
+    runs += [(f"sweep_{level}", tone + emf_amplitude(level) * np.sin(2 * np.pi * blocker * time)) for level in sweep]
+    for name, emf in runs:
         output = a1 * emf - a3 * emf ** 3
         if name == "only" and leak_db is not None:
             output = output + 10 ** (leak_db / 20) * blocked_amplitude(a1, a3) * np.cos(2 * np.pi * wanted * time)
         write_run(Path(folder) / f"blocker_{name}.txt", time, emf, output)
 
 
-def blocked_amplitude(a1, a3):
+def blocked_amplitude(a1, a3, level=-20):
     """Output amplitude of the wanted tone beside the blocker, from the cubic's describing function."""
-    wanted, strong = emf_amplitude(-60), emf_amplitude(-20)
+    wanted, strong = emf_amplitude(-60), emf_amplitude(level)
     return wanted * (a1 - 0.75 * a3 * wanted ** 2 - 1.5 * a3 * strong ** 2)
 
 
@@ -352,6 +357,32 @@ def test_blocker_loss_from_waveforms(tmp_path, wanted, blocker):
     assert figures["wanted_dbm"] == pytest.approx(-60, abs=0.01)
     assert figures["blocker_dbm"] == pytest.approx(-20, abs=0.01)
     assert figures["leakage_db"] == pytest.approx(-50, abs=0.1)
+
+
+def test_blocker_curve_from_waveforms(tmp_path):
+    write_blocker(tmp_path, 2.44e9, 5.49e9)
+    figures = largesignal.blocker(tmp_path, 2.44e9, 5.49e9)
+
+    alone = emf_amplitude(-60) * (A1 - 0.75 * 54.4 * emf_amplitude(-60) ** 2)
+    for level in SWEEP:
+        expected = 20 * np.log10(alone / blocked_amplitude(A1, 54.4, level))
+        assert figures[f"loss_{largesignal.level_name(level)}_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["loss_m30_db"] < figures["loss_m25_db"] < figures["loss_db"] < figures["loss_m15_db"]
+
+
+def test_blocker_curve_needs_its_sweep(tmp_path):
+    write_blocker(tmp_path, 2.44e9, 5.49e9, sweep=())
+
+    with pytest.raises(MeasureError, match="no blocker_sweep_LEVEL.txt files"):
+        largesignal.blocker(tmp_path, 2.44e9, 5.49e9)
+
+
+def test_blocker_sweep_at_the_wrong_level_fails(tmp_path):
+    write_blocker(tmp_path, 2.44e9, 5.49e9, sweep=(-25,))
+    (tmp_path / "blocker_sweep_-25.txt").rename(tmp_path / "blocker_sweep_-26.txt")
+
+    with pytest.raises(MeasureError, match="not -26 dBm"):
+        largesignal.blocker(tmp_path, 2.44e9, 5.49e9)
 
 
 def test_blocker_leakage_fails_the_post(tmp_path):

@@ -199,6 +199,14 @@ def test_garbled_deck_fails(tmp_path):
         spice.run(tmp_path, "broken", deck, ["v(a)"])
 
 
+def test_only_the_resistor_iterate_warning_passes():
+    iterate = "OSDI(debug) n.xdut.xcore.xcas.xrcg.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax"
+    assert spice.failed_lines(iterate + "\nv(b) = 5.0e-01\n") == []
+    current = "OSDI(debug) n.xr1.nr1: WARNING: Ip1 current density is greater than specified by jmax"
+    dropped = "Warning: unknown line ignored: xq1 a b c"
+    assert spice.failed_lines(f"{iterate}\n{current}\n{dropped}\n") == [current, dropped]
+
+
 def test_garbled_line_is_not_read_as_a_value():
     values = spice.parse_printed("v(b) = 5.0e-01\nv(c) = 1.0e-0x1\nv(d) = 2.0,3.0\n")
     assert values == {"v(b)": 0.5, "v(d)": complex(2.0, 3.0)}

@@ -122,10 +122,11 @@ The project needs these tools, which the platform provides:
 | `make layout` | Draws the core in Magic and adds the resistor layers, giving `build/layout/lna_core.gds` |
 | `make netlist` | Extracts the drawn core and merges the fingers of each RF cell back into one instance, giving `build/drawn/lna_core.spice`, which both sign-off configurations simulate |
 | `make layout-plot` | Redraws `doc/plots/layout.png` from the drawn core |
-| `make plots` | Runs both band benches and the model at ss_hot on the drawn cells, the band benches again on the schematic, and redraws the band, stability and model curves in `doc/plots` |
+| `make plots` | Runs both band benches, the bypass bench and the model at ss_hot on the drawn cells, the band benches again on the schematic, and redraws the band, stability, model and mode curves in `doc/plots` |
 | `make noise` | Runs both band benches at ss_hot on the drawn cells and prints the noise contributors at 2.4 and 5 GHz |
 | `make crossings` | Runs the benches on the drawn cells at the process and passive crossings, outside the sign-off |
 | `make iip3` | Runs the two-tone IIP3 bench on the schematic at tt and ss_cold, outside the sign-off, and redraws `doc/plots/iip3.png` |
+| `make largesignal` | Runs the P1dB benches of every mode and the blocker benches of both bands at every corner on the drawn cells, outside the sign-off, prints their table and redraws `doc/plots/p1db.png` and `doc/plots/blocker.png` |
 | `make mirror` | Runs the power bench with 64 mismatch samples at ss_cold and ff_cold on the drawn cells, outside the sign-off, and prints each path current's least, greatest, mean and sigma |
 
 ## Layout of the repository

@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 DRAWN := build/drawn/lna_core.spice
 
-IIP3_RUNS := build/signoff/tyrian_twopath_iip3.sim.iip3/spec
+IIP3_RUNS := build/signoff/tyrian_twopath_iip3.sim.iip3+iip3_hb/spec
 MIRROR := build/signoff/tyrian_twopath.mirror
 MIRROR_SAMPLES := 64
 LARGESIGNAL := build/signoff/tyrian_twopath.largesignal
@@ -97,11 +97,11 @@ crossings: $(DRAWN)
 	signoff sim bench/crossings.toml power --corner ff_hot_low --samples 0
 	signoff sim bench/crossings.toml power --corner ff_wcs --at vdd=1.2 --samples 0
 
-# Two-tone IIP3 on the transistors, outside the sign-off
+# Two-tone IIP3 of both bands on the transistors, outside the sign-off
 # It simulates the schematic, since on the extracted core the first level alone took 170 s, seven
 # times as long. The plot is drawn from a run whose row missed too, and the target still fails then.
 iip3:
-	signoff sim bench/iip3.toml iip3 --corner tt,ss_cold --schematic; status=$$?; \
+	signoff sim bench/iip3.toml iip3 iip3_hb --corner tt,ss_cold --schematic; status=$$?; \
 	python3 doc/iip3_plot.py $(IIP3_RUNS) doc/plots/iip3.png && exit $$status
 
 # Mirror tails on the drawn cells, 64 mismatch samples at both extremes, outside the sign-off

@@ -24,7 +24,9 @@ class Setup:
 LNA = Setup((2.40e9, 2.42e9), 15e-9, (-50, -45, -40, -35, -30, -25), -40, (-50, -35))
 # Bypass, where nothing slow settles, at tones 40 MHz apart so that a beat lasts 25 ns
 BYPASS = Setup((2.44e9, 2.48e9), 5e-9, (-10, -5, 0), -5, (-10, -5))
-SETUPS = {"lna": LNA, "bypass": BYPASS}
+# High-band mode, as the low band, at 4 GHz
+HIGHBAND = Setup((4.00e9, 4.02e9), 15e-9, (-50, -45, -40, -35, -30, -25), -40, (-50, -35))
+SETUPS = {"lna": LNA, "bypass": BYPASS, "hb": HIGHBAND}
 
 TONES, PRODUCTS, BEAT, START = LNA.tones, LNA.products, LNA.beat, LNA.start
 LEVELS_DBM, READ_AT_DBM, SLOPE_SPAN_DBM = LNA.levels, LNA.read_at, LNA.slope_span

@@ -1,24 +1,27 @@
 tyrian-twopath datasheet
 ========================
 
-tyrian-twopath is a dual-band receive LNA in IHP SG13G2. The 2.4 GHz path and the 3 to 5 GHz path share one RF pin, one cascode and one source-follower output into 50 ohm. BAND picks the path and EN turns the whole macro on or off. A 100 uA reference current into ``iref`` sets every bias.
+tyrian-twopath is a dual-band receive LNA in IHP SG13G2. The 2.4 GHz path and the 3 to 5 GHz path share one RF pin, one cascode and one source-follower output into 50 ohm. BAND picks the path, BYP selects a bypass of about 6 dB of loss in place of the LNA, and EN turns the whole macro on or off. A 100 uA reference current into ``iref`` sets every bias.
 
 Every figure below names the run that made it and its source: the drawn cells (the drawn ``lna_core``, extracted by ``signoff`` and with the fingers of each RF cell merged back into the cell as drawn by ``make netlist``, simulated with the six lumped coils), the schematic (the same blocks and coils, without wiring), or the model (the noisy two-port of ``model/``, built from block simulations of the schematic).
+
+The sections Currents, Mirror tails, Noise contributors, Mode changes and Crossings were run before the bypass pad, its output switch and the mode decode were added, and have not been run again. The output switch costs about 0.4 dB of S21 in the LNA modes (14.35 against 14.72 dB at tt in the low band). Every other section gives runs with the bypass drawn.
 
 Pins
 ----
 
-==========  =========  ===========================================  ==============================================
-Pin         Direction  Level                                        Limits and notes
-==========  =========  ===========================================  ==============================================
-``rfin``    input      0 V DC, 50 ohm source                        held at 0 V by a 26 kohm rhigh, so it must see no DC bias
-``rfout``   output     DC-blocked by 9.8 pF, into 50 ohm            25.8 ohm source resistance at tt, 2.4 GHz (model)
-``band``    input      0 V selects 2.4 GHz, vdd selects 3 to 5 GHz  CMOS levels, drives one inverter and two rhigh feeds
-``en``      input      vdd enables, 0 V turns every bias off        CMOS levels, drives one inverter and the turn-off switches
-``iref``    input      100 uA sunk into the reference diode          the pin sits at 0.49 V at tt (an operating point of the schematic)
-``vdd``     supply     1.08 to 1.32 V                               11.54 mW at 1.2 V and tt in high-band mode (drawn cells)
-``vss``     ground     0 V                                          one net for the substrate ties and every return, ported beside the buffer
-==========  =========  ===========================================  ==============================================
+=========  =========  ==================================================  =======================================================================================================================================================================
+Pin        Direction  Level                                               Limits and notes
+=========  =========  ==================================================  =======================================================================================================================================================================
+``rfin``   input      0 V DC, 50 ohm source                               held at 0 V by a 26 kohm rhigh, so it must see no DC bias
+``rfout``  output     DC-blocked by 9.8 pF in the LNA modes, into 50 ohm  27.3 ohm source resistance at tt, 2.4 GHz, with the output switch (model). In bypass about 100 ohm to vss through the pad, so the load must be AC-coupled or sit at 0 V
+``band``   input      0 V selects 2.4 GHz, vdd selects 3 to 5 GHz         CMOS levels, drives one inverter and the decode
+``en``     input      vdd enables, 0 V turns every bias and switch off    CMOS levels, drives one inverter and the decode; EN low overrides BYP
+``byp``    input      vdd selects the bypass while EN is high             CMOS levels, drives one inverter and the decode
+``iref``   input      100 uA sunk into the reference diode                the pin sits at 0.49 V at tt (an operating point of the schematic), and is pulled down in bypass and off
+``vdd``    supply     1.08 to 1.32 V                                      at most 11.90 mW at 1.2 V and tt in the greater mode over 16 mismatch samples, 100 uA in bypass and off (drawn cells)
+``vss``    ground     0 V                                                 one net for the substrate ties and every return, ported beside the buffer
+=========  =========  ==================================================  =======================================================================================================================================================================
 
 Operating conditions
 --------------------
@@ -28,124 +31,185 @@ Supply                      1.08 to 1.32 V, 1.2 V typical
 Temperature                 -40 to 85 C
 Source and load             50 ohm
 Reference current           100 uA into ``iref``
-Control levels              0 V and vdd on ``band`` and ``en``
+Control levels              0 V and vdd on ``band``, ``en`` and ``byp``
 ==========================  =====================================
 
 The five corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives), ss_bcs (1.08 V, 85 C, bcs passives) and ff_cold (1.32 V, -40 C, bcs passives).
 
 Modes and large signals
-=======================
+-----------------------
 
-``byp`` selects a bypass of about 6 dB of loss: a resistive T pad of two 40 um sg13_lv switches and an 87 ohm rppd between ``rfin`` and ``rfout``, with the LNA's bias off and an output switch of 240 um opening the buffer from ``rfout``. ``doc/bypass.rst`` gives the plan, its review and its budgets, and the README gives the truth table of EN, BAND and BYP. The rest of this datasheet, from the drawn core on, was written from the sign-off before the bypass and has not been redone; the output switch costs about 0.5 dB of S21 in the LNA modes.
+``byp`` selects a bypass of about 6 dB of loss: a resistive T pad of two 40 um sg13_lv switches and an 87 ohm rppd between ``rfin`` and ``rfout``, with the LNA's bias off and an output switch of 240 um opening the buffer from ``rfout``. ``doc/bypass.rst`` gives the plan, its review and its budgets, and the README gives the truth table of EN, BAND and BYP.
 
-Figures by mode, on the drawn cells with the bypass drawn, from an intermediate state of the layout before its last change (the ``rfin`` plate opened between the band switches, 4 fF less on ``rfin``, and the foot of the buffer's vss rail widened), from single runs of ``signoff sim signoff/tyrian_twopath.toml BENCH --corner CORNER`` outside the sign-off, at the corner named. CI runs every one of these benches at every corner, and its ``signoff run`` prints the worst of each.
+The table gives each mode at tt and at its worst corner. Its sources are the drawn cells for every figure except the two-tone IIP3 of the LNA modes, which is the schematic, and the model's IIP3. The runs are ``signoff run signoff/tyrian_twopath.toml`` (lowband, highband, bypass, iip3_bypass, modes, function, power, model), ``make largesignal`` (the P1dB benches at every corner) and ``make iip3`` (the LNA modes' two tones on the schematic at tt and ss_cold only). ``doc/mode_table.py`` printed it from those runs' folders. The off mode is EN low with BYP high. A passive pad's NF equals its loss at 290 K, and the bypass NF was not simulated.
 
-=============================================  ==============  ==============  ==============  ================================
-Figure                                         LNA, 2.4 GHz    LNA, 3 to 5     Bypass          Run
-=============================================  ==============  ==============  ==============  ================================
-S21 (dB)                                       12.60           12.92 least     -6.46 to -6.88  ``lowband``, ``highband``, ``bypass`` at ss_bcs
-NF (dB)                                        3.01            3.48 greatest                   ``lowband``, ``highband`` at ss_bcs
-S11, worst in band (dB)                        -10.3           -7.17           -11.0           the same, bypass over 2.3 to 5 GHz
-S22, worst in band (dB)                                                        -13.7           ``bypass`` at ss_bcs
-K least, 0.1 to 10 GHz                         33.2            14.7            2.23            the same
-IIP3 (dBm)                                     -7.24 (model)                   +23.5           ``model`` at ss_bcs, ``iip3_bypass`` at tt
-Input P1dB (dBm)                               -18.8           -24.6 at 4 GHz  4 or more       ``p1db_lb``, ``p1db_hb`` at tt, ``p1db_bypass`` at ss_cold
-Supply current (uA)                                                            100.0           ``modes`` at ss_cold
-=============================================  ==============  ==============  ==============  ================================
+At tt:
 
-The bypass P1dB is a lower bound: no level up to +4 dBm compressed the pad by 1 dB (0.22 dB at +4 dBm). Above that level the gain drifts between the bench's two windows, since the open switches rectify on the negative peaks, and the bench reads no level it cannot settle. The bypass IIP3 is read from tones of -5 dBm at 2.44 and 2.48 GHz, with the products rising 3.02 dB per dB from -10 to -5 dBm; at 0 dBm a tone it reads +22.0 dBm. The model's bypass, the pad's switches and shunt from block simulations, reads -6.39 and -6.47 dB of S21 at 2.44 and 4 GHz at ss_bcs against -6.47 and -6.67 dB on the drawn cells, and +23.1 dBm of IIP3 from the switches' channels alone.
+===========================================  =============  ==============  ======  ======
+Figure                                       LNA, low band  LNA, high band  Bypass  Off
+===========================================  =============  ==============  ======  ======
+Gain, S21 (dB)                               14.35          14.22           -5.28   -67.6
+Off isolation, greatest S21 1 to 8 GHz (dB)                                         -48.3
+NF (dB)                                      2.31           2.72
+S11, worst in band (dB)                      -11.4          -7.9            -11.4   -0.14
+S22, worst in band (dB)                      -9.2           -10.1           -13.9   -0.02
+IIP3 (dBm), model                            -7.07
+IIP3 (dBm), two tones                        -7.35          -13.21          23.5
+Input P1dB (dBm)                             -18.66         -24.87          >= 4.0
+Supply current (mA)                          9.23 to 9.78   9.35 to 9.92    0.1000  0.1000
+===========================================  =============  ==============  ======  ======
 
-Mode changes, from ``modes`` at ss_cold on the drawn cells: 1 us after each edge (BYP rising and falling in each band, EN falling and rising in bypass) the gain stands at most 0.039 dB from its value 400 ns later, where the row allows 0.5 dB. The off mode's gain is -65.9 dB at 2.4 GHz and -57.2 dB at 4.0 GHz.
+Worst of the corners that were run, with its corner:
 
-Large signals of the LNA modes on the drawn cells, from the benches ``p1db_lb``, ``p1db_hb``, ``blocker_lb`` and ``blocker_hb`` at each corner, run outside the sign-off before the bypass was added. The blockers stand 10 MHz off the named frequencies (5.49 GHz against a 2.44 GHz wanted tone, 2.45 GHz against 3.5 GHz), so that both tones repeat within a short window. No row holds these yet.
+===========================================  ========================  ========================  ===============  ===============
+Figure                                       LNA, low band             LNA, high band            Bypass           Off
+===========================================  ========================  ========================  ===============  ===============
+Gain, S21 (dB)                               12.60 (ss_bcs)            12.58 (ss_hot)            -6.47 (ss_bcs)   -66.8 (ss_cold)
+Off isolation, greatest S21 1 to 8 GHz (dB)                                                                       -47.7 (ss_cold)
+NF (dB)                                      3.01 (ss_bcs)             3.48 (ss_bcs)
+S11, worst in band (dB)                      -10.3 (ss_bcs)            -7.2 (ss_bcs)             -10.6 (ss_hot)   -0.11 (ss_cold)
+S22, worst in band (dB)                      -7.9 (ff_cold)            -8.5 (ff_cold)            -13.2 (ss_hot)   -0.02 (ss_cold)
+IIP3 (dBm), model                            -8.35 (ss_cold)
+IIP3 (dBm), two tones                        -8.73 (ss_cold)           -13.78 (ss_cold)          18.4 (ss_bcs)
+Input P1dB (dBm)                             -20.13 (ss_cold)          -25.96 (ss_cold)          >= 4.0 (tt)
+Supply current (mA)                          10.08 to 10.74 (ff_cold)  10.22 to 10.87 (ff_cold)  0.1000 (ss_hot)  0.1000 (ss_hot)
+===========================================  ========================  ========================  ===============  ===============
 
-=============================================  ======  =======  ======  ======  =======
-Figure                                         tt      ss_cold  ss_hot  ss_bcs  ff_cold
-=============================================  ======  =======  ======  ======  =======
-Input P1dB, low band at 2.44 GHz (dBm)         -18.78  -20.26   -18.80  -18.39  -18.96
-Input P1dB, high band at 4.0 GHz (dBm)         -24.62  -25.59   -23.98  -24.41  -25.46
-Gain lost to a -20 dBm blocker, low band (dB)  0.090   0.115    0.076   0.092   0.111
-Gain lost to a -20 dBm blocker, high band (dB) 3.22    3.98     2.78    2.17    3.90
-=============================================  ======  =======  ======  ======  =======
+Benches:
 
-Survival at ff_cold, 0 dBm for 50 ns: in the LNA modes the follower's gate reaches 2.66 V (low band) and 2.62 V (high band) against its bulk, over the kit's 1.65 V, and in bypass the largest is 1.57 V (``survival`` at ff_cold on the drawn cells with the bypass). The two LNA rows stand open in ``signoff/pending``.
+===========================================  ==================================================================================================
+Figure                                       Bench
+===========================================  ==================================================================================================
+Gain, S21 (dB)                               lowband at 2.4 GHz, highband least in 3 to 5 GHz, bypass at 2.44 GHz, bypass off sweep at 2.44 GHz
+Off isolation, greatest S21 1 to 8 GHz (dB)  bypass off sweep
+NF (dB)                                      lowband at 2.4 GHz, highband greatest in 3 to 5 GHz
+S11, worst in band (dB)                      lowband 2.3 to 2.5 GHz, highband 3 to 5 GHz, bypass 2.3 to 5 GHz, off at 2.44 GHz
+S22, worst in band (dB)                      the same sweeps
+IIP3 (dBm), model                            model, low band
+IIP3 (dBm), two tones                        iip3 and iip3_hb of make iip3 on the schematic; iip3_bypass on the drawn cells
+Input P1dB (dBm)                             p1db_lb at 2.44 GHz, p1db_hb at 4.0 GHz, p1db_bypass at 2.44 GHz, of make largesignal
+Supply current (mA)                          power, 16 mismatch samples; modes in bypass; function 1 us after EN falls
+===========================================  ==================================================================================================
+
+
+The LNA modes' S22 has no row. It misses -10 dB in the low band at every corner (-9.2 dB at tt, -7.9 dB at ff_cold), where the follower and the output switch give 24 to 31 ohm of source resistance against the 50 ohm load (the model's buffer, over the five corners). The high-band IIP3 is 5.9 dB below the low band's (-13.21 against -7.35 dBm at tt on the schematic), with 4.8 dB more gain in front of the same buffer at 4 GHz (17.93 against 13.15 dB in the same two-tone runs). Neither has a row yet. Both belong to the output stage that sources and sinks.
+
+The curves below are the wide sweeps of the band benches and the bypass bench at ss_hot on the drawn cells, from ``make plots``. The off trace is the bypass bench's sweep with EN low.
+
+.. image:: plots/modes.png
+
+Large signals by corner, on the drawn cells, from ``make largesignal``. It runs the benches ``p1db_lb``, ``p1db_hb``, ``p1db_bypass``, ``blocker_lb`` and ``blocker_hb`` at every corner. ``doc/largesignal_plot.py`` read the figures and drew the curves from their waveforms. The blockers stand 10 MHz off the named frequencies (5.49 GHz against a 2.44 GHz wanted tone, 2.45 GHz against 3.5 GHz), so that both tones repeat within a short window. The bypass P1dB is a lower bound: no level up to +4 dBm compressed the pad by 1 dB. No row holds the LNA modes' figures yet; their rows come with the output stage.
+
+==============================================  ======  =======  ======  ======  =======
+Figure                                          tt      ss_cold  ss_hot  ss_bcs  ff_cold
+==============================================  ======  =======  ======  ======  =======
+Input P1dB, low band at 2.44 GHz (dBm)          -18.66  -20.13   -18.67  -18.20  -18.84
+Input P1dB, high band at 4.0 GHz (dBm)          -24.87  -25.96   -24.30  -24.71  -25.76
+Input P1dB, bypass at 2.44 GHz (dBm)            >= 4    >= 4     >= 4    >= 4    >= 4
+Gain lost to a -20 dBm blocker, low band (dB)   0.097   0.123    0.081   0.098   0.118
+Gain lost to a -20 dBm blocker, high band (dB)  3.22    4.00     2.77    2.16    3.90
+==============================================  ======  =======  ======  ======  =======
+
+.. image:: plots/p1db.png
+
+.. image:: plots/blocker.png
+
+The blocker curve stops at -20 dBm. At -15 dBm in the high band the wanted tone's gain still moved by 0.08 dB between the bench's two windows at tt, so the reader refused it. Above +4 dBm the bypass gain drifts between the windows too, since the open switches rectify on the negative peaks.
+
+The bypass IIP3 is read from tones of -5 dBm at 2.44 and 2.48 GHz, with the products fitted from -10 to -5 dBm. Mode changes, from ``modes`` in the same ``signoff run``: 1 us after each edge (BYP rising and falling in each band, EN falling and rising in bypass), the gain stands at most 0.126 dB from its value 400 ns later, at ff_cold. The row allows 0.5 dB.
+
+Survival at ff_cold, 0 dBm for 50 ns, from ``survival`` in the same ``signoff run``. In bypass the largest voltage between two terminals of any sg13_lv device is 1.568 V, on the input pad switch's gate against its bulk. In the LNA modes the follower's gate reaches 2.660 V (low band) and 2.616 V (high band) against its bulk, over the kit's 1.65 V. The two LNA rows stand open in ``signoff/pending``, and ``doc/failures.rst`` records the clamps that were tried.
 
 Drawn core
 ----------
 
-The core measures 299.5 um by 176 um (52,717 um2). ``signoff run signoff/lna_core.toml`` finds it clean in DRC and LVS, extracts its capacitance and holds the drawn cells with their coils to at least 10 dB of low-band S21 at five corners (13.08 dB at ss_bcs). Our own measurement in the macro's sign-off gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules. The README describes the floorplan and the ports. The picture is drawn by ``make layout-plot``.
+The core measures 299.5 um by 176 um (52,717 um2). ``signoff run signoff/lna_core.toml`` finds it clean in DRC and LVS, extracts its capacitance and holds the drawn cells with their coils to at least 10 dB of low-band S21 at five corners (12.60 dB at ss_bcs, in the CI run on a clean clone of the bypass as drawn). Our own measurement in the macro's sign-off gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules. The README describes the floorplan and the ports. The picture is drawn by ``make layout-plot``.
 
 .. image:: plots/layout.png
 
 The sign-off simulates the drawn cells rather than signoff's own netlist, which writes every finger of an RF cell as a device of its own. The kit's RF model adds a fixed gate resistance to every instance and lengthens a device of fewer than three fingers, so the fingers alone read about 326 fF and 2.1 ohm for an input device at tt, against 242 fF and 4.8 ohm for its cells as drawn. ``layout/merge_fingers.py`` merges the fingers of each row back into the schematic's cells on the same nets, with their diffusion areas and perimeters summed per net and every wiring capacitor kept.
 
-Wiring of the RF nodes in the drawn cells, against the wire load that the schematic carried before the core was drawn. From ``python3 doc/wiring_table.py build/drawn/lna_core.spice`` on the netlist of the signed-off run. Coupling to the other nets is counted in the drawn total.
+Wiring of the RF nodes in the drawn cells, against the wire load that the schematic carried before the core was drawn. From ``python3 doc/wiring_table.py build/drawn/lna_core.spice`` on the netlist of the drawn bypass, which the sign-off run above simulated. Coupling to the other nets is counted in the drawn total.
 
-=============  ======================  =======================  ==========  ====================  =====================
-Node           Between                 Schematic estimate (fF)  Drawn (fF)  Of which to vss (fF)  Largest coupling (fF)
-=============  ======================  =======================  ==========  ====================  =====================
-``rfin``       RF input                40                       64.7        10.0                  26.5 to ``sw_hb``
-``sw_lb``      low-band switch to Lg   25                       41.5        16.6                  20.2 to ``rfin``
-``sw_hb``      high-band switch to Lg  25                       42.6        11.0                  26.5 to ``rfin``
-``xlb_g``      low-band gate           20                       87.5        57.9                  13.5 to ``src_lb``
-``xhb_g``      high-band gate          20                       86.2        57.9                  12.3 to ``src_hb``
-``src_lb``     low-band source         15                       100.2       40.3                  44.8 to ``casc``
-``src_hb``     high-band source        15                       99.6        24.7                  49.9 to ``casc``
-``casc``       shared cascode node     30                       209.5       48.4                  49.9 to ``src_hb``
-``xcas_cg``    cascode gate            none                     50.0        30.6                  10.6 to ``drain``
-``drain``      cascode drain           30                       74.7        16.1                  42.4 to ``casc``
-``buf_in``     L_peak to damping rppd  20                       7.7         4.3                   3.0 to ``xbuf_in_d``
-``xbuf_in_d``  damping rppd to C_c     15                       14.5        6.8                   3.4 to ``xbuf_bg``
-``xbuf_bg``    follower gate           none                     36.3        22.3                  5.6 to ``vdd``
-``xbuf_bs``    follower source         25                       132.8       43.2                  66.1 to ``vdd``
-``rfout``      RF output               25                       73.8        63.2                  10.6 to ``xbuf_bs``
-=============  ======================  =======================  ==========  ====================  =====================
+================  ==================================  =======================  ==========  ====================  ========================
+Node              Between                             Schematic estimate (fF)  Drawn (fF)  Of which to vss (fF)  Largest coupling (fF)
+================  ==================================  =======================  ==========  ====================  ========================
+``rfin``          RF input                            40                       69.8        8.0                   26.5 to ``sw_hb``
+``sw_lb``         low-band switch to Lg               25                       43.8        16.3                  20.2 to ``rfin``
+``sw_hb``         high-band switch to Lg              25                       42.6        11.0                  26.5 to ``rfin``
+``xlb_g``         low-band gate                       20                       87.9        58.1                  13.5 to ``src_lb``
+``xhb_g``         high-band gate                      20                       87.0        58.0                  12.3 to ``src_hb``
+``src_lb``        low-band source                     15                       101.2       40.3                  44.8 to ``casc``
+``src_hb``        high-band source                    15                       102.6       24.3                  49.9 to ``casc``
+``casc``          shared cascode node                 30                       209.5       48.4                  49.9 to ``src_hb``
+``xcas_cg``       cascode gate                        none                     50.0        30.6                  10.6 to ``drain``
+``drain``         cascode drain                       30                       75.2        16.1                  42.4 to ``casc``
+``buf_in``        L_peak to damping rppd              20                       8.0         4.3                   3.0 to ``xbuf_in_d``
+``xbuf_in_d``     damping rppd to C_c                 15                       14.7        6.7                   3.4 to ``xbuf_bg``
+``xbuf_bg``       follower gate                       none                     36.2        22.3                  5.0 to ``vdd``
+``xbuf_bs``       follower source                     25                       133.3       43.0                  65.9 to ``vdd``
+``xbuf_out_lna``  output capacitors to output switch  none                     114.0       67.1                  31.7 to ``rfout``
+``rfout``         RF output                           25                       44.3        1.7                   31.7 to ``xbuf_out_lna``
+``xbyp_mid``      bypass pad's common node            none                     48.0        27.5                  5.5 to ``rfin``
+================  ==================================  =======================  ==========  ====================  ========================
 
-The gates' 58 fF to vss are their Metal3 trunks and the Metal5 runs to the DC-block capacitors. The follower source's coupling to vdd lies across its own drain and source straps, and ``rfout`` carries the bottom plates of the two output MIMs.
+The gates' 58 fF to vss are their Metal3 trunks and the Metal5 runs to the DC-block capacitors. The follower source's coupling to vdd lies across its own drain and source straps. The bottom plates of the two output MIMs now sit on ``xbuf_out_lna``, behind the output switch, so ``rfout`` carries 44.3 fF where it carried 73.8 fF before the bypass. The input pad switch adds 5.1 fF to ``rfin``.
 
 Performance by corner
 ---------------------
 
-From ``signoff run signoff/tyrian_twopath.toml``, which ended in SIGNOFF PASS. The input device currents are the least and greatest of 16 mismatch samples at each corner. In the high band S21 is least and NF greatest at 5 GHz, and S11 is worst at 3 GHz, at every corner. The drawn-cell targets and the current-density row are project rows, held like the specification's.
+From ``signoff run signoff/tyrian_twopath.toml`` with the bypass drawn, which ended in SIGNOFF OPEN: 38 of the 40 rows met, the two LNA survival rows open in ``signoff/pending``, and the four planted faults caught. The input device currents are the least and greatest of 16 mismatch samples at each corner. In the high band S21 is least and NF greatest at 5 GHz, and S11 is worst at 3 GHz, at every corner. The drawn-cell targets and the current-density row are project rows, held like the specification's.
 
-.. Printed by doc/performance_table.py from spec/values.csv and the model's logs of that run.
+.. Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml.
 
 ==============================================  ==========  ==================  ============  ============  ============  ============  ============
 Figure                                          Limit       Source              tt            ss_cold       ss_hot        ss_bcs        ff_cold
 ==============================================  ==========  ==================  ============  ============  ============  ============  ============
-S21 at 2.4 GHz, low band (dB)                   >= 10       drawn cells         14.72         14.88         13.22         13.08         15.97
-NF at 2.4 GHz, low band (dB)                    <= 3.5      drawn cells         2.29          1.88          2.97          2.98          1.71
-S11 worst, 2.3 to 2.5 GHz (dB)                  <= -7       drawn cells         -11.6         -12.7         -12.3         -10.5         -11.2
-S21 least, 3 to 5 GHz, high band (dB)           >= 8        drawn cells         14.71         14.93         13.21         13.57         15.94
-NF greatest, 3 to 5 GHz (dB)                    <= 4.5      drawn cells         2.69          2.20          3.38          3.44          2.08
-S11 worst, 3 to 5 GHz (dB)                      <= -7       drawn cells         -8.1          -8.2          -7.8          -7.4          -8.5
-S21 least, high band, drawn-cell target (dB)    >= 12       drawn cells         14.71         14.93         13.21         13.57         15.94
-NF greatest, high band, drawn-cell target (dB)  <= 3.5      drawn cells         2.69          2.20          3.38          3.44          2.08
-K least to 30 GHz, low band                     >= 1        drawn cells         26.2          32.1          35.8          27.1          19.8
-K least to 30 GHz, high band                    >= 1        drawn cells         12.1          11.7          15.3          13.2          9.8
-\|delta\| greatest to 10 GHz, low band          <= 1        drawn cells         0.90          0.89          0.87          0.89          0.91
-\|delta\| greatest to 10 GHz, high band         <= 1        drawn cells         0.89          0.89          0.87          0.89          0.91
-Ringing after 5 ns, low band                    <= 0.01     drawn cells         7.1e-05       1.2e-04       1.6e-04       4.6e-05       2.8e-05
-Ringing after 5 ns, high band                   <= 0.01     drawn cells         4.6e-05       7.6e-05       9.3e-05       3.3e-05       1.7e-05
-Transient gain, least window (dB)               >= 8        drawn cells         14.68         14.58         13.17         13.08         15.96
-Input device current, low band (mA)             4.4 to 6.6  drawn cells         5.15 to 5.67  4.62 to 5.15  4.72 to 5.19  4.73 to 5.20  5.60 to 6.18
-Input device current, high band (mA)            4.4 to 6.6  drawn cells         5.32 to 5.70  4.80 to 5.17  4.90 to 5.24  4.90 to 5.25  5.79 to 6.19
+S21 at 2.4 GHz, low band (dB)                   >= 10       drawn cells         14.35         14.49         12.77         12.60         15.65
+NF at 2.4 GHz, low band (dB)                    <= 3.5      drawn cells         2.31          1.90          3.00          3.01          1.72
+S11 worst, 2.3 to 2.5 GHz (dB)                  <= -7       drawn cells         -11.4         -12.6         -12.1         -10.3         -11.0
+S21 least, 3 to 5 GHz, high band (dB)           >= 8        drawn cells         14.22         14.40         12.58         12.92         15.52
+NF greatest, 3 to 5 GHz (dB)                    <= 4.5      drawn cells         2.72          2.23          3.42          3.48          2.10
+S11 worst, 3 to 5 GHz (dB)                      <= -7       drawn cells         -7.9          -8.0          -7.6          -7.2          -8.3
+S21 least, high band, drawn-cell target (dB)    >= 12       drawn cells         14.22         14.40         12.58         12.92         15.52
+NF greatest, high band, drawn-cell target (dB)  <= 3.5      drawn cells         2.72          2.23          3.42          3.48          2.10
+K least to 30 GHz, low band                     >= 1        drawn cells         31.7          40.0          45.0          33.2          23.3
+K least to 30 GHz, high band                    >= 1        drawn cells         13.4          13.7          17.2          14.7          10.8
+\|delta\| greatest to 10 GHz, low band          <= 1        drawn cells         0.88          0.87          0.86          0.88          0.90
+\|delta\| greatest to 10 GHz, high band         <= 1        drawn cells         0.88          0.87          0.86          0.87          0.90
+Ringing after 5 ns, low band                    <= 0.01     drawn cells         8.9e-05       1.5e-04       1.9e-04       6.3e-05       3.5e-05
+Ringing after 5 ns, high band                   <= 0.01     drawn cells         5.6e-05       9.0e-05       1.2e-04       3.8e-05       2.3e-05
+Transient gain, least window (dB)               >= 8        drawn cells         14.31         14.18         12.68         12.59         15.64
+Input device current, low band (mA)             4.4 to 6.6  drawn cells         5.24 to 5.68  4.72 to 5.15  4.82 to 5.18  4.83 to 5.19  5.69 to 6.21
+Input device current, high band (mA)            4.4 to 6.6  drawn cells         5.27 to 5.84  4.75 to 5.33  4.87 to 5.36  4.88 to 5.37  5.72 to 6.36
 DC paths over the kit's current density         <= 0        drawn cells         0             0             0             0             0
-IIP3 at 2.4 GHz (dBm)                           >= -10      model               -7.24         -8.54         -7.50         -7.43         -6.93
-Model NF less transistor NF (dB)                <= 0.5      model, drawn cells  0.054         0.051         0.065         0.064         0.043
+IIP3 at 2.4 GHz (dBm)                           >= -10      model               -7.07         -8.35         -7.28         -7.24         -6.78
+Model NF less transistor NF (dB)                <= 0.5      model, drawn cells  0.042         0.042         0.054         0.050         0.033
+Bypass S21 least, 2.3 to 5 GHz (dB)             >= -9       drawn cells         -5.66         -5.88         -6.53         -6.88         -5.24
+Bypass S21 greatest, 2.3 to 5 GHz (dB)          <= -3       drawn cells         -5.26         -5.46         -6.09         -6.46         -4.88
+Bypass S11 worst, 2.3 to 5 GHz (dB)             <= -10      drawn cells         -11.4         -11.0         -10.6         -11.0         -11.7
+Bypass S22 worst, 2.3 to 5 GHz (dB)             <= -10      drawn cells         -13.9         -13.6         -13.2         -13.7         -13.9
+Bypass K least to 10 GHz                        >= 1        drawn cells         1.79          1.84          2.05          2.23          1.67
+Bypass \|delta\| greatest to 10 GHz             <= 1        drawn cells         0.33          0.31          0.28          0.26          0.36
+Bypass IIP3 at 2.44 GHz (dBm)                   >= 10       drawn cells         23.5          19.8          18.6          18.4          27.9
+Bypass input P1dB at 2.44 GHz (dBm)             >= 0        drawn cells         4.0           4.0           4.0           4.0           4.0
+Bypass supply current (uA)                      <= 200      drawn cells         100.0         100.0         100.0         100.0         100.0
+Gain 1 us after a mode change, from final (dB)  <= 0.5      drawn cells         0.025         0.040         0.010         0.006         0.126
+Survival, bypass, 0 dBm (V)                     <= 1.65     drawn cells         not run       not run       not run       not run       1.568
+Survival, low band, 0 dBm (V)                   <= 1.65     drawn cells         not run       not run       not run       not run       2.660
+Survival, high band, 0 dBm (V)                  <= 1.65     drawn cells         not run       not run       not run       not run       2.616
+Model bypass S21 less transistors' (dB)         <= 0.5      model, drawn cells  0.189         0.193         0.200         0.196         0.184
 ==============================================  ==========  ==================  ============  ============  ============  ============  ============
 
-Power at 1.2 V and tt, greater mode, 16 mismatch samples, drawn cells: 11.35 to 11.74 mW against at most 12 mW. The input device currents are the least and greatest of 16 mismatch samples at each corner.
+Power at 1.2 V and tt, greater mode, 16 mismatch samples, drawn cells: 11.31 to 11.90 mW against at most 12 mW. The input device currents are the least and greatest of 16 mismatch samples at each corner.
 
-Power at 1.2 V and tt, greater mode, 16 mismatch samples, drawn cells: 11.35 to 11.74 mW against at most 12 mW. The input device currents are the least and greatest of 16 mismatch samples at each corner.
-
-The curves below come from ``make plots``, which runs both band benches at ss_hot on the drawn cells (solid) and on the schematic (dashed). We draw them at ss_hot, where high-band S21 is least and low-band NF is within 0.01 dB of its worst. The dotted lines are the limits.
+The curves below come from ``make plots``, which runs both band benches at ss_hot on the drawn cells (solid) and on the schematic (dashed), both with the bypass and the output switch. We draw them at ss_hot, where high-band S21 is least and low-band NF is within 0.01 dB of its worst. The dotted lines are the limits.
 
 .. image:: plots/lowband.png
 
 .. image:: plots/highband.png
 
-The high band is tuned on the drawn cells, not on the schematic. At 5 GHz the drawn cells give 13.21 dB of S21 and 3.38 dB of NF, and the schematic 15.20 and 3.81 dB. The schematic's high-band S11 reaches -5.87 dB at 5 GHz, outside the specification's -7 dB, which no row judges, since every row simulates the drawn cells. In the low band the drawn cells have 1.16 dB more S21 and 0.11 dB less NF than the schematic at 2.4 GHz (13.22 and 2.97 dB against 12.06 and 3.09 dB). The drawn wiring that the schematic lacks and the larger cascode gate capacitor both raise the gain, so the two no longer agree as closely as before the redraw.
+The high band is tuned on the drawn cells, not on the schematic. At 5 GHz the drawn cells give 12.58 dB of S21 and 3.42 dB of NF, and the schematic 15.03 and 3.82 dB. The schematic's high-band S11 reaches -5.98 dB at 5 GHz, outside the specification's -7 dB, which no row judges, since every row simulates the drawn cells. In the low band the drawn cells have 1.13 dB more S21 and 0.11 dB less NF than the schematic at 2.4 GHz (12.77 and 3.00 dB against 11.64 and 3.11 dB). The drawn wiring that the schematic lacks and the larger cascode gate capacitor both raise the gain, so the two no longer agree as closely as before the redraw.
 
 .. image:: plots/stability.png
 
@@ -166,33 +230,40 @@ S21, S11 and NF follow from the cascade; NF is the IEEE figure with the source a
 
 From the same ``signoff run``. The transistor figures are those of the drawn cells.
 
-.. Printed by doc/performance_table.py from spec/values.csv and the model's logs of that run.
+.. Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml.
 
-===================================  =====  =======  ======  ======  =======
-Model figure                         tt     ss_cold  ss_hot  ss_bcs  ff_cold
-===================================  =====  =======  ======  ======  =======
-NF at 2.4 GHz, model (dB)            2.34   1.93     3.04    3.04    1.75
-NF at 2.4 GHz, transistors (dB)      2.29   1.88     2.97    2.98    1.71
-S21 at 2.4 GHz, model (dB)           13.68  13.79    12.23   12.07   14.89
-S21 at 2.4 GHz, transistors (dB)     14.72  14.88    13.22   13.08   15.97
-IIP3, model (dBm)                    -7.24  -8.54    -7.50   -7.43   -6.93
-IIP3, input device alone (dBm)       3.96   0.38     0.91    0.40    4.79
-IIP3, buffer alone (dBm)             -6.40  -7.45    -6.27   -6.18   -6.30
-IIP3, the two cascaded (dBm)         -6.78  -8.11    -7.03   -7.04   -6.62
-S21 least, 3 to 5 GHz, model (dB)    16.83  17.25    15.54   15.24   17.92
-NF greatest, 3 to 5 GHz, model (dB)  3.07   2.54     3.77    3.81    2.42
-gm, input device (mS)                61.5   62.4     54.6    54.6    69.4
-Cgs, input device (fF)               243    252      233     233     260
-gds, input device (mS)               3.81   3.94     4.31    4.30    3.30
-Gate resistance (ohm)                6.73   6.95     7.02    7.02    6.57
-Channel noise over 4kT gm            0.71   0.66     0.71    0.71    0.70
-Second-order gm (mA/V2)              235    251      194     194     275
-Third-order gm (mA/V3)               226    188      110     110     304
-Buffer voltage gain, open (dB)       -2.07  -1.90    -2.07   -2.20   -2.06
-Buffer output resistance (ohm)       25.8   25.8     29.0    29.4    23.1
-===================================  =====  =======  ======  ======  =======
+===============================================  =====  =======  ======  ======  =======
+Model figure                                     tt     ss_cold  ss_hot  ss_bcs  ff_cold
+===============================================  =====  =======  ======  ======  =======
+NF at 2.4 GHz, model (dB)                        2.35   1.94     3.06    3.06    1.76
+NF at 2.4 GHz, transistors (dB)                  2.31   1.90     3.00    3.01    1.72
+S21 at 2.4 GHz, model (dB)                       13.34  13.43    11.80   11.62   14.59
+S21 at 2.4 GHz, transistors (dB)                 14.35  14.49    12.77   12.60   15.65
+IIP3, model (dBm)                                -7.07  -8.35    -7.28   -7.24   -6.78
+IIP3, input device alone (dBm)                   3.93   0.37     0.90    0.39    4.74
+IIP3, buffer alone (dBm)                         -6.16  -7.17    -5.96   -5.87   -6.09
+IIP3, the two cascaded (dBm)                     -6.56  -7.87    -6.77   -6.79   -6.43
+S21 least, 3 to 5 GHz, model (dB)                16.66  16.91    15.21   14.81   17.84
+NF greatest, 3 to 5 GHz, model (dB)              3.07   2.54     3.77    3.81    2.42
+gm, input device (mS)                            61.5   62.4     54.6    54.6    69.4
+Cgs, input device (fF)                           243    252      233     233     260
+gds, input device (mS)                           3.81   3.94     4.31    4.30    3.30
+Gate resistance (ohm)                            6.73   6.95     7.02    7.02    6.57
+Channel noise over 4kT gm                        0.71   0.66     0.71    0.71    0.70
+Second-order gm (mA/V2)                          235    251      194     194     275
+Third-order gm (mA/V3)                           226    188      110     110     304
+Buffer voltage gain, open (dB)                   -2.24  -2.06    -2.26   -2.42   -2.22
+Buffer output resistance (ohm)                   27.3   27.6     31.2    31.3    24.3
+Bypass S21 at 2.44 GHz, model (dB)               -5.20  -5.40    -6.02   -6.39   -4.81
+Bypass S21 at 2.44 GHz, transistors (dB)         -5.28  -5.47    -6.10   -6.47   -4.89
+Bypass S21 at 4 GHz, model (dB)                  -5.27  -5.47    -6.11   -6.47   -4.87
+Bypass S21 at 4 GHz, transistors (dB)            -5.46  -5.67    -6.31   -6.67   -5.06
+Bypass IIP3, switch channels alone, model (dBm)  32.8   34.7     23.9    23.1    39.9
+Bypass shunt rppd (ohm)                          86.6   93.7     91.9    79.8    81.9
+===============================================  =====  =======  ======  ======  =======
 
-The model lies between the schematic and the drawn cells in low-band gain. At tt the schematic gives 13.49 dB of S21 and 2.38 dB of NF at 2.4 GHz (``signoff sim signoff/tyrian_twopath.toml lowband --corner tt --schematic``), the model 13.68 and 2.34 dB, and the drawn cells 14.72 and 2.29 dB. The model holds no wiring, and its high band follows the schematic. Its NF agrees with the drawn cells within 0.07 dB at every corner, which is the row it is judged on. The curves come from ``make plots`` at ss_hot.
+
+The model lies between the schematic and the drawn cells in low-band gain. At tt the schematic gives 13.15 dB of S21 and 2.40 dB of NF at 2.4 GHz (``signoff sim signoff/tyrian_twopath.toml lowband --corner tt --schematic``), the model 13.34 and 2.35 dB, and the drawn cells 14.35 and 2.31 dB. The model holds no wiring, and its high band follows the schematic. Its NF agrees with the drawn cells within 0.054 dB at every corner, which is the row it is judged on. Its bypass, the pad's switches and shunt from block simulations, comes within 0.200 dB of the drawn cells' S21 at 2.44 and 4 GHz at every corner (row model_bypass), and gives +23.9 dBm of IIP3 at ss_hot from the switches' channels alone, against +18.6 dBm on the drawn cells, whose switches' junctions and gates the Volterra sum leaves out. The two part further at the cold corners (+34.7 against +19.8 dBm at ss_cold), and no row holds the model's bypass IIP3. The curves come from ``make plots`` at ss_hot.
 
 .. image:: plots/model.png
 
@@ -201,17 +272,19 @@ Linearity
 
 The ``iip3`` bench (``make iip3``, outside the sign-off) drives two equal tones at 2.40 and 2.42 GHz through the 50 ohm source in low-band mode, at six levels from -50 to -25 dBm a tone, on the schematic. Each level is a separate transient from the operating point with 5 ps steps. The fundamentals and the third-order products at 2.38 and 2.44 GHz are read at ``rfout`` by a DFT over one 50 ns beat period, which starts 15 ns after the tones. Each figure is the mean power of its two tones. IIP3 is the input level plus half the distance between fundamental and products, referred to the available power of the source. It is read at -40 dBm a tone, where the products still rise 3 dB per dB. The bench takes about 3 minutes of CPU time a corner, and the plot is drawn by ``doc/iip3_plot.py``.
 
-=====================================  ==========  ==========
-Figure                                 tt          ss_cold
-=====================================  ==========  ==========
-Gain at -50 dBm a tone (dB)            13.49       13.61
-IIP3 at -40 dBm a tone (dBm)           -7.42       -8.84
-IM3 slope, -50 to -35 dBm (dB/dB)      3.01        3.01
-IIP3 read at -25 dBm a tone (dBm)      -8.08       -10.19
-IIP3 of the model (dBm)                -7.24       -8.54
-=====================================  ==========  ==========
+From ``make iip3`` with the bypass and its output switch on the schematic. The high band's bench, ``iip3_hb``, is the same deck with BAND high and tones at 4.00 and 4.02 GHz, and no row holds it.
 
-The model reads 0.18 dB above the two-tone transient at tt and 0.30 dB above it at ss_cold, both on the schematic's blocks. Above -35 dBm a tone the transient's reading falls, because the follower's 3.3 mA into 50 ohm limits the negative swing of the output. The buffer sets most of the intercept: alone it gives -7.45 dBm at ss_cold and the input device alone +0.38 dBm (model). An earlier probe of the two-tone deck at ``buf_in`` put the intercept there about 4 dB below the model's, so part of the agreement at ``rfout`` may be compensation. The model holds no capacitance nonlinearity.
+=================================  =====  =======  =============  ==================
+Figure                             tt     ss_cold  high band, tt  high band, ss_cold
+=================================  =====  =======  =============  ==================
+Gain at -50 dBm a tone (dB)        13.15  13.24    17.93          18.25
+IIP3 at -40 dBm a tone (dBm)       -7.35  -8.73    -13.21         -13.78
+IM3 slope, -50 to -35 dBm (dB/dB)  3.00   3.01     3.02           3.03
+IIP3 read at -25 dBm a tone (dBm)  -7.94  -9.96    -14.52         -15.42
+IIP3 of the model (dBm)            -7.07  -8.35    not modelled   not modelled
+=================================  =====  =======  =============  ==================
+
+The model's figures come from the ``signoff run`` above. The model reads 0.28 dB above the two-tone transient at tt and 0.38 dB above it at ss_cold. Above -35 dBm a tone the transient's reading falls, because the follower's 3.3 mA into 50 ohm limits the negative swing of the output. The buffer sets most of the intercept: alone it gives -7.17 dBm at ss_cold and the input device alone +0.37 dBm (model). An earlier probe of the two-tone deck at ``buf_in`` put the intercept there about 4 dB below the model's, so part of the agreement at ``rfout`` may be compensation. The model holds no capacitance nonlinearity. The plot shows the low band.
 
 .. image:: plots/iip3.png
 
@@ -352,14 +425,14 @@ Every row holds at both crossings. At ff_wcs the power bench reads 11.93 mW at 1
 Stability
 ---------
 
-The ``ringdown`` bench kicks both ports with a 10 ps, 20 mV pulse and compares the peak-to-peak swing at ``rfout`` and ``buf_in`` 5 ns later with the first nanosecond. It runs at steps of at most 10 ps, which read both ratios within 9% of a 2 ps cap at every corner (5% at tt). The ratio is at most 1.6e-4 (ss_hot) on the drawn cells in the sign-off, against a bound of 0.01.
+The ``ringdown`` bench kicks both ports with a 10 ps, 20 mV pulse and compares the peak-to-peak swing at ``rfout`` and ``buf_in`` 5 ns later with the first nanosecond. It runs at steps of at most 10 ps, which read both ratios within 9% of a 2 ps cap at every corner (5% at tt). The ratio is at most 1.9e-4 (ss_hot) on the drawn cells in the sign-off with the bypass drawn, against a bound of 0.01.
 
 Current density
 ---------------
 
 Every DC path above 0.5 mA is held to the figures of the SG13G2 Process Specification, Rev. 1.2, section 2.15 (Maximum Current Densities, 11 years at 105 C) and section 2.8 (Rppd): 1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 15 mA per um of TopMetal1, 0.3 mA per contact, 0.4 mA per Via1 to Via4 cut, 1.4 mA per TopVia1 cut and 1.2 mA per um of rppd. The ``density`` bench (``layout/density.py``) reads the GDS, finds the shapes of each path's net, and computes the largest current that can flow between the path's two terminals within those figures, as a maximum flow through the shapes. It does so three times, with every limit, with the metal alone and with the cuts alone, which gives the narrowest metal and the fewest cuts. The current of each path comes from an operating point of the macro in both modes at the corner, and the greater is taken. The row density_over counts the paths over at every corner.
 
-From ``signoff run signoff/tyrian_twopath.toml`` at ff_cold, where the currents are highest. The follower path counts the whole supply current less the load coil's, so it includes the bias legs.
+From ``signoff run signoff/tyrian_twopath.toml`` with the bypass drawn, at ff_cold, where the currents are highest. The follower path counts the whole supply current less the load coil's, so it includes the bias legs.
 
 ================  =========  ============  =============================================================  ===================  ============  ===========  ======
 Path              Net        Current (mA)  Narrowest metal                                                Fewest cuts          Allowed (mA)  Utilisation  Result
@@ -372,17 +445,18 @@ input_source_lb   src_lb     5.960         Metal4 14.570 um, 29.140 mA          
 input_source_hb   src_hb     6.025         Metal4 14.570 um, 29.140 mA                                    180 Via1, 72.000 mA  29.140        0.207        ok
 vdd_follower      vdd        4.499         Metal4 3.000 um, 6.000 mA                                      27 Via3, 10.800 mA   6.000         0.750        ok
 follower_source   bs         4.499         Metal4 18.660 um, 37.320 mA                                    34 Via2, 13.600 mA   13.600        0.331        ok
-source_vss        vss        4.499         Metal3 1.080 um + Metal4 0.980 um + Metal5 0.980 um, 6.080 mA  27 Via2, 10.800 mA   6.080         0.740        ok
+source_vss        vss        4.499         Metal1 1.890 um + Metal2 1.700 um, 5.290 mA                    27 Via2, 10.800 mA   5.290         0.851        ok
 rdeq_body         rdeq body  6.025         rppd 9.000 um, 10.800 mA                                                            10.800        0.558        ok
 ================  =========  ============  =============================================================  ===================  ============  ===========  ======
 
-The de-Q rppd's one row of 26 contacts at each end is the tightest figure. A maximum flow shares the current out ideally between parallel branches, so where a path has unequal parallel branches a pass is not a proof. The bias legs carry 0.3 mA at most and have no path of their own.
+The tightest figure is the foot of the buffer's vss rail, at 0.851: the edge ring gives way to the input pad switch on its left side and no longer carries current round to the port's far end, so the rail's foot meets the port on Metal1 and Metal2 alone. Next is the de-Q rppd's one row of 26 contacts at each end, at 0.773. The bypass pad and the output switch carry no DC. A maximum flow shares the current out ideally between parallel branches, so where a path has unequal parallel branches a pass is not a proof. The bias legs carry 0.3 mA at most and have no path of their own.
 
 Not measured
 ------------
 
 - The two-tone IIP3 runs on the schematic only; on the per-finger extraction its first level alone took 170 s, and it was not tried on the drawn cells.
-- No input compression point, blocker response or out-of-band rejection is measured.
+- Out-of-band rejection has no bench. The LNA modes' P1dB and blocker loss are printed (``make largesignal``) but no row holds them, nor the LNA modes' S22 or the high band's IIP3.
+- The bypass NF, its mismatch and its IIP3 at the schematic were not simulated.
 - The noise contributors are taken at ss_hot only.
 - The model holds no wiring of the drawn core and no capacitance nonlinearity, and its IIP3 is checked against the transient at tt and ss_cold only.
 - The leakage of the turn-off switches while EN is high comes from one operating point of the schematic.

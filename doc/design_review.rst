@@ -219,20 +219,20 @@ The macro's behaviour with large signals was measured on the schematic at tt and
      - Both bands compress at about -5.3 dBm of output, where the follower runs out of current on the negative half-cycle (3.3 mA into 50 ohm). Input P1dB is -17.1 dBm in the low band and -20.8 dBm in the high band at tt, and the cascode is next, at 0.19 to 0.23 V across it at P1dB.
      - medium
      - An output stage that sources and sinks the swing, which is later work. Until then the P1dB of each LNA mode is printed at every corner.
-     - Benches ``p1db_lb`` and ``p1db_hb`` at every corner on the drawn cells, printed in the datasheet. No row yet.
-     - measured, not met
+     - Benches ``p1db_lb`` and ``p1db_hb`` at every corner on the drawn cells, run by ``make largesignal`` outside the sign-off and printed in the datasheet. No row yet.
+     - printed, not met: -20.13 dBm (low band) and -25.96 dBm (high band) at ss_cold
    * - 27
      - The high-band mode gives a 2.44 GHz tone 13.9 dB of gain against 16.2 dB at 3.5 GHz, so a -20 dBm 2.44 GHz blocker costs a 3.5 GHz wanted tone 1.25 dB. The low-band mode with a 5.5 GHz blocker loses 0.15 dB.
      - medium
      - More rejection of 2.4 GHz in the high-band path and more output headroom, which are later work. The blocker loss of each LNA mode is printed at every corner.
-     - Benches ``blocker_lb`` and ``blocker_hb`` at every corner on the drawn cells, printed in the datasheet. No row yet.
-     - measured, not met
+     - Benches ``blocker_lb`` and ``blocker_hb`` at every corner on the drawn cells, run by ``make largesignal`` outside the sign-off and printed in the datasheet with the loss from -40 to -20 dBm of blocker. No row yet.
+     - printed, not met: 4.00 dB (high band) and 0.123 dB (low band) at ss_cold
    * - 28
      - 0 dBm at the input in the low band puts 1.42 V across the cascode, the drain node at 2.17 V and the follower gate at 2.48 V at tt. The kit's process specification, section 2.1, allows 1.65 V, and no row asked what the macro survives.
      - medium
      - A survival bench: 0 dBm for 50 ns in each mode at ff_cold, with the largest voltage between any two terminals of every sg13_lv device.
      - Bench ``survival`` and rows survival_lb, survival_hb and survival_byp at ff_cold.
-     - see the rows
+     - survival_byp met, 1.568 V at ff_cold; survival_lb (2.660 V) and survival_hb (2.616 V) open in ``signoff/pending``
    * - 29
      - With 64 samples the low-band mirror reaches 4.430 mA at ss_cold on the schematic, 2.5 to 2.9 sigma above its 4.4 mA floor.
      - medium
@@ -266,31 +266,31 @@ The bypass plan (``doc/bypass.rst``) was reviewed before the circuit was drawn b
      - high
      - An output switch between the output capacitors and ``rfout``, open in bypass.
      - Row byp_s22 at every corner on the drawn cells.
-     - see the row
+     - met, -13.2 dB worst, at ss_hot
    * - 32
      - The pad's devices spend 0.14 dB of the high-band S11 margin at ss_bcs (-7.357 to -7.214 dB), leaving 0.21 dB, and 30 fF more of pad wiring on ``rfin`` would fail s11_hb and nf_hb_drawn.
      - high
      - The input pad switch is drawn at the ``rfin`` port. A high-band match with 1 dB of margin for a real pin belongs to the later work on pad capacitance.
      - Rows s11_hb and nf_hb_drawn at every corner on the drawn cells with the drawn pad.
-     - see the rows
+     - met, s11_hb -7.2 dB and nf_hb_drawn 3.48 dB, both at ss_bcs
    * - 33
      - In bypass at ff_cold with 0 dBm the input pad switch's gate reaches 1.570 V to its bulk, as the gate rides on its channel above vdd. At 0 dBm a tone of a two-tone test it reaches 1.820 V.
      - medium
      - The two-tone bench of the bypass keeps its tones at 0 dBm or less, and the datasheet states the peak input.
      - Row survival_byp at ff_cold.
-     - see the row
+     - met, 1.568 V at ff_cold
    * - 34
      - In bypass the ``pgate`` pull-up fed the NMOS master, whose gate ``iref`` was still live, and the supply drew 155 to 158 uA rather than 100 uA.
      - low
      - The pull-down on ``iref`` follows ``lna_b``, so the master goes down with the LNA.
      - Row byp_supply at every corner.
-     - see the row
+     - met, 100.0 uA at every corner
    * - 35
      - The plan's loss of 4.8 dB at tt disagreed with its own Ron and shunt (5.5 dB), and it left ss_bcs out. Over 2.3 to 5 GHz the first pad ran from -5.5 to -7.7 dB.
      - low
      - Budget corrected, and the model takes Ron and the shunt from block simulations at each corner.
      - Rows byp_s21_min, byp_s21_max and model_bypass.
-     - see the rows
+     - met, -6.88 to -4.88 dB over the corners; model within 0.200 dB, at ss_hot
    * - 36
      - In bypass ``rfout`` has about 90 ohm to vss at DC, where the README called it DC-blocked, so a load biased at 0.6 V would draw about 4.3 mA.
      - low
@@ -302,7 +302,9 @@ The bypass plan (``doc/bypass.rst``) was reviewed before the circuit was drawn b
      - low
      - Numbers corrected in the plan.
      - Row mode_settle at every corner.
-     - see the row
+     - met, 0.126 dB worst, at ff_cold
 
-These cases held in the review: the LNA modes' NF with the pad (2.991 dB at ss_bcs in the low band, 3.455 dB in the high band), bypass K of at least 1.82 and |delta| of at most 0.37, 0.013 to 0.09 dB of compression at 0 dBm, a two-tone IIP3 of +20.2 dBm at ss_cold and +25.3 dBm at ff_cold, and the decode in every state. The reviewer did not check the pad as drawn, the control gates as transistors, mismatch, IIP3 at the hot corners, or the LNA modes' large signals.
+These cases held in the review: the LNA modes' NF with the pad (2.991 dB at ss_bcs in the low band, 3.455 dB in the high band), bypass K of at least 1.82 and \|delta\| of at most 0.37, 0.013 to 0.09 dB of compression at 0 dBm, a two-tone IIP3 of +20.2 dBm at ss_cold and +25.3 dBm at ff_cold, and the decode in every state. The reviewer did not check the pad as drawn, the control gates as transistors, mismatch, IIP3 at the hot corners, or the LNA modes' large signals.
+
+The statuses above are the figures of ``signoff run signoff/tyrian_twopath.toml`` on the drawn pad, which ended with the spec check OPEN (38 of 40 items, the two LNA survival rows listed). A slip in the pad's wiring, the output pad switch's gate fed from ``lna`` rather than ``byp_on``, is planted as the fault ``bypass_output_feed_on_lna``, which the row byp_s21_min catches.
 

@@ -235,6 +235,18 @@ The review of the plan found 155 to 158 uA from the supply in bypass, where the 
 - Cause: in bypass the ``pgate`` pull-up held the master PMOS off, but the NMOS master, whose gate is the live ``iref``, sank about 55 uA from the pulled-up node.
 - Fix: the pull-down on ``iref`` moved from ``en_b`` to ``lna_b``, so the reference diode and the master go down together in bypass. An operating point of the schematic at tt then reads 100.03 uA in bypass in both bands and 100.02 uA with EN low.
 
+LNA survival at 0 dBm
+---------------------
+
+Rows survival_lb and survival_hb ask that 0 dBm at the input for 50 ns at ff_cold leaves at most 1.65 V between any two terminals of every sg13_lv device. The drawn cells reach 2.660 V in the low band and 2.616 V in the high band, on the follower's gate against its bulk (``signoff run signoff/tyrian_twopath.toml``).
+
+- Cause: the follower's gate and the cascode's drain both sit at vdd, 1.32 V at ff_cold, so they may swing only 0.33 V above it. At the output P1dB of -5.2 dBm the follower's gate already swings about 0.22 V, and at 0 dBm in the low band the schematic's drain reaches 2.66 V to its bulk at the first cycles, the band switch's gate 1.77 V, and the output switch's gate 1.91 V. A clamp to vdd adds the threshold of a diode at -40 C, about 0.5 V, to 1.32 V, which is already over 1.65 V.
+- Each attempt was run on the schematic with the survival bench's low-band run alone (``signoff sim signoff/tyrian_twopath.toml survival --corner ff_cold --schematic``), in a scratch copy. The schematic without a clamp reads 2.817 V, on the follower's gate at the end of the 50 ns.
+- Attempt 1, a 20 um PMOS diode from ``drain`` to vdd, its well on ``drain``: 2.549 V, still on the follower's gate. The drain fell from 2.660 to 2.289 V.
+- Attempt 2, the same PMOS as a clamp to vss with its gate held 0.26 V below vdd by a divider of rhigh (65 kohm, 20 uA) and a 0.6 pF MIM: 2.600 V on the follower's gate and 2.219 V on the drain. The lower gate took the drain only 0.07 V below attempt 1, and the follower's gate rose more.
+- Attempt 3, attempt 1 with a 10 um PMOS diode from the follower's gate to vdd as well: 2.407 V on the follower's gate, in the first 0.4 ns, and 2.297 V on the drain. The band switch's gate (1.769 V) and the output switch's gate (1.899 V) were over 1.65 V in every attempt, and no clamp at ``drain`` reaches them.
+- Result: the rows stay open in ``signoff/pending`` with the drawn cells' figures. None of the three clamps was carried onto the drawn cells, and their cost to S21, P1dB and IIP3 was not run, since none met the row. Meeting it needs the follower's gate, the drain and the switch gates biased below vdd, which is the output stage that sources and sinks and a change of the switches' drive.
+
 Bench faults
 ------------
 

@@ -132,6 +132,8 @@ def readme(values, run):
         if found is None:
             numbers = [number for corner in CORNERS for number in values[name].get(corner, [])]
             print(f"| {label} | {limit} | {cell(numbers, style)} | every corner | {source} |")
+        elif name in ONLY_AT:
+            print(f"| {label} | {limit} | {style.format(found[0])} | {found[1]} only | {source} |")
         elif len({number for corner in CORNERS for number in values[name].get(corner, [])}) == 1:
             print(f"| {label} | {limit} | {style.format(found[0])} | every corner | {source} |")
         else:

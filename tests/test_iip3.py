@@ -121,3 +121,24 @@ def test_bypass_setup_reads_its_own_tones(tmp_path):
     # The low-band set-up looks for other tones and levels in the same folder
     with pytest.raises(MeasureError):
         iip3.analyse(tmp_path)
+
+
+def test_high_band_setup_reads_4_ghz_tones(tmp_path):
+    setup = iip3.HIGHBAND
+    a1, a3 = 7.9, cubic_a3(7.9, -13.0)
+    generator = np.random.default_rng(13)
+    time = np.concatenate(([0.0], np.cumsum(generator.uniform(4e-12, 5e-12, 16000))))
+    time = time[time <= setup.start + setup.beat + 1e-9]
+    for level in setup.levels:
+        amplitude = np.sqrt(8 * iip3.SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
+        emf = amplitude * (np.sin(2 * np.pi * setup.tones[0] * time) + np.sin(2 * np.pi * setup.tones[1] * time))
+        table = np.column_stack([time, emf, a1 * emf + a3 * emf ** 3])
+        np.savetxt(iip3.level_file(tmp_path, level), table, header="time v(emf) v(rfout)", comments="", fmt="%.15e")
+
+    assert setup.products == pytest.approx((3.98e9, 4.04e9))
+    figures = iip3.analyse(tmp_path, setup)
+    assert figures["iip3_dbm"] == pytest.approx(expected_dbm(a1, a3), abs=0.05)
+    assert figures["im3_slope"] == pytest.approx(3, abs=0.01)
+    # The low band's tones are not in these runs
+    with pytest.raises(MeasureError):
+        iip3.analyse(tmp_path)

@@ -36,36 +36,50 @@ The bypass, its review and its budgets are described in `doc/bypass.rst`.
 
 ## Results
 
-The table below was printed from the sign-off run of the macro before the bypass pad, its output switch and the mode decode were added, and it has not been printed again since. The output switch costs about 0.5 dB of S21 in both LNA modes: one run of the band benches at ss_bcs on an intermediate state of the drawn bypass, before the layout's last change, (`signoff sim signoff/tyrian_twopath.toml bypass lowband highband model --corner ss_bcs`) read 12.60 dB of low-band S21, 12.92 dB of least high-band S21, 3.01 and 3.48 dB of NF and -10.3 and -7.17 dB of S11. The bypass figures of that run and of the other bypass benches are in `doc/datasheet.rst`, and the whole of `signoff run` on the current design is what CI prints.
-
-Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml` before the bypass, which ended in SIGNOFF PASS. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner. The two drawn-cell targets and the current-density row are the project's own rows, held like the specification's.
+Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml` of the macro with the bypass drawn. It ended in SIGNOFF OPEN: 38 of the 40 rows met, the two LNA survival rows failed and stand in `signoff/pending`, and the four planted faults were caught. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner. The drawn-cell targets, the current-density row and the bypass, mode-change and survival rows are the project's own rows, held like the specification's. The survival rows run at ff_cold alone.
 
 <!-- Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml. -->
 | Parameter | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| S21 at 2.4 GHz, low band (dB) | >= 10 | 13.08 | ss_bcs | drawn cells |
-| NF at 2.4 GHz, low band (dB) | <= 3.5 | 2.98 | ss_bcs | drawn cells |
-| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -10.5 | ss_bcs | drawn cells |
-| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 13.21 | ss_hot | drawn cells |
-| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 3.44 | ss_bcs | drawn cells |
-| S11 worst, 3 to 5 GHz (dB) | <= -7 | -7.4 | ss_bcs | drawn cells |
-| S21 least, high band, drawn-cell target (dB) | >= 12 | 13.21 | ss_hot | drawn cells |
-| NF greatest, high band, drawn-cell target (dB) | <= 3.5 | 3.44 | ss_bcs | drawn cells |
-| K least to 30 GHz, low band | >= 1 | 19.8 | ff_cold | drawn cells |
-| K least to 30 GHz, high band | >= 1 | 9.8 | ff_cold | drawn cells |
-| \|delta\| greatest to 10 GHz, low band | <= 1 | 0.91 | ff_cold | drawn cells |
-| \|delta\| greatest to 10 GHz, high band | <= 1 | 0.91 | ff_cold | drawn cells |
-| Ringing after 5 ns, low band | <= 0.01 | 1.6e-04 | ss_hot | drawn cells |
-| Ringing after 5 ns, high band | <= 0.01 | 9.3e-05 | ss_hot | drawn cells |
-| Transient gain, least window (dB) | >= 8 | 13.08 | ss_bcs | drawn cells |
-| Input device current, low band (mA) | 4.4 to 6.6 | 4.62 to 6.18 | every corner | drawn cells |
-| Input device current, high band (mA) | 4.4 to 6.6 | 4.80 to 6.19 | every corner | drawn cells |
+| S21 at 2.4 GHz, low band (dB) | >= 10 | 12.60 | ss_bcs | drawn cells |
+| NF at 2.4 GHz, low band (dB) | <= 3.5 | 3.01 | ss_bcs | drawn cells |
+| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -10.3 | ss_bcs | drawn cells |
+| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 12.58 | ss_hot | drawn cells |
+| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 3.48 | ss_bcs | drawn cells |
+| S11 worst, 3 to 5 GHz (dB) | <= -7 | -7.2 | ss_bcs | drawn cells |
+| S21 least, high band, drawn-cell target (dB) | >= 12 | 12.58 | ss_hot | drawn cells |
+| NF greatest, high band, drawn-cell target (dB) | <= 3.5 | 3.48 | ss_bcs | drawn cells |
+| K least to 30 GHz, low band | >= 1 | 23.3 | ff_cold | drawn cells |
+| K least to 30 GHz, high band | >= 1 | 10.8 | ff_cold | drawn cells |
+| \|delta\| greatest to 10 GHz, low band | <= 1 | 0.90 | ff_cold | drawn cells |
+| \|delta\| greatest to 10 GHz, high band | <= 1 | 0.90 | ff_cold | drawn cells |
+| Ringing after 5 ns, low band | <= 0.01 | 1.9e-04 | ss_hot | drawn cells |
+| Ringing after 5 ns, high band | <= 0.01 | 1.2e-04 | ss_hot | drawn cells |
+| Transient gain, least window (dB) | >= 8 | 12.59 | ss_bcs | drawn cells |
+| Input device current, low band (mA) | 4.4 to 6.6 | 4.72 to 6.21 | every corner | drawn cells |
+| Input device current, high band (mA) | 4.4 to 6.6 | 4.75 to 6.36 | every corner | drawn cells |
 | DC paths over the kit's current density | <= 0 | 0 | every corner | drawn cells |
-| IIP3 at 2.4 GHz (dBm) | >= -10 | -8.54 | ss_cold | model |
-| Model NF less transistor NF (dB) | <= 0.5 | 0.065 | ss_hot | model, drawn cells |
-| Power at 1.2 V, greater mode (mW) | <= 12 | 11.74 | tt, 16 samples | drawn cells |
+| IIP3 at 2.4 GHz (dBm) | >= -10 | -8.35 | ss_cold | model |
+| Model NF less transistor NF (dB) | <= 0.5 | 0.054 | ss_hot | model, drawn cells |
+| Bypass S21 least, 2.3 to 5 GHz (dB) | >= -9 | -6.88 | ss_bcs | drawn cells |
+| Bypass S21 greatest, 2.3 to 5 GHz (dB) | <= -3 | -4.88 | ff_cold | drawn cells |
+| Bypass S11 worst, 2.3 to 5 GHz (dB) | <= -10 | -10.6 | ss_hot | drawn cells |
+| Bypass S22 worst, 2.3 to 5 GHz (dB) | <= -10 | -13.2 | ss_hot | drawn cells |
+| Bypass K least to 10 GHz | >= 1 | 1.67 | ff_cold | drawn cells |
+| Bypass \|delta\| greatest to 10 GHz | <= 1 | 0.36 | ff_cold | drawn cells |
+| Bypass IIP3 at 2.44 GHz (dBm) | >= 10 | 18.4 | ss_bcs | drawn cells |
+| Bypass input P1dB at 2.44 GHz (dBm) | >= 0 | 4.0 | every corner | drawn cells |
+| Bypass supply current (uA) | <= 200 | 100.0 | ss_hot | drawn cells |
+| Gain 1 us after a mode change, from final (dB) | <= 0.5 | 0.126 | ff_cold | drawn cells |
+| Survival, bypass, 0 dBm (V) | <= 1.65 | 1.568 | ff_cold only | drawn cells |
+| Survival, low band, 0 dBm (V) | <= 1.65 | 2.660 | ff_cold only | drawn cells |
+| Survival, high band, 0 dBm (V) | <= 1.65 | 2.616 | ff_cold only | drawn cells |
+| Model bypass S21 less transistors' (dB) | <= 0.5 | 0.200 | ss_hot | model, drawn cells |
+| Power at 1.2 V, greater mode (mW) | <= 12 | 11.90 | tt, 16 samples | drawn cells |
 
-The two-tone transient of `make iip3` on the schematic reads -7.42 dBm at tt and -8.84 dBm at ss_cold, against -7.24 and -8.54 dBm from the model. The stretch goals are printed and gate nothing. NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (2.98 dB), S11 meets -10 dB in the low band (-10.5 dB at ss_bcs), and the high band reaches -7.4 dB against the -10 dB stretch. Both misses were taken through three recorded attempts, which `doc/failures.rst` gives with what limits them. `doc/datasheet.rst` holds the figures of every corner, the curves, the schematic beside the drawn cells, the model's parameters, the current densities, the mirror's tails and the mode changes.
+Survival in the LNA modes is not met: 0 dBm drives the follower's gate to 2.660 V against its bulk, over the 1.65 V that the kit allows. Three clamps were tried on the schematic, and `doc/failures.rst` records them.
+
+The two-tone transient of `make iip3` on the schematic reads -7.35 dBm at tt and -8.73 dBm at ss_cold in the low band, against -7.07 and -8.35 dBm from the model, and -13.21 dBm at tt in the high band, which no row holds. The stretch goals are printed and gate nothing. NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (3.01 dB at ss_bcs), S11 meets -10 dB in the low band (-10.3 dB at ss_bcs), and the high band reaches -7.2 dB against the -10 dB stretch. Both misses were taken through three recorded attempts, which `doc/failures.rst` gives with what limits them. `doc/datasheet.rst` holds the mode table (gain, NF, S11, S22, IIP3, P1dB and supply current of each mode), the P1dB and blocker curves, the figures of every corner, the curves, the schematic beside the drawn cells, the model's parameters, the current densities, the mirror's tails and the mode changes.
 
 ## Layout
 
@@ -125,7 +139,7 @@ The project needs these tools, which the platform provides:
 | `make plots` | Runs both band benches, the bypass bench and the model at ss_hot on the drawn cells, the band benches again on the schematic, and redraws the band, stability, model and mode curves in `doc/plots` |
 | `make noise` | Runs both band benches at ss_hot on the drawn cells and prints the noise contributors at 2.4 and 5 GHz |
 | `make crossings` | Runs the benches on the drawn cells at the process and passive crossings, outside the sign-off |
-| `make iip3` | Runs the two-tone IIP3 bench on the schematic at tt and ss_cold, outside the sign-off, and redraws `doc/plots/iip3.png` |
+| `make iip3` | Runs the two-tone IIP3 benches of both bands on the schematic at tt and ss_cold, outside the sign-off, and redraws `doc/plots/iip3.png` |
 | `make largesignal` | Runs the P1dB benches of every mode and the blocker benches of both bands at every corner on the drawn cells, outside the sign-off, prints their table and redraws `doc/plots/p1db.png` and `doc/plots/blocker.png` |
 | `make mirror` | Runs the power bench with 64 mismatch samples at ss_cold and ff_cold on the drawn cells, outside the sign-off, and prints each path current's least, greatest, mean and sigma |
 

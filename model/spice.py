@@ -9,8 +9,8 @@ PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*(?:,\s*({NUMBER}))?\s*$")
 FAILED = re.compile(r"error|warning|simulation interrupted|no simulations run|timestep too small|singular matrix",
                     re.IGNORECASE)
 # but one: the kit's rhigh and rppd (r3_cmc) leave vmax at its default of 9.9e9 V, and the model warns
-# whenever a Newton iterate, not the solution, puts more than that across a body junction. A solution
-# with 1e10 V on a node would print as such; the warning says nothing about the operating point.
+# on any evaluation that puts more than that across a body junction. Only a Newton iterate can, since a
+# solution with 1e10 V on a node would print as such, so the warning says nothing about the solution.
 ITERATE = re.compile(r"^OSDI\(debug\) \S+: WARNING: V\(i[12],c\) voltage is greater than specified by vmax$")
 
 

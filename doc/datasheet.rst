@@ -5,7 +5,7 @@ tyrian-twopath is a dual-band receive LNA in IHP SG13G2. The 2.4 GHz path and th
 
 Every figure below names the run that made it and its source: the drawn cells (the drawn ``lna_core``, extracted by ``signoff`` and with the fingers of each RF cell merged back into the cell as drawn by ``make netlist``, simulated with the six lumped coils), the schematic (the same blocks and coils, without wiring), or the model (the noisy two-port of ``model/``, built from block simulations of the schematic).
 
-The sections Currents, Mirror tails, Noise contributors, Mode changes and Crossings were run before the bypass pad, its output switch and the mode decode were added, and have not been run again. The output switch costs about 0.4 dB of S21 in the LNA modes (14.35 against 14.72 dB at tt in the low band). Every other section gives runs with the bypass drawn.
+Every section gives runs of the drawn cells with the bypass pad, its output switch and the mode decode. The output switch costs about 0.4 dB of S21 in the LNA modes (14.35 against 14.72 dB at tt in the low band, before the bypass).
 
 Pins
 ----
@@ -291,7 +291,7 @@ The model's figures come from the ``signoff run`` above. The model reads 0.28 dB
 Currents
 --------
 
-From ``signoff sim signoff/tyrian_twopath.toml power --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold --samples 0``, drawn cells. Each mode is an operating point. The buffer and bias currents are given together, because the extracted netlist renumbers its devices, and the bias includes the 100 uA reference.
+From ``signoff sim signoff/tyrian_twopath.toml power --corner tt,ss_cold,ss_hot,ss_bcs,ff_cold --samples 0``, drawn cells with the bypass drawn, which read the same figures as before it to the digits given. Each mode is an operating point. The buffer and bias currents are given together, because the extracted netlist renumbers its devices, and the bias includes the 100 uA reference.
 
 ============================  ======  =======  ======  ======  =======
 Branch (mA)                   tt      ss_cold  ss_hot  ss_bcs  ff_cold
@@ -312,13 +312,13 @@ From ``make mirror``: the power bench on the drawn cells with 64 fixed-seed mism
 =========  =======  =======  ==========  =============  =========  ==========  ==================  ==================
 Path       Corner   Samples  Least (mA)  Greatest (mA)  Mean (mA)  Sigma (mA)  Sigma above 4.4 mA  Sigma below 6.6 mA
 =========  =======  =======  ==========  =============  =========  ==========  ==================  ==================
-Low band   ff_cold  64       5.604       6.280          5.954      0.140       11.14               4.63
-Low band   ss_cold  64       4.619       5.238          4.952      0.125       4.43                13.22
-High band  ff_cold  64       5.482       6.526          6.009      0.156       10.30               3.78
-High band  ss_cold  64       4.542       5.438          5.006      0.139       4.36                11.47
+Low band   ff_cold  64       5.625       6.261          5.953      0.153       10.16               4.23
+Low band   ss_cold  64       4.667       5.216          4.953      0.135       4.11                12.21
+High band  ff_cold  64       5.711       6.416          6.030      0.159       10.25               3.58
+High band  ss_cold  64       4.728       5.370          5.024      0.143       4.37                11.04
 =========  =======  =======  ==========  =============  =========  ==========  ==================  ==================
 
-Every mean stands at least 3.78 sigma inside both limits of its row. The spread is mostly the path diode's own mismatch, since the kit's model draws a length error of 2 nm for every instance whatever its size, and a threshold error that falls with the root of its area. The path diode is therefore four repeated fingers at 1:10 of its input device. In runs of the power deck with 256 seeds at ss_cold, outside the sign-off, the per-finger extraction and the schematic gave the same spread within 4% (0.172 against 0.178 mA in the low band), and blocks of 64 of those seeds ranged from 0.156 to 0.195 mA on either netlist, so the wider extracted spread once seen in 64 samples was sampling error. The kit's mismatch has no gradient, so no simulation shows what the common-centroid placement buys.
+Every mean stands at least 3.58 sigma inside both limits of its row (the high band at ff_cold, below 6.6 mA), in the run with the bypass drawn. The spread is mostly the path diode's own mismatch, since the kit's model draws a length error of 2 nm for every instance whatever its size, and a threshold error that falls with the root of its area. The path diode is therefore four repeated fingers at 1:10 of its input device. In runs of the power deck with 256 seeds at ss_cold, outside the sign-off, the per-finger extraction and the schematic gave the same spread within 4% (0.172 against 0.178 mA in the low band), and blocks of 64 of those seeds ranged from 0.156 to 0.195 mA on either netlist, so the wider extracted spread once seen in 64 samples was sampling error. The kit's mismatch has no gradient, so no simulation shows what the common-centroid placement buys.
 
 Noise contributors
 ------------------
@@ -330,23 +330,24 @@ The extracted netlist numbers its devices, so each device is put into its group 
 =====================  =================  ================
 Group                  2.4 GHz, low band  5 GHz, high band
 =====================  =================  ================
-Input device           0.306              0.291
-Gate coil Lg           0.210              0.268
-Band switch            0.145              0.115
+Input device           0.309              0.289
+Gate coil Lg           0.212              0.277
+Band switch            0.146              0.118
 De-Q rppd              0.099              0.052
-Cascode                0.053              0.247
-rhigh gate feed        0.042              0.072
+Cascode                0.053              0.248
+rhigh gate feed        0.041              0.072
 Buffer follower        0.039              0.062
 Ls and L_load          0.027              0.015
 Buffer damping rppd    0.027              0.006
 Buffer current source  0.019              0.033
+Output switch          0.007              0.006
 Idle path              0.006              0.010
-Other (12 groups)      0.010              0.008
-Sum of the shares      0.982 (2.97 dB)    1.178 (3.38 dB)
-F - 1 of the bench     0.982 (2.97 dB)    1.178 (3.38 dB)
+Other (13 groups)      0.011              0.011
+Sum of the shares      0.996 (3.00 dB)    1.199 (3.42 dB)
+F - 1 of the bench     0.996 (3.00 dB)    1.199 (3.42 dB)
 =====================  =================  ================
 
-The other groups are each under 0.005 in both bands: L_peak, the rhigh that holds ``rfin`` at 0 V, the switch gate rhigh, the MIMs, the cascode and buffer gate feeds, the bias block, the gate clamp and the ties that the extraction adds to floating metal. In the high band at 5 GHz the input device, its gate coil and the cascode take three quarters of F - 1. The cascode's share fell from 0.341 to 0.247 with the larger gate capacitor and the smaller coupling of ``casc`` to the sources. The idle path gives 0.010 at 5 GHz, mostly its gate coil, reached through the 20 fF across the open low-band switch.
+The other groups are each under 0.005 in both bands: L_peak, the rhigh that holds ``rfin`` at 0 V, the switch gate rhigh, the MIMs, the cascode and buffer gate feeds, the bias block, the bypass pad, the gate clamp and the ties that the extraction adds to floating metal. The output switch gives 0.007 at 2.4 GHz and 0.006 at 5 GHz. In the high band at 5 GHz the input device, its gate coil and the cascode take over two thirds of F - 1. The cascode's share fell from 0.341 to 0.248 with the larger gate capacitor and the smaller coupling of ``casc`` to the sources. The idle path gives 0.010 at 5 GHz, mostly its gate coil, reached through the 20 fF across the open low-band switch.
 
 Mode changes
 ------------
@@ -373,54 +374,54 @@ The disabled supply current is the mean over 10 ns that start 100 ns and 1 us af
 
 The gate of each input device then empties through its 4.3 kohm feed with a time constant near 24 ns, which sets how fast the supply falls. While EN is high the switches are off, and an operating point of the schematic gives each of them at most 0.15 nA.
 
-From ``signoff run signoff/tyrian_twopath.toml``, drawn cells.
+From ``signoff run signoff/tyrian_twopath.toml`` with the bypass drawn, drawn cells.
 
 ===================================  =====  =======  ======  ======  =======
 Figure                               tt     ss_cold  ss_hot  ss_bcs  ff_cold
 ===================================  =====  =======  ======  ======  =======
-Gain, enable window (dB)             14.68  14.58    13.17   13.08   15.96
-Gain, rise window (dB)               18.50  18.81    16.97   17.50   19.81
-Gain, fall window (dB)               14.72  14.82    13.24   13.08   15.96
-Settling error, enable window (%)    0.03   0.49     0.02    0.03    0.04
-Settling error, rise window (%)      0.05   0.69     0.01    0.06    0.06
-Settling error, fall window (%)      0.02   0.78     0.05    0.04    0.04
-Selected device, enable window (mA)  5.47   4.93     5.01    5.02    5.96
-Selected device, rise window (mA)    5.54   4.99     5.09    5.11    6.03
-Selected device, fall window (mA)    5.47   4.92     5.01    5.02    5.96
-Idle device, greatest (nA)           30     12       17      26      35
-Output step, BAND rise (mV)          118.9  82.8     63.5    60.1    187.5
-Output step, BAND fall (mV)          59.3   49.0     40.3    31.8    111.3
-Settling to 1 mV, BAND rise (ns)     62     97       73      42      52
-Settling to 1 mV, BAND fall (ns)     62     90       69      39      53
-Supply, 100 ns after EN falls (uA)   100.2  100.0    100.4   100.5   100.1
-Supply, 1 us after EN falls (uA)     100.1  100.0    100.2   100.3   100.1
+Gain, enable window (dB)             14.31  14.18    12.68   12.59   15.64
+Gain, rise window (dB)               18.14  18.42    16.50   17.02   19.50
+Gain, fall window (dB)               14.35  14.43    12.76   12.60   15.64
+Settling error, enable window (%)    0.01   0.87     0.23    0.03    0.04
+Settling error, rise window (%)      0.02   0.82     0.10    0.05    0.06
+Settling error, fall window (%)      0.01   0.82     0.13    0.03    0.04
+Selected device, enable window (mA)  5.47   4.91     5.00    5.02    5.96
+Selected device, rise window (mA)    5.54   4.98     5.09    5.11    6.03
+Selected device, fall window (mA)    5.47   4.92     5.00    5.02    5.96
+Idle device, greatest (nA)           35     12       20      26      35
+Output step, BAND rise (mV)          71.2   46.7     37.3    31.5    137.2
+Output step, BAND fall (mV)          58.5   48.7     40.5    31.1    114.9
+Settling to 1 mV, BAND rise (ns)     64     100      75      44      53
+Settling to 1 mV, BAND fall (ns)     63     89       70      41      54
+Supply, 100 ns after EN falls (uA)   104.7  107.1    106.0   101.7   103.1
+Supply, 1 us after EN falls (uA)     100.0  100.0    100.0   100.0   100.0
 ===================================  =====  =======  ======  ======  =======
 
-The output step of a BAND rise grew from 95 to 119 mV at tt with the higher gain of the drawn cells, and settles in the same time.
+The output step of a BAND rise fell from 119 to 71 mV at tt with the bypass drawn, and settles in the same time. 100 ns after EN falls the supply still carries 1.7 to 7.1 uA above the reference, where it carried under 0.5 uA before the decode, and 1 us after it is within 0.1 uA of the reference.
 
 Crossings
 ---------
 
-From ``make crossings``, run once outside the sign-off, drawn cells. Each bench runs once, without mismatch. ff_wcs is ff at 1.32 V and -40 C with wcs passives, and ff_hot_low is ff at 1.08 V and 85 C with typical passives. The power row is defined at 1.2 V, so at ff_wcs the power bench runs at 1.2 V.
+From ``make crossings``, run once outside the sign-off with the bypass drawn, drawn cells. Each bench runs once, without mismatch. ff_wcs is ff at 1.32 V and -40 C with wcs passives, and ff_hot_low is ff at 1.08 V and 85 C with typical passives. The power row is defined at 1.2 V, so at ff_wcs the power bench runs at 1.2 V.
 
-=====================================  ======  ==========
-Figure                                 ff_wcs  ff_hot_low
-=====================================  ======  ==========
-S21 at 2.4 GHz (dB)                    16.06   13.73
-NF at 2.4 GHz (dB)                     1.71    2.84
-S11 worst, low band (dB)               -13.1   -11.8
-S21 least, high band (dB)              15.54   13.26
-NF greatest, high band (dB)            2.04    3.31
-S11 worst, high band (dB)              -8.4    -8.7
-K least, both bands, to 30 GHz         10.1    12.6
-Ringing after 5 ns, both bands         1.0e-4  8.4e-5
-Transient gain, least window (dB)      15.82   13.73
-Greatest idle input device (uA)        0.02    0.61
-Supply 1 us after EN falls (uA)        100.1   103.7
-Power, greater mode (mW)               11.93   10.48
-=====================================  ======  ==========
+=================================  ======  ==========
+Figure                             ff_wcs  ff_hot_low
+=================================  ======  ==========
+S21 at 2.4 GHz (dB)                15.76   13.29
+NF at 2.4 GHz (dB)                 1.72    2.86
+S11 worst, low band (dB)           -12.9   -11.7
+S21 least, high band (dB)          15.14   12.70
+NF greatest, high band (dB)        2.07    3.34
+S11 worst, high band (dB)          -8.6    -8.5
+K least, both bands, to 30 GHz     11.5    14.1
+Ringing after 5 ns, both bands     1.2e-4  1.1e-4
+Transient gain, least window (dB)  15.53   13.29
+Greatest idle input device (uA)    0.02    0.60
+Supply 1 us after EN falls (uA)    100.0   100.5
+Power, greater mode (mW)           11.93   10.48
+=================================  ======  ==========
 
-Every row holds at both crossings. At ff_wcs the power bench reads 11.93 mW at 1.2 V without mismatch, 0.07 mW inside the 12 mW that the row asks at tt, so ff passives at 1.2 V are where the power margin is least. At ff_hot_low the idle input device leaks 0.61 uA in the function bench, within its 1 uA bound but the closest figure to it, and the disabled supply carries 3.7 uA above the reference.
+Every binding row holds at both crossings; the stretch rows miss there as at the corners (2.86 dB of low-band NF at ff_hot_low). At ff_wcs the power bench reads 11.93 mW at 1.2 V without mismatch, 0.07 mW inside the 12 mW that the row asks at tt, so ff passives at 1.2 V are where the power margin is least. At ff_hot_low the idle input device leaks 0.60 uA in the function bench, within its 1 uA bound but the closest figure to it, and the disabled supply carries 0.5 uA above the reference 1 us after EN falls.
 
 Stability
 ---------

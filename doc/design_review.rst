@@ -198,7 +198,7 @@ The signed-off macro was reviewed by reading the layout script and the extracted
      - medium
      - The path diode, whose own mismatch set most of the spread, is four repeated fingers at 1:10. The wider extracted spread was sampling error: over 256 seeds at ss_cold the per-finger extraction and the schematic agreed within 4%.
      - ``make mirror``, 64 samples at ss_cold and ff_cold on the drawn cells, recorded in the datasheet. Rows mirror_lb and mirror_hb with 16 samples at every corner.
-     - met, every mean at least 3.78 sigma inside both limits
+     - met, every mean at least 3.58 sigma inside both limits (``make mirror`` with the bypass drawn)
 
 Large signals
 -------------

@@ -102,3 +102,5 @@ Model against transistors        bypass S21 within 0.5 dB at 2.44 and 4 GHz
 The LNA modes also get their input P1dB and the gain that a -60 dBm wanted tone loses to a -20 dBm blocker, printed at every corner without a row. A planted fault puts the output pad switch's gate on ``lna`` rather than ``byp_on``.
 
 Before the change the switch's size and the plan's budgets were reviewed by one reviewer who had no part in the plan, by working the cases through on the drawn cells. Its findings are rows 31 to 37 of the design review, each with the test that covers it.
+
+The figures of the pad as drawn are in the datasheet, in its section on modes and large signals, and in the README's results. Every bypass row is met at every corner. The two LNA survival rows stand open with their figures, and the failure notes record the three clamps tried for them.

@@ -5,7 +5,7 @@ tyrian-twopath is a dual-band receive LNA in IHP SG13G2. The 2.4 GHz path and th
 
 Every figure below names the run that made it and its source: the drawn cells (the drawn ``lna_core``, extracted by ``signoff`` and with the fingers of each RF cell merged back into the cell as drawn by ``make netlist``, simulated with the six lumped coils), the schematic (the same blocks and coils, without wiring), or the model (the noisy two-port of ``model/``, built from block simulations of the schematic).
 
-Every section gives runs of the drawn cells with the bypass pad, its output switch and the mode decode. The output switch costs about 0.4 dB of S21 in the LNA modes (14.35 against 14.72 dB at tt in the low band, before the bypass).
+Every section gives runs with the bypass pad, its output switch and the mode decode, on the drawn cells unless it names the schematic or the model. The output switch costs about 0.4 dB of S21 in the LNA modes (14.35 against 14.72 dB at tt in the low band, before the bypass).
 
 Pins
 ----

@@ -252,7 +252,7 @@ Bench faults
 
 - The mode-change bench first read its gains over 12.5 ns windows, and at ss_cold the simulator's own steps left only 880 points in one of them, below the 1000 that the tone reader needs. The windows are now 25 ns.
 - The current-density check's operating point failed at ss_hot and ss_bcs once the bypass was drawn, because ngspice printed the kit's rhigh vmax warning and the model's runner fails on any warning. Its deck now sets ``rshunt=1e12``, which moves the branch currents by about 1 pA, and it drives the new ``byp`` pin.
-- The planted fault of the buffer's source at half width then gave no value rather than failing: in its faulted copy the model's operating point at ss_hot printed the same warning. Giving the model's decks ``rshunt=1e12`` as well did not mend it. In the next CI run on a clean clone the unfaulted model printed the warning at ss_hot instead, since the shunt only moves Newton's path. Cause: the kit's rhigh and rppd leave the r3_cmc ``vmax`` at its default of 9.9e9 V, so the warning fires on an iterate far from any solution, and the operating points printed beside it were sound (0.79 V on the drain, 1.08 V on the follower's gate at ss_hot). Fix: the model's runner no longer fails on that one warning, which names a junction's voltage against ``vmax``. Every other warning still fails the run, and the model's decks are back without the shunt. ``signoff run signoff/tyrian_twopath.toml --only faults`` then saw the faulted model miss iip3_lb at all five corners (-12.85 dBm at ss_cold).
+- The planted fault of the buffer's source at half width then gave no value rather than failing: in its faulted copy the model's operating point at ss_hot printed the same warning. Giving the model's decks ``rshunt=1e12`` as well did not mend it. In the next CI run on a clean clone the unfaulted model printed the warning at ss_hot instead, since the shunt only moves Newton's path. Cause: the kit's rhigh and rppd leave the r3_cmc ``vmax`` at its default of 9.9e9 V, so the warning fires on an iterate far from any solution, and the operating points printed beside it were sound (0.79 V on the drain, 1.08 V on the follower's gate at ss_hot). Fix: the model's runner no longer fails on that one warning, which names a junction's voltage against ``vmax``. Every other warning still fails the run, and the model's decks and the current-density check's operating point, which runs through the same runner, are back without the shunt (the current-density figures of all five corners read the same, 0.851 at worst at ff_cold). ``signoff run signoff/tyrian_twopath.toml --only faults`` then saw the faulted model miss iip3_lb at all five corners (-12.85 dBm at ss_cold).
 - The blocker curve first read the wanted tone at a -15 dBm blocker too, and in the high band at tt the wanted gain moved by 0.08 dB between the two windows, so the reader refused it. The curve stops at -20 dBm.
 - The bypass two-tone first fitted the slope of its third-order products from -10 to 0 dBm a tone, and read 3.36 dB per dB at tt on the schematic, since the 0 dBm level is already past the cubic region (+22.2 dBm read there against +24.0 dBm at -10 and -5 dBm). The slope is now fitted from -10 to -5 dBm, and 0 dBm is printed beside it.
 

@@ -543,9 +543,6 @@ def simulate(cell):
         "Rs1 rfin 0 50",
         "Rs2 rfout 0 50",
         "Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath",
-        # 1 Tohm from every node to ground, because without it Newton's steps run past the kit rhigh
-        # model's vmax at some corners and its warning fails the run. It adds about 1 pA to a branch.
-        ".options rshunt=1e12",
         *control,
         ".endc",
         ".end",

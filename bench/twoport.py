@@ -108,11 +108,12 @@ def bypass():
 def switched_off(folder):
     """The isolation and the port matches with EN low, from 1 to 8 GHz."""
     frequency, s = sparameters(folder, "off")
-    s21, s21_at = worst_in_band(frequency, decibels(s[:, 1, 0]), 1e9, 8e9, "max")
+    s21_db = decibels(s[:, 1, 0])
+    s21, s21_at = worst_in_band(frequency, s21_db, 1e9, 8e9, "max")
     return {
         "off_s21_max_db": s21, "off_s21_max_ghz": s21_at / 1e9,
-        "off_s21_2g44_db": value_at(frequency, decibels(s[:, 1, 0]), 2.44e9),
-        "off_s21_4g_db": value_at(frequency, decibels(s[:, 1, 0]), 4.0e9),
+        "off_s21_2g44_db": value_at(frequency, s21_db, 2.44e9),
+        "off_s21_4g_db": value_at(frequency, s21_db, 4.0e9),
         "off_s11_2g44_db": value_at(frequency, decibels(s[:, 0, 0]), 2.44e9),
         "off_s22_2g44_db": value_at(frequency, decibels(s[:, 1, 1]), 2.44e9),
     }

@@ -52,6 +52,19 @@ def blocker_curve(path, wanted, blocker):
     return dict(sorted(losses.items())), figures
 
 
+def finish(figure, axes, titles, xlabel, ylabel, suptitle, output):
+    for axis, title in zip(axes, titles):
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel(xlabel)
+        axis.set_ylabel(ylabel)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    figure.suptitle(suptitle, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: largesignal_plot.py RUNS TARGET")
@@ -67,15 +80,8 @@ def main():
             if not result.lower_bound:
                 axis.plot(result.input_dbm, result.small_signal_db - 1, "x", color=line.get_color(), markersize=8)
             table[corner][bench] = (result.input_dbm, result.lower_bound)
-        axis.set_title(title, fontsize=9)
-        axis.set_xlabel("Available input power (dBm)")
-        axis.set_ylabel("Transducer gain (dB)")
-        axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=7)
-    figure.suptitle("Gain against input power, drawn cells; x marks the input P1dB", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(target / "p1db.png", dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, [title for title, _ in COMPRESSION.values()], "Available input power (dBm)",
+           "Transducer gain (dB)", "Gain against input power, drawn cells; x marks the input P1dB", target / "p1db.png")
 
     figure, axes = plt.subplots(1, len(BLOCKING), figsize=(8, 2.9))
     for axis, (bench, (title, wanted, blocker)) in zip(axes, BLOCKING.items()):
@@ -83,15 +89,8 @@ def main():
             losses, figures = blocker_curve(folder(runs, bench, corner), wanted, blocker)
             axis.plot(list(losses), list(losses.values()), "o-", markersize=3, label=corner)
             table[corner][bench] = figures["loss_db"]
-        axis.set_title(title, fontsize=9)
-        axis.set_xlabel("Blocker, available power (dBm)")
-        axis.set_ylabel("Gain lost by a -60 dBm tone (dB)")
-        axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=7)
-    figure.suptitle("Blocking, drawn cells", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(target / "blocker.png", dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, [title for title, _, _ in BLOCKING.values()], "Blocker, available power (dBm)",
+           "Gain lost by a -60 dBm tone (dB)", "Blocking, drawn cells", target / "blocker.png")
 
     print("Corner   P1dB lb   P1dB hb   P1dB bypass   loss lb   loss hb   (dBm, dB at a -20 dBm blocker)")
     for corner, row in table.items():

@@ -9,6 +9,7 @@ Every figure is read from the runs' own printed values or waveforms; a missing o
 """
 import re
 import sys
+from functools import lru_cache
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -20,7 +21,9 @@ PRINTED = re.compile(r"^(\w+) = (\S+)$")
 MODES = ("LNA, low band", "LNA, high band", "Bypass", "Off")
 
 
+@lru_cache(maxsize=None)
 def printed(path):
+    """Every `name = value` line of one log, read once however many figures it gives."""
     values = {}
     for line in Path(path).read_text().splitlines():
         match = PRINTED.match(line.strip())

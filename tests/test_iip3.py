@@ -102,17 +102,21 @@ def test_post_step_fails_on_missing_run(tmp_path):
     assert "iip3: " in result.stderr and "no such file" in result.stderr
 
 
-def test_bypass_setup_reads_its_own_tones(tmp_path):
-    setup = iip3.BYPASS
-    a1, a3 = 0.55, cubic_a3(0.55, 24.0)
-    generator = np.random.default_rng(11)
-    time = np.concatenate(([0.0], np.cumsum(generator.uniform(4e-12, 10e-12, 6000))))
+def write_setup(folder, setup, a1, a3, seed, step_max, steps):
+    """The cubic's output for every level of a two-tone set-up, at uneven steps of 4 ps to step_max."""
+    generator = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(generator.uniform(4e-12, step_max, steps))))
     time = time[time <= setup.start + setup.beat + 1e-9]
     for level in setup.levels:
         amplitude = np.sqrt(8 * iip3.SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
         emf = amplitude * (np.sin(2 * np.pi * setup.tones[0] * time) + np.sin(2 * np.pi * setup.tones[1] * time))
         table = np.column_stack([time, emf, a1 * emf + a3 * emf ** 3])
-        np.savetxt(iip3.level_file(tmp_path, level), table, header="time v(emf) v(rfout)", comments="", fmt="%.15e")
+        np.savetxt(iip3.level_file(folder, level), table, header="time v(emf) v(rfout)", comments="", fmt="%.15e")
+
+
+def test_bypass_setup_reads_its_own_tones(tmp_path):
+    setup = iip3.BYPASS
+    write_setup(tmp_path, setup, 0.55, cubic_a3(0.55, 24.0), seed=11, step_max=10e-12, steps=6000)
 
     figures = iip3.analyse(tmp_path, setup)
     assert figures["iip3_dbm"] == pytest.approx(24.0, abs=0.2)
@@ -126,14 +130,7 @@ def test_bypass_setup_reads_its_own_tones(tmp_path):
 def test_high_band_setup_reads_4_ghz_tones(tmp_path):
     setup = iip3.HIGHBAND
     a1, a3 = 7.9, cubic_a3(7.9, -13.0)
-    generator = np.random.default_rng(13)
-    time = np.concatenate(([0.0], np.cumsum(generator.uniform(4e-12, 5e-12, 16000))))
-    time = time[time <= setup.start + setup.beat + 1e-9]
-    for level in setup.levels:
-        amplitude = np.sqrt(8 * iip3.SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
-        emf = amplitude * (np.sin(2 * np.pi * setup.tones[0] * time) + np.sin(2 * np.pi * setup.tones[1] * time))
-        table = np.column_stack([time, emf, a1 * emf + a3 * emf ** 3])
-        np.savetxt(iip3.level_file(tmp_path, level), table, header="time v(emf) v(rfout)", comments="", fmt="%.15e")
+    write_setup(tmp_path, setup, a1, a3, seed=13, step_max=5e-12, steps=16000)
 
     assert setup.products == pytest.approx((3.98e9, 4.04e9))
     figures = iip3.analyse(tmp_path, setup)

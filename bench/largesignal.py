@@ -9,9 +9,9 @@ import numpy as np
 from bench.twoport import report, run_folder
 from measure import (MeasureError, blocker_loss_db, input_p1db, mos_terminals, phasors, read_netlist, read_wrdata,
                      terminal_stress)
+from measure.settling import transducer_gain_db
 
 SOURCE_OHMS = 50
-LOAD_OHMS = 50
 SETTLED = 6e-9  # tones are read from here on, each run starting from the operating point
 WINDOW = 5.2e-9  # least window, rounded up to whole common periods; phasors needs 1000 points at 5 ps
 AGREE_DB = 0.02  # two windows in a row must read the same gain within this
@@ -28,11 +28,6 @@ def dbm(watts):
 
 def available_dbm(emf):
     return dbm(abs(emf) ** 2 / (8 * SOURCE_OHMS))
-
-
-def transducer_gain_db(emf, output):
-    """Power into the load over the power available from the source."""
-    return dbm(abs(output) ** 2 / (2 * LOAD_OHMS)) - available_dbm(emf)
 
 
 def level_name(level):

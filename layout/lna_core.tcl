@@ -313,17 +313,26 @@ proc input_path {tag w cex_side clamp} {
     # Path diode: one more cell of the row at its pitch, drains towards the centre as in the row
     set x_md [expr {$x0 - $cpitch}]
     nmos d${tag} $w 0.13 4 $x_md $y_row $lean
-    lassign [straps $x_md $y_row $w 0.13 4 [expr {-$s}]] mdr msr
+    lassign [straps $x_md $y_row $w 0.13 4 [expr {-$s}]] mdr msr xl xd
     own_stripes $x_md $y_row $w 4 $mdr $msr
-    set xl [expr {[stripe_x $x_md 0.13 4 0] - 0.2}]
     rect metal3 105.4 [lindex $msr 0] $xl [lindex $msr 1]
     rect metal1 105.4 [lindex $msr 0] [expr {$x_md - [ring_half_x 0.13 4] + 0.16}] [lindex $msr 1]
     stack metal1 metal3 105.6 [expr {[lindex $msr 0]+0.2}] 106.4 [expr {[lindex $msr 1]-0.2}]
 
-    # Drain of the path diode to its replica cascode in the bias block
+    # Source up beside the drain strap to a Metal3 plate on the vss band. The guard ring's
+    # 0.16 um Metal1 alone carries 0.32 mA, less than the copy leg.
+    rect metal3 105.5 [gy 4.0] 107.1 [expr {$s > 0 ? [lindex $msr 1] : [lindex $msr 0]}]
+    grect metal3 106.3 0.4 110.0 4.0
+    gstack metal1 metal3 106.5 0.7 109.8 2.1
+
+    # Drain over the source on Metal4 to the riser of dl, which runs to the replica cascode
     set dl dl_$tag
     set ydl [chan_y $dl]
-    rect metal3 102.5 [lindex $mdr 0] $xl [lindex $mdr 1]
+    lassign $mdr ya yb
+    rect metal3 102.5 $ya 103.1 $yb
+    rect metal4 102.4 $ya $xd $yb
+    via via3 102.6 [expr {$ya+0.1}] 103.0 [expr {$yb-0.1}]
+    via via3 [expr {$xl+0.1}] [expr {$ya+0.1}] [expr {$xd-0.1}] [expr {$yb-0.1}]
     lassign [srt [lindex $mdr 0] $ydl] ya yb
     rect metal3 102.5 $ya 103.1 $yb
 
@@ -767,13 +776,13 @@ proc track {net x1 x2} {
     global tk
     rect metal3 $x1 [expr {$tk($net)-0.225}] $x2 [expr {$tk($net)+0.225}]
 }
-# Metal4 jumper from a strap at y to a track, with both Via3s
-proc jump {net x y} {
+# Metal4 jumper from a strap at y to a track, with both Via3s; half 0.35 makes each a pair of cuts
+proc jump {net x y {half 0.15}} {
     global tk
     set yt $tk($net)
     rect metal4 [expr {$x-0.3}] [expr {min($y,$yt)-0.2}] [expr {$x+0.3}] [expr {max($y,$yt)+0.2}]
-    via via3 [expr {$x-0.15}] [expr {$yt-0.1}] [expr {$x+0.15}] [expr {$yt+0.1}]
-    via via3 [expr {$x-0.15}] [expr {$y-0.1}] [expr {$x+0.15}] [expr {$y+0.1}]
+    via via3 [expr {$x-$half}] [expr {$yt-0.1}] [expr {$x+$half}] [expr {$yt+0.1}]
+    via via3 [expr {$x-$half}] [expr {$y-0.1}] [expr {$x+$half}] [expr {$y+0.1}]
 }
 # Metal2 stub from a gate bar to a track, with its Via2
 proc gstub {net x y} {
@@ -801,8 +810,8 @@ set xv 80.5
 foreach net $centre_nets {
     set y1 [chan_y $net]
     rect metal2 [expr {$xv-0.25}] [expr {$y1-0.25}] [expr {$xv+0.25}] [expr {$tk($net)+0.25}]
-    via via2 [expr {$xv-0.1}] [expr {$y1-0.1}] [expr {$xv+0.1}] [expr {$y1+0.1}]
-    via via2 [expr {$xv-0.1}] [expr {$tk($net)-0.1}] [expr {$xv+0.1}] [expr {$tk($net)+0.1}]
+    via via2 [expr {$xv-0.35}] [expr {$y1-0.1}] [expr {$xv+0.35}] [expr {$y1+0.1}]
+    via via2 [expr {$xv-0.35}] [expr {$tk($net)-0.1}] [expr {$xv+0.35}] [expr {$tk($net)+0.1}]
     switch -glob $net {
         sel_* { set xa $chan_x1; set xb [expr {$xv+0.25}] }
         clamp_* { set xa [expr {$xv-0.25}]; set xb 101.5 }
@@ -822,6 +831,13 @@ via via2 [expr {$core_w-1.5}] [expr {$y_vs-0.25}] [expr {$core_w-0.9}] [expr {$y
 foreach x [list [expr {$bias_x1 + 0.5 + [ring_half_x $ref_l 1]}] 200.0 250.0 296.0] {
     stack metal1 metal3 [expr {$x-0.5}] [expr {$y_vs-0.2}] [expr {$x+0.5}] [expr {$y_vs+0.2}]
 }
+
+# The path diodes' vss plates reach the rail on a Metal3 strap along the centre line and up
+# between the high-band row and the cascode, because the band meets the edge ring only through
+# 0.16 um guard rings.
+rect metal3 106.3 [expr {$yc-0.5}] 142.0 [expr {$yc+0.5}]
+rect metal3 141.0 [expr {$yc-0.5}] 142.0 [expr {$y_vs+0.4}]
+rect metal3 141.0 [expr {$y_vs-0.4}] $bias_x1 [expr {$y_vs+0.4}]
 
 # NMOS in r1: the device, its ring spoke to the rail, and its source to the rail
 proc r1dev {name w l nf x} {
@@ -884,9 +900,9 @@ rect metal2 [expr {$x_bd-0.4}] [lindex [gatebar $y_r1 $bd_w 1] 0] [expr {$x_bd+1
 foreach tag {lb hb} x {200.7 250.0} rc_w [list $rc_lb_w $rc_hb_w] {
     r1dev rc$tag $rc_w 0.13 1 $x
     lassign [straps $x $y_r1 $rc_w 0.13 1 1] dr sr
-    rect metal3 $x [lindex $sr 0] [expr {$x+2.1}] [lindex $sr 1]
-    jump dl_$tag [expr {$x+1.8}] [mid $sr]
-    jump vb_$tag $x [mid $dr]
+    rect metal3 $x [lindex $sr 0] [expr {$x+2.6}] [lindex $sr 1]
+    jump dl_$tag [expr {$x+2.1}] [mid $sr] 0.35
+    jump vb_$tag $x [mid $dr] 0.35
     gstub vdd [expr {$x+1.3}] [lindex [gatebar $y_r1 $rc_w 1] 0]
     rect metal2 [expr {$x-0.2}] [lindex [gatebar $y_r1 $rc_w 1] 0] [expr {$x+1.55}] [lindex [gatebar $y_r1 $rc_w 1] 1]
 }
@@ -918,6 +934,8 @@ stack metal2 metal4 [expr {$x_offnb-0.15}] [expr {$yn1+0.7}] [expr {$x_offnb+0.1
 # The master diode and the three copy legs are one-finger units in two rows (p1 below, p2 above),
 # rings abutted. Each unit in p1 pairs with the unit of the same device at the mirrored column of
 # p2, so every device has its centroid at the array's centre. A dummy column closes each end.
+# Every unit and the band rail switches change layer through pairs of cuts, as a band's copy leg
+# carries more than one Via3 cut's 0.4 mA.
 # p1 drains go down to channel A and p2 drains up to channel B, and the sources reach their
 # rail switches over Metal5 buses between the rows.
 set pu_pitch [expr {2*[ring_half_x $pc_l 1] - 0.16}]
@@ -953,7 +971,7 @@ via via2 [expr {$core_w-1.5}] [expr {$yc_vss-0.15}] [expr {$core_w-0.9}] [expr {
 foreach net {bref pgate vb_lb vb_hb} x {148.0 149.2 150.4 153.4} {
     rect metal4 [expr {$x-0.3}] [expr {$tk($net)-0.2}] [expr {$x+0.3}] [expr {$tb($net)+0.2}]
     foreach y [list $tk($net) $tb($net)] {
-        via via3 [expr {$x-0.15}] [expr {$y-0.1}] [expr {$x+0.15}] [expr {$y+0.1}]
+        via via3 [expr {$x-0.35}] [expr {$y-0.1}] [expr {$x+0.35}] [expr {$y+0.1}]
     }
 }
 
@@ -962,13 +980,13 @@ foreach net [array names bus_y] {
     rect metal5 [expr {$pu_x0 + 0.3}] [expr {$bus_y($net)-0.25}] $bus_x2 [expr {$bus_y($net)+0.25}]
 }
 
-# Metal4 riser from a strap at y to a bus, with Via3 and Via4
+# Metal4 riser from a strap at y to a bus, with a pair of cuts in Via3 and in Via4
 proc to_bus {net x y} {
     global bus_y
     set yb $bus_y($net)
     rect metal4 [expr {$x-0.3}] [expr {min($y,$yb)-0.25}] [expr {$x+0.3}] [expr {max($y,$yb)+0.25}]
-    via via3 [expr {$x-0.15}] [expr {$y-0.1}] [expr {$x+0.15}] [expr {$y+0.1}]
-    via via4 [expr {$x-0.15}] [expr {$yb-0.1}] [expr {$x+0.15}] [expr {$yb+0.1}]
+    via via3 [expr {$x-0.35}] [expr {$y-0.1}] [expr {$x+0.35}] [expr {$y+0.1}]
+    via via4 [expr {$x-0.35}] [expr {$yb-0.1}] [expr {$x+0.35}] [expr {$yb+0.1}]
 }
 
 # PMOS ring spoke to the channel B vdd track
@@ -982,19 +1000,24 @@ proc pspoke {x y_dev w side} {
 for {set c 0} {$c <= $pu_cols + 1} {incr c} {
     set x [expr {$pu_x0 + $c*$pu_pitch}]
     foreach row {p1 p2} y [list $y_p1 $y_p2] side {-1 1} {
-        pmos ${row}_$c $pc_w $pc_l 1 $x $y
-        lassign [straps $x $y $pc_w $pc_l 1 $side] dr sr
-        if {$c == 0 || $c == $pu_cols + 1} { continue }
-        if {$row eq "p1"} {
+        if {$c == 0 || $c == $pu_cols + 1} {
+            set dev dummy
+        } elseif {$row eq "p1"} {
             set dev [lindex $p1_order [expr {$c-1}]]
-            jump $pu_drain($dev) [expr {$x-0.6}] [mid $dr]
-            to_bus $pu_source($dev) [expr {$x+0.6}] [mid $sr]
         } else {
             set dev [lindex $p1_order [expr {$pu_cols-$c}]]
+        }
+        pmos ${dev}_${row}_$c $pc_w $pc_l 1 $x $y
+        lassign [straps $x $y $pc_w $pc_l 1 $side] dr sr
+        if {$dev eq "dummy"} { continue }
+        if {$row eq "p1"} {
+            jump $pu_drain($dev) [expr {$x-0.6}] [mid $dr] 0.35
+            to_bus $pu_source($dev) [expr {$x+0.6}] [mid $sr]
+        } else {
             set yt $tb($pu_drain($dev))
             rect metal4 [expr {$x+0.3}] [expr {[mid $dr]-0.2}] [expr {$x+0.9}] [expr {$yt+0.2}]
             foreach yv [list [mid $dr] $yt] {
-                via via3 [expr {$x+0.45}] [expr {$yv-0.1}] [expr {$x+0.75}] [expr {$yv+0.1}]
+                via via3 [expr {$x+0.25}] [expr {$yv-0.1}] [expr {$x+0.95}] [expr {$yv+0.1}]
             }
             to_bus $pu_source($dev) [expr {$x-0.6}] [mid $sr]
         }
@@ -1033,9 +1056,9 @@ foreach c {0 6 13 20 26} {
 }
 
 # Metal4 jumper between two straps
-proc link {x y1 y2} {
+proc link {x y1 y2 {half 0.15}} {
     rect metal4 [expr {$x-0.3}] [expr {min($y1,$y2)-0.2}] [expr {$x+0.3}] [expr {max($y1,$y2)+0.2}]
-    foreach y [list $y1 $y2] { via via3 [expr {$x-0.15}] [expr {$y-0.1}] [expr {$x+0.15}] [expr {$y+0.1}] }
+    foreach y [list $y1 $y2] { via via3 [expr {$x-$half}] [expr {$y-0.1}] [expr {$x+$half}] [expr {$y+0.1}] }
 }
 
 # r3: rail switches and the pgate pull-up, right of the vdd riser, drains down to the buses
@@ -1043,7 +1066,7 @@ proc r3switch {name w nf x gnet} {
     global y_r3 yc_vdd yc_vss
     pmos $name $w 0.13 $nf $x $y_r3
     lassign [straps $x $y_r3 $w 0.13 $nf -1] dr sr
-    link $x [mid $sr] $yc_vdd
+    link $x [mid $sr] $yc_vdd 0.35
     pspoke [expr {$x - [ring_half_x 0.13 $nf] + 0.3}] $y_r3 $w -1
     return [list $dr [gatebar $y_r3 $w 1] [gatebar $y_r3 $w -1]]
 }

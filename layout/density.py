@@ -57,7 +57,10 @@ INFINITE = 10**8  # uA, far above any wire and clear of the int32 that the flow 
 
 # DC PATHS OF LNA_CORE
 # A terminal is a port's pin ("port NAME") or the source, drain or resistor-head contacts of the
-# instances whose names match a pattern. The bias legs carry 0.3 mA at most and have no path.
+# instances whose names match a pattern. Each band's copy leg carries over 0.5 mA in its own mode,
+# so it has a path on every net from the vdd port through its rail switch, copy units, replica
+# cascode and path diode to the vss port. The master and buffer reference legs are set to 50 and
+# 100 uA and have none.
 PATHS = [  # name, net, from, to, current
     ("load_rdeq", "load", "port load", "rdeq", "cascode"),
     ("rdeq_cascode", "drain", "rdeq", "cas", "cascode"),
@@ -69,6 +72,14 @@ PATHS = [  # name, net, from, to, current
     ("follower_source", "bs", "buf", "cs", "follower"),
     ("source_vss", "vss", "cs", "port vss", "follower"),
 ]
+for band in ("lb", "hb"):
+    PATHS += [
+        (f"vdd_switch_{band}", "vdd", "port vdd", f"psw{band}", f"leg_{band}"),
+        (f"switch_copy_{band}", f"rail_{band}", f"psw{band}", f"{band}_p*", f"leg_{band}"),
+        (f"copy_cascode_{band}", f"vb_{band}", f"{band}_p*", f"rc{band}", f"leg_{band}"),
+        (f"cascode_diode_{band}", f"dl_{band}", f"rc{band}", f"d{band}", f"leg_{band}"),
+        (f"diode_vss_{band}", "vss", f"d{band}", "port vss", f"leg_{band}"),
+    ]
 BODIES = [  # name, instance, resistor, current
     ("rdeq_body", "rdeq", "rppd", "cascode"),
 ]
@@ -76,6 +87,12 @@ INNER_NETS = {  # unlabelled net: the source or drain net of a device other than
     "casc": ("cas", "drain"),
     "bs": ("buf", "vdd"),
 }
+for band in ("lb", "hb"):
+    INNER_NETS |= {
+        f"rail_{band}": (f"psw{band}", "vdd"),
+        f"vb_{band}": (f"{band}_p*", f"rail_{band}"),
+        f"dl_{band}": (f"rc{band}", f"vb_{band}"),
+    }
 
 # OPERATING POINT
 MODES = {"low": 0, "high": 1}  # BAND, with EN high and BYP low
@@ -85,8 +102,18 @@ PROBES = {
     "path_hb": "l.xdut.xls_hb.l1#branch",
     # The supply less the load coil also holds the bias legs and iref, which errs on the safe side.
     "follower": "-i(vdd) + l.xdut.xl_load.l1#branch",
+    "leg_lb": "v.xdut.xcore.vleg_lb#branch",
+    "leg_hb": "v.xdut.xcore.vleg_hb#branch",
 }
+# The drawn netlist numbers its devices afresh at each extraction, so the copy legs are read from
+# 0 V sources added in series with the path diodes. Every NMOS between a leg's diode net and vss
+# gets its vss side on the source, which then carries the whole leg.
+LEGS = {"vleg_lb": "xbias_dl", "vleg_hb": "xbias_dh"}  # source, diode net in the drawn netlist
 MACRO = ROOT / "circuit" / "tyrian_twopath.sp"
+# The mirror sets every current here, and its mismatch moves a leg by several percent. The operating
+# point is therefore run on the kit's mismatch models with the seeds 1 to 16 that signoff gives the
+# mirror rows' 16 samples, and each path is held to its largest current over them.
+SAMPLES = 16
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.#]*)\s*=\s*({NUMBER})\s*$")
@@ -514,24 +541,81 @@ def macro_lines(cell):
     return lines
 
 
+def with_leg_sources(netlist, cell, target):
+    """The drawn netlist with a 0 V source between each path diode and vss."""
+    lines = netlist.read_text().splitlines()
+    found = {source: 0 for source in LEGS}
+    inside = False
+    result = []
+    for line in lines:
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if lowered[:2] == [".subckt", cell.lower()]:
+            inside = True
+        elif inside and lowered[:1] == [".ends"]:
+            result += [f"{source} {source}_vss vss 0" for source in LEGS]
+            inside = False
+        elif inside and len(words) > 5 and lowered[0].startswith("x") and lowered[5].endswith("nmos"):
+            for source, net in LEGS.items():
+                if {lowered[1], lowered[3]} == {net, "vss"}:
+                    words[1 if lowered[1] == "vss" else 3] = f"{source}_vss"
+                    line = " ".join(words)
+                    found[source] += 1
+        result.append(line)
+    missing = [f"{net} to vss" for source, net in LEGS.items() if not found[source]]
+    if missing:
+        raise DensityError(f"{netlist}: no NMOS of {cell} runs from {', '.join(missing)}")
+    target.write_text("".join(line + "\n" for line in result))
+    return target
+
+
+def sample_headers(header):
+    """The corner's header for each mismatch sample, as signoff writes it for a row of SAMPLES samples."""
+    if os.environ.get("SIGNOFF_SEED"):
+        return {int(os.environ["SIGNOFF_SEED"]): header.read_text()}  # signoff draws the sample itself
+
+    lines = header.read_text().splitlines()
+    swapped = 0
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) != 3 or words[0].lower() != ".lib":
+            continue
+        library = Path(words[1])
+        mismatch = f"{words[2]}_mismatch"
+        if library.is_file() and re.search(rf"^\.lib\s+{re.escape(mismatch)}\s*$", library.read_text(), re.M | re.I):
+            lines[number] = f".lib {words[1]} {mismatch}"
+            swapped += 1
+    seeded = [number for number, line in enumerate(lines) if re.match(r"\.option\b.*\bseed=\d+", line, re.I)]
+    if not swapped or len(seeded) != 1:
+        raise DensityError(f"{header}: no mismatch section or no single seed option to draw samples from")
+
+    headers = {}
+    for seed in range(1, SAMPLES + 1):
+        lines[seeded[0]] = re.sub(r"\bseed=\d+", f"seed={seed}", lines[seeded[0]])
+        headers[seed] = "".join(line + "\n" for line in lines)
+    return headers
+
+
 def simulate(cell):
-    """Operating points of the macro in both modes at the corner, in a command bench's folder."""
+    """Operating points of the macro in both modes at the corner, in a command bench's folder.
+
+    Each current is the one of greatest magnitude over the mismatch samples.
+    """
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not os.environ.get(name)]
     if missing:
         raise DensityError(f"{', '.join(missing)} not set; give --op, or run as a signoff command bench")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist = with_leg_sources(Path(os.environ["SIGNOFF_NETLIST"]), cell, folder / "legs.spice")
 
     control = [".control"]
     for mode, band in MODES.items():
         control += [f"alter vband dc = {band * vdd}", "op"]
         for name, probe in PROBES.items():
             control += [f"let {name}_{mode} = {probe}", f"print {name}_{mode}"]
-    deck = "\n".join([
-        "* lna_core operating points for the current-density check",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
+    body = [
+        f".include {netlist}",
         *macro_lines(cell),
         f"Vdd vdd 0 dc {vdd}",
         "Iref vdd iref dc 100u",
@@ -546,15 +630,24 @@ def simulate(cell):
         *control,
         ".endc",
         ".end",
-    ]) + "\n"
+    ]
 
     expect = [f"{name}_{mode}" for mode in MODES for name in PROBES]
-    try:
-        values = run(folder, "density", deck, expect=expect, timeout=900)
-    except SimulationError as error:
-        raise DensityError(str(error)) from None
+    worst = {}
+    for seed, header in sample_headers(Path(os.environ["SIGNOFF_HEADER"])).items():
+        (folder / f"header_{seed}.spice").write_text(header)
+        deck = "\n".join(["* lna_core operating points for the current-density check",
+                          f".include {folder / f'header_{seed}.spice'}", *body]) + "\n"
+        try:
+            values = run(folder, f"density_{seed}", deck, expect=expect, timeout=900)
+        except SimulationError as error:
+            raise DensityError(str(error)) from None
+        for name in expect:
+            if name not in worst or abs(values[name]) > abs(worst[name][0]):
+                worst[name] = (values[name], seed)
 
-    printed = [f"{name} = {values[name]!r}" for name in expect]
+    printed = [line for name in expect
+               for line in (f"* sample {worst[name][1]}", f"{name} = {worst[name][0]!r}")]
     operating_point = folder / "operating_point.txt"
     operating_point.write_text("".join(line + "\n" for line in printed))
     return read_operating_point(operating_point), operating_point

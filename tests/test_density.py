@@ -9,6 +9,8 @@ import pytest
 from conftest import CASES, TESTS
 
 DENSITY = TESTS.parent / "layout" / "density.py"
+sys.path.insert(0, str(DENSITY.parent))
+import density  # noqa: E402
 
 
 def run_density(*arguments):
@@ -127,6 +129,83 @@ def test_resistor_bodies_across_their_current(layouts):
     assert rows["r2_body"]["metal"] == "rhigh 3.000 um, 1.800 mA"
     assert rows["head"]["cuts"] == "3 Cont, 0.900 mA"
     assert figures["r2_body_utilisation"] == pytest.approx(0.4 / 1.8, abs=0.001)
+
+
+# COPY LEGS
+@pytest.mark.parametrize(
+    "layout, cuts, allowed, verdict",
+    [
+        ("leg_one_cut", "1 Via2, 0.400 mA", 0.4, "over"),
+        ("leg_two_cuts", "2 Via2, 0.800 mA", 0.8, "ok"),
+    ],
+)
+def test_copy_leg_through_one_cut_is_over(layouts, layout, cuts, allowed, verdict):
+    rows, figures = checked(*case(layouts, layout, "leg", "leg"))
+
+    assert rows["leg"]["current"] == 0.57
+    assert rows["leg"]["cuts"] == cuts
+    assert rows["leg"]["allowed"] == allowed
+    assert rows["leg"]["verdict"] == verdict
+    assert figures["paths_over"] == (1 if verdict == "over" else 0)
+
+
+CORE = """.subckt lna_core vb_lb vb_hb vdd vss
+X1 xbias_dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u
+X2 vss vb_lb xbias_dl vss sg13_lv_nmos w=8u l=0.13u
+X3 xbias_dl vdd vb_lb vss sg13_lv_nmos w=7.2u l=0.13u
+X4 xbias_dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
+X5 vss vb_lb vss vss sg13_lv_nmos w=2u l=0.13u
+.ends lna_core
+"""
+
+
+def test_leg_sources_take_every_diode_finger(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(CORE)
+
+    lines = density.with_leg_sources(netlist, "lna_core", tmp_path / "legs.spice").read_text().splitlines()
+
+    assert lines[1] == "X1 xbias_dl vb_lb vleg_lb_vss vss sg13_lv_nmos w=8u l=0.13u"
+    assert lines[2] == "X2 vleg_lb_vss vb_lb xbias_dl vss sg13_lv_nmos w=8u l=0.13u"
+    assert lines[4] == "X4 xbias_dh vb_hb vleg_hb_vss vss sg13_lv_nmos w=9u l=0.13u"
+    assert [lines[3], lines[5]] == [CORE.splitlines()[3], CORE.splitlines()[5]]  # cascode and a device on vss alone
+    assert lines[6:8] == ["vleg_lb vleg_lb_vss vss 0", "vleg_hb vleg_hb_vss vss 0"]
+    assert lines[8] == ".ends lna_core"
+
+
+def test_leg_without_its_diode_fails(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(CORE.replace("xbias_dh", "xbias_other"))
+
+    with pytest.raises(density.DensityError, match="no NMOS of lna_core runs from xbias_dh to vss"):
+        density.with_leg_sources(netlist, "lna_core", tmp_path / "legs.spice")
+
+
+def test_samples_use_the_mismatch_sections_and_seeds(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    (tmp_path / "mos.lib").write_text(".LIB mos_ff\n.ENDL mos_ff\n.LIB mos_ff_mismatch\n.ENDL mos_ff_mismatch\n")
+    (tmp_path / "dio.lib").write_text(".LIB dio_ff\n.ENDL dio_ff\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ff_cold\n.lib {tmp_path}/mos.lib mos_ff\n.lib {tmp_path}/dio.lib dio_ff\n"
+                      ".option seed=1 method=gear\n.temp -40\n")
+
+    headers = density.sample_headers(header)
+
+    assert list(headers) == list(range(1, 17))
+    lines = headers[7].splitlines()
+    assert lines[1] == f".lib {tmp_path}/mos.lib mos_ff_mismatch"
+    assert lines[2] == f".lib {tmp_path}/dio.lib dio_ff"  # the kit has no mismatch section for it
+    assert lines[3] == ".option seed=7 method=gear"
+
+
+def test_samples_without_mismatch_models_fail(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    (tmp_path / "dio.lib").write_text(".LIB dio_ff\n.ENDL dio_ff\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {tmp_path}/dio.lib dio_ff\n.option seed=1\n")
+
+    with pytest.raises(density.DensityError, match="no mismatch section"):
+        density.sample_headers(header)
 
 
 # WORST OF TWO

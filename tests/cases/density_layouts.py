@@ -10,6 +10,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 VIA1 = (19, 0)
+VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
@@ -136,6 +137,18 @@ def lines(folder):
     sketch.write(folder, "poly_bridge")
 
 
+def legs(folder):
+    # A copy leg from Metal2 up to Metal3, 1 um wide, through one or two Via2 cuts
+    for name, xs in (("leg_one_cut", [9.0]), ("leg_two_cuts", [9.0, 9.5])):
+        sketch = Sketch()
+        sketch.box(METAL2, 0, 0, 10, 1)
+        sketch.box(METAL3, 8, 0, 20, 1)
+        cuts(sketch, VIA2, xs, [0.405], 0.19)
+        sketch.port("a", METAL2, 0, 0, 1, 1)
+        sketch.port("b", METAL3, 19, 0, 20, 1)
+        sketch.write(folder, name)
+
+
 def devices(folder):
     # a | m1 | inner | m2 | b, the inner net a 0.5 um Metal1 line with no label
     sketch = Sketch()
@@ -251,6 +264,14 @@ from = "port a"
 to = "port a_far"
 current = "main"
 """,
+    "leg": """
+[[path]]
+name = "leg"
+net = "a"
+from = "port a"
+to = "port b"
+current = "leg"
+""",
     "wrong_port": """
 [[path]]
 name = "wrong"
@@ -274,6 +295,7 @@ OPERATING_POINTS = {
     "main_swapped": "main_low = 0.25e-3\nmain_high = -0.4e-3\n",
     "two_first": "first_low = 1.2e-3\nfirst_high = 0.2e-3\nsecond_low = 0.3e-3\nsecond_high = 0.1e-3\n",
     "two_second": "first_low = 0.1e-3\nfirst_high = 0.3e-3\nsecond_low = 0.2e-3\nsecond_high = 1.2e-3\n",
+    "leg": "leg_low = 0.57e-3\nleg_high = 1.7e-14\n",  # a band's copy leg at ff_cold, off in the other band
     "garbled": "main_low = 0.4e-3\nmain_high = four tenths\n",
     "one_mode": "main_low = 0.4e-3\n",
 }
@@ -283,6 +305,7 @@ def write_cases(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines(folder)
+    legs(folder)
     devices(folder)
     resistors(folder)
     for name, text in TABLES.items():

@@ -431,26 +431,40 @@ The ``ringdown`` bench kicks both ports with a 10 ps, 20 mV pulse and compares t
 Current density
 ---------------
 
-Every DC path above 0.5 mA is held to the figures of the SG13G2 Process Specification, Rev. 1.2, section 2.15 (Maximum Current Densities, 11 years at 105 C) and section 2.8 (Rppd): 1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 15 mA per um of TopMetal1, 0.3 mA per contact, 0.4 mA per Via1 to Via4 cut, 1.4 mA per TopVia1 cut and 1.2 mA per um of rppd. The ``density`` bench (``layout/density.py``) reads the GDS, finds the shapes of each path's net, and computes the largest current that can flow between the path's two terminals within those figures, as a maximum flow through the shapes. It does so three times, with every limit, with the metal alone and with the cuts alone, which gives the narrowest metal and the fewest cuts. The current of each path comes from an operating point of the macro in both modes at the corner, and the greater is taken. The row density_over counts the paths over at every corner.
+Every DC path above 0.5 mA is held to the figures of the SG13G2 Process Specification, Rev. 1.2, section 2.15 (Maximum Current Densities, 11 years at 105 C) and section 2.8 (Rppd): 1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 15 mA per um of TopMetal1, 0.3 mA per contact, 0.4 mA per Via1 to Via4 cut, 1.4 mA per TopVia1 cut and 1.2 mA per um of rppd. The ``density`` bench (``layout/density.py``) reads the GDS, finds the shapes of each path's net, and computes the largest current that can flow between the path's two terminals within those figures, as a maximum flow through the shapes. It does so three times, with every limit, with the metal alone and with the cuts alone, which gives the narrowest metal and the fewest cuts. The current of each path comes from operating points of the macro in both modes at the corner. The mirror sets every one of these currents, so the operating points run on the kit's mismatch models with the seeds of the mirror rows' 16 samples, and each path takes the greatest current over both modes and all samples. The copy legs have no branch of their own in the drawn netlist, so the check reads them from 0 V sources that it adds between the path diodes and vss. The row density_over counts the paths over at every corner.
 
-From ``signoff run signoff/tyrian_twopath.toml`` with the bypass drawn, at ff_cold, where the currents are highest. The follower path counts the whole supply current less the load coil's, so it includes the bias legs.
+The paths are those of the RF cascode and the buffer, and one for each net of the two copy legs, from the vdd port through the band's rail switch, its 22 copy units, the replica cascode and the path diode to the vss port. The master and buffer reference legs are set to 50 and 100 uA and have no path.
+
+The table is from ``signoff sim signoff/tyrian_twopath.toml density --corner ff_cold``, where the currents are highest. The follower path counts the whole supply current less the load coil's, so it includes the bias legs.
 
 ================  =========  ============  =============================================================  ===================  ============  ===========  ======
 Path              Net        Current (mA)  Narrowest metal                                                Fewest cuts          Allowed (mA)  Utilisation  Result
 ================  =========  ============  =============================================================  ===================  ============  ===========  ======
-load_rdeq         load       6.025         Metal3 4.380 um, 8.760 mA                                      26 Cont, 7.800 mA    7.800         0.773        ok
-rdeq_cascode      drain      6.025         Metal3 7.410 um, 14.820 mA                                     26 Cont, 7.800 mA    7.800         0.773        ok
-cascode_input_lb  casc       5.960         Metal4 4.800 um, 9.600 mA                                      48 Via2, 19.200 mA   9.600         0.621        ok
-cascode_input_hb  casc       6.025         Metal4 4.800 um, 9.600 mA                                      48 Via2, 19.200 mA   9.600         0.628        ok
-input_source_lb   src_lb     5.960         Metal4 14.570 um, 29.140 mA                                    160 Via1, 64.000 mA  29.140        0.205        ok
-input_source_hb   src_hb     6.025         Metal4 14.570 um, 29.140 mA                                    180 Via1, 72.000 mA  29.140        0.207        ok
-vdd_follower      vdd        4.499         Metal4 3.000 um, 6.000 mA                                      27 Via3, 10.800 mA   6.000         0.750        ok
-follower_source   bs         4.499         Metal4 18.660 um, 37.320 mA                                    34 Via2, 13.600 mA   13.600        0.331        ok
-source_vss        vss        4.499         Metal1 1.890 um + Metal2 1.700 um, 5.290 mA                    27 Via2, 10.800 mA   5.290         0.851        ok
-rdeq_body         rdeq body  6.025         rppd 9.000 um, 10.800 mA                                                            10.800        0.558        ok
+load_rdeq         load       6.360         Metal3 4.380 um, 8.760 mA                                      26 Cont, 7.800 mA    7.800         0.816        ok
+rdeq_cascode      drain      6.360         Metal3 7.410 um, 14.820 mA                                     26 Cont, 7.800 mA    7.800         0.816        ok
+cascode_input_lb  casc       6.214         Metal4 4.800 um, 9.600 mA                                      48 Via2, 19.200 mA   9.600         0.648        ok
+cascode_input_hb  casc       6.360         Metal4 4.800 um, 9.600 mA                                      48 Via2, 19.200 mA   9.600         0.663        ok
+input_source_lb   src_lb     6.214         Metal4 14.570 um, 29.140 mA                                    160 Via1, 64.000 mA  29.140        0.214        ok
+input_source_hb   src_hb     6.360         Metal4 14.570 um, 29.140 mA                                    180 Via1, 72.000 mA  29.140        0.219        ok
+vdd_follower      vdd        4.640         Metal4 3.000 um, 6.000 mA                                      27 Via3, 10.800 mA   6.000         0.774        ok
+follower_source   bs         4.640         Metal4 18.660 um, 37.320 mA                                    34 Via2, 13.600 mA   13.600        0.342        ok
+source_vss        vss        4.640         Metal1 1.890 um + Metal2 1.700 um, 5.290 mA                    27 Via2, 10.800 mA   5.290         0.878        ok
+vdd_switch_lb     vdd        0.584         Metal3 0.600 um, 1.200 mA                                      2 Via3, 0.800 mA     0.800         0.730        ok
+switch_copy_lb    rail_lb    0.584         Metal5 0.500 um, 1.000 mA                                      2 Via3, 0.800 mA     0.800         0.730        ok
+copy_cascode_lb   vb_lb      0.584         Metal4 0.600 um, 1.200 mA                                      2 Via3, 0.800 mA     0.800         0.730        ok
+cascode_diode_lb  dl_lb      0.584         Metal3 0.450 um, 0.900 mA                                      2 Via3, 0.800 mA     0.800         0.730        ok
+diode_vss_lb      vss        0.584         Metal1 0.320 um + Metal3 0.800 um, 1.920 mA                    16 Via1, 6.400 mA    1.520         0.385        ok
+vdd_switch_hb     vdd        0.585         Metal3 0.600 um, 1.200 mA                                      2 Via3, 0.800 mA     0.800         0.732        ok
+switch_copy_hb    rail_hb    0.585         Metal5 0.500 um, 1.000 mA                                      2 Via3, 0.800 mA     0.800         0.732        ok
+copy_cascode_hb   vb_hb      0.585         Metal3 0.450 um, 0.900 mA                                      2 Via3, 0.800 mA     0.800         0.732        ok
+cascode_diode_hb  dl_hb      0.585         Metal3 0.450 um, 0.900 mA                                      2 Via3, 0.800 mA     0.800         0.732        ok
+diode_vss_hb      vss        0.585         Metal1 0.320 um + Metal3 0.800 um, 1.920 mA                    18 Via1, 7.200 mA    1.520         0.385        ok
+rdeq_body         rdeq body  6.360         rppd 9.000 um, 10.800 mA                                                            10.800        0.589        ok
 ================  =========  ============  =============================================================  ===================  ============  ===========  ======
 
-The tightest figure is the foot of the buffer's vss rail, at 0.851: the edge ring gives way to the input pad switch on its left side and no longer carries current round to the port's far end, so the rail's foot meets the port on Metal1 and Metal2 alone. Next is the de-Q rppd's one row of 26 contacts at each end, at 0.773. The bypass pad and the output switch carry no DC. A maximum flow shares the current out ideally between parallel branches, so where a path has unequal parallel branches a pass is not a proof. The bias legs carry 0.3 mA at most and have no path of their own.
+The tightest figure is the foot of the buffer's vss rail, at 0.878: the edge ring gives way to the input pad switch on its left side and no longer carries current round to the port's far end, so the rail's foot meets the port on Metal1 and Metal2 alone. Next is the de-Q rppd's one row of 26 contacts at each end, at 0.816. Each copy leg carries 0.585 mA at most, and every change of layer along it has at least two cuts, so the legs stand at 0.732 on a pair of Via3 cuts. The vss band between the paths meets the edge ring only through 0.16 um guard rings, which carry 0.32 mA. The path diodes' sources therefore rise on Metal3 to a plate over the band and run on a 1 um Metal3 strap along the centre line, then up between the high-band row and the cascode to the bias block's vss rail. The bypass pad and the output switch carry no DC. A maximum flow shares the current out ideally between parallel branches, so where a path has unequal parallel branches a pass is not a proof.
+
+The same bench at the other corners, each in its own ``signoff sim`` run, finds no path over. The greatest utilisations are 0.791 at tt, 0.704 at ss_cold and 0.699 at ss_hot and ss_bcs, all on the buffer's vss rail, and the copy legs reach 0.685 at tt and 0.639 at ss_cold.
 
 Not measured
 ------------

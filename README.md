@@ -94,7 +94,7 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 - The pad's common node `mid` runs on TopMetal2, 3 um wide, down the left edge and along the bottom edge to the output pad switch beside the output switch. Over about 310 um it adds about 1 ohm to the pad's series arms, where a Metal3 line 1 um wide would have added 27 ohm. It crosses the bottom ports high above them and couples at most 2.4 fF to any of them. The shunt rppd and the gate rhigh of the output switches sit beside them.
 - The bias block fills the upper right corner. The reference diode and the NMOS master are one row of equal units about a common centroid (dummy, ref, m, ref, ref, m, ref, dummy). The PMOS master diode and its three copy legs are an array of two rows of equal 4 um by 1 um units, each unit paired with one of the same device in the mirrored column of the other row, with a dummy column at each end. The rail switches and the pgate pull-up sit to the right of the vdd riser.
 - The mode logic is 14 columns right of the pgate pull-up, each column an NMOS in the bottom row and a PMOS in the top row. Its outputs run on the 15 tracks between the NMOS row and the PMOS array, nine of them on to the centre line, and its inputs and their complements run on six tracks right of the array. `lna` and `byp_on` come down to the buffer and the output switches on Metal4 beside the vdd riser.
-- Every DC path above 0.5 mA is sized to the kit's current densities at its highest corner current (`layout/density.py`, table in the datasheet). The de-Q rppd is 9 um wide for that. The vss port sits on the edge ring beside the buffer, whose current is the one large current to vss, and the foot of the buffer's vss rail is widened along the ring to the port.
+- Every DC path above 0.5 mA is sized to the kit's current densities at its highest current over the corners and the mirror's 16 mismatch samples (`layout/density.py`, table in the datasheet). The de-Q rppd is 9 um wide for that. Each change of layer on the two copy legs has at least two cuts, and the path diodes' sources reach the bias block's vss rail on a 1 um Metal3 strap along the centre line, because the vss band meets the edge ring only through the 0.16 um guard rings. The vss port sits on the edge ring beside the buffer, whose current is the one large current to vss, and the foot of the buffer's vss rail is widened along the ring to the port.
 - Every NMOS device has its own substrate ring, strapped to vss in metal, and a substrate ring runs along the edge of the core.
 
 | Port | Edge | Layer |

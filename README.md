@@ -34,6 +34,20 @@ Coils in brackets are lumped models (an L with a fixed series R for Q = 10) outs
 
 The bypass, its review and its budgets are described in `doc/bypass.rst`.
 
+## Coils
+
+The six coils are not part of the core. `tyrian_twopath` places them around `lna_core`, each between two of its ports, as lumped models: an inductance with a fixed series resistance that sets its Q at one frequency. When the netlist changes, the table is printed again with `python3 doc/coil_table.py circuit/tyrian_twopath.sp`, and a test fails until it is.
+
+<!-- Printed by doc/coil_table.py from circuit/tyrian_twopath.sp, the coil model and the port order of lna_core. -->
+| Coil | Inductance (nH) | Series R (ohm) | Q | At (GHz) | Core ports |
+|---|---|---|---|---|---|
+| Lg_lb | 5.4 | 8.14 | 10 | 2.4 | `sw_lb`, `gate_lb` |
+| Ls_lb | 0.4 | 0.60 | 10 | 2.4 | `src_lb`, `vss` |
+| Lg_hb | 3.6 | 9.05 | 10 | 4 | `sw_hb`, `gate_hb` |
+| Ls_hb | 0.25 | 0.63 | 10 | 4 | `src_hb`, `vss` |
+| L_load | 4.5 | 6.79 | 10 | 2.4 | `load`, `vdd` |
+| L_peak | 1 | 1.51 | 10 | 2.4 | `drain`, `buf_in` |
+
 ## Results
 
 Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml` of the macro with the bypass drawn. It ended in SIGNOFF OPEN: 38 of the 40 rows met, the two LNA survival rows failed and stand in `signoff/pending`, and the four planted faults were caught. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner. The drawn-cell targets, the current-density row and the bypass, mode-change and survival rows are the project's own rows, held like the specification's. The survival rows run at ff_cold alone.

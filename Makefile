@@ -2,8 +2,10 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/tyrian_twopath.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := lowband highband power function ringdown density
-TYPICAL := build/signoff/tyrian_twopath.sim.$(subst $() $(),+,$(BENCHES))
+# Every bench of the README's rows but survival, whose rows are held at ff_cold
+TYPICAL_BENCHES := lowband highband ringdown function power density model bypass iip3_bypass p1db_bypass modes
+TYPICAL := build/signoff/tyrian_twopath.typical
+JOBS := 3
 # nf_lb, the row with least margin, is worst at ss_hot
 WORST := ss_hot
 EXTRACTED := build/signoff/tyrian_twopath.worst
@@ -19,10 +21,15 @@ LARGESIGNAL := build/signoff/tyrian_twopath.largesignal
 
 .PHONY: all check test signoff plots noise crossings iip3 mirror largesignal clean layout layout-plot netlist tools
 
-# Every bench at the typical corner, with the results table
+# The README's rows at tt, with 16 mismatch samples for the power and mirror rows
+# About 10 minutes on 3 cores once the netlist is built, most of it the modes bench (8 minutes
+# alone), so more cores gain little. The table is printed even when a row misses, and the target
+# still fails then.
 all: $(DRAWN) | tools
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
-	@cat $(TYPICAL)/spec/table.md
+	status=0; \
+	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL) || status=$$?; \
+	python3 doc/performance_table.py $(TYPICAL)/spec "signoff sim $(CONFIG) --corner tt" --typical \
+	  && exit $$status
 
 check: test signoff
 

@@ -1,9 +1,13 @@
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "tyrian_twopath.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ss_bcs", "ff_cold"]
+TYPICAL = "tt"
 
 # Label, row, limit, source, format
 ROWS = [
@@ -42,8 +46,7 @@ ROWS = [
     ("Survival, high band, 0 dBm (V)", "survival_hb", "<= 1.65", "drawn cells", "{:.3f}"),
     ("Model bypass S21 less transistors' (dB)", "model_bypass", "<= 0.5", "model, drawn cells", "{:.3f}"),
 ]
-# Rows that run at some corners only; the others print as not run
-ONLY_AT = {"survival_byp": ["ff_cold"], "survival_lb": ["ff_cold"], "survival_hb": ["ff_cold"]}
+POWER = ("Power at 1.2 V, greater mode (mW)", "power", "<= 12", "drawn cells", "{:.2f}")
 
 # Figure printed by the model bench, label, format
 MODEL = [
@@ -75,6 +78,23 @@ MODEL = [
 ]
 
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
+
+
+def specs(config=CONFIG):
+    """Every [[spec]] row of the configuration and the files it includes, by name."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    found = {}
+    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        found.update(specs(ROOT / include))
+    found.update({spec["name"]: spec for spec in data.get("spec", [])})
+    return found
+
+
+def only_at(rows):
+    """Rows held at some of the corners alone, with those corners and the reason."""
+    return {name: (spec["corners"], spec.get("reason", "")) for name, spec in rows.items()
+            if "corners" in spec and set(spec["corners"]) != set(CORNERS)}
 
 
 def table(header, rows):
@@ -124,46 +144,94 @@ def worst(values, limit):
     return None
 
 
-def readme(values, run):
+def readme(values, run, held):
     print(f"<!-- Printed by doc/performance_table.py from the values of {run}. -->")
-    print("| Parameter | Limit | Worst | At | Source |\n|---|---|---|---|---|")
+    print("| Parameter | Limit | Typical | Worst | At | Source |\n|---|---|---|---|---|---|")
     for label, name, limit, source, style in ROWS:
+        numbers = [number for corner in CORNERS for number in values[name].get(corner, [])]
+        if name in held and TYPICAL not in held[name][0]:
+            typical = f"not run at {TYPICAL}"
+        else:
+            typical = cell(values[name].get(TYPICAL, []), style)
         found = worst(values[name], limit)
         if found is None:
-            numbers = [number for corner in CORNERS for number in values[name].get(corner, [])]
-            print(f"| {label} | {limit} | {cell(numbers, style)} | every corner | {source} |")
-        elif name in ONLY_AT:
-            print(f"| {label} | {limit} | {style.format(found[0])} | {found[1]} only | {source} |")
-        elif len({number for corner in CORNERS for number in values[name].get(corner, [])}) == 1:
-            print(f"| {label} | {limit} | {style.format(found[0])} | every corner | {source} |")
+            print(f"| {label} | {limit} | {typical} | {cell(numbers, style)} | every corner | {source} |")
+        elif name in held:
+            print(f"| {label} | {limit} | {typical} | {style.format(found[0])} | {found[1]} only | {source} |")
+        elif len(set(numbers)) == 1:
+            print(f"| {label} | {limit} | {typical} | {style.format(found[0])} | every corner | {source} |")
         else:
-            print(f"| {label} | {limit} | {style.format(found[0])} | {found[1]} | {source} |")
-    power = values["power"]["tt"]
-    print(f"| Power at 1.2 V, greater mode (mW) | <= 12 | {max(power):.2f} | tt, 16 samples | drawn cells |")
+            print(f"| {label} | {limit} | {typical} | {style.format(found[0])} | {found[1]} | {source} |")
+    label, name, limit, source, style = POWER
+    power = values[name][TYPICAL]
+    print(f"| {label} | {limit} | {cell(power, style)} | {style.format(max(power))} | {TYPICAL}, {len(power)} samples | {source} |")
+
+
+def judged(numbers, spec):
+    low, high = spec.get("min", float("-inf")), spec.get("max", float("inf"))
+    return "met" if all(low <= number <= high for number in numbers) else "missed"
+
+
+def typical(values, run, rows, held):
+    """The README's rows at tt alone, with each row's result; a row held elsewhere prints as not run."""
+    print(f"Rows of the README at {TYPICAL}, from the values of {run}.\n")
+    print("| Parameter | Limit | tt | Result | Source |\n|---|---|---|---|---|")
+    not_run = {}
+    missing = []
+    for label, name, limit, source, style in ROWS + [POWER]:
+        numbers = values.get(name, {}).get(TYPICAL, [])
+        if name in held and TYPICAL not in held[name][0]:
+            corners, reason = held[name]
+            print(f"| {label} | {limit} | not run | not run | {source} |")
+            not_run.setdefault((tuple(corners), reason), []).append(label)
+        elif not numbers:
+            print(f"| {label} | {limit} | no value | failed | {source} |")
+            missing.append(name)
+        else:
+            print(f"| {label} | {limit} | {cell(numbers, style)} | {judged(numbers, rows[name])} | {source} |")
+    if not_run:
+        print()
+    for (corners, reason), labels in not_run.items():
+        rows_named = ", ".join(labels[:-1]) + " and " + labels[-1] if len(labels) > 1 else labels[0]
+        print(f"Not run at {TYPICAL}: {rows_named}. These rows are held at {', '.join(corners)} alone, "
+              f"since {reason}.")
+    if missing:
+        sys.exit(f"{run} gave no value at {TYPICAL} for {', '.join(missing)}")
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: performance_table.py SPEC_FOLDER RUN_NAME [--readme]")
+    mode = sys.argv[3:]
+    if len(sys.argv) not in (3, 4) or mode not in ([], ["--readme"], ["--typical"]):
+        sys.exit("usage: performance_table.py SPEC_FOLDER RUN_NAME [--readme | --typical]")
     spec, run = Path(sys.argv[1]), sys.argv[2]
+    if not (spec / "values.csv").is_file():
+        sys.exit(f"no {spec / 'values.csv'}")
     values = row_values(spec)
-    missing = [name for _, name, _, _, _ in ROWS if name not in values] + [name for name in ["power"] if name not in values]
+    rows = specs()
+    held = only_at(rows)
+    undefined = [name for _, name, _, _, _ in ROWS + [POWER] if name not in rows]
+    if undefined:
+        sys.exit(f"{CONFIG} defines no row {', '.join(undefined)}")
+    if mode == ["--typical"]:
+        typical(values, run, rows, held)
+        return
+    missing = [name for _, name, _, _, _ in ROWS + [POWER] if name not in values]
     if missing:
         sys.exit(f"{spec / 'values.csv'} holds no row {', '.join(missing)}")
-    if sys.argv[3:] == ["--readme"]:
-        readme(values, run)
+    if mode == ["--readme"]:
+        readme(values, run, held)
         return
-    rows = []
+    table_rows = []
     for label, name, limit, source, style in ROWS:
-        rows.append([label, limit, source] + [cell(values[name].get(corner, []), style)
-                                              if corner in ONLY_AT.get(name, CORNERS) else "not run"
-                                              for corner in CORNERS])
-    power = values["power"]["tt"]
+        table_rows.append([label, limit, source] + [cell(values[name].get(corner, []), style)
+                                                    if corner in held.get(name, (CORNERS, ""))[0] else "not run"
+                                                    for corner in CORNERS])
+    power = values["power"][TYPICAL]
     model = {corner: model_values(spec, corner) for corner in CORNERS}
     model_rows = [[label] + [style.format(model[corner][name]) for corner in CORNERS] for name, label, style in MODEL]
 
     print(f".. Printed by doc/performance_table.py from the values of {run}.\n")
-    print(table(["Figure", "Limit", "Source"] + CORNERS, rows))
+    print(table(["Figure", "Limit", "Source"] + CORNERS, table_rows))
     print(f"Power at 1.2 V and tt, greater mode, 16 mismatch samples, drawn cells: {min(power):.2f} to "
           f"{max(power):.2f} mW against at most 12 mW. The input device currents are the least and greatest of "
           f"16 mismatch samples at each corner.\n")

@@ -50,46 +50,46 @@ The six coils are not part of the core. `tyrian_twopath` places them around `lna
 
 ## Results
 
-Each row gives the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), from the run `signoff run signoff/tyrian_twopath.toml` of the macro with the bypass drawn. It ended in SIGNOFF OPEN: 38 of the 40 rows met, the two LNA survival rows failed and stand in `signoff/pending`, and the four planted faults were caught. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner. The drawn-cell targets, the current-density row and the bypass, mode-change and survival rows are the project's own rows, held like the specification's. The survival rows run at ff_cold alone.
+Each row gives its value at the typical corner (tt) and the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), both from the run `signoff run signoff/tyrian_twopath.toml` of the macro with the bypass drawn. It ended in SIGNOFF OPEN: 38 of the 40 rows met, the two LNA survival rows failed and stand in `signoff/pending`, and the four planted faults were caught. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner, and the typical power those of its 16 samples at tt. The drawn-cell targets, the current-density row and the bypass, mode-change and survival rows are the project's own rows, held like the specification's. The survival rows run at ff_cold alone, so they have no typical figure.
 
 <!-- Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml. -->
-| Parameter | Limit | Worst | At | Source |
-|---|---|---|---|---|
-| S21 at 2.4 GHz, low band (dB) | >= 10 | 12.60 | ss_bcs | drawn cells |
-| NF at 2.4 GHz, low band (dB) | <= 3.5 | 3.01 | ss_bcs | drawn cells |
-| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -10.3 | ss_bcs | drawn cells |
-| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 12.58 | ss_hot | drawn cells |
-| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 3.48 | ss_bcs | drawn cells |
-| S11 worst, 3 to 5 GHz (dB) | <= -7 | -7.2 | ss_bcs | drawn cells |
-| S21 least, high band, drawn-cell target (dB) | >= 12 | 12.58 | ss_hot | drawn cells |
-| NF greatest, high band, drawn-cell target (dB) | <= 3.5 | 3.48 | ss_bcs | drawn cells |
-| K least to 30 GHz, low band | >= 1 | 23.3 | ff_cold | drawn cells |
-| K least to 30 GHz, high band | >= 1 | 10.8 | ff_cold | drawn cells |
-| \|delta\| greatest to 10 GHz, low band | <= 1 | 0.90 | ff_cold | drawn cells |
-| \|delta\| greatest to 10 GHz, high band | <= 1 | 0.90 | ff_cold | drawn cells |
-| Ringing after 5 ns, low band | <= 0.01 | 1.9e-04 | ss_hot | drawn cells |
-| Ringing after 5 ns, high band | <= 0.01 | 1.2e-04 | ss_hot | drawn cells |
-| Transient gain, least window (dB) | >= 8 | 12.59 | ss_bcs | drawn cells |
-| Input device current, low band (mA) | 4.4 to 6.6 | 4.72 to 6.21 | every corner | drawn cells |
-| Input device current, high band (mA) | 4.4 to 6.6 | 4.75 to 6.36 | every corner | drawn cells |
-| DC paths over the kit's current density | <= 0 | 0 | every corner | drawn cells |
-| IIP3 at 2.4 GHz (dBm) | >= -10 | -8.35 | ss_cold | model |
-| Model NF less transistor NF (dB) | <= 0.5 | 0.054 | ss_hot | model, drawn cells |
-| Bypass S21 least, 2.3 to 5 GHz (dB) | >= -9 | -6.88 | ss_bcs | drawn cells |
-| Bypass S21 greatest, 2.3 to 5 GHz (dB) | <= -3 | -4.88 | ff_cold | drawn cells |
-| Bypass S11 worst, 2.3 to 5 GHz (dB) | <= -10 | -10.6 | ss_hot | drawn cells |
-| Bypass S22 worst, 2.3 to 5 GHz (dB) | <= -10 | -13.2 | ss_hot | drawn cells |
-| Bypass K least to 10 GHz | >= 1 | 1.67 | ff_cold | drawn cells |
-| Bypass \|delta\| greatest to 10 GHz | <= 1 | 0.36 | ff_cold | drawn cells |
-| Bypass IIP3 at 2.44 GHz (dBm) | >= 10 | 18.4 | ss_bcs | drawn cells |
-| Bypass input P1dB at 2.44 GHz (dBm) | >= 0 | 4.0 | every corner | drawn cells |
-| Bypass supply current (uA) | <= 200 | 100.0 | ss_hot | drawn cells |
-| Gain 1 us after a mode change, from final (dB) | <= 0.5 | 0.126 | ff_cold | drawn cells |
-| Survival, bypass, 0 dBm (V) | <= 1.65 | 1.568 | ff_cold only | drawn cells |
-| Survival, low band, 0 dBm (V) | <= 1.65 | 2.660 | ff_cold only | drawn cells |
-| Survival, high band, 0 dBm (V) | <= 1.65 | 2.616 | ff_cold only | drawn cells |
-| Model bypass S21 less transistors' (dB) | <= 0.5 | 0.200 | ss_hot | model, drawn cells |
-| Power at 1.2 V, greater mode (mW) | <= 12 | 11.90 | tt, 16 samples | drawn cells |
+| Parameter | Limit | Typical | Worst | At | Source |
+|---|---|---|---|---|---|
+| S21 at 2.4 GHz, low band (dB) | >= 10 | 14.35 | 12.60 | ss_bcs | drawn cells |
+| NF at 2.4 GHz, low band (dB) | <= 3.5 | 2.31 | 3.01 | ss_bcs | drawn cells |
+| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -11.4 | -10.3 | ss_bcs | drawn cells |
+| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 14.22 | 12.58 | ss_hot | drawn cells |
+| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 2.72 | 3.48 | ss_bcs | drawn cells |
+| S11 worst, 3 to 5 GHz (dB) | <= -7 | -7.9 | -7.2 | ss_bcs | drawn cells |
+| S21 least, high band, drawn-cell target (dB) | >= 12 | 14.22 | 12.58 | ss_hot | drawn cells |
+| NF greatest, high band, drawn-cell target (dB) | <= 3.5 | 2.72 | 3.48 | ss_bcs | drawn cells |
+| K least to 30 GHz, low band | >= 1 | 31.7 | 23.3 | ff_cold | drawn cells |
+| K least to 30 GHz, high band | >= 1 | 13.4 | 10.8 | ff_cold | drawn cells |
+| \|delta\| greatest to 10 GHz, low band | <= 1 | 0.88 | 0.90 | ff_cold | drawn cells |
+| \|delta\| greatest to 10 GHz, high band | <= 1 | 0.88 | 0.90 | ff_cold | drawn cells |
+| Ringing after 5 ns, low band | <= 0.01 | 8.9e-05 | 1.9e-04 | ss_hot | drawn cells |
+| Ringing after 5 ns, high band | <= 0.01 | 5.6e-05 | 1.2e-04 | ss_hot | drawn cells |
+| Transient gain, least window (dB) | >= 8 | 14.31 | 12.59 | ss_bcs | drawn cells |
+| Input device current, low band (mA) | 4.4 to 6.6 | 5.24 to 5.68 | 4.72 to 6.21 | every corner | drawn cells |
+| Input device current, high band (mA) | 4.4 to 6.6 | 5.27 to 5.84 | 4.75 to 6.36 | every corner | drawn cells |
+| DC paths over the kit's current density | <= 0 | 0 | 0 | every corner | drawn cells |
+| IIP3 at 2.4 GHz (dBm) | >= -10 | -7.07 | -8.35 | ss_cold | model |
+| Model NF less transistor NF (dB) | <= 0.5 | 0.042 | 0.054 | ss_hot | model, drawn cells |
+| Bypass S21 least, 2.3 to 5 GHz (dB) | >= -9 | -5.66 | -6.88 | ss_bcs | drawn cells |
+| Bypass S21 greatest, 2.3 to 5 GHz (dB) | <= -3 | -5.26 | -4.88 | ff_cold | drawn cells |
+| Bypass S11 worst, 2.3 to 5 GHz (dB) | <= -10 | -11.4 | -10.6 | ss_hot | drawn cells |
+| Bypass S22 worst, 2.3 to 5 GHz (dB) | <= -10 | -13.9 | -13.2 | ss_hot | drawn cells |
+| Bypass K least to 10 GHz | >= 1 | 1.79 | 1.67 | ff_cold | drawn cells |
+| Bypass \|delta\| greatest to 10 GHz | <= 1 | 0.33 | 0.36 | ff_cold | drawn cells |
+| Bypass IIP3 at 2.44 GHz (dBm) | >= 10 | 23.5 | 18.4 | ss_bcs | drawn cells |
+| Bypass input P1dB at 2.44 GHz (dBm) | >= 0 | 4.0 | 4.0 | every corner | drawn cells |
+| Bypass supply current (uA) | <= 200 | 100.0 | 100.0 | ss_hot | drawn cells |
+| Gain 1 us after a mode change, from final (dB) | <= 0.5 | 0.025 | 0.126 | ff_cold | drawn cells |
+| Survival, bypass, 0 dBm (V) | <= 1.65 | not run at tt | 1.568 | ff_cold only | drawn cells |
+| Survival, low band, 0 dBm (V) | <= 1.65 | not run at tt | 2.660 | ff_cold only | drawn cells |
+| Survival, high band, 0 dBm (V) | <= 1.65 | not run at tt | 2.616 | ff_cold only | drawn cells |
+| Model bypass S21 less transistors' (dB) | <= 0.5 | 0.189 | 0.200 | ss_hot | model, drawn cells |
+| Power at 1.2 V, greater mode (mW) | <= 12 | 11.31 to 11.90 | 11.90 | tt, 16 samples | drawn cells |
 
 Survival in the LNA modes is not met: 0 dBm drives the follower's gate to 2.660 V against its bulk, over the 1.65 V that the kit allows. Three clamps were tried on the schematic, and `doc/failures.rst` records them.
 

@@ -158,7 +158,7 @@ The gates' 58 fF to vss are their Metal3 trunks and the Metal5 runs to the DC-bl
 Performance by corner
 ---------------------
 
-From ``signoff run signoff/tyrian_twopath.toml`` with the bypass drawn, which ended in SIGNOFF OPEN: 38 of the 40 rows met, the two LNA survival rows open in ``signoff/pending``, and the four planted faults caught. The input device currents are the least and greatest of 16 mismatch samples at each corner. In the high band S21 is least and NF greatest at 5 GHz, and S11 is worst at 3 GHz, at every corner. The drawn-cell targets and the current-density row are project rows, held like the specification's.
+From ``signoff run signoff/tyrian_twopath.toml`` with the bypass drawn, which ended in SIGNOFF OPEN: 38 of the 40 rows met, the two LNA survival rows open in ``signoff/pending``, and the four planted faults caught. In the high band S21 is least and NF greatest at 5 GHz, and S11 is worst at 3 GHz, at every corner. The drawn-cell targets and the current-density row are project rows, held like the specification's.
 
 .. Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml.
 

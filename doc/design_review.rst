@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. A second review of the plan and the specification added findings 10 and 11. Status is that of the extracted core in ``signoff run signoff/tyrian_twopath.toml`` at five corners unless stated.
+The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. A second review of the plan and the specification added findings 10 and 11. Every status figure in this document is that of the drawn cells in the last run of ``signoff run signoff/tyrian_twopath.toml``, made at five corners on commit a536ece with the bypass drawn, unless another run is named. That run ended in SIGNOFF OPEN, with the two LNA survival rows in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,31 +24,31 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - high
      - Gain budgeted per frequency with the real loop. L_load resonates near 4.5 GHz with a 45 ohm de-Q rppd.
      - Rows s21_lb and s21_hb at every corner.
-     - met, 11.75 dB at ss_bcs and 9.54 dB at ss_hot
+     - met, 12.60 dB at ss_bcs (low band) and 12.58 dB at ss_hot (high band)
    * - 3
      - The NF budget held at tt only and left out the load, buffer and hot switch, so NF at ss_hot reached 3.6 dB at 2.4 GHz.
      - high
      - Every share budgeted at ss_hot. Device noise taken from ``.noise`` of the sized cells.
      - Rows nf_lb and nf_hb at every corner, and the noise table of the datasheet.
-     - met, 2.97 and 4.30 dB at ss_hot
+     - met, 3.00 and 3.42 dB at ss_hot, and 3.01 and 3.48 dB at ss_bcs, the worst corner
    * - 4
      - A mode change at ss_cold left the gate 20 to 60 mV short in a 0.3 us window.
      - high
      - C_blk of 5 pF and a 4.3 kohm rhigh feed. The function bench powers up from 0 V and changes BAND both ways. It waits 300 ns after EN and 260 ns after each BAND edge, and fails unless the selected input device carries at least 4.4 mA within 2% of its settled value and the idle one less than 1 uA.
      - Row function at every corner.
-     - met, 1.16% at ss_cold
+     - met, 0.87% at ss_cold
    * - 5
      - Switch junctions and the idle path were left out of the high-band match, so S11 at 3 GHz fell to -6.2 dB at ff_cold.
      - high
      - Both paths and both switches are always simulated together. The switch is sized on Ron and capacitance at once.
      - Rows s11_hb, nf_hb and s21_hb.
-     - met, -8.3 dB worst
+     - met, -8.3 dB at ff_cold and -7.2 dB at ss_bcs, the worst corner
    * - 6
      - The path diode ran at Vds = Vgs, so DIBL took about 20% of the path current at ss_cold.
      - medium
      - A replica cascode with its gate at vdd sits above each path diode. The buffer source is long-channel.
      - Branch currents of the power bench at every corner, and rows mirror_lb and mirror_hb.
-     - met, 4.46 to 6.47 mA over 16 samples at each corner
+     - met, 4.72 to 6.36 mA over 16 samples at each corner
    * - 7
      - The rail switch of a copy leg sat inside the mirror and cost about 15% at ss_cold.
      - medium
@@ -66,13 +66,13 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - medium
      - The model carries the second- and third-order currents of the input device, the follower and its current source through the whole network.
      - Row iip3_lb and the two-tone transient.
-     - met, the model reads -8.38 dBm at ss_cold, its worst corner, and the two-tone transient -8.71 dBm on the schematic
+     - met, the model reads -8.35 dBm at ss_cold, its worst corner, and the two-tone transient of ``make iip3`` -8.73 dBm on the schematic
    * - 10
      - An oscillation near 16 GHz at the buffer gate passes every row, because K stops at 10 GHz, the 30 GHz sweep was only printed, and ``.ac`` linearises an unstable circuit.
      - high
      - A ring-down bench kicks both ports in each mode with 2 ps steps, and the ringing at ``rfout`` and ``buf_in`` must fall to 1% within 5 ns. K over 0.1 to 30 GHz gates at 1.
      - Rows ring_lb, ring_hb, k30_lb and k30_hb at every corner.
-     - met, ratio at most 2.0e-4
+     - met, ratio at most 1.9e-4, at ss_hot
    * - 11
      - The extracted core is simulated but held to no limit, so wiring that costs 1.5 dB of low-band gain would ship.
      - high
@@ -110,25 +110,25 @@ The landed first cut was reviewed as a designer would at ss_cold, ss_hot and the
      - medium
      - The settled value is taken 360 ns after a change into the same mode. The bench powers up from 0 V and changes BAND both ways, and the window after power-up opens 300 ns after EN.
      - Row function at every corner.
-     - met, 1.16% at ss_cold at worst
+     - met, 0.87% at ss_cold at worst
    * - 14
      - The two-tone IIP3 at ss_cold was -9.77 dBm at -40 dBm a tone and -10.19 dBm at -30 dBm, and fell to -10.48 dBm once the NF repair raised the gain.
      - medium
      - A 200 um follower at 3.3 mA, a 17 um low-band Cex and a 5.2 nH gate coil, paid for by a 50 uA master leg.
      - ``make iip3`` at tt and ss_cold, recorded in the datasheet. Row iip3_lb from the model.
-     - met, the two-tone reads -7.19 dBm at tt and -8.71 dBm at ss_cold on the schematic, and the model -6.97 and -8.38 dBm
+     - met, the two-tone transient of ``make iip3`` reads -7.35 dBm at tt and -8.73 dBm at ss_cold on the schematic, and the model -7.07 and -8.35 dBm
    * - 15
      - Low-band NF was 3.16 dB at ss_bcs and 3.12 dB over mismatch at ss_hot, before any layout.
      - medium
      - A 200 um low-band switch and a 17 ohm damping rppd, which took 0.17 dB off at ss_bcs. The IIP3 repair gave back 0.07 dB.
      - Row nf_lb at five corners on the extracted core.
-     - met, 2.97 dB at ss_hot, 0.53 dB inside the limit
+     - met, 3.01 dB at ss_bcs, 0.49 dB inside the limit
    * - 16
      - With 16 samples at ss_cold the high-band path current fell to 4.14 mA, under the 4.4 mA floor of its row, which was sampled only at tt.
      - medium
      - Larger reference and master diodes, 2 um PMOS legs, the buffer source on its own leg, repeated path diode instances and a trimmed copy ratio.
      - Rows mirror_lb and mirror_hb with 16 samples at every corner.
-     - met, 4.46 to 6.47 mA. Sigma is 3.6 to 4%, above the plan's 2%
+     - met, 4.72 to 6.36 mA. Over the 16 samples of each corner sigma is 2.0 to 3.3% of the mean, above the plan's 2%
    * - 17
      - The de-Q rppd was 0.45 um long (Rppd.e asks 0.5 um) and C_out one MIM of 6400 um2 (MIM.g allows 5625 um2).
      - medium
@@ -174,13 +174,13 @@ The signed-off macro was reviewed by reading the layout script and the extracted
      - medium
      - A follower of 20 fingers of 10 um, the cascode drain on TopMetal1 clear of the gate, Via1 only under each stripe's own strap in the input cells, and a 2.2 pF cascode gate capacitor in place of 0.6 pF. The band switches traded widths and the high-band gate coils were retuned. The datasheet tabulates each RF node's wiring against the schematic's former estimate.
      - Rows s21_hb and nf_hb, and the project rows s21_hb_drawn (at least 12 dB) and nf_hb_drawn (at most 3.5 dB), at five corners.
-     - met, least S21 13.17 dB at ss_hot and greatest NF 3.45 dB at ss_bcs, against 9.83 and 3.90 dB before
+     - met, least S21 12.58 dB at ss_hot and greatest NF 3.48 dB at ss_bcs, against 9.83 and 3.90 dB before
    * - 22
      - The follower's 3.3 mA left its drain on a 0.5 um Metal3 line through two Via3 cuts, and the de-Q rppd carried 5.5 to 6.4 mA in a 4.3 um body with 10 Via1 and 9 Via2 cuts at each end. Our own check later found the cascode drain's 0.38 um Metal3 neck and the current source's one Metal3 strap to vss as well.
      - high
      - Every path above 0.5 mA was sized to the figures of the SG13G2 Process Specification (sections 2.8 and 2.15) at ff_cold, where its current is highest, with arrays of cuts at each change of layer. The de-Q rppd is 9 um by 1.34 um at the same resistance.
      - ``layout/density.py``, a maximum flow through each path's drawn shapes against the current of each corner's operating point, with its tests. Project row density_over at five corners.
-     - met, utilisation at most 0.78 (the de-Q rppd's contacts at ff_cold)
+     - met, utilisation at most 0.851 (the foot of the buffer's vss rail at ff_cold)
    * - 23
      - The bias mirror was matched by placement alone: a path diode at the row's end 17 um from its input device's centroid, the PMOS copy legs 34 and 92 um from their master, finger widths of 4.2, 4.0 and 4.13 um, and no common centroid or dummy. The kit's mismatch has no gradient, so no simulation shows it.
      - medium

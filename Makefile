@@ -22,9 +22,9 @@ LARGESIGNAL := build/signoff/tyrian_twopath.largesignal
 .PHONY: all check test signoff plots noise crossings iip3 mirror largesignal clean layout layout-plot netlist tools
 
 # The README's rows at tt, with 16 mismatch samples for the power and mirror rows
-# About 10 minutes on 3 cores once the netlist is built, most of it the modes bench (8 minutes
-# alone), so more cores gain little. The table is printed even when a row misses, and the target
-# still fails then.
+# About 7 minutes on a fresh clone with 3 cores, the layout and the netlist included. The modes
+# bench alone takes 6 of them, so more cores gain little. The table is printed even when a row
+# misses, and the target still fails then.
 all: $(DRAWN) | tools
 	status=0; \
 	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL) || status=$$?; \

@@ -178,6 +178,7 @@ def typical(values, run, rows, held):
     print("| Parameter | Limit | tt | Result | Source |\n|---|---|---|---|---|")
     not_run = {}
     missing = []
+    missed = []
     for label, name, limit, source, style in ROWS + [POWER]:
         numbers = values.get(name, {}).get(TYPICAL, [])
         if name in held and TYPICAL not in held[name][0]:
@@ -188,7 +189,10 @@ def typical(values, run, rows, held):
             print(f"| {label} | {limit} | no value | failed | {source} |")
             missing.append(name)
         else:
-            print(f"| {label} | {limit} | {cell(numbers, style)} | {judged(numbers, rows[name])} | {source} |")
+            result = judged(numbers, rows[name])
+            print(f"| {label} | {limit} | {cell(numbers, style)} | {result} | {source} |")
+            if result == "missed":
+                missed.append(name)
     if not_run:
         print()
     for (corners, reason), labels in not_run.items():
@@ -197,6 +201,8 @@ def typical(values, run, rows, held):
               f"since {reason}.")
     if missing:
         sys.exit(f"{run} gave no value at {TYPICAL} for {', '.join(missing)}")
+    if missed:
+        sys.exit(f"missed at {TYPICAL}: {', '.join(missed)}")
 
 
 def main():

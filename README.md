@@ -130,7 +130,7 @@ make
 make check
 ```
 
-On a fresh clone, `make` installs the pinned Python packages of `requirements.txt` that are missing, draws the core, builds the netlist of the drawn cells and prints the results table of the typical corner. `make check` runs the tests and both sign-off runs, and builds what they need first. Both stop with a message that names a missing tool: ngspice, Magic, signoff, python3 or the IHP SG13G2 kit under `$PDK_ROOT`.
+On a fresh clone, `make` installs the pinned Python packages of `requirements.txt` that are missing, draws the core, builds the netlist of the drawn cells, runs the benches of the results table at tt and prints the table's rows at tt with their results. The survival rows are held at ff_cold, so `make` prints them as not run. It takes about 7 minutes on 3 cores, most of it the bypass mode changes, and fails when a row misses. `make check` runs the tests and both sign-off runs, and builds what they need first. Both stop with a message that names a missing tool: ngspice, Magic, signoff, python3 or the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Tools
 
@@ -145,7 +145,7 @@ The project needs these tools, which the platform provides:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the missing Python packages, builds the netlist of the drawn cells, runs every bench at the typical corner and prints the results table |
+| `make` | Installs the missing Python packages, builds the netlist of the drawn cells, runs the benches of the results table at tt and prints its rows at tt |
 | `make check` | Runs the measurement tests, draws the core, then signs off the macro and the drawn core. `.ci/run` calls it |
 | `make layout` | Draws the core in Magic and adds the resistor layers, giving `build/layout/lna_core.gds` |
 | `make netlist` | Extracts the drawn core and merges the fingers of each RF cell back into one instance, giving `build/drawn/lna_core.spice`, which both sign-off configurations simulate |

@@ -27,6 +27,8 @@ ac dec 50 0.1g 30g
 wrdata fwd_wide.txt v(rfin) v(rfout)
 ac lin 41 3g 5g
 wrdata fwd_band.txt v(rfin) v(rfout)
+ac lin 281 1g 8g
+wrdata fwd_full.txt v(rfin) v(rfout)
 
 * REVERSE
 alter vs1 acmag=0
@@ -35,6 +37,8 @@ ac dec 50 0.1g 30g
 wrdata rev_wide.txt v(rfin) v(rfout)
 ac lin 41 3g 5g
 wrdata rev_band.txt v(rfin) v(rfout)
+ac lin 281 1g 8g
+wrdata rev_full.txt v(rfin) v(rfout)
 
 * NOISE
 alter vs2 acmag=0

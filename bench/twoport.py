@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import (MeasureError, delta_magnitude, noise_figure_db, read_wrdata, rollett_k, s_from_two_runs,
-                     as_network, value_at, worst_in_band, write_s2p)
+from measure import (MeasureError, delta_magnitude, noise_figure_db, read_wrdata, rejection_db, ripple_db, rollett_k,
+                     s_from_two_runs, as_network, value_at, worst_in_band, write_s2p)
 
 STABILITY_TOP = 10e9
 
@@ -53,6 +53,13 @@ def band(folder, low, high):
     return frequency, s, noise_figure_db(noise["inoise_spectrum"])
 
 
+def full_span(folder):
+    """S21 in dB from 1 to 8 GHz, written out with S11 and S22 as full.s2p for the datasheet's curves."""
+    frequency, s = sparameters(folder, "full")
+    write_s2p(folder / "full.s2p", as_network(frequency, s))
+    return frequency, s
+
+
 def report(figures):
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -64,10 +71,15 @@ def lowband():
     folder = run_folder()
     frequency, s, nf = band(folder, 2.3e9, 2.5e9)
     s11, _ = worst_in_band(frequency, decibels(s[:, 0, 0]), 2.3e9, 2.5e9, "max")
+    s22, s22_at = worst_in_band(frequency, decibels(s[:, 1, 1]), 2.3e9, 2.5e9, "max")
+    span, s_span = full_span(folder)
+    rejection, _, unwanted_at = rejection_db(span, decibels(s_span[:, 1, 0]), 2.44e9, (3.3e9, 5e9))
     figures = {
         "s21_db": value_at(frequency, decibels(s[:, 1, 0]), 2.4e9),
         "nf_db": value_at(frequency, nf, 2.4e9),
         "s11_max_db": s11,
+        "s22_max_db": s22, "s22_max_ghz": s22_at / 1e9,
+        "rejection_db": rejection, "rejection_ghz": unwanted_at / 1e9,
     }
     report(figures | stability(folder))
 
@@ -78,10 +90,19 @@ def highband():
     s21, s21_at = worst_in_band(frequency, decibels(s[:, 1, 0]), 3e9, 5e9, "min")
     nf_max, nf_at = worst_in_band(frequency, nf, 3e9, 5e9, "max")
     s11, s11_at = worst_in_band(frequency, decibels(s[:, 0, 0]), 3e9, 5e9, "max")
+    s22, s22_at = worst_in_band(frequency, decibels(s[:, 1, 1]), 3e9, 5e9, "max")
+    ripple, peak_at, _ = ripple_db(frequency, decibels(s[:, 1, 0]), 3e9, 5e9)
+    span, s_span = full_span(folder)
+    # five points of the full sweep lie in 2.4 to 2.5 GHz
+    rejection, _, unwanted_at = rejection_db(span, decibels(s_span[:, 1, 0]), (3e9, 5e9), (2.4e9, 2.5e9),
+                                             unwanted_points=5)
     figures = {
         "s21_min_db": s21, "s21_min_ghz": s21_at / 1e9,
         "nf_max_db": nf_max, "nf_max_ghz": nf_at / 1e9,
         "s11_max_db": s11, "s11_max_ghz": s11_at / 1e9,
+        "s22_max_db": s22, "s22_max_ghz": s22_at / 1e9,
+        "ripple_db": ripple, "ripple_peak_ghz": peak_at / 1e9,
+        "rejection_db": rejection, "rejection_ghz": unwanted_at / 1e9,
     }
     report(figures | stability(folder))
 

@@ -18,7 +18,7 @@ Xhb rfin sw_hb gate_hb src_hb casc vb_hb sel_hb clamp_hb vss input_path
 + w_in=360u ng_in=40 c_ex_w=6u c_ex_l=6u c_blk_w=58u c_blk_l=58u w_sw=200u ng_sw=20
 
 * GAIN
-Xcas casc drain load lna vss cascode
+Xcas casc drain load lna sel_lb vss cascode
 
 * OUTPUT
 Xbuf buf_in rfout nbias lna vdd vss buffer

@@ -1176,6 +1176,54 @@ foreach tag {lb hb} s {-1 1} {
     gstack metal2 metal5 [expr {88.0 + $cdp/2.0 - 2.0}] [expr {[edge_d] - 1.6}] [expr {88.0 + $cdp/2.0 + 2.0}] [expr {[edge_d] - 0.8}]
 }
 
+# LOAD TUNING
+# The low-band switch and its MIM sit in the free corner left of the copy-leg capacitor.
+# The MIM's top plate reaches the load line on TopMetal2 along the bottom edge, over the drain line.
+set x_t 30.0
+set y_t 14.0
+nmos tune 4.0 0.13 8 $x_t $y_t $lean
+lassign [straps $x_t $y_t 4.0 0.13 8 1] tdr tsr txa txb
+own_stripes $x_t $y_t 4.0 8 $tdr $tsr
+ring_spokes $x_t $y_t 4.0 8
+
+# Sources down to the edge ring
+rect metal3 $txa 0.6 $txb [lindex $tsr 1]
+via via2 [expr {$txa+0.1}] 0.8 [expr {$txb-0.1}] 1.4
+
+# Drains across to the series rppd under the low-band gate line, and on to the MIM's bottom plate
+via via3 [expr {$txa+0.1}] [expr {[lindex $tdr 0]+0.1}] [expr {$txb-0.1}] [expr {[lindex $tdr 1]-0.1}]
+rect metal4 $txa [lindex $tdr 0] 51.0 [lindex $tdr 1]
+set rt_w 7.0
+set rt_l 0.6
+set x_rt 50.0
+set y_rt 20.0
+rppd rtune $rt_w $rt_l $x_rt $y_rt
+set rth [expr {$rt_l/2.0 + 0.24}]
+set hx [expr {$rt_w/2.0 - 0.3}]
+stack metal2 metal4 [expr {$x_rt-$hx}] [expr {$y_rt-$rth-0.1}] [expr {$x_rt+$hx}] [expr {$y_rt-$rth+0.1}]
+rect metal4 [expr {$x_rt-1.0}] [lindex $tdr 0] [expr {$x_rt+1.0}] [expr {$y_rt-$rth+0.1}]
+stack metal2 metal5 [expr {$x_rt-$hx}] [expr {$y_rt+$rth-0.1}] [expr {$x_rt+$hx}] [expr {$y_rt+$rth+0.1}]
+set ct_w 22
+set ct_l 31
+mim tunec $ct_w $ct_l 75.5 21.6
+rect metal5 [expr {$x_rt-$hx-0.1}] [expr {$y_rt+$rth-0.2}] 65.0 [expr {$y_rt+$rth+1.2}]
+
+# Top plate to the load line
+rect metal6 84.0 8.7 92.0 11.9
+stack metal6 metal7 89.0 9.2 91.4 11.4
+rect metal7 88.4 8.7 184.0 11.9
+stack metal6 metal7 180.0 9.2 183.8 11.4
+
+# Gate feed from sel_lb, and the rhigh that holds the open channel at 0 V
+rhigh rtg 0.5 8 35.5 22.0
+rect metal2 31.8 16.12 35.8 16.42
+rect metal2 35.2 16.12 35.8 17.76
+to_chan sel_lb 35.5 26.24
+rhigh rhold 0.5 8 24.5 9.5
+rect metal2 24.2 1.5 24.8 5.26
+rect metal2 24.2 13.74 24.8 14.7
+rect metal2 24.2 14.3 28.06 14.7
+
 # COIL AND SIGNAL PORTS
 set yt [expr {$core_h - 3.0}]
 label_port rfin metal4 0 [expr {$yc+0.5}] 3.0 [expr {$yc+6.5}]

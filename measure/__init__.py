@@ -1,4 +1,4 @@
-from .bands import band_points, value_at, worst_in_band
+from .bands import band_points, rejection_db, ripple_db, value_at, worst_in_band
 from .errors import BandError, MeasureError, SpiceDataError, TouchstoneError
 from .largesignal import Compression, Stress, blocker_loss_db, input_p1db, mos_terminals, read_netlist, terminal_stress
 from .noise import T0, noise_factor, noise_figure_db
@@ -30,6 +30,8 @@ __all__ = [
     "read_netlist",
     "read_s2p",
     "read_wrdata",
+    "rejection_db",
+    "ripple_db",
     "rollett_k",
     "s_from_two_runs",
     "terminal_stress",

@@ -62,6 +62,38 @@ def worst_in_band(freq, y, f_low, f_high, worst="max", min_points=21):
     return float(y[index]), float(freq[index])
 
 
+def ripple_db(freq, y_db, f_low, f_high, min_points=21):
+    """Greatest less least y in the band, with the frequencies of both, as (ripple, f_max, f_min)."""
+    greatest, at_greatest = worst_in_band(freq, y_db, f_low, f_high, "max", min_points)
+    least, at_least = worst_in_band(freq, y_db, f_low, f_high, "min", min_points)
+    return greatest - least, at_greatest, at_least
+
+
+def rejection_db(freq, y_db, wanted, unwanted, min_points=21, unwanted_points=21):
+    """Wanted gain less the greatest unwanted gain, as (rejection, f_wanted, f_unwanted).
+
+    wanted is one frequency, or a band (low, high) whose least value counts. unwanted is a band
+    (low, high) whose greatest value counts.
+    """
+    if np.ndim(wanted) == 0:
+        at_wanted = _number(wanted, "wanted")
+        wanted_db = value_at(freq, y_db, at_wanted)
+        if isinstance(wanted_db, complex):
+            raise BandError("y must be real, take the magnitude or dB first")
+    else:
+        low, high = _band(wanted, "wanted")
+        wanted_db, at_wanted = worst_in_band(freq, y_db, low, high, "min", min_points)
+    low, high = _band(unwanted, "unwanted")
+    unwanted_db, at_unwanted = worst_in_band(freq, y_db, low, high, "max", unwanted_points)
+    return wanted_db - unwanted_db, at_wanted, at_unwanted
+
+
+def _band(edges, name):
+    if np.ndim(edges) != 1 or len(edges) != 2:
+        raise BandError(f"{name} must be a band (low, high), got {edges!r}")
+    return _number(edges[0], f"{name} low edge"), _number(edges[1], f"{name} high edge")
+
+
 def _number(value, name):
     try:
         number = float(value)

@@ -29,6 +29,17 @@ def band_model(environment, design, band, bias):
     return parameters, lna.figures(parameters, band.frequencies)
 
 
+def spot_figures(parameters, mode, measured):
+    """The model's S21 beside the transistors' at the spot frequencies, from elements read at the band's centre."""
+    model_s21 = lna.figures(parameters, np.array(transistors.SPOT_FREQUENCIES))["s21_db"]
+    figures = {}
+    for index, frequency in enumerate(transistors.SPOT_FREQUENCIES):
+        label = f"{frequency / 1e6:.0f}mhz"
+        figures[f"s21_model_{mode}_{label}_db"] = float(model_s21[index])
+        figures[f"s21_transistors_{mode}_{label}_db"] = measured["spot_s21_db"][f"s21_{mode}_{index}"]
+    return figures
+
+
 def main(root):
     environment = spice.environment()
     design = blocks.Design(root, environment["netlist"])
@@ -43,7 +54,7 @@ def main(root):
     intercept = lna.iip3(parameters, coefficients, blocks.TONE_SPACING)
 
     # HIGH BAND
-    _, high_curves = band_model(environment, design, high, bias["hb"])
+    high_parameters, high_curves = band_model(environment, design, high, bias["hb"])
 
     # BYPASS
     pad = bypass.figures(environment, design)
@@ -86,7 +97,11 @@ def main(root):
         "bypass_s21_transistors_4g_db": measured["bypass_s21_db"][1],
         "bypass_iip3_model_dbm": pad["iip3_dbm"],
         "bypass_shunt_ohm": pad["shunt_ohm"],
+        "c_tune_lb_ff": 1e15 * parameters["c_tune"],
+        "r_tune_lb_ohm": parameters["r_tune"],
+        "c_tune_hb_ff": 1e15 * high_parameters["c_tune"],
     }
+    figures |= spot_figures(parameters, "lb", measured) | spot_figures(high_parameters, "hb", measured)
     for name, value in figures.items():
         if not np.isfinite(value):
             raise ModelError(f"{name} is not finite")

@@ -207,6 +207,10 @@ def block_deck(environment, design, band, bias):
              ["on", "cg", "vss"], {"on": vdd, "cg": vdd, "vss": 0}, {"cg": 1, "on": 2})
     deck.add("deq", piece(cascode, ["XRdeq"], ["drain", "load", "vss"], "deq_resistor", cascode_parameters),
              ["drain", "load", "vss"], {"drain": bias["vdrain"], "load": vdd, "vss": 0}, {"drain": 1, "load": 2})
+    tune = 0 if band.band_high else vdd
+    deck.add("tune", piece(cascode, ["XCtune", "XRtune", "XMtune", "XRtg", "XRhold"], ["load", "tune", "vss"], "load_tuning",
+                           cascode_parameters),
+             ["load", "tune", "vss"], {"load": vdd, "tune": tune, "vss": 0}, {"load": 1})
 
     # Buffer, piece by piece, and whole to check the pieces
     buffer = design.cells["buffer"]

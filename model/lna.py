@@ -50,7 +50,7 @@ def extract(deck, runs, noise, band, temperature):
     omega = 2 * np.pi * frequencies[CENTRE]
     at = {name: admittance_matrix(deck, runs, name, ports)[CENTRE] for name, ports in {
         "sw": ["rfin", "sw"], "swoff": ["rfin"], "blk": ["coil_gate", "g"], "ex": ["g", "src"],
-        "feed": ["g", "bias"], "clamp": ["g"], "idle": ["casc"], "ccg": ["cg"], "rcg": ["cg", "on"],
+        "feed": ["g", "bias"], "clamp": ["g"], "idle": ["casc"], "ccg": ["cg"], "rcg": ["cg", "on"], "tune": ["load"],
         "deq": ["drain", "load"], "dev": ["g", "casc", "src"], "cas": ["cg", "drain", "src"],
     }.items()}
     kelvin = temperature + 273.15
@@ -78,6 +78,7 @@ def extract(deck, runs, noise, band, temperature):
     p["c_cg"] = capacitance(1 / at["ccg"][0, 0], omega)
     p["r_cg"] = resistance(series(at["rcg"]))
     p["r_deq"] = resistance(series(at["deq"]))
+    p["c_tune"], p["r_tune"] = capacitance(1 / at["tune"][0, 0], omega), resistance(1 / at["tune"][0, 0])
 
     # Coils
     for coil, label in (("lg", "lg_" + band.name), ("ls", "ls_" + band.name), ("l_load", "l_load"),
@@ -151,6 +152,7 @@ def cascode_stage(p):
     circuit.resistor("cg", "0", p["r_cg"])
     circuit.resistor("drain", "load", p["r_deq"])
     circuit.coil("load", "0", p["l_load"], p["r_l_load"])
+    circuit.capacitor("load", "0", p["c_tune"], p["r_tune"])
     circuit.coil("drain", "buf_in", p["l_peak"], p["r_l_peak"])
     return Stage("cascode stage", circuit, "casc", "buf_in")
 

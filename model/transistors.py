@@ -7,6 +7,8 @@ from .blocks import REFERENCE_AMPS, header
 from .bypass import FREQUENCIES as BYPASS_FREQUENCIES
 from .netlist import without_includes
 
+SPOT_FREQUENCIES = (2.44e9, 3.5e9, 5.0e9)  # S21 of both modes, printed beside the model's
+
 
 def noise_figure(environment, root, frequency):
     """S21 and NF of the whole macro at one frequency, low-band mode, and S21 in bypass, on the netlist that
@@ -39,8 +41,15 @@ def noise_figure(environment, root, frequency):
         "setplot previous",
         "let input_noise = inoise_spectrum[1]",
         "print input_noise",
-        f"alter vbyp dc = {vdd}",
     ]
+    spots = []
+    for mode, level in (("lb", 0), ("hb", vdd)):
+        lines.append(f"alter vband dc = {level}")
+        for index, spot in enumerate(SPOT_FREQUENCIES):
+            name = f"s21_{mode}_{index}"
+            lines += [f"ac lin 1 {spot} {spot}", f"let {name} = abs(v(rfout))", f"print {name}"]
+            spots.append(name)
+    lines += ["alter vband dc = 0", f"alter vbyp dc = {vdd}"]
     for index, bypass_frequency in enumerate(BYPASS_FREQUENCIES):
         lines += [f"ac lin 1 {bypass_frequency} {bypass_frequency}",
                   f"let bypass_s21_{index} = abs(v(rfout))", f"print bypass_s21_{index}"]
@@ -48,11 +57,13 @@ def noise_figure(environment, root, frequency):
         ".endc",
         ".end",
     ]
-    expect = ["s21_magnitude", "input_noise"] + [f"bypass_s21_{index}" for index in range(len(BYPASS_FREQUENCIES))]
+    expect = (["s21_magnitude", "input_noise"] + spots
+              + [f"bypass_s21_{index}" for index in range(len(BYPASS_FREQUENCIES))])
     values = spice.run(environment["folder"], "transistors", "\n".join(lines) + "\n", expect)
     return {
         "s21_db": float(20 * np.log10(values["s21_magnitude"])),
         "nf_db": float(noise_figure_db(values["input_noise"])),
+        "spot_s21_db": {name: float(20 * np.log10(values[name])) for name in spots},
         "bypass_s21_db": [float(20 * np.log10(values[f"bypass_s21_{index}"]))
                           for index in range(len(BYPASS_FREQUENCIES))],
     }

@@ -83,7 +83,7 @@ layout-plot: build/layout/lna_core.gds
 # when a row misses, and the target still fails then.
 plots: $(DRAWN)
 	status=0; \
-	signoff sim $(CONFIG) lowband highband bypass model --corner $(WORST) --out $(EXTRACTED) || status=$$?; \
+	signoff sim $(CONFIG) lowband highband bypass model --corner tt,$(WORST) --out $(EXTRACTED) || status=$$?; \
 	signoff sim $(CONFIG) lowband highband --corner $(WORST) --schematic --out $(SCHEMATIC) || status=$$?; \
 	python3 doc/plots.py $(WORST) $(EXTRACTED)/spec $(SCHEMATIC)/spec doc/plots && exit $$status
 

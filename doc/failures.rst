@@ -247,6 +247,25 @@ Rows survival_lb and survival_hb ask that 0 dBm at the input for 50 ns at ff_col
 - Attempt 3, attempt 1 with a 10 um PMOS diode from the follower's gate to vdd as well: 2.407 V on the follower's gate, in the first 0.4 ns, and 2.297 V on the drain. The band switch's gate (1.769 V) and the output switch's gate (1.899 V) were over 1.65 V in every attempt, and no clamp at ``drain`` reaches them.
 - Result: the rows stay open in ``signoff/pending`` with the drawn cells' figures. None of the three clamps was carried onto the drawn cells, and their cost to S21, P1dB and IIP3 was not run, since none met the row. Meeting it needs the follower's gate, the drain and the switch gates biased below vdd, which is the output stage that sources and sinks and a change of the switches' drive.
 
+Band selectivity
+----------------
+
+Rows ripple_hb, rejection_lb and rejection_hb ask for a flat high band and a low band that rejects 3.3 to 5 GHz. With the load as first drawn (46 ohm de-Q rppd in series with 4.5 nH) ``signoff run signoff/tyrian_twopath.toml`` read 5.3 dB of ripple, -1.9 dB of high-band rejection and -0.7 dB of low-band rejection at tt. The attempts below ran on an exploration deck of the netlist of the drawn cells with the coils attached, at tt, ss_bcs, ss_hot and ff_cold, unless a run is named.
+
+High-band ripple and rejection:
+
+- Attempt 1, the load coil, the de-Q rppd's length and ``l_peak`` searched together (Nelder-Mead, 150 points): ripple and NF at 5 GHz move against each other, 5.3 dB at 3.48 dB of NF, 3.6 dB at 3.61 dB, and a ripple of 2 dB needs a 3 nH coil and more de-Q, at 3.65 dB or more. Cause: the high-band gate voltage falls 5.6 dB from 3 to 5 GHz, as an inductively degenerated input does at match, while drain over gate is flat within 0.6 dB. A load that rises 5.6 dB must be smaller at 3 to 4 GHz, where the buffer and the de-Q rppd then add more noise, and the smaller load at 3 GHz also lowers the Miller capacitance of the input device, which takes S11 at 3 GHz above -7 dB.
+- Attempt 2, attempt 1 with the high-band gate coil, its source coil and its Cex added (250 points), held to NF of 3.47 dB, S11 of -7.15 dB and 12.3 dB of S21: no point met those bounds, and the nearest gave 2.2 dB of ripple at 3.65 dB of NF and 0.5 dB of rejection. With the rejection held at 0.3 dB or more instead, the least NF was 3.59 dB.
+- Attempt 3, a series rppd, coil and MIM from ``drain`` to vss, tuned to 3.5 GHz to absorb the peak: at 50 to 100 ohm it flattened the band to 0.3 to 1.1 dB, but took S21 down to 4.7 to 7.7 dB at ss_bcs and NF up to 4.3 to 4.8 dB, since its impedance at 5 GHz is too low to be selective without an impractical coil.
+- Result: the load coil is 4.0 nH, where high-band S11 (-7.08 dB) and NF (3.49 dB) still meet their rows at ss_bcs, and the rows stay open in ``signoff/pending``. A flatter high band needs a flatter input network or less capacitance on ``drain`` and ``casc``.
+
+Low-band rejection:
+
+- Attempt 1, a 1.0 pF MIM switched across the load coil by a 32 um switch alone: rejection 6.96 dB at ss_hot in ``signoff sim`` of the low-band bench on the drawn cells, but the model's IIP3 at 2.4 GHz fell to -12.2 dBm at ff_cold (row -10 dBm), since the tank raised the gain at 2.44 GHz by 1.5 to 2.9 dB and the follower limits IIP3 dB for dB.
+- Attempt 2, a larger MIM to tune the tank lower, so that 2.44 GHz sits on its upper slope: at 1.3 pF the gain at 2.44 GHz came back to that of the first drawn load, but the tank peaked at 1.8 to 1.95 GHz, 3.5 to 4 dB above the band, and the rejection fell to 5.8 dB at ss_hot.
+- Attempt 3, the 1.0 pF MIM with a series rppd to lower the tank's Q: 44 ohm gave IIP3 of -8.89 dBm and 3.76 dB of rejection, and 30 ohm gives IIP3 of -9.40 dBm at ss_cold and 4.81 dB of rejection at ss_hot (``signoff sim`` of the model and the low-band bench at five corners). That is the design.
+- Result: the row stays open in ``signoff/pending`` at its best figure. Rejection and IIP3 trade through the tank's gain at 2.44 GHz, and an output stage with more headroom than the class-A follower would let the tank keep its Q.
+
 Bench faults
 ------------
 

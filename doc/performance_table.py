@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "tyrian_twopath.toml"
+PENDING = ROOT / "signoff" / "pending"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ss_bcs", "ff_cold"]
 TYPICAL = "tt"
 
@@ -19,6 +20,9 @@ ROWS = [
     ("S11 worst, 3 to 5 GHz (dB)", "s11_hb", "<= -7", "drawn cells", "{:.1f}"),
     ("S21 least, high band, drawn-cell target (dB)", "s21_hb_drawn", ">= 12", "drawn cells", "{:.2f}"),
     ("NF greatest, high band, drawn-cell target (dB)", "nf_hb_drawn", "<= 3.5", "drawn cells", "{:.2f}"),
+    ("S21 ripple, 3 to 5 GHz, high band (dB)", "ripple_hb", "<= 2", "drawn cells", "{:.2f}"),
+    ("S21 at 2.44 GHz over 3.3 to 5 GHz, low band (dB)", "rejection_lb", ">= 6", "drawn cells", "{:.2f}"),
+    ("S21 over 3 to 5 GHz less 2.4 to 2.5 GHz, high band (dB)", "rejection_hb", ">= 0", "drawn cells", "{:.2f}"),
     ("K least to 30 GHz, low band", "k30_lb", ">= 1", "drawn cells", "{:.1f}"),
     ("K least to 30 GHz, high band", "k30_hb", ">= 1", "drawn cells", "{:.1f}"),
     ("\\|delta\\| greatest to 10 GHz, low band", "delta_lb", "<= 1", "drawn cells", "{:.2f}"),
@@ -75,6 +79,21 @@ MODEL = [
     ("bypass_s21_transistors_4g_db", "Bypass S21 at 4 GHz, transistors (dB)", "{:.2f}"),
     ("bypass_iip3_model_dbm", "Bypass IIP3, switch channels alone, model (dBm)", "{:.1f}"),
     ("bypass_shunt_ohm", "Bypass shunt rppd (ohm)", "{:.1f}"),
+    ("c_tune_lb_ff", "Tuned branch, low band, series C (fF)", "{:.0f}"),
+    ("r_tune_lb_ohm", "Tuned branch, low band, series R (ohm)", "{:.1f}"),
+    ("c_tune_hb_ff", "Tuned branch open, high band (fF)", "{:.1f}"),
+    ("s21_model_lb_2440mhz_db", "S21 at 2.44 GHz, low band, model (dB)", "{:.2f}"),
+    ("s21_transistors_lb_2440mhz_db", "S21 at 2.44 GHz, low band, drawn cells (dB)", "{:.2f}"),
+    ("s21_model_lb_3500mhz_db", "S21 at 3.5 GHz, low band, model (dB)", "{:.2f}"),
+    ("s21_transistors_lb_3500mhz_db", "S21 at 3.5 GHz, low band, drawn cells (dB)", "{:.2f}"),
+    ("s21_model_lb_5000mhz_db", "S21 at 5 GHz, low band, model (dB)", "{:.2f}"),
+    ("s21_transistors_lb_5000mhz_db", "S21 at 5 GHz, low band, drawn cells (dB)", "{:.2f}"),
+    ("s21_model_hb_2440mhz_db", "S21 at 2.44 GHz, high band, model (dB)", "{:.2f}"),
+    ("s21_transistors_hb_2440mhz_db", "S21 at 2.44 GHz, high band, drawn cells (dB)", "{:.2f}"),
+    ("s21_model_hb_3500mhz_db", "S21 at 3.5 GHz, high band, model (dB)", "{:.2f}"),
+    ("s21_transistors_hb_3500mhz_db", "S21 at 3.5 GHz, high band, drawn cells (dB)", "{:.2f}"),
+    ("s21_model_hb_5000mhz_db", "S21 at 5 GHz, high band, model (dB)", "{:.2f}"),
+    ("s21_transistors_hb_5000mhz_db", "S21 at 5 GHz, high band, drawn cells (dB)", "{:.2f}"),
 ]
 
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
@@ -167,13 +186,22 @@ def readme(values, run, held):
     print(f"| {label} | {limit} | {cell(power, style)} | {style.format(max(power))} | {TYPICAL}, {len(power)} samples | {source} |")
 
 
+def pending_rows(path=PENDING):
+    """Rows of this configuration listed as open in signoff/pending."""
+    prefix = "tyrian_twopath:spec:"
+    return {line.split()[0][len(prefix):] for line in path.read_text().splitlines() if line.startswith(prefix)}
+
+
 def judged(numbers, spec):
     low, high = spec.get("min", float("-inf")), spec.get("max", float("inf"))
     return "met" if all(low <= number <= high for number in numbers) else "missed"
 
 
-def typical(values, run, rows, held):
-    """The README's rows at tt alone, with each row's result; a row held elsewhere prints as not run."""
+def typical(values, run, rows, held, listed=frozenset()):
+    """The README's rows at tt alone, with each row's result; a row held elsewhere prints as not run.
+
+    A row missed at tt fails, unless signoff/pending lists it as open, where it prints as missed and listed.
+    """
     print(f"Rows of the README at {TYPICAL}, from the values of {run}.\n")
     print("| Parameter | Limit | tt | Result | Source |\n|---|---|---|---|---|")
     not_run = {}
@@ -190,9 +218,11 @@ def typical(values, run, rows, held):
             missing.append(name)
         else:
             result = judged(numbers, rows[name])
-            print(f"| {label} | {limit} | {cell(numbers, style)} | {result} | {source} |")
-            if result == "missed":
+            if result == "missed" and name in listed:
+                result = "missed, listed in signoff/pending"
+            elif result == "missed":
                 missed.append(name)
+            print(f"| {label} | {limit} | {cell(numbers, style)} | {result} | {source} |")
     if not_run:
         print()
     for (corners, reason), labels in not_run.items():
@@ -219,7 +249,7 @@ def main():
     if undefined:
         sys.exit(f"{CONFIG} defines no row {', '.join(undefined)}")
     if mode == ["--typical"]:
-        typical(values, run, rows, held)
+        typical(values, run, rows, held, pending_rows())
         return
     missing = [name for _, name, _, _, _ in ROWS + [POWER] if name not in values]
     if missing:

@@ -107,6 +107,27 @@ def modes_plot(runs, corner, output):
            f"Every mode from 1 to 8 GHz at {corner}, drawn cells, lumped coils", output, 7)
 
 
+def selectivity_plot(runs, corners, output):
+    """S21 of both LNA modes from 1 to 8 GHz on the drawn cells, at tt and at the worst corner, with the bands."""
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for (bench, label), color in zip((("lowband", "low-band mode"), ("highband", "high-band mode")),
+                                     ["tab:blue", "tab:green"]):
+        for corner, style in zip(corners, ["-", "--"]):
+            frequency, s = sparameters(runs["drawn cells"] / bench / corner, "full")
+            axis.plot(frequency / 1e9, decibels(s[:, 1, 0]), style, color=color, label=f"{label}, {corner}")
+    axis.axvspan(2.4, 2.5, color="tab:blue", alpha=0.1)
+    axis.axvspan(3.0, 5.0, color="tab:green", alpha=0.1)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("S21 (dB)")
+    axis.set_ylim(-15, 25)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("Gain of both modes, drawn cells, lumped coils", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 def main():
     if len(sys.argv) != 5:
         sys.exit("usage: plots.py CORNER EXTRACTED_RUNS SCHEMATIC_RUNS TARGET")
@@ -118,6 +139,7 @@ def main():
     stability_plot(runs, corner, target / "stability.png")
     model_plot(runs, corner, target / "model.png")
     modes_plot(runs, corner, target / "modes.png")
+    selectivity_plot(runs, ["tt", corner], target / "selectivity.png")
 
 
 if __name__ == "__main__":

@@ -614,7 +614,9 @@ def simulate(cell):
         control += [f"alter vband dc = {band * vdd}", "op"]
         for name, probe in PROBES.items():
             control += [f"let {name}_{mode} = {probe}", f"print {name}_{mode}"]
+    # Straight to gmin stepping: a direct first iteration met a singular matrix at buf_in_d in one sample
     body = [
+        ".option noopiter",
         f".include {netlist}",
         *macro_lines(cell),
         f"Vdd vdd 0 dc {vdd}",

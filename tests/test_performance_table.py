@@ -81,3 +81,18 @@ def test_an_empty_run_fails(tmp_path):
 
     assert result.returncode != 0
     assert "values.csv" in result.stderr
+
+
+def test_a_missed_row_listed_as_open_prints_and_passes(tmp_path):
+    result = typical_run(tmp_path, {"ripple_hb": 5.5})
+
+    assert result.returncode == 0, result.stderr
+    assert table_rows(result.stdout)["S21 ripple, 3 to 5 GHz, high band (dB)"][3] == "missed, listed in signoff/pending"
+
+
+def test_pending_rows_read_only_this_configuration(tmp_path):
+    from performance_table import pending_rows
+
+    listed = tmp_path / "pending"
+    listed.write_text("# open items\ntyrian_twopath:spec:ripple_hb  5.68 dB\nlna_core:spec:s21_lb_core  x\n")
+    assert pending_rows(listed) == {"ripple_hb"}

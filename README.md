@@ -45,7 +45,7 @@ The six coils are not part of the core. `tyrian_twopath` places them around `lna
 | Ls_lb | 0.4 | 0.60 | 10 | 2.4 | `src_lb`, `vss` |
 | Lg_hb | 3.6 | 9.05 | 10 | 4 | `sw_hb`, `gate_hb` |
 | Ls_hb | 0.25 | 0.63 | 10 | 4 | `src_hb`, `vss` |
-| L_load | 4.5 | 6.79 | 10 | 2.4 | `load`, `vdd` |
+| L_load | 4 | 6.03 | 10 | 2.4 | `load`, `vdd` |
 | L_peak | 1 | 1.51 | 10 | 2.4 | `drain`, `buf_in` |
 
 ## Results

@@ -1,7 +1,7 @@
 tyrian-twopath datasheet
 ========================
 
-tyrian-twopath is a dual-band receive LNA in IHP SG13G2. The 2.4 GHz path and the 3 to 5 GHz path share one RF pin, one cascode and one source-follower output into 50 ohm. BAND picks the path, BYP selects a bypass of about 6 dB of loss in place of the LNA, and EN turns the whole macro on or off. A 100 uA reference current into ``iref`` sets every bias.
+tyrian-twopath is a dual-band receive LNA in IHP SG13G2. The 2.4 GHz path and the 3 to 5 GHz path share one RF pin, one cascode and one source-follower output into 50 ohm. BAND picks the path and tunes the shared load, which resonates below 2.44 GHz in the low band, BYP selects a bypass of about 6 dB of loss in place of the LNA, and EN turns the whole macro on or off. A 100 uA reference current into ``iref`` sets every bias.
 
 Every figure below names the run that made it and its source: the drawn cells (the drawn ``lna_core``, extracted by ``signoff`` and with the fingers of each RF cell merged back into the cell as drawn by ``make netlist``, simulated with the six lumped coils), the schematic (the same blocks and coils, without wiring), or the model (the noisy two-port of ``model/``, built from block simulations of the schematic).
 
@@ -119,6 +119,19 @@ The blocker curve stops at -20 dBm. At -15 dBm in the high band the wanted tone'
 The bypass IIP3 is read from tones of -5 dBm at 2.44 and 2.48 GHz, with the products fitted from -10 to -5 dBm. Mode changes, from ``modes`` in the same ``signoff run``: 1 us after each edge (BYP rising and falling in each band, EN falling and rising in bypass), the gain stands at most 0.126 dB from its value 400 ns later, at ff_cold. The row allows 0.5 dB.
 
 Survival at ff_cold, 0 dBm for 50 ns, from ``survival`` in the same ``signoff run``. In bypass the largest voltage between two terminals of any sg13_lv device is 1.568 V, on the input pad switch's gate against its bulk. In the LNA modes the follower's gate reaches 2.660 V (low band) and 2.616 V (high band) against its bulk, over the kit's 1.65 V. The two LNA rows stand open in ``signoff/pending``, and ``doc/failures.rst`` records the clamps that were tried.
+
+Band selectivity
+----------------
+
+In the low band a 1.0 pF MIM with a 30 ohm rppd is switched across the load coil, so the load resonates near 2.1 GHz and falls off over 3.3 to 5 GHz. In the high band the switch is open, and the load is the de-Q rppd in series with the 4.0 nH coil. ``doc/tuned_load.rst`` gives the design, its review and its trades. The curves are the 1 to 8 GHz sweeps (``full.s2p``) of the band benches on the drawn cells at tt and at ss_hot, from ``make plots``; the shaded spans are the two bands.
+
+.. image:: plots/selectivity.png
+
+Selectivity by corner, on the drawn cells, from ``signoff run signoff/tyrian_twopath.toml``:
+
+{SELECTIVITY}
+
+The low band rejects 3.3 to 5 GHz by 4.8 to 5.7 dB against the 6 dB row, and the high band gives 2.4 to 2.5 GHz 1.1 to 2.1 dB more gain than its own worst point in band, against a row of 0 dB and an aim of 6 dB. All three rows stand open in ``signoff/pending``. The low band trades its rejection against IIP3, which the follower limits, and the high band trades its flatness against NF at 5 GHz and S11 at 3 GHz. ``doc/failures.rst`` records three attempts for each.
 
 Drawn core
 ----------

@@ -308,3 +308,74 @@ These cases held in the review: the LNA modes' NF with the pad (2.991 dB at ss_b
 
 The statuses above are the figures of ``signoff run signoff/tyrian_twopath.toml`` on the drawn pad, which ended with the spec check OPEN (38 of 40 items, the two LNA survival rows listed). A slip in the pad's wiring, the output pad switch's gate fed from ``lna`` rather than ``byp_on``, is planted as the fault ``bypass_output_feed_on_lna``, which the row byp_s21_min catches.
 
+Review of the band-tuned load
+-----------------------------
+
+The plan of the band-tuned load (``doc/tuned_load.rst``) was reviewed before the circuit was drawn by one reviewer who had no part in it and read only the requirements and the plan. The reviewer added the plan's branch (a 28 um square MIM, a 40 um switch, two rhigh) outside the netlist of the drawn cells, with the switch gate driven from a source, and worked each case at the corners named. Findings 44 to 46 are those of the review of the drawn cells that the tuned load answers. Status is that of ``signoff run signoff/tyrian_twopath.toml`` on the drawn tuned load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 38
+     - With the plan's 4.0 nH coil and branch, high-band S11 was -6.99 dB at ss_bcs, over the specification's -7 dB, and NF 3.49 dB. Ripple stayed at 4.5 to 4.6 dB and the high band's rejection at -0.1 to -1.2 dB. A sweep of the load coil from 2.4 to 4.5 nH reached 2 dB of ripple only at 3 nH or less, where NF was 3.53 to 3.70 dB.
+     - high
+     - The coil is held by the existing rows: 4.0 nH with the smaller branch below, and ripple_hb and rejection_hb stand open in ``signoff/pending`` with three recorded attempts.
+     - Rows s11_hb, nf_hb_drawn, s21_hb_drawn, ripple_hb and rejection_hb at every corner.
+     - S11 met, -7.09 dB at ss_bcs, NF met, 3.49 dB at ss_bcs; ripple 5.75 dB at ss_bcs and rejection -2.08 dB at ss_cold, open
+   * - 39
+     - The tank peaked at 2.00 to 2.10 GHz, 3.3 dB above 2.44 GHz at ss_hot, and the plan's claim of 1 dB of IIP3 was wrong: the gain at 2.44 GHz moved by -0.3 to +2.0 dB over the corners, and centring the tank would have cost IIP3 up to 2.8 dB.
+     - high
+     - A 30 ohm rppd in series with the MIM lowers the tank's Q, which brings the gain at 2.44 GHz back to within 0.9 dB of the first drawn load and the tank's peak to 0.8 dB above the band. The model holds the branch.
+     - Rows iip3_lb and rejection_lb at every corner.
+     - IIP3 met, -9.40 dBm at ss_cold; rejection 4.81 dB at ss_hot, open
+   * - 40
+     - The open branch had no capacitance budget. Every fF on ``load`` costs the high band about 0.016 dB of its least S21, and the first drawn branch left 12.20 dB at ss_hot against the 12 dB row.
+     - medium
+     - The switch is 32 um rather than 40 um, and the TopMetal2 line from the MIM to ``load`` keeps 5 um from the bypass pad's line, which had added 6 fF. The model reads 16 to 17 fF of open branch.
+     - Row s21_hb_drawn at every corner.
+     - met, 12.08 dB at ss_hot
+   * - 41
+     - At 0 dBm in the high band the open switch's drain swung from -0.98 to +1.47 V at ff_cold, its junction conducted (2.8 mA at onset) and shifted ``tn`` up by 0.48 V for about 31 ns.
+     - medium
+     - The switch stays under the kit's 1.65 V. It is in the survival bench's device list, and its margin goes into the budget of the output stage that will mend the follower's gate.
+     - Rows survival_lb and survival_hb at ff_cold.
+     - 1.44 V on the switch at ff_cold in both LNA modes; the rows stay open on the follower's gate, 2.28 V and 2.53 V
+   * - 42
+     - The model's cascode stage held only the de-Q rppd and the load coil, and IIP3 and the model's NF come from the model.
+     - medium
+     - The model simulates the branch as a block piece in each band and puts its series C and R on ``load``. It prints its S21 beside the drawn cells' at 2.44, 3.5 and 5 GHz in each mode.
+     - Rows iip3_lb and model_nf at every corner, and the model table of the datasheet.
+     - model_nf met, 0.009 dB at ss_cold
+   * - 43
+     - The plan gave two figures for the open branch, left tt and ss_cold out of its tables, and a comment in the schematic named 4.2 nH for a 4.0 nH coil.
+     - low
+     - The note now gives the built branch, with the run of each figure.
+     - The note.
+     - mended
+   * - 44
+     - The bias copy legs carry 0.574 mA at ff_cold, but the current-density check left them out, and nine of their paths were over the kit's figures (one Via2 or Via3 cut, 0.32 um of Metal1 to vss).
+     - high
+     - Every leg above 0.5 mA is a path of the check at the current of its largest mismatch sample, every change of layer on those legs has two cuts, and the path diodes' sources strap to the vss band on Metal3.
+     - Row density_over with the legs listed, and a test case in which a one-cut leg at 0.57 mA is over.
+     - met, 0 paths over, the worst at 0.875 of its limit at ff_cold
+   * - 45
+     - Neither mode selected its band: the high band rippled by 5.0 dB over 3.3 to 5.0 GHz at tt and gave a 2.44 GHz tone more gain than 5 GHz, and the low band gave 3.0 to 3.3 GHz more gain than 2.44 GHz.
+     - high
+     - The band-tuned load of findings 38 to 43.
+     - Rows ripple_hb, rejection_lb and rejection_hb at every corner, and the gain of both modes from 1 to 8 GHz in the datasheet.
+     - rejection_lb 4.81 dB at ss_hot; ripple_hb 5.75 dB at ss_bcs and rejection_hb -2.08 dB at ss_cold; all three open
+   * - 46
+     - An integrator did not find the coils' values, Q and ports, S22, a typical column, or any abstract view in the README, and ``make`` printed signoff's table without IIP3, power or currents.
+     - low
+     - The README prints the coils from the netlist (``doc/coil_table.py``) and gains a typical column, ``make`` prints the README's rows at tt, and the band benches print S22 over each band and write ``full.s2p`` from 1 to 8 GHz. LEF, a symbol and a black-box Verilog module are not built yet.
+     - A test that the README's coil table is the script's output, the typical printer's tests, a fresh clone's ``make``, and a test that reads ``full.s2p`` back.
+     - coils, typical column and Touchstone done; the other views not built
+
+These cases held in the review: Ron of 15.5, 21.4 and 12.5 ohm for the 40 um switch at tt, ss_hot and ff_cold, the low band's existing rows (S21 at least 12.45 dB, NF at most 3.07 dB, S11 at most -12.1 dB), K at least 12.0 to 30 GHz, a BAND change at ss_cold (the switch gate settles in about 5 ns, ``tn`` moves 29 mV, and the gain 1 us and 1.4 us after the edge differs by 0.001 dB), bypass and EN low unchanged, ringing at most 1.4e-4, and no DC in the branch. The reviewer did not check the drawn branch, the model, or mismatch.

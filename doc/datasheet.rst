@@ -5,7 +5,7 @@ tyrian-twopath is a dual-band receive LNA in IHP SG13G2. The 2.4 GHz path and th
 
 Every figure below names the run that made it and its source: the drawn cells (the drawn ``lna_core``, extracted by ``signoff`` and with the fingers of each RF cell merged back into the cell as drawn by ``make netlist``, simulated with the six lumped coils), the schematic (the same blocks and coils, without wiring), or the model (the noisy two-port of ``model/``, built from block simulations of the schematic).
 
-Every section gives runs with the bypass pad, its output switch and the mode decode, on the drawn cells unless it names the schematic or the model. The output switch costs about 0.4 dB of S21 in the LNA modes (14.35 against 14.72 dB at tt in the low band, before the bypass).
+Every section gives runs with the bypass pad, its output switch and the mode decode, on the drawn cells unless it names the schematic or the model. The output switch cost about 0.4 dB of S21 in the LNA modes when the bypass was drawn (14.35 against 14.72 dB at tt in the low band, before the band-tuned load).
 
 Pins
 ----
@@ -19,7 +19,7 @@ Pin        Direction  Level                                               Limits
 ``en``     input      vdd enables, 0 V turns every bias and switch off    CMOS levels, drives one inverter and the decode; EN low overrides BYP
 ``byp``    input      vdd selects the bypass while EN is high             CMOS levels, drives one inverter and the decode
 ``iref``   input      100 uA sunk into the reference diode                the pin sits at 0.49 V at tt (an operating point of the schematic), and is pulled down in bypass and off
-``vdd``    supply     1.08 to 1.32 V                                      at most 11.90 mW at 1.2 V and tt in the greater mode over 16 mismatch samples, 100 uA in bypass and off (drawn cells)
+``vdd``    supply     1.08 to 1.32 V                                      at most 11.92 mW at 1.2 V and tt in the greater mode over 16 mismatch samples, 100 uA in bypass and off (drawn cells)
 ``vss``    ground     0 V                                                 one net for the substrate ties and every return, ported beside the buffer
 =========  =========  ==================================================  =======================================================================================================================================================================
 
@@ -92,7 +92,7 @@ Supply current (mA)                          power, 16 mismatch samples; modes i
 ===========================================  ==================================================================================================
 
 
-The LNA modes' S22 has no row. It misses -10 dB in the low band at every corner (-9.2 dB at tt, -7.9 dB at ff_cold), where the follower and the output switch give 24 to 31 ohm of source resistance against the 50 ohm load (the model's buffer, over the five corners). The high-band IIP3 is 5.9 dB below the low band's (-13.21 against -7.35 dBm at tt on the schematic), with 4.8 dB more gain in front of the same buffer at 4 GHz (17.93 against 13.15 dB in the same two-tone runs). Neither has a row yet. Both belong to the output stage that sources and sinks.
+The LNA modes' S22 has no row. Over each band it reaches -10.3 dB (low band) and -10.1 dB (high band) at tt, and -9.0 and -8.5 dB at ff_cold (the selectivity table below), where the follower and the output switch give 24 to 31 ohm of source resistance against the 50 ohm load (the model's buffer, over the five corners). The high-band IIP3 is 3.0 dB below the low band's (-12.18 against -9.19 dBm at tt on the schematic), with 2.7 dB more gain in front of the same buffer at 4 GHz (17.15 against 14.44 dB in the same two-tone runs). Neither has a row yet. Both belong to the output stage that sources and sinks.
 
 The curves below are the wide sweeps of the band benches and the bypass bench at ss_hot on the drawn cells, from ``make plots``. The off trace is the bypass bench's sweep with EN low.
 
@@ -103,11 +103,11 @@ Large signals by corner, on the drawn cells, from ``make largesignal``. It runs 
 ==============================================  ======  =======  ======  ======  =======
 Figure                                          tt      ss_cold  ss_hot  ss_bcs  ff_cold
 ==============================================  ======  =======  ======  ======  =======
-Input P1dB, low band at 2.44 GHz (dBm)          -18.66  -20.13   -18.67  -18.20  -18.84
-Input P1dB, high band at 4.0 GHz (dBm)          -24.87  -25.96   -24.30  -24.71  -25.76
+Input P1dB, low band at 2.44 GHz (dBm)          -19.84  -20.77   -19.16  -19.74  -21.06
+Input P1dB, high band at 4.0 GHz (dBm)          -24.77  -25.88   -24.22  -24.56  -25.57
 Input P1dB, bypass at 2.44 GHz (dBm)            >= 4    >= 4     >= 4    >= 4    >= 4
-Gain lost to a -20 dBm blocker, low band (dB)   0.097   0.123    0.081   0.098   0.118
-Gain lost to a -20 dBm blocker, high band (dB)  3.22    4.00     2.77    2.16    3.90
+Gain lost to a -20 dBm blocker, low band (dB)   0.042   0.054    0.040   0.045   0.046
+Gain lost to a -20 dBm blocker, high band (dB)  2.75    3.56     2.41    1.85    3.30
 ==============================================  ======  =======  ======  ======  =======
 
 .. image:: plots/p1db.png
@@ -118,7 +118,7 @@ The blocker curve stops at -20 dBm. At -15 dBm in the high band the wanted tone'
 
 The bypass IIP3 is read from tones of -5 dBm at 2.44 and 2.48 GHz, with the products fitted from -10 to -5 dBm. Mode changes, from ``modes`` in the same ``signoff run``: 1 us after each edge (BYP rising and falling in each band, EN falling and rising in bypass), the gain stands at most 0.126 dB from its value 400 ns later, at ff_cold. The row allows 0.5 dB.
 
-Survival at ff_cold, 0 dBm for 50 ns, from ``survival`` in the same ``signoff run``. In bypass the largest voltage between two terminals of any sg13_lv device is 1.568 V, on the input pad switch's gate against its bulk. In the LNA modes the follower's gate reaches 2.660 V (low band) and 2.616 V (high band) against its bulk, over the kit's 1.65 V. The two LNA rows stand open in ``signoff/pending``, and ``doc/failures.rst`` records the clamps that were tried.
+Survival at ff_cold, 0 dBm for 50 ns, from ``survival`` in the same ``signoff run``. In bypass the largest voltage between two terminals of any sg13_lv device is 1.568 V, on the input pad switch's gate against its bulk. In the LNA modes the follower's gate reaches 2.280 V (low band) and 2.528 V (high band) against its bulk, over the kit's 1.65 V. The load-tuning switch reaches 1.44 V in both LNA modes. The two LNA rows stand open in ``signoff/pending``, and ``doc/failures.rst`` records the clamps that were tried.
 
 Band selectivity
 ----------------
@@ -129,7 +129,19 @@ In the low band a 1.0 pF MIM with a 30 ohm rppd is switched across the load coil
 
 Selectivity by corner, on the drawn cells, from ``signoff run signoff/tyrian_twopath.toml``:
 
-{SELECTIVITY}
+.. Printed by doc/selectivity_table.py from the figures that the band benches of that run print.
+
+============================================================  =====  =======  ======  ======  =======
+Figure                                                        tt     ss_cold  ss_hot  ss_bcs  ff_cold
+============================================================  =====  =======  ======  ======  =======
+S21 at 2.4 GHz, low band (dB)                                 14.65  14.46    12.63   13.30   16.57
+S21 at 2.44 GHz less the greatest over 3.3 to 5 GHz (dB)      5.28   5.01     4.81    4.89    5.69
+S22 worst, 2.3 to 2.5 GHz, low band (dB)                      -10.3  -10.6    -12.1   -11.7   -9.0
+S21 least, 3 to 5 GHz, high band (dB)                         13.70  13.89    12.08   12.29   14.98
+S21 ripple, 3 to 5 GHz, high band (dB)                        5.61   5.75     5.57    5.75    5.72
+S21 least in band less the greatest over 2.4 to 2.5 GHz (dB)  -1.81  -2.08    -2.01   -1.13   -1.74
+S22 worst, 3 to 5 GHz, high band (dB)                         -10.1  -10.4    -10.8   -10.6   -8.5
+============================================================  =====  =======  ======  ======  =======
 
 The low band rejects 3.3 to 5 GHz by 4.8 to 5.7 dB against the 6 dB row, and the high band gives 2.4 to 2.5 GHz 1.1 to 2.1 dB more gain than its own worst point in band, against a row of 0 dB and an aim of 6 dB. All three rows stand open in ``signoff/pending``. The low band trades its rejection against IIP3, which the follower limits, and the high band trades its flatness against NF at 5 GHz and S11 at 3 GHz. ``doc/failures.rst`` records three attempts for each.
 
@@ -142,7 +154,7 @@ The core measures 299.5 um by 176 um (52,717 um2). ``signoff run signoff/lna_cor
 
 The sign-off simulates the drawn cells rather than signoff's own netlist, which writes every finger of an RF cell as a device of its own. The kit's RF model adds a fixed gate resistance to every instance and lengthens a device of fewer than three fingers, so the fingers alone read about 326 fF and 2.1 ohm for an input device at tt, against 242 fF and 4.8 ohm for its cells as drawn. ``layout/merge_fingers.py`` merges the fingers of each row back into the schematic's cells on the same nets, with their diffusion areas and perimeters summed per net and every wiring capacitor kept.
 
-Wiring of the RF nodes in the drawn cells, against the wire load that the schematic carried before the core was drawn. From ``python3 doc/wiring_table.py build/drawn/lna_core.spice`` on the netlist of the drawn bypass, which the sign-off run above simulated. Coupling to the other nets is counted in the drawn total.
+Wiring of the RF nodes in the drawn cells, against the wire load that the schematic carried before the core was drawn. From ``python3 doc/wiring_table.py build/drawn/lna_core.spice`` on the netlist of the drawn band-tuned load, which the sign-off run above simulated. Coupling to the other nets is counted in the drawn total.
 
 ================  ==================================  =======================  ==========  ====================  ========================
 Node              Between                             Schematic estimate (fF)  Drawn (fF)  Of which to vss (fF)  Largest coupling (fF)
@@ -150,20 +162,20 @@ Node              Between                             Schematic estimate (fF)  D
 ``rfin``          RF input                            40                       69.8        8.0                   26.5 to ``sw_hb``
 ``sw_lb``         low-band switch to Lg               25                       43.8        16.3                  20.2 to ``rfin``
 ``sw_hb``         high-band switch to Lg              25                       42.6        11.0                  26.5 to ``rfin``
-``xlb_g``         low-band gate                       20                       87.9        58.1                  13.5 to ``src_lb``
-``xhb_g``         high-band gate                      20                       87.0        58.0                  12.3 to ``src_hb``
-``src_lb``        low-band source                     15                       101.2       40.3                  44.8 to ``casc``
-``src_hb``        high-band source                    15                       102.6       24.3                  49.9 to ``casc``
-``casc``          shared cascode node                 30                       209.5       48.4                  49.9 to ``src_hb``
+``xlb_g``         low-band gate                       20                       89.5        57.7                  13.5 to ``src_lb``
+``xhb_g``         high-band gate                      20                       87.1        58.1                  12.3 to ``src_hb``
+``src_lb``        low-band source                     15                       102.4       40.3                  44.8 to ``casc``
+``src_hb``        high-band source                    15                       103.2       24.9                  49.9 to ``casc``
+``casc``          shared cascode node                 30                       214.1       52.6                  49.9 to ``src_hb``
 ``xcas_cg``       cascode gate                        none                     50.0        30.6                  10.6 to ``drain``
-``drain``         cascode drain                       30                       75.2        16.1                  42.4 to ``casc``
+``drain``         cascode drain                       30                       75.8        16.1                  42.4 to ``casc``
 ``buf_in``        L_peak to damping rppd              20                       8.0         4.3                   3.0 to ``xbuf_in_d``
 ``xbuf_in_d``     damping rppd to C_c                 15                       14.7        6.7                   3.4 to ``xbuf_bg``
 ``xbuf_bg``       follower gate                       none                     36.2        22.3                  5.0 to ``vdd``
 ``xbuf_bs``       follower source                     25                       133.3       43.0                  65.9 to ``vdd``
 ``xbuf_out_lna``  output capacitors to output switch  none                     114.0       67.1                  31.7 to ``rfout``
 ``rfout``         RF output                           25                       44.3        1.7                   31.7 to ``xbuf_out_lna``
-``xbyp_mid``      bypass pad's common node            none                     48.0        27.5                  5.5 to ``rfin``
+``xbyp_mid``      bypass pad's common node            none                     49.2        25.1                  5.5 to ``rfin``
 ================  ==================================  =======================  ==========  ====================  ========================
 
 The gates' 58 fF to vss are their Metal3 trunks and the Metal5 runs to the DC-block capacitors. The follower source's coupling to vdd lies across its own drain and source straps. The bottom plates of the two output MIMs now sit on ``xbuf_out_lna``, behind the output switch, so ``rfout`` carries 44.3 fF where it carried 73.8 fF before the bypass. The input pad switch adds 5.1 fF to ``rfin``.
@@ -171,50 +183,53 @@ The gates' 58 fF to vss are their Metal3 trunks and the Metal5 runs to the DC-bl
 Performance by corner
 ---------------------
 
-From ``signoff run signoff/tyrian_twopath.toml`` with the bypass drawn, which ended in SIGNOFF OPEN: 38 of the 40 rows met, the two LNA survival rows open in ``signoff/pending``, and the four planted faults caught. In the high band S21 is least and NF greatest at 5 GHz, and S11 is worst at 3 GHz, at every corner. The drawn-cell targets and the current-density row are project rows, held like the specification's.
+From ``signoff run signoff/tyrian_twopath.toml`` with the bypass and the band-tuned load drawn, which ended in SIGNOFF OPEN: 38 of the 43 rows met, the two LNA survival rows and the three selectivity rows open in ``signoff/pending``, and the five planted faults caught. In the high band S21 is least and NF greatest at 5 GHz, and S11 is worst at 3 GHz, at every corner. The drawn-cell targets and the current-density row are project rows, held like the specification's.
 
 .. Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml.
 
-==============================================  ==========  ==================  ============  ============  ============  ============  ============
-Figure                                          Limit       Source              tt            ss_cold       ss_hot        ss_bcs        ff_cold
-==============================================  ==========  ==================  ============  ============  ============  ============  ============
-S21 at 2.4 GHz, low band (dB)                   >= 10       drawn cells         14.35         14.49         12.77         12.60         15.65
-NF at 2.4 GHz, low band (dB)                    <= 3.5      drawn cells         2.31          1.90          3.00          3.01          1.72
-S11 worst, 2.3 to 2.5 GHz (dB)                  <= -7       drawn cells         -11.4         -12.6         -12.1         -10.3         -11.0
-S21 least, 3 to 5 GHz, high band (dB)           >= 8        drawn cells         14.22         14.40         12.58         12.92         15.52
-NF greatest, 3 to 5 GHz (dB)                    <= 4.5      drawn cells         2.72          2.23          3.42          3.48          2.10
-S11 worst, 3 to 5 GHz (dB)                      <= -7       drawn cells         -7.9          -8.0          -7.6          -7.2          -8.3
-S21 least, high band, drawn-cell target (dB)    >= 12       drawn cells         14.22         14.40         12.58         12.92         15.52
-NF greatest, high band, drawn-cell target (dB)  <= 3.5      drawn cells         2.72          2.23          3.42          3.48          2.10
-K least to 30 GHz, low band                     >= 1        drawn cells         31.7          40.0          45.0          33.2          23.3
-K least to 30 GHz, high band                    >= 1        drawn cells         13.4          13.7          17.2          14.7          10.8
-\|delta\| greatest to 10 GHz, low band          <= 1        drawn cells         0.88          0.87          0.86          0.88          0.90
-\|delta\| greatest to 10 GHz, high band         <= 1        drawn cells         0.88          0.87          0.86          0.87          0.90
-Ringing after 5 ns, low band                    <= 0.01     drawn cells         8.9e-05       1.5e-04       1.9e-04       6.3e-05       3.5e-05
-Ringing after 5 ns, high band                   <= 0.01     drawn cells         5.6e-05       9.0e-05       1.2e-04       3.8e-05       2.3e-05
-Transient gain, least window (dB)               >= 8        drawn cells         14.31         14.18         12.68         12.59         15.64
-Input device current, low band (mA)             4.4 to 6.6  drawn cells         5.24 to 5.68  4.72 to 5.15  4.82 to 5.18  4.83 to 5.19  5.69 to 6.21
-Input device current, high band (mA)            4.4 to 6.6  drawn cells         5.27 to 5.84  4.75 to 5.33  4.87 to 5.36  4.88 to 5.37  5.72 to 6.36
-DC paths over the kit's current density         <= 0        drawn cells         0             0             0             0             0
-IIP3 at 2.4 GHz (dBm)                           >= -10      model               -7.07         -8.35         -7.28         -7.24         -6.78
-Model NF less transistor NF (dB)                <= 0.5      model, drawn cells  0.042         0.042         0.054         0.050         0.033
-Bypass S21 least, 2.3 to 5 GHz (dB)             >= -9       drawn cells         -5.66         -5.88         -6.53         -6.88         -5.24
-Bypass S21 greatest, 2.3 to 5 GHz (dB)          <= -3       drawn cells         -5.26         -5.46         -6.09         -6.46         -4.88
-Bypass S11 worst, 2.3 to 5 GHz (dB)             <= -10      drawn cells         -11.4         -11.0         -10.6         -11.0         -11.7
-Bypass S22 worst, 2.3 to 5 GHz (dB)             <= -10      drawn cells         -13.9         -13.6         -13.2         -13.7         -13.9
-Bypass K least to 10 GHz                        >= 1        drawn cells         1.79          1.84          2.05          2.23          1.67
-Bypass \|delta\| greatest to 10 GHz             <= 1        drawn cells         0.33          0.31          0.28          0.26          0.36
-Bypass IIP3 at 2.44 GHz (dBm)                   >= 10       drawn cells         23.5          19.8          18.6          18.4          27.9
-Bypass input P1dB at 2.44 GHz (dBm)             >= 0        drawn cells         4.0           4.0           4.0           4.0           4.0
-Bypass supply current (uA)                      <= 200      drawn cells         100.0         100.0         100.0         100.0         100.0
-Gain 1 us after a mode change, from final (dB)  <= 0.5      drawn cells         0.025         0.040         0.010         0.006         0.126
-Survival, bypass, 0 dBm (V)                     <= 1.65     drawn cells         not run       not run       not run       not run       1.568
-Survival, low band, 0 dBm (V)                   <= 1.65     drawn cells         not run       not run       not run       not run       2.660
-Survival, high band, 0 dBm (V)                  <= 1.65     drawn cells         not run       not run       not run       not run       2.616
-Model bypass S21 less transistors' (dB)         <= 0.5      model, drawn cells  0.189         0.193         0.200         0.196         0.184
-==============================================  ==========  ==================  ============  ============  ============  ============  ============
+=======================================================  ==========  ==================  ============  ============  ============  ============  ============
+Figure                                                   Limit       Source              tt            ss_cold       ss_hot        ss_bcs        ff_cold
+=======================================================  ==========  ==================  ============  ============  ============  ============  ============
+S21 at 2.4 GHz, low band (dB)                            >= 10       drawn cells         14.65         14.46         12.63         13.30         16.57
+NF at 2.4 GHz, low band (dB)                             <= 3.5      drawn cells         2.30          1.90          3.02          2.99          1.70
+S11 worst, 2.3 to 2.5 GHz (dB)                           <= -7       drawn cells         -13.0         -13.8         -13.2         -11.5         -13.0
+S21 least, 3 to 5 GHz, high band (dB)                    >= 8        drawn cells         13.70         13.89         12.08         12.29         14.98
+NF greatest, 3 to 5 GHz (dB)                             <= 4.5      drawn cells         2.72          2.22          3.42          3.49          2.10
+S11 worst, 3 to 5 GHz (dB)                               <= -7       drawn cells         -7.8          -7.9          -7.5          -7.1          -8.2
+S21 least, high band, drawn-cell target (dB)             >= 12       drawn cells         13.70         13.89         12.08         12.29         14.98
+NF greatest, high band, drawn-cell target (dB)           <= 3.5      drawn cells         2.72          2.22          3.42          3.49          2.10
+S21 ripple, 3 to 5 GHz, high band (dB)                   <= 2        drawn cells         5.61          5.75          5.57          5.75          5.72
+S21 at 2.44 GHz over 3.3 to 5 GHz, low band (dB)         >= 6        drawn cells         5.28          5.01          4.81          4.89          5.69
+S21 over 3 to 5 GHz less 2.4 to 2.5 GHz, high band (dB)  >= 0        drawn cells         -1.81         -2.08         -2.01         -1.13         -1.74
+K least to 30 GHz, low band                              >= 1        drawn cells         71.4          86.8          99.7          82.7          52.7
+K least to 30 GHz, high band                             >= 1        drawn cells         13.9          16.0          17.8          15.4          11.5
+\|delta\| greatest to 10 GHz, low band                   <= 1        drawn cells         0.88          0.87          0.86          0.88          0.90
+\|delta\| greatest to 10 GHz, high band                  <= 1        drawn cells         0.88          0.87          0.86          0.87          0.90
+Ringing after 5 ns, low band                             <= 0.01     drawn cells         1.3e-04       2.2e-04       2.9e-04       9.6e-05       5.3e-05
+Ringing after 5 ns, high band                            <= 0.01     drawn cells         5.7e-05       9.3e-05       1.2e-04       4.0e-05       2.4e-05
+Transient gain, least window (dB)                        >= 8        drawn cells         14.39         13.94         12.35         13.07         16.30
+Input device current, low band (mA)                      4.4 to 6.6  drawn cells         5.24 to 5.91  4.72 to 5.40  4.82 to 5.38  4.83 to 5.40  5.68 to 6.47
+Input device current, high band (mA)                     4.4 to 6.6  drawn cells         5.42 to 5.84  4.89 to 5.33  4.98 to 5.36  4.99 to 5.37  5.89 to 6.37
+DC paths over the kit's current density                  <= 0        drawn cells         0             0             0             0             0
+IIP3 at 2.4 GHz (dBm)                                    >= -10      model               -8.49         -9.40         -8.06         -8.64         -8.98
+Model NF less transistor NF (dB)                         <= 0.5      model, drawn cells  0.002         0.009         0.001         0.002         0.006
+Bypass S21 least, 2.3 to 5 GHz (dB)                      >= -9       drawn cells         -5.66         -5.88         -6.53         -6.88         -5.24
+Bypass S21 greatest, 2.3 to 5 GHz (dB)                   <= -3       drawn cells         -5.27         -5.46         -6.09         -6.46         -4.88
+Bypass S11 worst, 2.3 to 5 GHz (dB)                      <= -10      drawn cells         -11.4         -11.0         -10.6         -11.0         -11.7
+Bypass S22 worst, 2.3 to 5 GHz (dB)                      <= -10      drawn cells         -13.9         -13.6         -13.1         -13.7         -13.9
+Bypass K least to 10 GHz                                 >= 1        drawn cells         1.79          1.84          2.05          2.23          1.67
+Bypass \|delta\| greatest to 10 GHz                      <= 1        drawn cells         0.33          0.31          0.28          0.26          0.36
+Bypass IIP3 at 2.44 GHz (dBm)                            >= 10       drawn cells         23.5          19.8          18.6          18.4          27.9
+Bypass input P1dB at 2.44 GHz (dBm)                      >= 0        drawn cells         4.0           4.0           4.0           4.0           4.0
+Bypass supply current (uA)                               <= 200      drawn cells         100.0         100.0         100.0         100.0         100.0
+Gain 1 us after a mode change, from final (dB)           <= 0.5      drawn cells         0.017         0.030         0.008         0.008         0.114
+Survival, bypass, 0 dBm (V)                              <= 1.65     drawn cells         not run       not run       not run       not run       1.568
+Survival, low band, 0 dBm (V)                            <= 1.65     drawn cells         not run       not run       not run       not run       2.280
+Survival, high band, 0 dBm (V)                           <= 1.65     drawn cells         not run       not run       not run       not run       2.528
+Model bypass S21 less transistors' (dB)                  <= 0.5      model, drawn cells  0.194         0.198         0.205         0.202         0.189
+=======================================================  ==========  ==================  ============  ============  ============  ============  ============
 
-Power at 1.2 V and tt, greater mode, 16 mismatch samples, drawn cells: 11.31 to 11.90 mW against at most 12 mW. The input device currents are the least and greatest of 16 mismatch samples at each corner.
+Power at 1.2 V and tt, greater mode, 16 mismatch samples, drawn cells: 11.35 to 11.92 mW against at most 12 mW. The input device currents are the least and greatest of 16 mismatch samples at each corner.
 
 The curves below come from ``make plots``, which runs both band benches at ss_hot on the drawn cells (solid) and on the schematic (dashed), both with the bypass and the output switch. We draw them at ss_hot, where high-band S21 is least and low-band NF is within 0.01 dB of its worst. The dotted lines are the limits.
 
@@ -222,7 +237,7 @@ The curves below come from ``make plots``, which runs both band benches at ss_ho
 
 .. image:: plots/highband.png
 
-The high band is tuned on the drawn cells, not on the schematic. At 5 GHz the drawn cells give 12.58 dB of S21 and 3.42 dB of NF, and the schematic 15.03 and 3.82 dB. The schematic's high-band S11 reaches -5.98 dB at 5 GHz, outside the specification's -7 dB, which no row judges, since every row simulates the drawn cells. In the low band the drawn cells have 1.13 dB more S21 and 0.11 dB less NF than the schematic at 2.4 GHz (12.77 and 3.00 dB against 11.64 and 3.11 dB). The drawn wiring that the schematic lacks and the larger cascode gate capacitor both raise the gain, so the two no longer agree as closely as before the redraw.
+The high band is tuned on the drawn cells, not on the schematic. At 5 GHz and ss_hot the drawn cells give 12.08 dB of S21 and 3.42 dB of NF, and the schematic 14.75 and 3.84 dB. The schematic's high-band S11 reaches -5.92 dB at 5 GHz, outside the specification's -7 dB, which no row judges, since every row simulates the drawn cells. The schematic's high band is flatter than the drawn cells' (1.54 against 5.57 dB of ripple over 3 to 5 GHz at ss_hot, with its least S21 at 3 GHz rather than 5 GHz): the extracted wiring, which the schematic lacks, is the difference between the two, and the ripple row is held on the drawn cells alone. In the low band the drawn cells have 0.16 dB more S21 and 0.07 dB less NF than the schematic at 2.4 GHz (12.63 and 3.02 dB against 12.47 and 3.09 dB). These schematic figures come from the ``make plots`` run at ss_hot with the band-tuned load; ``make plots`` ends in an error because the schematic misses s11_hb, nf_hb_drawn and rejection_lb there, after it has drawn the curves.
 
 .. image:: plots/stability.png
 
@@ -245,22 +260,24 @@ From the same ``signoff run``. The transistor figures are those of the drawn cel
 
 .. Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml.
 
+.. _model-figures:
+
 ===============================================  =====  =======  ======  ======  =======
 Model figure                                     tt     ss_cold  ss_hot  ss_bcs  ff_cold
 ===============================================  =====  =======  ======  ======  =======
-NF at 2.4 GHz, model (dB)                        2.35   1.94     3.06    3.06    1.76
-NF at 2.4 GHz, transistors (dB)                  2.31   1.90     3.00    3.01    1.72
-S21 at 2.4 GHz, model (dB)                       13.34  13.43    11.80   11.62   14.59
-S21 at 2.4 GHz, transistors (dB)                 14.35  14.49    12.77   12.60   15.65
-IIP3, model (dBm)                                -7.07  -8.35    -7.28   -7.24   -6.78
-IIP3, input device alone (dBm)                   3.93   0.37     0.90    0.39    4.74
-IIP3, buffer alone (dBm)                         -6.16  -7.17    -5.96   -5.87   -6.09
-IIP3, the two cascaded (dBm)                     -6.56  -7.87    -6.77   -6.79   -6.43
-S21 least, 3 to 5 GHz, model (dB)                16.66  16.91    15.21   14.81   17.84
-NF greatest, 3 to 5 GHz, model (dB)              3.07   2.54     3.77    3.81    2.42
+NF at 2.4 GHz, model (dB)                        2.30   1.91     3.02    2.99    1.71
+NF at 2.4 GHz, transistors (dB)                  2.30   1.90     3.02    2.99    1.70
+S21 at 2.4 GHz, model (dB)                       14.81  14.53    12.73   13.36   16.71
+S21 at 2.4 GHz, transistors (dB)                 14.65  14.46    12.63   13.30   16.57
+IIP3, model (dBm)                                -8.49  -9.40    -8.06   -8.64   -8.98
+IIP3, input device alone (dBm)                   5.18   0.88     1.42    0.92    6.62
+IIP3, buffer alone (dBm)                         -8.01  -8.66    -7.20   -7.90   -8.65
+IIP3, the two cascaded (dBm)                     -8.21  -9.12    -7.76   -8.43   -8.78
+S21 least, 3 to 5 GHz, model (dB)                15.74  16.03    14.34   13.87   16.88
+NF greatest, 3 to 5 GHz, model (dB)              3.10   2.56     3.80    3.84    2.44
 gm, input device (mS)                            61.5   62.4     54.6    54.6    69.4
 Cgs, input device (fF)                           243    252      233     233     260
-gds, input device (mS)                           3.81   3.94     4.31    4.30    3.30
+gds, input device (mS)                           3.81   3.94     4.31    4.29    3.30
 Gate resistance (ohm)                            6.73   6.95     7.02    7.02    6.57
 Channel noise over 4kT gm                        0.71   0.66     0.71    0.71    0.70
 Second-order gm (mA/V2)                          235    251      194     194     275
@@ -270,13 +287,28 @@ Buffer output resistance (ohm)                   27.3   27.6     31.2    31.3   
 Bypass S21 at 2.44 GHz, model (dB)               -5.20  -5.40    -6.02   -6.39   -4.81
 Bypass S21 at 2.44 GHz, transistors (dB)         -5.28  -5.47    -6.10   -6.47   -4.89
 Bypass S21 at 4 GHz, model (dB)                  -5.27  -5.47    -6.11   -6.47   -4.87
-Bypass S21 at 4 GHz, transistors (dB)            -5.46  -5.67    -6.31   -6.67   -5.06
+Bypass S21 at 4 GHz, transistors (dB)            -5.46  -5.67    -6.31   -6.68   -5.06
 Bypass IIP3, switch channels alone, model (dBm)  32.8   34.7     23.9    23.1    39.9
 Bypass shunt rppd (ohm)                          86.6   93.7     91.9    79.8    81.9
+Tuned branch, low band, series C (fF)            1025   1126     1125    922     924
+Tuned branch, low band, series R (ohm)           52.0   57.7     61.5    56.9    46.4
+Tuned branch open, high band (fF)                16.5   16.5     17.0    17.3    16.1
+S21 at 2.44 GHz, low band, model (dB)            14.68  14.39    12.61   13.29   16.59
+S21 at 2.44 GHz, low band, drawn cells (dB)      14.48  14.29    12.48   13.18   16.39
+S21 at 3.5 GHz, low band, model (dB)             8.72   8.79     7.24    7.92    10.18
+S21 at 3.5 GHz, low band, drawn cells (dB)       7.90   8.03     6.41    6.98    9.35
+S21 at 5 GHz, low band, model (dB)               1.15   1.46     -0.08   0.19    2.34
+S21 at 5 GHz, low band, drawn cells (dB)         -0.55  -0.37    -2.12   -1.76   0.88
+S21 at 2.44 GHz, high band, model (dB)           14.11  14.56    12.80   12.02   15.21
+S21 at 2.44 GHz, high band, drawn cells (dB)     15.22  15.70    13.82   13.10   16.42
+S21 at 3.5 GHz, high band, model (dB)            16.76  16.98    15.33   15.15   17.92
+S21 at 3.5 GHz, high band, drawn cells (dB)      19.25  19.56    17.59   17.86   20.64
+S21 at 5 GHz, high band, model (dB)              16.38  16.81    15.00   15.55   17.52
+S21 at 5 GHz, high band, drawn cells (dB)        13.70  13.89    12.08   12.29   14.98
 ===============================================  =====  =======  ======  ======  =======
 
 
-The model lies between the schematic and the drawn cells in low-band gain. At tt the schematic gives 13.15 dB of S21 and 2.40 dB of NF at 2.4 GHz (``signoff sim signoff/tyrian_twopath.toml lowband --corner tt --schematic``), the model 13.34 and 2.35 dB, and the drawn cells 14.35 and 2.31 dB. The model holds no wiring, and its high band follows the schematic. Its NF agrees with the drawn cells within 0.054 dB at every corner, which is the row it is judged on. Its bypass, the pad's switches and shunt from block simulations, comes within 0.200 dB of the drawn cells' S21 at 2.44 and 4 GHz at every corner (row model_bypass), and gives +23.9 dBm of IIP3 at ss_hot from the switches' channels alone, against +18.6 dBm on the drawn cells, whose switches' junctions and gates the Volterra sum leaves out. The two part further at the cold corners (+34.7 against +19.8 dBm at ss_cold), and no row holds the model's bypass IIP3. The curves come from ``make plots`` at ss_hot.
+The model reads above both the schematic and the drawn cells in low-band gain. At tt the schematic gives 14.50 dB of S21 and 2.36 dB of NF at 2.4 GHz (``signoff sim signoff/tyrian_twopath.toml lowband highband --corner tt --schematic``, with the band-tuned load), the model 14.81 and 2.30 dB, and the drawn cells 14.65 and 2.30 dB. The model holds no wiring, and its high band follows the schematic: at tt the schematic gives 16.66 dB at 3.5 GHz and 16.07 dB at 5 GHz, the model 16.76 and 16.38 dB, and the drawn cells 19.25 and 13.70 dB. The model is therefore not a guide to the drawn cells' flatness in the high band, and the rows ripple_hb and rejection_hb are held on the drawn cells. Its NF agrees with the drawn cells within 0.009 dB at every corner, which is the row it is judged on. Its bypass, the pad's switches and shunt from block simulations, comes within 0.205 dB of the drawn cells' S21 at 2.44 and 4 GHz at every corner (row model_bypass), and gives +23.9 dBm of IIP3 at ss_hot from the switches' channels alone, against +18.6 dBm on the drawn cells, whose switches' junctions and gates the Volterra sum leaves out. The two part further at the cold corners (+34.7 against +19.8 dBm at ss_cold), and no row holds the model's bypass IIP3. The curves come from ``make plots`` at ss_hot.
 
 .. image:: plots/model.png
 
@@ -285,19 +317,19 @@ Linearity
 
 The ``iip3`` bench (``make iip3``, outside the sign-off) drives two equal tones at 2.40 and 2.42 GHz through the 50 ohm source in low-band mode, at six levels from -50 to -25 dBm a tone, on the schematic. Each level is a separate transient from the operating point with 5 ps steps. The fundamentals and the third-order products at 2.38 and 2.44 GHz are read at ``rfout`` by a DFT over one 50 ns beat period, which starts 15 ns after the tones. Each figure is the mean power of its two tones. IIP3 is the input level plus half the distance between fundamental and products, referred to the available power of the source. It is read at -40 dBm a tone, where the products still rise 3 dB per dB. The bench takes about 3 minutes of CPU time a corner, and the plot is drawn by ``doc/iip3_plot.py``.
 
-From ``make iip3`` with the bypass and its output switch on the schematic. The high band's bench, ``iip3_hb``, is the same deck with BAND high and tones at 4.00 and 4.02 GHz, and no row holds it.
+From ``make iip3`` with the tuned load, the bypass and its output switch on the schematic. The high band's bench, ``iip3_hb``, is the same deck with BAND high and tones at 4.00 and 4.02 GHz, and no row holds it.
 
-=================================  =====  =======  =============  ==================
-Figure                             tt     ss_cold  high band, tt  high band, ss_cold
-=================================  =====  =======  =============  ==================
-Gain at -50 dBm a tone (dB)        13.15  13.24    17.93          18.25
-IIP3 at -40 dBm a tone (dBm)       -7.35  -8.73    -13.21         -13.78
-IM3 slope, -50 to -35 dBm (dB/dB)  3.00   3.01     3.02           3.03
-IIP3 read at -25 dBm a tone (dBm)  -7.94  -9.96    -14.52         -15.42
-IIP3 of the model (dBm)            -7.07  -8.35    not modelled   not modelled
-=================================  =====  =======  =============  ==================
+=================================  ==========  ===========  =============  ==================
+Figure                             tt          ss_cold      high band, tt  high band, ss_cold
+=================================  ==========  ===========  =============  ==================
+Gain at -50 dBm a tone (dB)        14.44       14.17        17.15          17.44
+IIP3 at -40 dBm a tone (dBm)       -9.19       -9.78        -12.18         -12.83
+IM3 slope, -50 to -35 dBm (dB/dB)  3.01        3.01         3.01           3.02
+IIP3 read at -25 dBm a tone (dBm)  -10.35      -11.42       -13.64         -14.71
+IIP3 of the model (dBm)            -8.49       -9.40        not modelled   not modelled
+=================================  ==========  ===========  =============  ==================
 
-The model's figures come from the ``signoff run`` above. The model reads 0.28 dB above the two-tone transient at tt and 0.38 dB above it at ss_cold. Above -35 dBm a tone the transient's reading falls, because the follower's 3.3 mA into 50 ohm limits the negative swing of the output. The buffer sets most of the intercept: alone it gives -7.17 dBm at ss_cold and the input device alone +0.37 dBm (model). An earlier probe of the two-tone deck at ``buf_in`` put the intercept there about 4 dB below the model's, so part of the agreement at ``rfout`` may be compensation. The model holds no capacitance nonlinearity. The plot shows the low band.
+The model's figures come from the ``signoff run`` above. The model reads 0.70 dB above the two-tone transient at tt and 0.38 dB above it at ss_cold. Above -35 dBm a tone the transient's reading falls, because the follower's 3.3 mA into 50 ohm limits the negative swing of the output. The buffer sets most of the intercept: alone it gives -8.66 dBm at ss_cold and the input stage alone +0.88 dBm (model, with the tuned branch on ``load``). An earlier probe of the two-tone deck at ``buf_in`` put the intercept there about 4 dB below the model's, so part of the agreement at ``rfout`` may be compensation. The model holds no capacitance nonlinearity. The plot shows the low band.
 
 .. image:: plots/iip3.png
 
@@ -343,24 +375,25 @@ The extracted netlist numbers its devices, so each device is put into its group 
 =====================  =================  ================
 Group                  2.4 GHz, low band  5 GHz, high band
 =====================  =================  ================
-Input device           0.309              0.289
+Input device           0.310              0.290
 Gate coil Lg           0.212              0.277
 Band switch            0.146              0.118
-De-Q rppd              0.099              0.052
-Cascode                0.053              0.248
-rhigh gate feed        0.041              0.072
-Buffer follower        0.039              0.062
-Ls and L_load          0.027              0.015
-Buffer damping rppd    0.027              0.006
-Buffer current source  0.019              0.033
-Output switch          0.007              0.006
+Load tuning            0.055              0.002
+Cascode                0.053              0.250
+De-Q rppd              0.053              0.039
+Buffer follower        0.045              0.067
+rhigh gate feed        0.042              0.072
+Ls and L_load          0.024              0.016
+Buffer current source  0.023              0.036
+Buffer damping rppd    0.019              0.005
+Output switch          0.007              0.007
 Idle path              0.006              0.010
-Other (13 groups)      0.011              0.011
-Sum of the shares      0.996 (3.00 dB)    1.199 (3.42 dB)
-F - 1 of the bench     0.996 (3.00 dB)    1.199 (3.42 dB)
+Other (13 groups)      0.010              0.011
+Sum of the shares      1.004 (3.02 dB)    1.199 (3.42 dB)
+F - 1 of the bench     1.004 (3.02 dB)    1.199 (3.42 dB)
 =====================  =================  ================
 
-The other groups are each under 0.005 in both bands: L_peak, the rhigh that holds ``rfin`` at 0 V, the switch gate rhigh, the MIMs, the cascode and buffer gate feeds, the bias block, the bypass pad, the gate clamp and the ties that the extraction adds to floating metal. The output switch gives 0.007 at 2.4 GHz and 0.006 at 5 GHz. In the high band at 5 GHz the input device, its gate coil and the cascode take over two thirds of F - 1. The cascode's share fell from 0.341 to 0.248 with the larger gate capacitor and the smaller coupling of ``casc`` to the sources. The idle path gives 0.010 at 5 GHz, mostly its gate coil, reached through the 20 fF across the open low-band switch.
+The other 13 groups give 0.010 and 0.011 together: L_peak, the rhigh that holds ``rfin`` at 0 V, the switch gate rhigh, the MIMs, the cascode and buffer gate feeds, the bias block, the bypass pad, the gate clamp and the ties that the extraction adds to floating metal. The load-tuning branch gives 0.055 at 2.4 GHz, where its rppd and switch are the tank's loss, and 0.002 at 5 GHz, where it is open. In the high band at 5 GHz the input device, its gate coil and the cascode take over two thirds of F - 1. The idle path gives 0.010 at 5 GHz, mostly its gate coil, reached through the 20 fF across the open low-band switch.
 
 Mode changes
 ------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. A second review of the plan and the specification added findings 10 and 11. Every status figure in this document is that of the drawn cells in the last run of ``signoff run signoff/tyrian_twopath.toml``, made at five corners on commit a536ece with the bypass drawn, unless another run is named. That run ended in SIGNOFF OPEN, with the two LNA survival rows in ``signoff/pending``.
+The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. A second review of the plan and the specification added findings 10 and 11. Every status figure in this document is that of the drawn cells in the last run of ``signoff run signoff/tyrian_twopath.toml``, made at five corners on commit 0a52cab with the bypass and the band-tuned load drawn, unless another run is named. That run ended in SIGNOFF OPEN, with the two LNA survival rows and the three selectivity rows in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +24,13 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - high
      - Gain budgeted per frequency with the real loop. L_load resonates near 4.5 GHz with a 45 ohm de-Q rppd.
      - Rows s21_lb and s21_hb at every corner.
-     - met, 12.60 dB at ss_bcs (low band) and 12.58 dB at ss_hot (high band)
+     - met, 12.63 dB (low band) and 12.08 dB (high band), both at ss_hot
    * - 3
      - The NF budget held at tt only and left out the load, buffer and hot switch, so NF at ss_hot reached 3.6 dB at 2.4 GHz.
      - high
      - Every share budgeted at ss_hot. Device noise taken from ``.noise`` of the sized cells.
      - Rows nf_lb and nf_hb at every corner, and the noise table of the datasheet.
-     - met, 3.00 and 3.42 dB at ss_hot, and 3.01 and 3.48 dB at ss_bcs, the worst corner
+     - met, 3.02 and 3.42 dB at ss_hot, and 2.99 and 3.49 dB at ss_bcs; the worst are 3.02 dB at ss_hot (low band) and 3.49 dB at ss_bcs (high band)
    * - 4
      - A mode change at ss_cold left the gate 20 to 60 mV short in a 0.3 us window.
      - high
@@ -42,13 +42,13 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - high
      - Both paths and both switches are always simulated together. The switch is sized on Ron and capacitance at once.
      - Rows s11_hb, nf_hb and s21_hb.
-     - met, -8.3 dB at ff_cold and -7.2 dB at ss_bcs, the worst corner
+     - met, -8.2 dB at ff_cold and -7.1 dB at ss_bcs, the worst corner
    * - 6
      - The path diode ran at Vds = Vgs, so DIBL took about 20% of the path current at ss_cold.
      - medium
      - A replica cascode with its gate at vdd sits above each path diode. The buffer source is long-channel.
      - Branch currents of the power bench at every corner, and rows mirror_lb and mirror_hb.
-     - met, 4.72 to 6.36 mA over 16 samples at each corner
+     - met, 4.72 to 6.47 mA over 16 samples at each corner
    * - 7
      - The rail switch of a copy leg sat inside the mirror and cost about 15% at ss_cold.
      - medium
@@ -66,13 +66,13 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - medium
      - The model carries the second- and third-order currents of the input device, the follower and its current source through the whole network.
      - Row iip3_lb and the two-tone transient.
-     - met, the model reads -8.35 dBm at ss_cold, its worst corner, and the two-tone transient of ``make iip3`` -8.73 dBm on the schematic
+     - met, the model reads -9.40 dBm at ss_cold, its worst corner, and the two-tone transient of ``make iip3`` -9.78 dBm on the schematic, both with the band-tuned load
    * - 10
      - An oscillation near 16 GHz at the buffer gate passes every row, because K stops at 10 GHz, the 30 GHz sweep was only printed, and ``.ac`` linearises an unstable circuit.
      - high
      - A ring-down bench kicks both ports in each mode with 2 ps steps, and the ringing at ``rfout`` and ``buf_in`` must fall to 1% within 5 ns. K over 0.1 to 30 GHz gates at 1.
      - Rows ring_lb, ring_hb, k30_lb and k30_hb at every corner.
-     - met, ratio at most 1.9e-4, at ss_hot
+     - met, ratio at most 2.9e-4, at ss_hot
    * - 11
      - The extracted core is simulated but held to no limit, so wiring that costs 1.5 dB of low-band gain would ship.
      - high
@@ -116,19 +116,19 @@ The landed first cut was reviewed as a designer would at ss_cold, ss_hot and the
      - medium
      - A 200 um follower at 3.3 mA, a 17 um low-band Cex and a 5.2 nH gate coil, paid for by a 50 uA master leg.
      - ``make iip3`` at tt and ss_cold, recorded in the datasheet. Row iip3_lb from the model.
-     - met, the two-tone transient of ``make iip3`` reads -7.35 dBm at tt and -8.73 dBm at ss_cold on the schematic, and the model -7.07 and -8.35 dBm
+     - met, the two-tone transient of ``make iip3`` reads -9.19 dBm at tt and -9.78 dBm at ss_cold on the schematic, and the model -8.49 and -9.40 dBm, both with the band-tuned load
    * - 15
      - Low-band NF was 3.16 dB at ss_bcs and 3.12 dB over mismatch at ss_hot, before any layout.
      - medium
      - A 200 um low-band switch and a 17 ohm damping rppd, which took 0.17 dB off at ss_bcs. The IIP3 repair gave back 0.07 dB.
      - Row nf_lb at five corners on the extracted core.
-     - met, 3.01 dB at ss_bcs, 0.49 dB inside the limit
+     - met, 3.02 dB at ss_hot, 0.48 dB inside the limit
    * - 16
      - With 16 samples at ss_cold the high-band path current fell to 4.14 mA, under the 4.4 mA floor of its row, which was sampled only at tt.
      - medium
      - Larger reference and master diodes, 2 um PMOS legs, the buffer source on its own leg, repeated path diode instances and a trimmed copy ratio.
      - Rows mirror_lb and mirror_hb with 16 samples at every corner.
-     - met, 4.72 to 6.36 mA. Over the 16 samples of each corner sigma is 2.0 to 3.3% of the mean, above the plan's 2%
+     - met, 4.72 to 6.47 mA. Over the 16 samples of each corner sigma is 2.1 to 3.9% of the mean, above the plan's 2%
    * - 17
      - The de-Q rppd was 0.45 um long (Rppd.e asks 0.5 um) and C_out one MIM of 6400 um2 (MIM.g allows 5625 um2).
      - medium
@@ -174,13 +174,13 @@ The signed-off macro was reviewed by reading the layout script and the extracted
      - medium
      - A follower of 20 fingers of 10 um, the cascode drain on TopMetal1 clear of the gate, Via1 only under each stripe's own strap in the input cells, and a 2.2 pF cascode gate capacitor in place of 0.6 pF. The band switches traded widths and the high-band gate coils were retuned. The datasheet tabulates each RF node's wiring against the schematic's former estimate.
      - Rows s21_hb and nf_hb, and the project rows s21_hb_drawn (at least 12 dB) and nf_hb_drawn (at most 3.5 dB), at five corners.
-     - met, least S21 12.58 dB at ss_hot and greatest NF 3.48 dB at ss_bcs, against 9.83 and 3.90 dB before
+     - met, least S21 12.08 dB at ss_hot and greatest NF 3.49 dB at ss_bcs, against 9.83 and 3.90 dB before
    * - 22
      - The follower's 3.3 mA left its drain on a 0.5 um Metal3 line through two Via3 cuts, and the de-Q rppd carried 5.5 to 6.4 mA in a 4.3 um body with 10 Via1 and 9 Via2 cuts at each end. Our own check later found the cascode drain's 0.38 um Metal3 neck and the current source's one Metal3 strap to vss as well.
      - high
      - Every path above 0.5 mA was sized to the figures of the SG13G2 Process Specification (sections 2.8 and 2.15) at ff_cold, where its current is highest, with arrays of cuts at each change of layer. The de-Q rppd is 9 um by 1.34 um at the same resistance.
      - ``layout/density.py``, a maximum flow through each path's drawn shapes against the current of each corner's operating point, with its tests. Project row density_over at five corners.
-     - met, utilisation at most 0.851 (the foot of the buffer's vss rail at ff_cold)
+     - met, utilisation at most 0.875 (the foot of the buffer's vss rail at ff_cold)
    * - 23
      - The bias mirror was matched by placement alone: a path diode at the row's end 17 um from its input device's centroid, the PMOS copy legs 34 and 92 um from their master, finger widths of 4.2, 4.0 and 4.13 um, and no common centroid or dummy. The kit's mismatch has no gradient, so no simulation shows it.
      - medium
@@ -232,7 +232,7 @@ The macro's behaviour with large signals was measured on the schematic at tt and
      - medium
      - A survival bench: 0 dBm for 50 ns in each mode at ff_cold, with the largest voltage between any two terminals of every sg13_lv device.
      - Bench ``survival`` and rows survival_lb, survival_hb and survival_byp at ff_cold.
-     - survival_byp met, 1.568 V at ff_cold; survival_lb (2.660 V) and survival_hb (2.616 V) open in ``signoff/pending``
+     - survival_byp met, 1.568 V at ff_cold; survival_lb (2.280 V) and survival_hb (2.528 V) open in ``signoff/pending``
    * - 29
      - With 64 samples the low-band mirror reaches 4.430 mA at ss_cold on the schematic, 2.5 to 2.9 sigma above its 4.4 mA floor.
      - medium
@@ -266,13 +266,13 @@ The bypass plan (``doc/bypass.rst``) was reviewed before the circuit was drawn b
      - high
      - An output switch between the output capacitors and ``rfout``, open in bypass.
      - Row byp_s22 at every corner on the drawn cells.
-     - met, -13.2 dB worst, at ss_hot
+     - met, -13.1 dB worst, at ss_hot
    * - 32
      - The pad's devices spend 0.14 dB of the high-band S11 margin at ss_bcs (-7.357 to -7.214 dB), leaving 0.21 dB, and 30 fF more of pad wiring on ``rfin`` would fail s11_hb and nf_hb_drawn.
      - high
      - The input pad switch is drawn at the ``rfin`` port. A high-band match with 1 dB of margin for a real pin belongs to the later work on pad capacitance.
      - Rows s11_hb and nf_hb_drawn at every corner on the drawn cells with the drawn pad.
-     - met, s11_hb -7.2 dB and nf_hb_drawn 3.48 dB, both at ss_bcs
+     - met, s11_hb -7.1 dB and nf_hb_drawn 3.49 dB, both at ss_bcs
    * - 33
      - In bypass at ff_cold with 0 dBm the input pad switch's gate reaches 1.570 V to its bulk, as the gate rides on its channel above vdd. At 0 dBm a tone of a two-tone test it reaches 1.820 V.
      - medium
@@ -290,7 +290,7 @@ The bypass plan (``doc/bypass.rst``) was reviewed before the circuit was drawn b
      - low
      - Budget corrected, and the model takes Ron and the shunt from block simulations at each corner.
      - Rows byp_s21_min, byp_s21_max and model_bypass.
-     - met, -6.88 to -4.88 dB over the corners; model within 0.200 dB, at ss_hot
+     - met, -6.88 to -4.88 dB over the corners; model within 0.205 dB, at ss_hot
    * - 36
      - In bypass ``rfout`` has about 90 ohm to vss at DC, where the README called it DC-blocked, so a load biased at 0.6 V would draw about 4.3 mA.
      - low
@@ -302,11 +302,11 @@ The bypass plan (``doc/bypass.rst``) was reviewed before the circuit was drawn b
      - low
      - Numbers corrected in the plan.
      - Row mode_settle at every corner.
-     - met, 0.126 dB worst, at ff_cold
+     - met, 0.114 dB worst, at ff_cold
 
 These cases held in the review: the LNA modes' NF with the pad (2.991 dB at ss_bcs in the low band, 3.455 dB in the high band), bypass K of at least 1.82 and \|delta\| of at most 0.37, 0.013 to 0.09 dB of compression at 0 dBm, a two-tone IIP3 of +20.2 dBm at ss_cold and +25.3 dBm at ff_cold, and the decode in every state. The reviewer did not check the pad as drawn, the control gates as transistors, mismatch, IIP3 at the hot corners, or the LNA modes' large signals.
 
-The statuses above are the figures of ``signoff run signoff/tyrian_twopath.toml`` on the drawn pad, which ended with the spec check OPEN (38 of 40 items, the two LNA survival rows listed). A slip in the pad's wiring, the output pad switch's gate fed from ``lna`` rather than ``byp_on``, is planted as the fault ``bypass_output_feed_on_lna``, which the row byp_s21_min catches.
+The statuses above are the figures of ``signoff run signoff/tyrian_twopath.toml`` on the drawn pad, which ended with the spec check OPEN (38 of 43 items, the two LNA survival rows and the three selectivity rows listed). A slip in the pad's wiring, the output pad switch's gate fed from ``lna`` rather than ``byp_on``, is planted as the fault ``bypass_output_feed_on_lna``, which the row byp_s21_min catches.
 
 Review of the band-tuned load
 -----------------------------

@@ -238,7 +238,7 @@ The review of the plan found 155 to 158 uA from the supply in bypass, where the 
 LNA survival at 0 dBm
 ---------------------
 
-Rows survival_lb and survival_hb ask that 0 dBm at the input for 50 ns at ff_cold leaves at most 1.65 V between any two terminals of every sg13_lv device. The drawn cells reach 2.660 V in the low band and 2.616 V in the high band, on the follower's gate against its bulk (``signoff run signoff/tyrian_twopath.toml``).
+Rows survival_lb and survival_hb ask that 0 dBm at the input for 50 ns at ff_cold leaves at most 1.65 V between any two terminals of every sg13_lv device. Before the band-tuned load the drawn cells reached 2.660 V in the low band and 2.616 V in the high band, on the follower's gate against its bulk (``signoff run signoff/tyrian_twopath.toml`` with the bypass drawn); with the tuned load they reach 2.280 V and 2.528 V (the same command on commit 0a52cab).
 
 - Cause: the follower's gate and the cascode's drain both sit at vdd, 1.32 V at ff_cold, so they may swing only 0.33 V above it. At the output P1dB of -5.2 dBm the follower's gate already swings about 0.22 V, and at 0 dBm in the low band the schematic's drain reaches 2.66 V to its bulk at the first cycles, the band switch's gate 1.77 V, and the output switch's gate 1.91 V. A clamp to vdd adds the threshold of a diode at -40 C, about 0.5 V, to 1.32 V, which is already over 1.65 V.
 - Each attempt was run on the schematic with the survival bench's low-band run alone (``signoff sim signoff/tyrian_twopath.toml survival --corner ff_cold --schematic``), in a scratch copy. The schematic without a clamp reads 2.817 V, on the follower's gate at the end of the 50 ns.

@@ -1,12 +1,13 @@
 # tyrian-twopath
 
-tyrian-twopath is a dual-band receive LNA hard macro in IHP SG13G2 on 1.2 V sg13_lv devices. One RF pin serves 2.4 GHz WLAN and Bluetooth and the 3.3 to 5.0 GHz 5G NR bands. BAND selects one of two inductively degenerated common-source paths through sg13_lv series switches, each path matched for noise and input in its own band. Both drains share one common-gate cascode with a de-Q'd load, and a source follower, AC-coupled from vdd, drives 50 ohm.
+tyrian-twopath is a dual-band receive LNA hard macro in IHP SG13G2 on 1.2 V sg13_lv devices. One RF pin serves 2.4 GHz WLAN and Bluetooth and the 3.3 to 5.0 GHz 5G NR bands. BAND selects one of two inductively degenerated common-source paths through sg13_lv series switches, each path matched for noise and input in its own band. Both drains share one common-gate cascode with a de-Q'd load, and a source follower, AC-coupled from vdd, drives 50 ohm. The band pin also tunes the load: in the low band an sg13_lv switch puts a 1.0 pF MIM with a 30 ohm rppd from `load` to vss, across the load coil, so the load resonates near 2.1 GHz and 3.3 to 5 GHz falls off; in the high band the switch is open (`doc/tuned_load.rst`).
 
 ```
             +-- sw_lb --[Lg_lb]-- C_blk --+-- M_lb (10 RF cells) --+
 rfin -------+                            Cex                       |
-            +-- sw_hb --[Lg_hb]-- C_blk --+-- M_hb (10 RF cells) --+-- M_cas --+-- rppd --[L_load]-- vdd
-                           (sources to [Ls_lb], [Ls_hb])                      |
+            +-- sw_hb --[Lg_hb]-- C_blk --+-- M_hb (10 RF cells) --+-- M_cas --+-- rppd --+--[L_load]-- vdd
+                           (sources to [Ls_lb], [Ls_hb])                      |          |
+                                                                              |   load: C_tune -- rppd -- M_tune (on in the low band) -- vss
                                                      drain --[L_peak]-- buf_in -- rppd -- C_c -- M_buf -- C_out -- rfout
  iref, en, band --> bias: reference diode, switched PMOS copy legs, cascoded path diodes, rhigh feeds, gate clamps
 ```
@@ -50,50 +51,55 @@ The six coils are not part of the core. `tyrian_twopath` places them around `lna
 
 ## Results
 
-Each row gives its value at the typical corner (tt) and the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), both from the run `signoff run signoff/tyrian_twopath.toml` of the macro with the bypass drawn. It ended in SIGNOFF OPEN: 38 of the 40 rows met, the two LNA survival rows failed and stand in `signoff/pending`, and the four planted faults were caught. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner, and the typical power those of its 16 samples at tt. The drawn-cell targets, the current-density row and the bypass, mode-change and survival rows are the project's own rows, held like the specification's. The survival rows run at ff_cold alone, so they have no typical figure.
+Each row gives its value at the typical corner (tt) and the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), both from the run `signoff run signoff/tyrian_twopath.toml` of the macro with the bypass and the band-tuned load drawn. It ended in SIGNOFF OPEN: 38 of the 43 rows met, the two LNA survival rows and the three selectivity rows failed and stand in `signoff/pending`, and the five planted faults were caught. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner, and the typical power those of its 16 samples at tt. The drawn-cell targets, the current-density row and the bypass, mode-change and survival rows are the project's own rows, held like the specification's. The survival rows run at ff_cold alone, so they have no typical figure.
 
 <!-- Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml. -->
 | Parameter | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz, low band (dB) | >= 10 | 14.35 | 12.60 | ss_bcs | drawn cells |
-| NF at 2.4 GHz, low band (dB) | <= 3.5 | 2.31 | 3.01 | ss_bcs | drawn cells |
-| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -11.4 | -10.3 | ss_bcs | drawn cells |
-| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 14.22 | 12.58 | ss_hot | drawn cells |
-| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 2.72 | 3.48 | ss_bcs | drawn cells |
-| S11 worst, 3 to 5 GHz (dB) | <= -7 | -7.9 | -7.2 | ss_bcs | drawn cells |
-| S21 least, high band, drawn-cell target (dB) | >= 12 | 14.22 | 12.58 | ss_hot | drawn cells |
-| NF greatest, high band, drawn-cell target (dB) | <= 3.5 | 2.72 | 3.48 | ss_bcs | drawn cells |
-| K least to 30 GHz, low band | >= 1 | 31.7 | 23.3 | ff_cold | drawn cells |
-| K least to 30 GHz, high band | >= 1 | 13.4 | 10.8 | ff_cold | drawn cells |
+| S21 at 2.4 GHz, low band (dB) | >= 10 | 14.65 | 12.63 | ss_hot | drawn cells |
+| NF at 2.4 GHz, low band (dB) | <= 3.5 | 2.30 | 3.02 | ss_hot | drawn cells |
+| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -13.0 | -11.5 | ss_bcs | drawn cells |
+| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 13.70 | 12.08 | ss_hot | drawn cells |
+| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 2.72 | 3.49 | ss_bcs | drawn cells |
+| S11 worst, 3 to 5 GHz (dB) | <= -7 | -7.8 | -7.1 | ss_bcs | drawn cells |
+| S21 least, high band, drawn-cell target (dB) | >= 12 | 13.70 | 12.08 | ss_hot | drawn cells |
+| NF greatest, high band, drawn-cell target (dB) | <= 3.5 | 2.72 | 3.49 | ss_bcs | drawn cells |
+| S21 ripple, 3 to 5 GHz, high band (dB) | <= 2 | 5.61 | 5.75 | ss_bcs | drawn cells |
+| S21 at 2.44 GHz over 3.3 to 5 GHz, low band (dB) | >= 6 | 5.28 | 4.81 | ss_hot | drawn cells |
+| S21 over 3 to 5 GHz less 2.4 to 2.5 GHz, high band (dB) | >= 0 | -1.81 | -2.08 | ss_cold | drawn cells |
+| K least to 30 GHz, low band | >= 1 | 71.4 | 52.7 | ff_cold | drawn cells |
+| K least to 30 GHz, high band | >= 1 | 13.9 | 11.5 | ff_cold | drawn cells |
 | \|delta\| greatest to 10 GHz, low band | <= 1 | 0.88 | 0.90 | ff_cold | drawn cells |
 | \|delta\| greatest to 10 GHz, high band | <= 1 | 0.88 | 0.90 | ff_cold | drawn cells |
-| Ringing after 5 ns, low band | <= 0.01 | 8.9e-05 | 1.9e-04 | ss_hot | drawn cells |
-| Ringing after 5 ns, high band | <= 0.01 | 5.6e-05 | 1.2e-04 | ss_hot | drawn cells |
-| Transient gain, least window (dB) | >= 8 | 14.31 | 12.59 | ss_bcs | drawn cells |
-| Input device current, low band (mA) | 4.4 to 6.6 | 5.24 to 5.68 | 4.72 to 6.21 | every corner | drawn cells |
-| Input device current, high band (mA) | 4.4 to 6.6 | 5.27 to 5.84 | 4.75 to 6.36 | every corner | drawn cells |
+| Ringing after 5 ns, low band | <= 0.01 | 1.3e-04 | 2.9e-04 | ss_hot | drawn cells |
+| Ringing after 5 ns, high band | <= 0.01 | 5.7e-05 | 1.2e-04 | ss_hot | drawn cells |
+| Transient gain, least window (dB) | >= 8 | 14.39 | 12.35 | ss_hot | drawn cells |
+| Input device current, low band (mA) | 4.4 to 6.6 | 5.24 to 5.91 | 4.72 to 6.47 | every corner | drawn cells |
+| Input device current, high band (mA) | 4.4 to 6.6 | 5.42 to 5.84 | 4.89 to 6.37 | every corner | drawn cells |
 | DC paths over the kit's current density | <= 0 | 0 | 0 | every corner | drawn cells |
-| IIP3 at 2.4 GHz (dBm) | >= -10 | -7.07 | -8.35 | ss_cold | model |
-| Model NF less transistor NF (dB) | <= 0.5 | 0.042 | 0.054 | ss_hot | model, drawn cells |
+| IIP3 at 2.4 GHz (dBm) | >= -10 | -8.49 | -9.40 | ss_cold | model |
+| Model NF less transistor NF (dB) | <= 0.5 | 0.002 | 0.009 | ss_cold | model, drawn cells |
 | Bypass S21 least, 2.3 to 5 GHz (dB) | >= -9 | -5.66 | -6.88 | ss_bcs | drawn cells |
-| Bypass S21 greatest, 2.3 to 5 GHz (dB) | <= -3 | -5.26 | -4.88 | ff_cold | drawn cells |
+| Bypass S21 greatest, 2.3 to 5 GHz (dB) | <= -3 | -5.27 | -4.88 | ff_cold | drawn cells |
 | Bypass S11 worst, 2.3 to 5 GHz (dB) | <= -10 | -11.4 | -10.6 | ss_hot | drawn cells |
-| Bypass S22 worst, 2.3 to 5 GHz (dB) | <= -10 | -13.9 | -13.2 | ss_hot | drawn cells |
+| Bypass S22 worst, 2.3 to 5 GHz (dB) | <= -10 | -13.9 | -13.1 | ss_hot | drawn cells |
 | Bypass K least to 10 GHz | >= 1 | 1.79 | 1.67 | ff_cold | drawn cells |
 | Bypass \|delta\| greatest to 10 GHz | <= 1 | 0.33 | 0.36 | ff_cold | drawn cells |
 | Bypass IIP3 at 2.44 GHz (dBm) | >= 10 | 23.5 | 18.4 | ss_bcs | drawn cells |
 | Bypass input P1dB at 2.44 GHz (dBm) | >= 0 | 4.0 | 4.0 | every corner | drawn cells |
 | Bypass supply current (uA) | <= 200 | 100.0 | 100.0 | ss_hot | drawn cells |
-| Gain 1 us after a mode change, from final (dB) | <= 0.5 | 0.025 | 0.126 | ff_cold | drawn cells |
+| Gain 1 us after a mode change, from final (dB) | <= 0.5 | 0.017 | 0.114 | ff_cold | drawn cells |
 | Survival, bypass, 0 dBm (V) | <= 1.65 | not run at tt | 1.568 | ff_cold only | drawn cells |
-| Survival, low band, 0 dBm (V) | <= 1.65 | not run at tt | 2.660 | ff_cold only | drawn cells |
-| Survival, high band, 0 dBm (V) | <= 1.65 | not run at tt | 2.616 | ff_cold only | drawn cells |
-| Model bypass S21 less transistors' (dB) | <= 0.5 | 0.189 | 0.200 | ss_hot | model, drawn cells |
-| Power at 1.2 V, greater mode (mW) | <= 12 | 11.31 to 11.90 | 11.90 | tt, 16 samples | drawn cells |
+| Survival, low band, 0 dBm (V) | <= 1.65 | not run at tt | 2.280 | ff_cold only | drawn cells |
+| Survival, high band, 0 dBm (V) | <= 1.65 | not run at tt | 2.528 | ff_cold only | drawn cells |
+| Model bypass S21 less transistors' (dB) | <= 0.5 | 0.194 | 0.205 | ss_hot | model, drawn cells |
+| Power at 1.2 V, greater mode (mW) | <= 12 | 11.35 to 11.92 | 11.92 | tt, 16 samples | drawn cells |
 
-Survival in the LNA modes is not met: 0 dBm drives the follower's gate to 2.660 V against its bulk, over the 1.65 V that the kit allows. Three clamps were tried on the schematic, and `doc/failures.rst` records them.
+Survival in the LNA modes is not met: 0 dBm drives the follower's gate to 2.280 V (low band) and 2.528 V (high band) against its bulk, over the 1.65 V that the kit allows. Three clamps were tried on the schematic, and `doc/failures.rst` records them.
 
-The two-tone transient of `make iip3` on the schematic reads -7.35 dBm at tt and -8.73 dBm at ss_cold in the low band, against -7.07 and -8.35 dBm from the model, and -13.21 dBm at tt in the high band, which no row holds. The stretch goals are printed and gate nothing. NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (3.01 dB at ss_bcs), S11 meets -10 dB in the low band (-10.3 dB at ss_bcs), and the high band reaches -7.2 dB against the -10 dB stretch. Both misses were taken through three recorded attempts, which `doc/failures.rst` gives with what limits them. `doc/datasheet.rst` holds the mode table (gain, NF, S11, S22, IIP3, P1dB and supply current of each mode), the P1dB and blocker curves, the figures of every corner, the curves, the schematic beside the drawn cells, the model's parameters, the current densities, the mirror's tails and the mode changes.
+The three selectivity rows are not met either: the high band ripples by 5.75 dB over 3 to 5 GHz at ss_bcs against 2 dB, the low band puts 2.44 GHz 4.81 dB above 3.3 to 5 GHz at ss_hot against 6 dB, and the high band's worst point in band is 2.08 dB below its gain at 2.4 to 2.5 GHz at ss_cold against 0 dB (the aim is 6 dB). `doc/failures.rst` records three attempts for each, and `doc/tuned_load.rst` the trades against NF, S11 and IIP3 that hold them.
+
+The two-tone transient of `make iip3` on the schematic with the band-tuned load reads -9.19 dBm at tt and -9.78 dBm at ss_cold in the low band, against -8.49 and -9.40 dBm from the model, and -12.18 dBm at tt in the high band, which no row holds. The stretch goals are printed and gate nothing. NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (3.02 dB at ss_hot), S11 meets -10 dB in the low band (-11.5 dB at ss_bcs), and the high band reaches -7.1 dB against the -10 dB stretch. Both misses were taken through three recorded attempts, which `doc/failures.rst` gives with what limits them. `doc/datasheet.rst` holds the mode table (gain, NF, S11, S22, IIP3, P1dB and supply current of each mode), the P1dB and blocker curves, the figures of every corner, the curves, the schematic beside the drawn cells, the model's parameters, the current densities, the mirror's tails and the mode changes.
 
 ## Layout
 

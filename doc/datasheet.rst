@@ -43,20 +43,22 @@ Modes and large signals
 
 The table gives each mode at tt and at its worst corner. Its sources are the drawn cells for every figure except the two-tone IIP3 of the LNA modes, which is the schematic, and the model's IIP3. The runs are ``signoff run signoff/tyrian_twopath.toml`` (lowband, highband, bypass, iip3_bypass, modes, function, power, model), ``make largesignal`` (the P1dB benches at every corner) and ``make iip3`` (the LNA modes' two tones on the schematic at tt and ss_cold only). ``doc/mode_table.py`` printed it from those runs' folders. The off mode is EN low with BYP high. A passive pad's NF equals its loss at 290 K, and the bypass NF was not simulated.
 
+.. Printed by doc/mode_table.py from the folders of those three runs.
+
 At tt:
 
 ===========================================  =============  ==============  ======  ======
 Figure                                       LNA, low band  LNA, high band  Bypass  Off
 ===========================================  =============  ==============  ======  ======
-Gain, S21 (dB)                               14.35          14.22           -5.28   -67.6
-Off isolation, greatest S21 1 to 8 GHz (dB)                                         -48.3
-NF (dB)                                      2.31           2.72
-S11, worst in band (dB)                      -11.4          -7.9            -11.4   -0.14
-S22, worst in band (dB)                      -9.2           -10.1           -13.9   -0.02
-IIP3 (dBm), model                            -7.07
-IIP3 (dBm), two tones                        -7.35          -13.21          23.5
-Input P1dB (dBm)                             -18.66         -24.87          >= 4.0
-Supply current (mA)                          9.23 to 9.78   9.35 to 9.92    0.1000  0.1000
+Gain, S21 (dB)                               14.65          13.70           -5.28   -67.6
+Off isolation, greatest S21 1 to 8 GHz (dB)                                         -48.7
+NF (dB)                                      2.30           2.72
+S11, worst in band (dB)                      -13.0          -7.8            -11.4   -0.14
+S22, worst in band (dB)                      -10.3          -10.1           -13.9   -0.02
+IIP3 (dBm), model                            -8.49
+IIP3 (dBm), two tones                        -9.19          -12.18          23.5
+Input P1dB (dBm)                             -19.84         -24.77          >= 4.0
+Supply current (mA)                          9.28 to 9.93   9.46 to 9.92    0.1000  0.1000
 ===========================================  =============  ==============  ======  ======
 
 Worst of the corners that were run, with its corner:
@@ -64,15 +66,15 @@ Worst of the corners that were run, with its corner:
 ===========================================  ========================  ========================  ===============  ===============
 Figure                                       LNA, low band             LNA, high band            Bypass           Off
 ===========================================  ========================  ========================  ===============  ===============
-Gain, S21 (dB)                               12.60 (ss_bcs)            12.58 (ss_hot)            -6.47 (ss_bcs)   -66.8 (ss_cold)
-Off isolation, greatest S21 1 to 8 GHz (dB)                                                                       -47.7 (ss_cold)
-NF (dB)                                      3.01 (ss_bcs)             3.48 (ss_bcs)
-S11, worst in band (dB)                      -10.3 (ss_bcs)            -7.2 (ss_bcs)             -10.6 (ss_hot)   -0.11 (ss_cold)
-S22, worst in band (dB)                      -7.9 (ff_cold)            -8.5 (ff_cold)            -13.2 (ss_hot)   -0.02 (ss_cold)
-IIP3 (dBm), model                            -8.35 (ss_cold)
-IIP3 (dBm), two tones                        -8.73 (ss_cold)           -13.78 (ss_cold)          18.4 (ss_bcs)
-Input P1dB (dBm)                             -20.13 (ss_cold)          -25.96 (ss_cold)          >= 4.0 (tt)
-Supply current (mA)                          10.08 to 10.74 (ff_cold)  10.22 to 10.87 (ff_cold)  0.1000 (ss_hot)  0.1000 (ss_hot)
+Gain, S21 (dB)                               12.63 (ss_hot)            12.08 (ss_hot)            -6.47 (ss_bcs)   -66.8 (ss_cold)
+Off isolation, greatest S21 1 to 8 GHz (dB)                                                                       -48.0 (ss_cold)
+NF (dB)                                      3.02 (ss_hot)             3.49 (ss_bcs)
+S11, worst in band (dB)                      -11.5 (ss_bcs)            -7.1 (ss_bcs)             -10.6 (ss_hot)   -0.11 (ss_cold)
+S22, worst in band (dB)                      -9.0 (ff_cold)            -8.5 (ff_cold)            -13.1 (ss_hot)   -0.02 (ss_cold)
+IIP3 (dBm), model                            -9.40 (ss_cold)
+IIP3 (dBm), two tones                        -9.78 (ss_cold)           -12.83 (ss_cold)          18.4 (ss_bcs)
+Input P1dB (dBm)                             -21.06 (ff_cold)          -25.88 (ss_cold)          >= 4.0 (tt)
+Supply current (mA)                          10.14 to 10.90 (ff_cold)  10.32 to 10.87 (ff_cold)  0.1000 (ss_hot)  0.1000 (ss_hot)
 ===========================================  ========================  ========================  ===============  ===============
 
 Benches:
@@ -116,7 +118,7 @@ Gain lost to a -20 dBm blocker, high band (dB)  2.75    3.56     2.41    1.85   
 
 The blocker curve stops at -20 dBm. At -15 dBm in the high band the wanted tone's gain still moved by 0.08 dB between the bench's two windows at tt, so the reader refused it. Above +4 dBm the bypass gain drifts between the windows too, since the open switches rectify on the negative peaks.
 
-The bypass IIP3 is read from tones of -5 dBm at 2.44 and 2.48 GHz, with the products fitted from -10 to -5 dBm. Mode changes, from ``modes`` in the same ``signoff run``: 1 us after each edge (BYP rising and falling in each band, EN falling and rising in bypass), the gain stands at most 0.126 dB from its value 400 ns later, at ff_cold. The row allows 0.5 dB.
+The bypass IIP3 is read from tones of -5 dBm at 2.44 and 2.48 GHz, with the products fitted from -10 to -5 dBm. Mode changes, from ``modes`` in the same ``signoff run``: 1 us after each edge (BYP rising and falling in each band, EN falling and rising in bypass), the gain stands at most 0.114 dB from its value 400 ns later, at ff_cold. The row allows 0.5 dB.
 
 Survival at ff_cold, 0 dBm for 50 ns, from ``survival`` in the same ``signoff run``. In bypass the largest voltage between two terminals of any sg13_lv device is 1.568 V, on the input pad switch's gate against its bulk. In the LNA modes the follower's gate reaches 2.280 V (low band) and 2.528 V (high band) against its bulk, over the kit's 1.65 V. The load-tuning switch reaches 1.44 V in both LNA modes. The two LNA rows stand open in ``signoff/pending``, and ``doc/failures.rst`` records the clamps that were tried.
 
@@ -148,7 +150,7 @@ The low band rejects 3.3 to 5 GHz by 4.8 to 5.7 dB against the 6 dB row, and the
 Drawn core
 ----------
 
-The core measures 299.5 um by 176 um (52,717 um2). ``signoff run signoff/lna_core.toml`` finds it clean in DRC and LVS, extracts its capacitance and holds the drawn cells with their coils to at least 10 dB of low-band S21 at five corners (12.60 dB at ss_bcs, in the CI run on a clean clone of the bypass as drawn). Our own measurement in the macro's sign-off gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules. The README describes the floorplan and the ports. The picture is drawn by ``make layout-plot``.
+The core measures 299.5 um by 176 um (52,717 um2). ``signoff run signoff/lna_core.toml`` finds it clean in DRC and LVS, extracts its capacitance and holds the drawn cells with their coils to at least 10 dB of low-band S21 at five corners (12.63 dB at ss_hot, in the run of that command with the band-tuned load drawn). Our own measurement in the macro's sign-off gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules. The README describes the floorplan and the ports. The picture is drawn by ``make layout-plot``.
 
 .. image:: plots/layout.png
 
@@ -420,30 +422,30 @@ The disabled supply current is the mean over 10 ns that start 100 ns and 1 us af
 
 The gate of each input device then empties through its 4.3 kohm feed with a time constant near 24 ns, which sets how fast the supply falls. While EN is high the switches are off, and an operating point of the schematic gives each of them at most 0.15 nA.
 
-From ``signoff run signoff/tyrian_twopath.toml`` with the bypass drawn, drawn cells.
+From ``signoff run signoff/tyrian_twopath.toml`` with the bypass and the band-tuned load drawn, drawn cells.
 
 ===================================  =====  =======  ======  ======  =======
 Figure                               tt     ss_cold  ss_hot  ss_bcs  ff_cold
 ===================================  =====  =======  ======  ======  =======
-Gain, enable window (dB)             14.31  14.18    12.68   12.59   15.64
-Gain, rise window (dB)               18.14  18.42    16.50   17.02   19.50
-Gain, fall window (dB)               14.35  14.43    12.76   12.60   15.64
+Gain, enable window (dB)             14.39  13.94    12.35   13.07   16.30
+Gain, rise window (dB)               17.96  18.25    16.34   16.77   19.28
+Gain, fall window (dB)               14.42  14.21    12.43   13.07   16.30
 Settling error, enable window (%)    0.01   0.87     0.23    0.03    0.04
-Settling error, rise window (%)      0.02   0.82     0.10    0.05    0.06
+Settling error, rise window (%)      0.03   0.82     0.10    0.06    0.06
 Settling error, fall window (%)      0.01   0.82     0.13    0.03    0.04
 Selected device, enable window (mA)  5.47   4.91     5.00    5.02    5.96
 Selected device, rise window (mA)    5.54   4.98     5.09    5.11    6.03
 Selected device, fall window (mA)    5.47   4.92     5.00    5.02    5.96
-Idle device, greatest (nA)           35     12       20      26      35
-Output step, BAND rise (mV)          71.2   46.7     37.3    31.5    137.2
-Output step, BAND fall (mV)          58.5   48.7     40.5    31.1    114.9
+Idle device, greatest (nA)           19     11       20      18      12
+Output step, BAND rise (mV)          68.6   45.9     35.9    29.9    120.2
+Output step, BAND fall (mV)          56.2   45.6     38.8    32.5    112.4
 Settling to 1 mV, BAND rise (ns)     64     100      75      44      53
 Settling to 1 mV, BAND fall (ns)     63     89       70      41      54
 Supply, 100 ns after EN falls (uA)   104.7  107.1    106.0   101.7   103.1
 Supply, 1 us after EN falls (uA)     100.0  100.0    100.0   100.0   100.0
 ===================================  =====  =======  ======  ======  =======
 
-The output step of a BAND rise fell from 119 to 71 mV at tt with the bypass drawn, and settles in the same time. 100 ns after EN falls the supply still carries 1.7 to 7.1 uA above the reference, where it carried under 0.5 uA before the decode, and 1 us after it is within 0.1 uA of the reference.
+The output step of a BAND rise fell from 119 to 71 mV at tt when the bypass was drawn, and is 68.6 mV with the band-tuned load, settling in the same time. 100 ns after EN falls the supply still carries 1.7 to 7.1 uA above the reference, where it carried under 0.5 uA before the decode, and 1 us after it is within 0.1 uA of the reference.
 
 Crossings
 ---------

@@ -127,7 +127,7 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 | `sw_hb`, `src_hb`, `vdd`, `iref`, `en`, `band`, `byp` | top | Metal4 |
 | `gate_hb` | top | TopMetal1 |
 
-The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the drawn cells with their coils to 10 dB of low-band S21 at five corners (12.60 dB worst, at ss_bcs). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
+The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the drawn cells with their coils to 10 dB of low-band S21 at five corners (12.63 dB worst, at ss_hot, with the band-tuned load). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
 
 ## Set-up
 

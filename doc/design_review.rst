@@ -379,3 +379,81 @@ The plan of the band-tuned load (``doc/tuned_load.rst``) was reviewed before the
      - coils, typical column and Touchstone done; the other views not built
 
 These cases held in the review: Ron of 15.5, 21.4 and 12.5 ohm for the 40 um switch at tt, ss_hot and ff_cold, the low band's existing rows (S21 at least 12.45 dB, NF at most 3.07 dB, S11 at most -12.1 dB), K at least 12.0 to 30 GHz, a BAND change at ss_cold (the switch gate settles in about 5 ns, ``tn`` moves 29 mV, and the gain 1 us and 1.4 us after the edge differs by 0.001 dB), bypass and EN low unchanged, ringing at most 1.4e-4, and no DC in the branch. The reviewer did not check the drawn branch, the model, or mismatch.
+
+Review of the output-stage plan
+-------------------------------
+
+The plan of an output stage that sources and sinks (``doc/output_stage.rst``) was reviewed before any of it was drawn by one reviewer who had no part in it and read only the requirements and the plan. The reviewer worked the high band's P1dB at ss_cold and 1.08 V, S22 at ff_cold and ss_hot, the stage's share of NF at 5 GHz, 0 dBm at ff_cold, bypass and EN low, with decks of the stage alone on the kit's devices and an ideal drive at the follower's gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 47
+     - At ss_cold and 1.08 V the proposed stage clips by itself near -5 dBm of output at 2.44 to 5 GHz: the follower's V_ds falls to 0.07 V across R_d and the sink's to 0.14 V, below its V_dsat. That limits the input P1dB to about -19 dBm at the high band's least gain and near -23 dBm at its peak, and to about -17 dBm in the low band, before the drain's own limit.
+     - high
+     - A swing budget at 1.08 V before the next cut, aiming at -1 dBm of the stage's output P1dB at ss_cold, with less series resistance, a sense element without DC drop or a sink of lower V_dsat, and a flatter high band near 3.5 GHz.
+     - Rows p1db_lb and p1db_hb at every corner, with the stage's output P1dB printed beside the model's.
+     - open; the trial was not taken into the product
+   * - 48
+     - The plan's large-signal table held placeholders, its runs were at tt only, and its drain-limit arithmetic did not close (-17 dBm plus 5 dB of drain gain is -22 dBm, not -25 dBm). At ss_cold the drain idles 0.12 V lower.
+     - medium
+     - The table now holds the patched runs at tt and names the cut that made them. Runs at ss_cold come with the next cut.
+     - The large-signal benches at tt and ss_cold at 2.44, 3.3, 4.0 and 5.0 GHz.
+     - mended in the note for tt; ss_cold open
+   * - 49
+     - With the stage alone, a 2.4 GHz blocker at -8.1 dBm of output costs a 3.6 GHz tone 0.51 dB at ss_cold, so a high-band gain above about 11 dB at 2.44 GHz breaks blocker_hb. A window that is not whole for both tones moved the small tone by 2.6 dB.
+     - medium
+     - The high band's gain at 2.44 GHz is printed as its rejection, and the blocker bench keeps windows of whole periods of both tones (3.5 and 2.45 GHz).
+     - Row blocker_hb at every corner.
+     - open
+   * - 50
+     - The plan named C_x as the slow node, but C_x settles through R_sg in under 1 ns. The follower's gate and nbias are slow, and the drift left inside the bench's windows is 0.03 to 0.04 dB, over its 0.02 dB.
+     - medium
+     - The note names the slow nodes. The next cut settles both well before 6 ns or far beyond the windows.
+     - The large-signal benches' own two-window check at every level, at tt and ss_cold.
+     - open
+   * - 51
+     - 0 dBm at ff_cold still drives the follower's gate to 2.06 to 2.24 V against its bulk. Any gate swing above 0.33 V crosses 1.65 V, which is less than the stage needs near its own 1 dB point, and lowering the gate bias removes the downswing.
+     - high
+     - The swing is limited before the follower, at the drain or the input, decided together with finding 47.
+     - Rows survival_lb and survival_hb.
+     - open, both rows in signoff/pending
+   * - 52
+     - The high band's S11 at 3 GHz and NF at 5 GHz at ss_bcs had no common point in the plan's sweep, and the stage itself adds about 0.15 dB of NF at 5 GHz (R_o about 31 ohm of its 100 to 111 ohm of noise resistance).
+     - high
+     - The trial widened the cascode to 150 um and set C_ex to 7.5 um, which met both on the patched netlist (-7.09 dB and 3.491 dB) but gave 3.52 dB on the drawn cells.
+     - Rows s11_hb and nf_hb_drawn at every corner on the drawn cells.
+     - open; 3.52 dB at ss_bcs on the drawn trial
+   * - 53
+     - The loop-gain formula overstated the sense path (1.36 measured with the output open and 0.83 into 50 ohm at tt, against g_m,s R_d of 1.83), and the stage's own output resistance is 18 to 24 ohm, not 10 to 15 ohm.
+     - low
+     - The note gives the measured figures.
+     - The S22 of both band benches at every corner.
+     - mended in the note
+   * - 54
+     - The local loop is stable into 50 ohm (loop gain 0.62 to 0.98), but the plan gave no K run, and the gate side needs the damping rppd to keep the output's real part positive near 13 to 20 GHz.
+     - low
+     - K to 30 GHz of both bands on the drawn trial.
+     - Rows k30_lb and k30_hb.
+     - met on the drawn trial at tt and ss_cold, K at least 82 in the low band and 14.4 in the high band to 30 GHz; the other corners' K was not read
+   * - 55
+     - R_d's mean current rises to 2.2 mA near compression at tt and 2.5 mA under the survival drive (4.8 mA peak), and the plan gave no widths for the fd, bs and sink-source straps.
+     - low
+     - R_d is 5 um wide, the fd tab and the vdd pad are 1.5 um of Metal3, and every path of the stage joins layout/density.py with the stage.
+     - Row density_over with the stage's paths.
+     - open until the stage is taken in
+   * - 56
+     - Bypass and EN low were argued but not run, and with the stage and the switch off, bs, bo and out_lna float.
+     - low
+     - A defined level for out_lna in the off modes, and the bypass rows run with the stage.
+     - The bypass rows and the function bench's disabled current at every corner.
+     - open until the stage is taken in
+
+These cases held in the review: S22 of -20 to -23 dB for the stage with R_o and a 5 ohm switch at every corner, the local loop's phase margin above 90 degrees, the sink's terminal voltages within 0.98 V at 0 dBm, and no DC path with EN low. The reviewer did not check the drawn cells, mismatch or the model.

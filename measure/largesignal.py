@@ -67,10 +67,14 @@ def input_p1db(points):
         raise MeasureError(f"the gain is 1 dB down at {levels[first]:g} dBm but back within 1 dB at {back:g} dBm, "
                            "so the 1 dB point is not bracketed once")
 
-    # Straight line between the two levels that bracket it
+    # The fall of the voltage gain is taken as a straight line in input power between the two levels
+    # that bracket it. A third-order term makes it exactly that, and on the drawn cells levels 4 dB
+    # apart read the point within 0.05 dB, where a straight line in dB read it up to 0.4 dB low.
     below = first - 1
-    share = (COMPRESSION_DB - compression[below]) / (compression[first] - compression[below])
-    level = levels[below] + share * (levels[first] - levels[below])
+    fall = 1 - 10 ** (-compression / 20)
+    power = 10 ** (levels / 10)
+    share = (1 - 10 ** (-COMPRESSION_DB / 20) - fall[below]) / (fall[first] - fall[below])
+    level = 10 * np.log10(power[below] + share * (power[first] - power[below]))
     return Compression(float(level), float(small_signal), False)
 
 

@@ -38,6 +38,13 @@ def cubic_p1db_dbm(a1, a3):
     return 10 * np.log10(amplitude_squared / (8 * largesignal.SOURCE_OHMS) / 1e-3)
 
 
+def cubic_p1db_from_dbm(a1, a3, reference):
+    """Level at which the cubic's gain is 1 dB below its gain at the reference level."""
+    per_milliwatt = 0.75 * a3 * 8 * largesignal.SOURCE_OHMS * 1e-3
+    ratio = 10 ** (-1 / 20)
+    return 10 * np.log10((a1 - ratio * (a1 - per_milliwatt * 10 ** (reference / 10))) / per_milliwatt)
+
+
 def uneven_time(stop, seed=11):
     # Steps of 4 to 5 ps, as the simulator takes them under a 5 ps cap
     generator = np.random.default_rng(seed)
@@ -107,8 +114,9 @@ def test_cubic_p1db(cases):
     table = np.loadtxt(cases / "largesignal_cubic.txt", skiprows=1)
     result = input_p1db(table)
 
-    assert result.input_dbm == pytest.approx(P1DB_DBM, abs=INTERPOLATION_DB)
-    assert result.input_dbm < P1DB_DBM
+    # A straight line in power is exact on a cubic, which reads 0.04 dB above its true point from -40 dBm
+    assert result.input_dbm == pytest.approx(cubic_p1db_from_dbm(A1, A3, -40), abs=1e-9)
+    assert result.input_dbm == pytest.approx(P1DB_DBM + 0.04, abs=0.005)
     assert result.small_signal_db == pytest.approx(cubic_gain_db(-40), abs=1e-6)
     assert result.output_dbm == pytest.approx(result.input_dbm + result.small_signal_db - 1)
     assert not result.lower_bound
@@ -117,15 +125,17 @@ def test_cubic_p1db(cases):
 @pytest.mark.parametrize(
     "points, expected",
     [
-        ([(-30, 10.0), (-20, 9.8), (-10, 8.8), (0, 7.0)], -12.0),
-        ([(-30, 10.0), (-25, 10.5), (-20, 9.5), (-15, 8.0)], -20 + 5 / 3),
         ([(-30, 10.0), (-20, 9.0), (-10, 8.0)], -20.0),
+        # falls of 0.05 and 0.15 at 0.01 and 0.1 mW reach 1 dB (0.1087) at 0.0629 mW
+        ([(-40, 10.0), (-20, 10 + 20 * np.log10(0.95)), (-10, 10 + 20 * np.log10(0.85))], -12.0153),
+        # from the lowest level itself: 2 dB down at 0.01 mW puts 1 dB at 0.00576 mW
+        ([(-30, 10.0), (-20, 8.0), (-10, 7.0)], -22.3967),
     ],
 )
-def test_straight_line_between_bracketing_levels(points, expected):
+def test_straight_line_in_power_between_bracketing_levels(points, expected):
     result = input_p1db(points)
 
-    assert result.input_dbm == pytest.approx(expected, abs=1e-9)
+    assert result.input_dbm == pytest.approx(expected, abs=1e-4)
     assert result.small_signal_db == 10.0
     assert not result.lower_bound
 

@@ -20,9 +20,10 @@ Rs2 rfout 0 50
 
 Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath
 
-* bench/largesignal.py reads two windows of 2 common periods after 6 ns, which end at 17.43 ns.
-* Against a 2.5 ps cap the loss moved by 0.03 dB at tt.
-.options trtol=20
+* bench/largesignal.py reads two windows after 5 ns: 5 periods of the wanted tone alone, which end at
+* 7.86 ns, and one common period beside the blocker, which end at 10.71 ns.
+* KLU runs these transients a fifth faster than the default solver and reads the same gains to 1e-7 dB.
+.options trtol=20 klu
 
 .control
 save v(emf) v(rfout)
@@ -36,30 +37,19 @@ let blocker = sqrt(8 * 50 * 1e-3 * 10^(-20 / 10))
 * WANTED TONE ALONE
 alter @vwanted[sin] = [ 0 $&wanted 3.5g ]
 alter @vblocker[sin] = [ 0 0 2.45g ]
-tran 5p 17.5n 0 5p
+tran 5p 7.9n 0 5p
 wrdata blocker_alone.txt v(emf) v(rfout)
 destroy all
 
 * WANTED TONE BESIDE THE BLOCKER
 alter @vblocker[sin] = [ 0 $&blocker 2.45g ]
-tran 5p 17.5n 0 5p
-wrdata blocker_both.txt v(emf) v(rfout)
+tran 5p 10.75n 0 5p
+wrdata blocker_both_2g45.txt v(emf) v(rfout)
 destroy all
-
-* The blocker curve: the wanted tone's loss at four weaker blocker levels. At -15 dBm in the high band
-* the wanted gain still moved by 0.08 dB between the two windows at tt.
-foreach level -40 -35 -30 -25
-  let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
-  alter @vblocker[sin] = [ 0 $&amplitude 2.45g ]
-  tran 5p 17.5n 0 5p
-  wrdata blocker_sweep_{$level}.txt v(emf) v(rfout)
-  destroy all
-end
-alter @vblocker[sin] = [ 0 $&blocker 2.45g ]
 
 * BLOCKER ALONE, FOR ITS LEAKAGE INTO THE WANTED TONE'S BIN
 alter @vwanted[sin] = [ 0 0 3.5g ]
-tran 5p 17.5n 0 5p
-wrdata blocker_only.txt v(emf) v(rfout)
+tran 5p 10.75n 0 5p
+wrdata blocker_only_2g45.txt v(emf) v(rfout)
 .endc
 .end

@@ -1,4 +1,4 @@
-* tyrian-twopath gain of a 2.44 GHz tone beside a 5.49 GHz blocker, low-band mode
+* tyrian-twopath gain of a 2.44 GHz tone beside a 3.5 or a 5.5 GHz blocker, low-band mode
 
 .include ../circuit/tyrian_twopath.sp
 .param vdd=1.2
@@ -10,9 +10,10 @@ Vband band 0 dc 0
 Ven en 0 dc {vdd}
 Vbyp byp 0 dc 0
 
-* WANTED TONE AND BLOCKER THROUGH 50 OHM, AMPLITUDES SET BELOW
-* The blocker sits at 5.49 GHz rather than 5.5 GHz, so both tones repeat together every 1.639 ns
-* (4 and 9 periods) and a short window holds whole periods of each.
+* WANTED TONE AND BLOCKER THROUGH 50 OHM, AMPLITUDES AND BLOCKER SET BELOW
+* Each blocker stands a little off its named frequency so that it repeats with the wanted tone within
+* a short window that holds whole periods of both: 3.4857 GHz is 10/7 of 2.44 GHz (2.869 ns) and
+* 5.49 GHz is 9/4 of it (1.639 ns). At 3.51 and 5.5 GHz the pairs would repeat only every 100 and 50 ns.
 Vwanted tone 0 sin(0 1m 2.44g)
 Vblocker emf tone sin(0 1m 5.49g)
 Rs1 emf rfin 50
@@ -20,9 +21,10 @@ Rs2 rfout 0 50
 
 Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath
 
-* bench/largesignal.py reads two windows of 4 common periods after 6 ns, which end at 19.12 ns.
-* Against a 2.5 ps cap the loss moved by 0.006 dB at tt.
-.options trtol=20
+* bench/largesignal.py reads two windows after 5 ns: 3 periods of the wanted tone alone, which end at
+* 7.46 ns, and one common period beside each blocker, which end at 10.74 and 8.28 ns.
+* KLU runs these transients a fifth faster than the default solver and reads the same gains to 1e-7 dB.
+.options trtol=20 klu
 
 .control
 save v(emf) v(rfout)
@@ -36,30 +38,28 @@ let blocker = sqrt(8 * 50 * 1e-3 * 10^(-20 / 10))
 * WANTED TONE ALONE
 alter @vwanted[sin] = [ 0 $&wanted 2.44g ]
 alter @vblocker[sin] = [ 0 0 5.49g ]
-tran 5p 19.2n 0 5p
+tran 5p 7.5n 0 5p
 wrdata blocker_alone.txt v(emf) v(rfout)
 destroy all
 
-* WANTED TONE BESIDE THE BLOCKER
-alter @vblocker[sin] = [ 0 $&blocker 5.49g ]
-tran 5p 19.2n 0 5p
-wrdata blocker_both.txt v(emf) v(rfout)
+* 3.5 GHZ BLOCKER, BESIDE THE WANTED TONE AND ALONE
+alter @vblocker[sin] = [ 0 $&blocker 3.4857142857g ]
+tran 5p 10.8n 0 5p
+wrdata blocker_both_3g486.txt v(emf) v(rfout)
+destroy all
+alter @vwanted[sin] = [ 0 0 2.44g ]
+tran 5p 10.8n 0 5p
+wrdata blocker_only_3g486.txt v(emf) v(rfout)
 destroy all
 
-* The blocker curve: the wanted tone's loss at four weaker blocker levels. At -15 dBm in the high band
-* the wanted gain still moved by 0.08 dB between the two windows at tt.
-foreach level -40 -35 -30 -25
-  let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
-  alter @vblocker[sin] = [ 0 $&amplitude 5.49g ]
-  tran 5p 19.2n 0 5p
-  wrdata blocker_sweep_{$level}.txt v(emf) v(rfout)
-  destroy all
-end
+* 5.5 GHZ BLOCKER, BESIDE THE WANTED TONE AND ALONE
+alter @vwanted[sin] = [ 0 $&wanted 2.44g ]
 alter @vblocker[sin] = [ 0 $&blocker 5.49g ]
-
-* BLOCKER ALONE, FOR ITS LEAKAGE INTO THE WANTED TONE'S BIN
+tran 5p 8.3n 0 5p
+wrdata blocker_both_5g49.txt v(emf) v(rfout)
+destroy all
 alter @vwanted[sin] = [ 0 0 2.44g ]
-tran 5p 19.2n 0 5p
-wrdata blocker_only.txt v(emf) v(rfout)
+tran 5p 8.3n 0 5p
+wrdata blocker_only_5g49.txt v(emf) v(rfout)
 .endc
 .end

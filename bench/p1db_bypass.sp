@@ -17,9 +17,9 @@ Rs2 rfout 0 50
 
 Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath
 
-* bench/largesignal.py reads two windows of 13 periods after 6 ns, which end at 16.66 ns.
-* Against a 2.5 ps cap the gains read 0.006 dB lower and the 1 dB point moved by 0.004 dB at tt.
-.options trtol=20
+* bench/largesignal.py reads two windows of 3 periods after 5 ns, which end at 7.46 ns.
+* KLU runs these transients a fifth faster than the default solver and reads the same gains to 1e-7 dB.
+.options trtol=20 klu
 
 .control
 save v(emf) v(rfout)
@@ -31,8 +31,8 @@ set wr_singlescale
 foreach level -20 -5 0 4
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vtone[sin] = [ 0 $&amplitude 2.44g ]
-  tran 5p 16.7n 0 5p
-  wrdata p1db_{$level}.txt v(emf) v(rfout)
+  tran 5p 7.5n 0 5p
+  wrdata p1db_2g44_{$level}.txt v(emf) v(rfout)
   destroy all
 end
 .endc

@@ -17,9 +17,10 @@ Rs2 rfout 0 50
 
 Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath
 
-* bench/largesignal.py reads two windows of 13 periods after 6 ns, which end at 16.66 ns.
-* Against a 2.5 ps cap the gains read 0.006 dB lower and the 1 dB point moved by 0.004 dB at tt.
-.options trtol=20
+* bench/largesignal.py reads two windows of 3 periods after 5 ns, which end at 7.46 ns.
+* Keep the 5 ps cap: at 10 ps the 1 dB point moved by 0.08 dB at tt.
+* KLU runs these transients a fifth faster than the default solver and reads the same gains to 1e-7 dB.
+.options trtol=20 klu
 
 .control
 save v(emf) v(rfout)
@@ -27,12 +28,13 @@ set wr_vecnames
 set wr_singlescale
 
 * LEVELS IN DBM, EACH FROM THE OPERATING POINT
-* The EMF of a tone is sqrt(8 R P) for an available power P from 50 ohm.
-foreach level -40 -24 -22 -20 -18 -16
+* The EMF of a tone is sqrt(8 R P) for an available power P from 50 ohm. The 1 dB point lies
+* between -23 and -19 dBm at every corner today, and -14 dBm brackets an output stage with 5 dB more.
+foreach level -40 -23 -19 -14
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vtone[sin] = [ 0 $&amplitude 2.44g ]
-  tran 5p 16.7n 0 5p
-  wrdata p1db_{$level}.txt v(emf) v(rfout)
+  tran 5p 7.5n 0 5p
+  wrdata p1db_2g44_{$level}.txt v(emf) v(rfout)
   destroy all
 end
 .endc

@@ -1,8 +1,8 @@
 """P1dB and blocker curves of every mode at every corner, read from the waveforms of one run of
-the p1db and blocker benches, with the table of the datasheet's section on large signals.
+the p1db, blocker and blocker curve benches, with the table of the datasheet's section on large signals.
 
-usage: largesignal_plot.py RUNS TARGET, where RUNS holds p1db_lb, p1db_hb, p1db_bypass,
-blocker_lb and blocker_hb, each with a folder a corner. A missing bench or corner fails.
+usage: largesignal_plot.py RUNS TARGET, where RUNS holds p1db_lb, p1db_hb, p1db_bypass, blocker_lb,
+blocker_hb, blocker_curve_lb and blocker_curve_hb, each with a folder a corner. A missing bench or corner fails.
 """
 import sys
 from pathlib import Path
@@ -17,16 +17,16 @@ from bench import largesignal  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ss_bcs", "ff_cold")
-COMPRESSION = {  # bench: (title, tone in Hz)
-    "p1db_lb": ("Low band, 2.44 GHz", 2.44e9),
-    "p1db_hb": ("High band, 4.0 GHz", 4.0e9),
-    "p1db_bypass": ("Bypass, 2.44 GHz", 2.44e9),
+COMPRESSION = {  # bench: tones in Hz, each a panel
+    "p1db_lb": (2.44e9,),
+    "p1db_hb": (3.3e9, 4.0e9, 5.0e9),
+    "p1db_bypass": (2.44e9,),
 }
-BLOCKING = {  # bench: (title, wanted, blocker in Hz)
-    "blocker_lb": ("Low band: 2.44 GHz wanted, 5.49 GHz blocker", 2.44e9, 5.49e9),
-    "blocker_hb": ("High band: 3.5 GHz wanted, 2.45 GHz blocker", 3.5e9, 2.45e9),
+MODES = {"p1db_lb": "Low band", "p1db_hb": "High band", "p1db_bypass": "Bypass"}
+BLOCKING = {  # bench: (mode, wanted, blockers in Hz, curve bench)
+    "blocker_lb": ("Low band", 2.44e9, (3.4857142857e9, 5.49e9), "blocker_curve_lb"),
+    "blocker_hb": ("High band", 3.5e9, (2.45e9,), "blocker_curve_hb"),
 }
-HEADLINE_DBM = -20  # the blocker level of the blocker benches' loss_db
 DPI = 80
 
 
@@ -37,19 +37,19 @@ def folder(runs, bench, corner):
     return path
 
 
-def compression_curve(path, tone):
-    figures, result = largesignal.p1db(path, tone)
-    levels = list(largesignal.level_files(path, "p1db"))
-    gains = [figures[f"gain_{largesignal.level_name(level)}_db"] for level in levels]
-    return levels, gains, result
+def compression_curve(path, tone, figures):
+    name = largesignal.tone_name(tone)
+    levels = list(largesignal.level_files(path, f"p1db_{name}"))
+    gains = [figures[f"gain_{name}_{largesignal.level_name(level)}_db"] for level in levels]
+    return levels, gains
 
 
 def blocker_curve(path, wanted, blocker):
-    figures = largesignal.blocker(path, wanted, blocker)
-    losses = {HEADLINE_DBM: figures["loss_db"]}
-    for level in largesignal.level_files(path, "blocker_sweep"):
-        losses[level] = figures[f"loss_{largesignal.level_name(level)}_db"]
-    return dict(sorted(losses.items())), figures
+    figures = largesignal.curve(path, wanted, [blocker])
+    name = largesignal.tone_name(blocker)
+    losses = {level: figures[f"loss_{name}_{largesignal.level_name(level)}_db"]
+              for level in largesignal.level_files(path, f"blocker_sweep_{name}")}
+    return losses
 
 
 def finish(figure, axes, titles, xlabel, ylabel, suptitle, output):
@@ -72,27 +72,43 @@ def main():
     target.mkdir(parents=True, exist_ok=True)
     table = {corner: {} for corner in CORNERS}
 
-    figure, axes = plt.subplots(1, len(COMPRESSION), figsize=(10, 2.9))
-    for axis, (bench, (title, tone)) in zip(axes, COMPRESSION.items()):
+    readings = {}
+    for bench, tones in COMPRESSION.items():
         for corner in CORNERS:
-            levels, gains, result = compression_curve(folder(runs, bench, corner), tone)
+            path = folder(runs, bench, corner)
+            readings[bench, corner] = (path, *largesignal.p1db(path, tones))
+            figures = readings[bench, corner][1]
+            table[corner][bench] = (figures["p1db_dbm"], figures["p1db_lower_bound"] > 0)
+
+    panels = [(bench, tone) for bench, tones in COMPRESSION.items() for tone in tones]
+    figure, axes = plt.subplots(1, len(panels), figsize=(3.3 * len(panels), 2.9))
+    for axis, (bench, tone) in zip(axes, panels):
+        for corner in CORNERS:
+            path, figures, results = readings[bench, corner]
+            levels, gains = compression_curve(path, tone, figures)
             line, = axis.plot(levels, gains, "o-", markersize=3, label=corner)
-            if not result.lower_bound:
-                axis.plot(result.input_dbm, result.small_signal_db - 1, "x", color=line.get_color(), markersize=8)
-            table[corner][bench] = (result.input_dbm, result.lower_bound)
-    finish(figure, axes, [title for title, _ in COMPRESSION.values()], "Available input power (dBm)",
-           "Transducer gain (dB)", "Gain against input power, drawn cells; x marks the input P1dB", target / "p1db.png")
+            if not results[tone].lower_bound:
+                axis.plot(results[tone].input_dbm, results[tone].small_signal_db - 1, "x", color=line.get_color(),
+                          markersize=8)
+    finish(figure, axes, [f"{MODES[bench]}, {tone / 1e9:.2f} GHz" for bench, tone in panels],
+           "Available input power (dBm)", "Transducer gain (dB)",
+           "Gain against input power, drawn cells; x marks the input P1dB", target / "p1db.png")
 
-    figure, axes = plt.subplots(1, len(BLOCKING), figsize=(8, 2.9))
-    for axis, (bench, (title, wanted, blocker)) in zip(axes, BLOCKING.items()):
+    panels = [(bench, blocker) for bench, (_, _, blockers, _) in BLOCKING.items() for blocker in blockers]
+    figure, axes = plt.subplots(1, len(panels), figsize=(3.8 * len(panels), 2.9))
+    for axis, (bench, blocker) in zip(axes, panels):
+        _, wanted, blockers, curve_bench = BLOCKING[bench]
         for corner in CORNERS:
-            losses, figures = blocker_curve(folder(runs, bench, corner), wanted, blocker)
+            losses = blocker_curve(folder(runs, curve_bench, corner), wanted, blocker)
             axis.plot(list(losses), list(losses.values()), "o-", markersize=3, label=corner)
-            table[corner][bench] = figures["loss_db"]
-    finish(figure, axes, [title for title, _, _ in BLOCKING.values()], "Blocker, available power (dBm)",
-           "Gain lost by a -60 dBm tone (dB)", "Blocking, drawn cells", target / "blocker.png")
+            table[corner][bench] = largesignal.blocker(folder(runs, bench, corner), wanted, blockers)["loss_db"]
+    finish(figure, axes, [f"{BLOCKING[bench][0]}: {BLOCKING[bench][1] / 1e9:.2f} GHz wanted, "
+                          f"{blocker / 1e9:.2f} GHz blocker" for bench, blocker in panels],
+           "Blocker, available power (dBm)", "Gain lost by a -60 dBm tone (dB)", "Blocking, drawn cells",
+           target / "blocker.png")
 
-    print("Corner   P1dB lb   P1dB hb   P1dB bypass   loss lb   loss hb   (dBm, dB at a -20 dBm blocker)")
+    print("Corner   P1dB lb   P1dB hb   P1dB bypass   loss lb   loss hb   "
+          "(dBm, the least tone; dB, the greater blocker at -20 dBm)")
     for corner, row in table.items():
         cells = []
         for bench in COMPRESSION:

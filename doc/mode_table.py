@@ -124,7 +124,8 @@ def collect(spec, large, iip3):
             Figure(each(lambda c: figure(run("iip3_bypass", c), "iip3_dbm")), "{:.1f}", "min"),
             NOT,
         ]),
-        ("Input P1dB (dBm)", "p1db_lb at 2.44 GHz, p1db_hb at 4.0 GHz, p1db_bypass at 2.44 GHz, of make largesignal", [
+        ("Input P1dB (dBm)", "p1db_lb at 2.44 GHz, p1db_hb the least of 3.3, 4.0 and 5.0 GHz, "
+                             "p1db_bypass at 2.44 GHz, of make largesignal", [
             Figure(each(lambda c: figure(large / "p1db_lb" / c, "p1db_dbm")), "{:.2f}", "min"),
             Figure(each(lambda c: figure(large / "p1db_hb" / c, "p1db_dbm")), "{:.2f}", "min"),
             Figure(each(lambda c: figure(large / "p1db_bypass" / c, "p1db_dbm")), "{:.1f}", "min",

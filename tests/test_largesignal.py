@@ -17,7 +17,10 @@ ROOT = Path(largesignal.__file__).resolve().parents[1]
 A1 = 3.0
 A3 = 4 / 3 * A1 * (1 - 10 ** (-1 / 20)) / (8 * 50 * 1e-3 * 10 ** (-20 / 10))
 P1DB_DBM = -20.0
-INTERPOLATION_DB = 0.15  # a straight line over 2 dB steps reads 0.09 dB low on this cubic
+BLOCKING_A3 = 54.4  # costs a -60 dBm tone 1.0 dB beside a -20 dBm blocker
+LEVELS = (-40, -23, -19, -14)
+STOP = 8e-9  # past the second window of every single tone
+BLOCKER_STOP = 11e-9
 
 DEVICES = {
     "xdut.xc.xm1": ("xdut.mid", "a", "0", "0"),
@@ -45,10 +48,10 @@ def cubic_p1db_from_dbm(a1, a3, reference):
     return 10 * np.log10((a1 - ratio * (a1 - per_milliwatt * 10 ** (reference / 10))) / per_milliwatt)
 
 
-def uneven_time(stop, seed=11):
+def uneven_time(stop, seed=11, shortest=4e-12, longest=5e-12):
     # Steps of 4 to 5 ps, as the simulator takes them under a 5 ps cap
     generator = np.random.default_rng(seed)
-    time = np.concatenate(([0.0], np.cumsum(generator.uniform(4e-12, 5e-12, int(stop / 4e-12) + 10))))
+    time = np.concatenate(([0.0], np.cumsum(generator.uniform(shortest, longest, int(stop / shortest) + 10))))
     return time[time <= stop]
 
 
@@ -58,34 +61,55 @@ def write_run(path, time, emf, output, names=("time", "v(emf)", "v(rfout)")):
     np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.15e")
 
 
-def write_p1db(folder, levels, a1=A1, a3=A3, tone=2.44e9, stop=17e-9, drift=0.0):
-    time = uneven_time(stop)
+def write_p1db(folder, levels=LEVELS, a1=A1, a3=A3, tone=2.44e9, stop=STOP, drift=0.0, drifting=None, time=None):
+    """Runs p1db_TONE_LEVEL.txt of the cubic, whose gain may rise linearly in time at the drifting levels."""
+    time = uneven_time(stop) if time is None else time
     for level in levels:
         emf = emf_amplitude(level) * np.sin(2 * np.pi * tone * time)
-        output = (a1 * emf - a3 * emf ** 3) * (1 + drift * time / 1e-9)
-        write_run(Path(folder) / f"p1db_{level}.txt", time, emf, output)
+        rise = drift if drifting is None or level in drifting else 0.0
+        output = (a1 * emf - a3 * emf ** 3) * (1 + rise * time / 1e-9)
+        write_run(Path(folder) / f"p1db_{largesignal.tone_name(tone)}_{level}.txt", time, emf, output)
+
+
+def write_blocker(folder, wanted, blockers, a1=A1, a3=BLOCKING_A3, leak_db=None, blocker_dbm=-20):
+    """blocker_alone.txt, and blocker_both and blocker_only of each blocker; a3 may be given per blocker."""
+    time = uneven_time(BLOCKER_STOP)
+    tone = emf_amplitude(-60) * np.sin(2 * np.pi * wanted * time)
+    write_run(Path(folder) / "blocker_alone.txt", time, tone, a1 * tone - BLOCKING_A3 * tone ** 3)
+    for blocker in blockers:
+        name = largesignal.tone_name(blocker)
+        cube = a3[blocker] if isinstance(a3, dict) else a3
+        strong = emf_amplitude(blocker_dbm) * np.sin(2 * np.pi * blocker * time)
+        for run, emf in (("both", tone + strong), ("only", strong)):
+            output = a1 * emf - cube * emf ** 3
+            if run == "only" and leak_db is not None:
+                output = output + 10 ** (leak_db / 20) * blocked_amplitude(a1, cube) * np.cos(2 * np.pi * wanted * time)
+            write_run(Path(folder) / f"blocker_{run}_{name}.txt", time, emf, output)
 
 
 SWEEP = (-30, -25, -15)
 
 
-def write_blocker(folder, wanted, blocker, a1=A1, a3=54.4, leak_db=None, sweep=SWEEP):
-    time = uneven_time(20e-9)
+def write_curve(folder, wanted, blockers, levels=SWEEP):
+    time = uneven_time(BLOCKER_STOP)
     tone = emf_amplitude(-60) * np.sin(2 * np.pi * wanted * time)
-    strong = emf_amplitude(-20) * np.sin(2 * np.pi * blocker * time)
-    runs = [("alone", tone), ("both", tone + strong), ("only", strong)]
-    runs += [(f"sweep_{level}", tone + emf_amplitude(level) * np.sin(2 * np.pi * blocker * time)) for level in sweep]
-    for name, emf in runs:
-        output = a1 * emf - a3 * emf ** 3
-        if name == "only" and leak_db is not None:
-            output = output + 10 ** (leak_db / 20) * blocked_amplitude(a1, a3) * np.cos(2 * np.pi * wanted * time)
-        write_run(Path(folder) / f"blocker_{name}.txt", time, emf, output)
+    write_run(Path(folder) / "blocker_alone.txt", time, tone, A1 * tone - BLOCKING_A3 * tone ** 3)
+    for blocker in blockers:
+        for level in levels:
+            emf = tone + emf_amplitude(level) * np.sin(2 * np.pi * blocker * time)
+            path = Path(folder) / f"blocker_sweep_{largesignal.tone_name(blocker)}_{level}.txt"
+            write_run(path, time, emf, A1 * emf - BLOCKING_A3 * emf ** 3)
 
 
 def blocked_amplitude(a1, a3, level=-20):
     """Output amplitude of the wanted tone beside the blocker, from the cubic's describing function."""
     wanted, strong = emf_amplitude(-60), emf_amplitude(level)
     return wanted * (a1 - 0.75 * a3 * wanted ** 2 - 1.5 * a3 * strong ** 2)
+
+
+def cubic_loss_db(a3, level=-20):
+    alone = emf_amplitude(-60) * (A1 - 0.75 * a3 * emf_amplitude(-60) ** 2)
+    return 20 * np.log10(alone / blocked_amplitude(A1, a3, level))
 
 
 def run_post(folder, *arguments):
@@ -269,79 +293,135 @@ def test_survival_without_runs_fails(cases, tmp_path):
 # P1DB POST STEP
 
 def test_p1db_from_waveforms(tmp_path):
-    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17])
-    figures, result = largesignal.p1db(tmp_path, 2.44e9)
+    write_p1db(tmp_path)
+    figures, results = largesignal.p1db(tmp_path, [2.44e9])
 
-    assert figures["p1db_dbm"] == pytest.approx(P1DB_DBM, abs=INTERPOLATION_DB)
+    assert figures["p1db_dbm"] == pytest.approx(cubic_p1db_from_dbm(A1, A3, -40), abs=0.005)
+    assert figures["p1db_2g44_dbm"] == figures["p1db_dbm"]
+    assert figures["p1db_ghz"] == pytest.approx(2.44)
     assert figures["gain_db"] == pytest.approx(cubic_gain_db(-40), abs=0.002)
-    assert figures["gain_m21_db"] == pytest.approx(cubic_gain_db(-21), abs=0.002)
-    assert figures["gain_m19_db"] < figures["gain_m21_db"]
+    assert figures["gain_2g44_m19_db"] == pytest.approx(cubic_gain_db(-19), abs=0.002)
+    assert figures["gain_2g44_m14_db"] < figures["gain_2g44_m19_db"]
     assert figures["p1db_lower_bound"] == 0
     assert figures["window_change_db"] < 0.005
-    assert not result.lower_bound
+    assert not results[2.44e9].lower_bound
 
 
 def test_p1db_of_other_cubic_and_tone(tmp_path):
-    a3 = 2 * A3
-    write_p1db(tmp_path, [-40, -29, -26, -24, -22, -20], a3=a3, tone=4e9)
+    write_p1db(tmp_path, a3=2 * A3, tone=4e9)
 
-    figures, _ = largesignal.p1db(tmp_path, 4e9)
+    figures, _ = largesignal.p1db(tmp_path, [4e9])
 
-    assert figures["p1db_dbm"] == pytest.approx(cubic_p1db_dbm(A1, a3), abs=INTERPOLATION_DB)
-    assert figures["p1db_dbm"] == pytest.approx(P1DB_DBM - 3.01, abs=INTERPOLATION_DB)
+    assert figures["p1db_4g0_dbm"] == pytest.approx(cubic_p1db_from_dbm(A1, 2 * A3, -40), abs=0.005)
+    # twice the cubic term: 3.01 dB lower, and 0.08 dB above it from -40 dBm
+    assert figures["p1db_dbm"] == pytest.approx(P1DB_DBM - 3.01 + 0.08, abs=0.01)
+
+
+@pytest.mark.parametrize("steep, other", [(3.3e9, 5e9), (5e9, 3.3e9)])
+def test_p1db_is_the_least_of_the_tones(tmp_path, steep, other):
+    write_p1db(tmp_path, a3=2 * A3, tone=steep)
+    write_p1db(tmp_path, a3=A3, tone=other)
+    figures, _ = largesignal.p1db(tmp_path, [3.3e9, 5e9])
+
+    low, high = cubic_p1db_from_dbm(A1, 2 * A3, -40), cubic_p1db_from_dbm(A1, A3, -40)
+    assert figures["p1db_dbm"] == pytest.approx(low, abs=0.005)
+    assert figures["p1db_ghz"] == pytest.approx(steep / 1e9)
+    assert figures[f"p1db_{largesignal.tone_name(steep)}_dbm"] == pytest.approx(low, abs=0.005)
+    assert figures[f"p1db_{largesignal.tone_name(other)}_dbm"] == pytest.approx(high, abs=0.005)
+
+
+def test_p1db_missing_tone_fails(tmp_path):
+    write_p1db(tmp_path, tone=3.3e9)
+    write_p1db(tmp_path, tone=4e9)
+
+    with pytest.raises(MeasureError, match="no p1db_5g0_LEVEL.txt"):
+        largesignal.p1db(tmp_path, [3.3e9, 4e9, 5e9])
 
 
 def test_p1db_wrong_level_fails(tmp_path):
-    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17])
-    os.replace(tmp_path / "p1db_-21.txt", tmp_path / "p1db_-22.txt")
+    write_p1db(tmp_path)
+    os.replace(tmp_path / "p1db_2g44_-19.txt", tmp_path / "p1db_2g44_-20.txt")
 
-    with pytest.raises(MeasureError, match="not -22 dBm"):
-        largesignal.p1db(tmp_path, 2.44e9)
+    with pytest.raises(MeasureError, match="not -20 dBm"):
+        largesignal.p1db(tmp_path, [2.44e9])
 
 
 def test_p1db_missing_column_fails(tmp_path):
-    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17])
-    time = uneven_time(17e-9)
-    write_run(tmp_path / "p1db_-19.txt", time, np.sin(time), np.sin(time), names=("time", "v(emf)"))
+    write_p1db(tmp_path)
+    time = uneven_time(STOP)
+    write_run(tmp_path / "p1db_2g44_-19.txt", time, np.sin(time), np.sin(time), names=("time", "v(emf)"))
 
     with pytest.raises(MeasureError, match=r"no column v\(rfout\)"):
-        largesignal.p1db(tmp_path, 2.44e9)
+        largesignal.p1db(tmp_path, [2.44e9])
+
+
+def test_p1db_garbled_run_fails(tmp_path):
+    write_p1db(tmp_path)
+    path = tmp_path / "p1db_2g44_-23.txt"
+    lines = path.read_text().splitlines()
+    lines[1200] = lines[1200].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines))
+
+    with pytest.raises(MeasureError, match="line 1201: non-numeric"):
+        largesignal.p1db(tmp_path, [2.44e9])
 
 
 def test_p1db_truncated_run_fails(tmp_path):
-    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17])
-    path = tmp_path / "p1db_-17.txt"
+    write_p1db(tmp_path)
+    path = tmp_path / "p1db_2g44_-14.txt"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:3000]))
+    path.write_text("\n".join(lines[:1300]))
 
-    with pytest.raises(MeasureError, match="not 1.1.*e-08 to 1.6.*e-08 s"):
-        largesignal.p1db(tmp_path, 2.44e9)
+    with pytest.raises(MeasureError, match="not 5e-09 to 6.2.*e-09 s"):
+        largesignal.p1db(tmp_path, [2.44e9])
+
+
+def test_p1db_coarse_run_fails(tmp_path):
+    write_p1db(tmp_path, time=uneven_time(STOP, shortest=18e-12, longest=20e-12))
+
+    with pytest.raises(MeasureError, match="time points between 5e-09 and"):
+        largesignal.p1db(tmp_path, [2.44e9])
 
 
 def test_p1db_unsettled_run_fails(tmp_path):
-    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17], drift=0.002)
+    write_p1db(tmp_path, drift=0.005)
 
-    with pytest.raises(MeasureError, match="has not settled"):
-        largesignal.p1db(tmp_path, 2.44e9)
+    with pytest.raises(MeasureError, match="p1db_2g44_-40.txt: .* has not settled"):
+        largesignal.p1db(tmp_path, [2.44e9])
+
+
+def test_p1db_unsettled_bracket_fails(tmp_path):
+    write_p1db(tmp_path, drift=0.005, drifting=[-19])
+
+    with pytest.raises(MeasureError, match="p1db_2g44_-19.txt: .* has not settled"):
+        largesignal.p1db(tmp_path, [2.44e9])
+
+
+def test_p1db_level_past_the_bracket_may_creep(tmp_path):
+    write_p1db(tmp_path, drift=0.005, drifting=[-14])
+    figures, _ = largesignal.p1db(tmp_path, [2.44e9])
+
+    assert figures["p1db_dbm"] == pytest.approx(cubic_p1db_from_dbm(A1, A3, -40), abs=0.005)
+    assert figures["window_change_db"] < 0.005
 
 
 def test_p1db_reads_the_later_window(tmp_path):
-    write_p1db(tmp_path, [-40, -26, -23, -21, -19, -17], drift=0.0003)
-    figures, _ = largesignal.p1db(tmp_path, 2.44e9)
+    write_p1db(tmp_path, drift=0.0003)
+    figures, _ = largesignal.p1db(tmp_path, [2.44e9])
 
     # A gain rising linearly in time reads its value at each window's centre
     rises = [20 * np.log10(1 + 0.0003 * (start + stop) / 2 / 1e-9) for start, stop in largesignal.windows([2.44e9])]
-    assert figures["gain_m40_db"] == pytest.approx(cubic_gain_db(-40) + rises[1], abs=0.002)
+    assert figures["gain_2g44_m40_db"] == pytest.approx(cubic_gain_db(-40) + rises[1], abs=0.002)
     assert figures["window_change_db"] == pytest.approx(rises[1] - rises[0], abs=0.002)
 
 
 def test_p1db_without_runs_fails(tmp_path):
-    with pytest.raises(MeasureError, match="no p1db_LEVEL.txt"):
-        largesignal.p1db(tmp_path, 2.44e9)
+    with pytest.raises(MeasureError, match="no p1db_2g44_LEVEL.txt"):
+        largesignal.p1db(tmp_path, [2.44e9])
 
 
 def test_p1db_post_fails_unless_a_bound_is_accepted(tmp_path):
-    write_p1db(tmp_path, [-40, -35, -30, -28])
+    write_p1db(tmp_path, levels=[-40, -35, -30, -28])
 
     refused = run_post(tmp_path, "p1db", "--tone", "2.44e9")
     accepted = run_post(tmp_path, "p1db", "--tone", "2.44e9", "--lower-bound")
@@ -353,51 +433,50 @@ def test_p1db_post_fails_unless_a_bound_is_accepted(tmp_path):
     assert "p1db_dbm = -28" in accepted.stdout
 
 
+def test_p1db_post_fails_on_any_open_tone(tmp_path):
+    write_p1db(tmp_path, tone=3.3e9)
+    write_p1db(tmp_path, levels=[-40, -35, -30, -28], tone=4e9)
+
+    refused = run_post(tmp_path, "p1db", "--tone", "3.3e9", "--tone", "4e9")
+
+    assert refused.returncode != 0
+    assert "at 4e+09 Hz" in refused.stderr and "do not bracket" in refused.stderr
+    assert "p1db_3g3_dbm = " in refused.stdout and "p1db_4g0_lower_bound = 1" in refused.stdout
+
+
 # BLOCKER POST STEP
 
-@pytest.mark.parametrize("wanted, blocker", [(2.44e9, 5.49e9), (3.5e9, 2.45e9)])
+@pytest.mark.parametrize("wanted, blocker", [(2.44e9, 5.49e9), (2.44e9, 3.4857142857e9), (3.5e9, 2.45e9)])
 def test_blocker_loss_from_waveforms(tmp_path, wanted, blocker):
-    write_blocker(tmp_path, wanted, blocker, leak_db=-50)
-    figures = largesignal.blocker(tmp_path, wanted, blocker)
+    write_blocker(tmp_path, wanted, [blocker], leak_db=-50)
+    figures = largesignal.blocker(tmp_path, wanted, [blocker])
 
-    alone = emf_amplitude(-60) * (A1 - 0.75 * 54.4 * emf_amplitude(-60) ** 2)
-    assert figures["loss_db"] == pytest.approx(20 * np.log10(alone / blocked_amplitude(A1, 54.4)), abs=0.01)
+    name = largesignal.tone_name(blocker)
+    assert figures["loss_db"] == pytest.approx(cubic_loss_db(BLOCKING_A3), abs=0.01)
     assert figures["loss_db"] == pytest.approx(1.0, abs=0.02)
+    assert figures[f"loss_{name}_db"] == figures["loss_db"]
+    assert figures["loss_blocker_ghz"] == pytest.approx(blocker / 1e9)
     assert figures["gain_alone_db"] == pytest.approx(20 * np.log10(2 * A1), abs=0.01)
     assert figures["wanted_dbm"] == pytest.approx(-60, abs=0.01)
-    assert figures["blocker_dbm"] == pytest.approx(-20, abs=0.01)
+    assert figures[f"blocker_{name}_dbm"] == pytest.approx(-20, abs=0.01)
     assert figures["leakage_db"] == pytest.approx(-50, abs=0.1)
 
 
-def test_blocker_curve_from_waveforms(tmp_path):
-    write_blocker(tmp_path, 2.44e9, 5.49e9)
-    figures = largesignal.blocker(tmp_path, 2.44e9, 5.49e9)
+@pytest.mark.parametrize("harder, softer", [(3.4857142857e9, 5.49e9), (5.49e9, 3.4857142857e9)])
+def test_blocker_loss_is_the_greater(tmp_path, harder, softer):
+    write_blocker(tmp_path, 2.44e9, [3.4857142857e9, 5.49e9], a3={harder: BLOCKING_A3, softer: BLOCKING_A3 / 4})
+    figures = largesignal.blocker(tmp_path, 2.44e9, [3.4857142857e9, 5.49e9])
 
-    alone = emf_amplitude(-60) * (A1 - 0.75 * 54.4 * emf_amplitude(-60) ** 2)
-    for level in SWEEP:
-        expected = 20 * np.log10(alone / blocked_amplitude(A1, 54.4, level))
-        assert figures[f"loss_{largesignal.level_name(level)}_db"] == pytest.approx(expected, abs=0.01)
-    assert figures["loss_m30_db"] < figures["loss_m25_db"] < figures["loss_db"] < figures["loss_m15_db"]
-
-
-def test_blocker_curve_needs_its_sweep(tmp_path):
-    write_blocker(tmp_path, 2.44e9, 5.49e9, sweep=())
-
-    with pytest.raises(MeasureError, match="no blocker_sweep_LEVEL.txt files"):
-        largesignal.blocker(tmp_path, 2.44e9, 5.49e9)
-
-
-def test_blocker_sweep_at_the_wrong_level_fails(tmp_path):
-    write_blocker(tmp_path, 2.44e9, 5.49e9, sweep=(-25,))
-    (tmp_path / "blocker_sweep_-25.txt").rename(tmp_path / "blocker_sweep_-26.txt")
-
-    with pytest.raises(MeasureError, match="not -26 dBm"):
-        largesignal.blocker(tmp_path, 2.44e9, 5.49e9)
+    assert figures["loss_db"] == pytest.approx(cubic_loss_db(BLOCKING_A3), abs=0.01)
+    assert figures["loss_blocker_ghz"] == pytest.approx(harder / 1e9)
+    assert figures[f"loss_{largesignal.tone_name(softer)}_db"] == pytest.approx(cubic_loss_db(BLOCKING_A3 / 4),
+                                                                                abs=0.01)
+    assert cubic_loss_db(BLOCKING_A3 / 4) < 0.3
 
 
 def test_blocker_leakage_fails_the_post(tmp_path):
-    write_blocker(tmp_path, 2.44e9, 5.49e9, leak_db=-30)
-    result = run_post(tmp_path, "blocker", "--wanted", "2.44e9", "--blocker", "5.49e9")
+    write_blocker(tmp_path, 2.44e9, [3.4857142857e9, 5.49e9], leak_db=-30)
+    result = run_post(tmp_path, "blocker", "--wanted", "2.44e9", "--blocker", "3.4857142857e9", "--blocker", "5.49e9")
 
     assert result.returncode != 0
     assert "leakage_db = -30" in result.stdout
@@ -405,20 +484,104 @@ def test_blocker_leakage_fails_the_post(tmp_path):
 
 
 def test_blocker_missing_run_fails(tmp_path):
-    write_blocker(tmp_path, 2.44e9, 5.49e9)
-    (tmp_path / "blocker_only.txt").unlink()
+    write_blocker(tmp_path, 2.44e9, [3.4857142857e9, 5.49e9])
+    (tmp_path / "blocker_only_5g49.txt").unlink()
 
-    with pytest.raises(MeasureError, match="blocker_only.txt: no such file"):
-        largesignal.blocker(tmp_path, 2.44e9, 5.49e9)
+    with pytest.raises(MeasureError, match="blocker_only_5g49.txt: no such file"):
+        largesignal.blocker(tmp_path, 2.44e9, [3.4857142857e9, 5.49e9])
+
+
+def test_blocker_at_the_wrong_level_fails(tmp_path):
+    write_blocker(tmp_path, 3.5e9, [2.45e9], blocker_dbm=-19)
+
+    with pytest.raises(MeasureError, match="blocker_both_2g45.txt: .* not -20 dBm"):
+        largesignal.blocker(tmp_path, 3.5e9, [2.45e9])
+
+
+def test_blocker_garbled_run_fails(tmp_path):
+    write_blocker(tmp_path, 3.5e9, [2.45e9])
+    path = tmp_path / "blocker_both_2g45.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:900] + [lines[900].rsplit(maxsplit=1)[0]] + lines[901:]))
+
+    with pytest.raises(MeasureError, match="line 901: 2 columns"):
+        largesignal.blocker(tmp_path, 3.5e9, [2.45e9])
+
+
+# BLOCKER CURVE
+
+def test_blocker_curve_from_waveforms(tmp_path):
+    write_curve(tmp_path, 2.44e9, [5.49e9, 3.4857142857e9])
+    figures = largesignal.curve(tmp_path, 2.44e9, [5.49e9, 3.4857142857e9])
+
+    for name in ("5g49", "3g486"):
+        for level in SWEEP:
+            expected = cubic_loss_db(BLOCKING_A3, level)
+            assert figures[f"loss_{name}_{largesignal.level_name(level)}_db"] == pytest.approx(expected, abs=0.01)
+        assert figures[f"loss_{name}_m30_db"] < figures[f"loss_{name}_m25_db"] < figures[f"loss_{name}_m15_db"]
+
+
+def test_blocker_curve_needs_its_sweep(tmp_path):
+    write_curve(tmp_path, 2.44e9, [5.49e9])
+
+    with pytest.raises(MeasureError, match="no blocker_sweep_3g486_LEVEL.txt files"):
+        largesignal.curve(tmp_path, 2.44e9, [5.49e9, 3.4857142857e9])
+
+
+def test_blocker_sweep_at_the_wrong_level_fails(tmp_path):
+    write_curve(tmp_path, 3.5e9, [2.45e9], levels=(-25,))
+    (tmp_path / "blocker_sweep_2g45_-25.txt").rename(tmp_path / "blocker_sweep_2g45_-26.txt")
+
+    with pytest.raises(MeasureError, match="not -26 dBm"):
+        largesignal.curve(tmp_path, 3.5e9, [2.45e9])
 
 
 # WINDOWS
 
+@pytest.mark.parametrize(
+    "tones, period",
+    [
+        ([2.44e9], 1 / 2.44e9),
+        ([2.44e9, 5.49e9], 4 / 2.44e9),
+        ([2.44e9, 3.4857142857e9], 7 / 2.44e9),
+        ([3.5e9, 2.45e9], 10 / 3.5e9),
+    ],
+)
+def test_common_period(tones, period):
+    assert largesignal.common_period(tones) == pytest.approx(period, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "tones, message",
+    [
+        ([2.44e9, 5.5e9], "repeat together only every 5e-08 s"),
+        ([2.44e9, 3.51e9], "repeat together only every 1e-07 s"),
+        ([2.44e9, 3.4857e9], "share no period"),
+        ([0.0, 2.44e9], "positive"),
+    ],
+)
+def test_tones_without_a_short_common_period_fail(tones, message):
+    with pytest.raises(MeasureError, match=message):
+        largesignal.common_period(tones)
+
+
 def test_windows_hold_whole_common_periods():
-    assert largesignal.common_period([2.44e9, 5.49e9]) == pytest.approx(4 / 2.44e9)
-    assert largesignal.common_period([3.5e9, 2.45e9]) == pytest.approx(10 / 3.5e9)
     (first, second), (third, fourth) = largesignal.windows([2.44e9])
-    assert (second - first) * 2.44e9 == pytest.approx(13)
+    assert first == largesignal.SETTLED
+    assert (second - first) * 2.44e9 == pytest.approx(3)
     assert second == third and fourth - third == pytest.approx(second - first)
-    with pytest.raises(MeasureError, match="repeat together only every 5e-08 s"):
-        largesignal.common_period([2.44e9, 5.5e9])
+    (first, second), _ = largesignal.windows([2.44e9, 5.49e9])
+    assert (second - first) * 5.49e9 == pytest.approx(9)
+
+
+@pytest.mark.parametrize(
+    "frequency, name",
+    [(2.44e9, "2g44"), (3.3e9, "3g3"), (4e9, "4g0"), (5e9, "5g0"), (3.4857142857e9, "3g486"), (5.49e9, "5g49")],
+)
+def test_tone_names(frequency, name):
+    assert largesignal.tone_name(frequency) == name
+
+
+def test_tones_too_close_to_name_fail():
+    with pytest.raises(MeasureError, match="too close"):
+        largesignal.tone_names([4e9, 4.0002e9])

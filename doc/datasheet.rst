@@ -94,29 +94,34 @@ Supply current (mA)                          power, 16 mismatch samples; modes i
 ===========================================  ==================================================================================================
 
 
-The LNA modes' S22 has no row. Over each band it reaches -10.3 dB (low band) and -10.1 dB (high band) at tt, and -9.0 and -8.5 dB at ff_cold (the selectivity table below), where the follower and the output switch give 24 to 31 ohm of source resistance against the 50 ohm load (the model's buffer, over the five corners). The high-band IIP3 is 3.0 dB below the low band's (-12.18 against -9.19 dBm at tt on the schematic), with 2.7 dB more gain in front of the same buffer at 4 GHz (17.15 against 14.44 dB in the same two-tone runs). Neither has a row yet. Both belong to the output stage that sources and sinks.
+The LNA modes' S22 rows, ``s22_lb`` and ``s22_hb`` (at most -10 dB over each band), are missed. Over each band S22 reaches -10.3 dB (low band) and -10.1 dB (high band) at tt, and -9.0 and -8.5 dB at ff_cold (the selectivity table below), where the follower and the output switch give 24 to 31 ohm of source resistance against the 50 ohm load (the model's buffer, over the five corners). The high-band IIP3 is 3.0 dB below the low band's (-12.18 against -9.19 dBm at tt on the schematic), with 2.7 dB more gain in front of the same buffer at 4 GHz (17.15 against 14.44 dB in the same two-tone runs). The IIP3 has no row yet. Both belong to the output stage that sources and sinks.
 
 The curves below are the wide sweeps of the band benches and the bypass bench at ss_hot on the drawn cells, from ``make plots``. The off trace is the bypass bench's sweep with EN low.
 
 .. image:: plots/modes.png
 
-Large signals by corner, on the drawn cells, from ``make largesignal``. It runs the benches ``p1db_lb``, ``p1db_hb``, ``p1db_bypass``, ``blocker_lb`` and ``blocker_hb`` at every corner. ``doc/largesignal_plot.py`` read the figures and drew the curves from their waveforms. The blockers stand 10 MHz off the named frequencies (5.49 GHz against a 2.44 GHz wanted tone, 2.45 GHz against 3.5 GHz), so that both tones repeat within a short window. The bypass P1dB is a lower bound: no level up to +4 dBm compressed the pad by 1 dB. No row holds the LNA modes' figures yet; their rows come with the output stage.
+Large signals by corner, on the drawn cells, from ``make largesignal``. It runs the benches ``p1db_lb``, ``p1db_hb``, ``p1db_bypass``, ``blocker_lb`` and ``blocker_hb`` of the sign-off, and the blocker curves ``blocker_curve_lb`` and ``blocker_curve_hb`` of ``bench/largesignal.toml``, at every corner. ``doc/largesignal_plot.py`` read the figures and drew the curves from their waveforms. The rows ``p1db_lb`` and ``p1db_hb`` (at least -18 dBm) and ``blocker_lb`` and ``blocker_hb`` (at most 0.5 dB) hold these figures at every corner. All four are missed today, ``blocker_lb`` only at ss_cold and by 0.013 dB. The high-band P1dB is the least of 3.3, 4.0 and 5.0 GHz, which is 4.0 GHz at every corner; 5.0 GHz, with 5 dB less gain, compresses 4.8 to 5.2 dB higher. The low-band loss is the greater of a blocker near 3.5 GHz and one near 5.5 GHz, which is the one near 3.5 GHz at every corner. The blockers stand off the named frequencies (3.4857 GHz, 10/7 of a 2.44 GHz wanted tone, and 5.49 GHz, 9/4 of it; 2.45 GHz against 3.5 GHz), so that both tones repeat within 2.9 ns. The bypass P1dB is a lower bound: no level up to +4 dBm compressed the pad by 1 dB.
 
-==============================================  ======  =======  ======  ======  =======
-Figure                                          tt      ss_cold  ss_hot  ss_bcs  ff_cold
-==============================================  ======  =======  ======  ======  =======
-Input P1dB, low band at 2.44 GHz (dBm)          -19.84  -20.77   -19.16  -19.74  -21.06
-Input P1dB, high band at 4.0 GHz (dBm)          -24.77  -25.88   -24.22  -24.56  -25.57
-Input P1dB, bypass at 2.44 GHz (dBm)            >= 4    >= 4     >= 4    >= 4    >= 4
-Gain lost to a -20 dBm blocker, low band (dB)   0.042   0.054    0.040   0.045   0.046
-Gain lost to a -20 dBm blocker, high band (dB)  2.75    3.56     2.41    1.85    3.30
-==============================================  ======  =======  ======  ======  =======
+==================================================  ======  =======  ======  ======  =======
+Figure                                              tt      ss_cold  ss_hot  ss_bcs  ff_cold
+==================================================  ======  =======  ======  ======  =======
+Input P1dB, low band at 2.44 GHz (dBm)              -19.84  -20.71   -19.02  -19.71  -20.95
+Input P1dB, high band, least of three tones (dBm)   -24.71  -25.74   -24.10  -24.48  -25.43
+Input P1dB, high band at 3.3 GHz (dBm)              -24.19  -25.34   -23.71  -23.63  -24.78
+Input P1dB, high band at 5.0 GHz (dBm)              -19.70  -20.93   -19.24  -19.40  -20.22
+Input P1dB, bypass at 2.44 GHz (dBm)                >= 4    >= 4     >= 4    >= 4    >= 4
+Gain lost to a -20 dBm blocker, low band (dB)       0.392   0.513    0.372   0.420   0.463
+Of it, the blocker near 5.5 GHz (dB)                0.042   0.054    0.040   0.045   0.047
+Gain lost to a -20 dBm blocker, high band (dB)      2.74    3.56     2.41    1.85    3.29
+==================================================  ======  =======  ======  ======  =======
+
+Each level is its own run from the operating point, read over two windows of about 1.2 ns (or one common period of the two tones) after 5 ns, which agree within 0.02 dB at every level up to the one past the 1 dB point. The 1 dB point is taken on a straight line in input power between the two levels that bracket it, exact for a third-order term. Levels of -40, -23, -19 and -14 dBm (low band) and -40, -27, -23, -19 and -14 dBm (high band) bracket it today and in an output stage with 5 dB more headroom.
 
 .. image:: plots/p1db.png
 
 .. image:: plots/blocker.png
 
-The blocker curve stops at -20 dBm. At -15 dBm in the high band the wanted tone's gain still moved by 0.08 dB between the bench's two windows at tt, so the reader refused it. Above +4 dBm the bypass gain drifts between the windows too, since the open switches rectify on the negative peaks.
+The blocker curves stop at -20 dBm. At -15 dBm in the high band the wanted tone's gain still moved by 0.08 dB between two windows of 5.7 ns at tt. Above +4 dBm the bypass gain drifts between the windows too, since the open switches rectify on the negative peaks.
 
 The bypass IIP3 is read from tones of -5 dBm at 2.44 and 2.48 GHz, with the products fitted from -10 to -5 dBm. Mode changes, from ``modes`` in the same ``signoff run``: 1 us after each edge (BYP rising and falling in each band, EN falling and rising in bypass), the gain stands at most 0.114 dB from its value 400 ns later, at ff_cold. The row allows 0.5 dB.
 
@@ -518,7 +523,7 @@ Not measured
 ------------
 
 - The two-tone IIP3 runs on the schematic only; on the per-finger extraction its first level alone took 170 s, and it was not tried on the drawn cells.
-- Out-of-band rejection has no bench. The LNA modes' P1dB and blocker loss are printed (``make largesignal``) but no row holds them, nor the LNA modes' S22 or the high band's IIP3.
+- Out-of-band rejection has no bench. No row holds the high band's IIP3.
 - The bypass NF, its mismatch and its IIP3 at the schematic were not simulated.
 - The noise contributors are taken at ss_hot only.
 - The model holds no wiring of the drawn core and no capacitance nonlinearity, and its IIP3 is checked against the transient at tt and ss_cold only.

@@ -160,7 +160,7 @@ The project needs these tools, which the platform provides:
 | `make noise` | Runs both band benches at ss_hot on the drawn cells and prints the noise contributors at 2.4 and 5 GHz |
 | `make crossings` | Runs the benches on the drawn cells at the process and passive crossings, outside the sign-off |
 | `make iip3` | Runs the two-tone IIP3 benches of both bands on the schematic at tt and ss_cold, outside the sign-off, and redraws `doc/plots/iip3.png` |
-| `make largesignal` | Runs the P1dB benches of every mode and the blocker benches of both bands at every corner on the drawn cells, outside the sign-off, prints their table and redraws `doc/plots/p1db.png` and `doc/plots/blocker.png` |
+| `make largesignal` | Runs the P1dB benches of every mode, the blocker benches of both bands and their blocker curves (`bench/largesignal.toml`) at every corner on the drawn cells, prints their table and redraws `doc/plots/p1db.png` and `doc/plots/blocker.png` |
 | `make mirror` | Runs the power bench with 64 mismatch samples at ss_cold and ff_cold on the drawn cells, outside the sign-off, and prints each path current's least, greatest, mean and sigma |
 
 ## Layout of the repository

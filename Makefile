@@ -119,9 +119,9 @@ mirror: $(DRAWN)
 	signoff sim $(CONFIG) power --corner ss_cold,ff_cold --samples $(MIRROR_SAMPLES) --out $(MIRROR) || true
 	python3 doc/mirror_table.py $(MIRROR)/spec $(MIRROR_SAMPLES)
 
-# P1dB of every mode and the blockers of both bands at every corner on the drawn cells, with the
-# blocker curves that the sign-off leaves out. The curves are drawn from the waveforms, even when a
-# row misses, and the target still fails then or when a run or its reading fails.
+# P1dB of every mode, the blockers of both bands and their curves at every corner on the drawn cells,
+# outside the sign-off, since the LNA modes' benches have no rows yet. The curves are drawn from the
+# waveforms, and the target fails when a run or its reading fails.
 largesignal: $(DRAWN)
 	status=0; \
 	signoff sim bench/largesignal.toml p1db_lb p1db_hb p1db_bypass blocker_lb blocker_hb blocker_curve_lb \

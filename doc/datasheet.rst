@@ -57,7 +57,7 @@ S11, worst in band (dB)                      -13.0          -7.8            -11.
 S22, worst in band (dB)                      -10.3          -10.1           -13.9   -0.02
 IIP3 (dBm), model                            -8.49
 IIP3 (dBm), two tones                        -9.19          -12.18          23.5
-Input P1dB (dBm)                             -19.84         -24.77          >= 4.0
+Input P1dB (dBm)                             -19.84         -24.71          >= 4.0
 Supply current (mA)                          9.28 to 9.93   9.46 to 9.92    0.1000  0.1000
 ===========================================  =============  ==============  ======  ======
 
@@ -73,15 +73,15 @@ S11, worst in band (dB)                      -11.5 (ss_bcs)            -7.1 (ss_
 S22, worst in band (dB)                      -9.0 (ff_cold)            -8.5 (ff_cold)            -13.1 (ss_hot)   -0.02 (ss_cold)
 IIP3 (dBm), model                            -9.40 (ss_cold)
 IIP3 (dBm), two tones                        -9.78 (ss_cold)           -12.83 (ss_cold)          18.4 (ss_bcs)
-Input P1dB (dBm)                             -21.06 (ff_cold)          -25.88 (ss_cold)          >= 4.0 (tt)
+Input P1dB (dBm)                             -20.95 (ff_cold)          -25.74 (ss_cold)          >= 4.0 (tt)
 Supply current (mA)                          10.14 to 10.90 (ff_cold)  10.32 to 10.87 (ff_cold)  0.1000 (ss_hot)  0.1000 (ss_hot)
 ===========================================  ========================  ========================  ===============  ===============
 
 Benches:
 
-===========================================  ==================================================================================================
+===========================================  ============================================================================================================
 Figure                                       Bench
-===========================================  ==================================================================================================
+===========================================  ============================================================================================================
 Gain, S21 (dB)                               lowband at 2.4 GHz, highband least in 3 to 5 GHz, bypass at 2.44 GHz, bypass off sweep at 2.44 GHz
 Off isolation, greatest S21 1 to 8 GHz (dB)  bypass off sweep
 NF (dB)                                      lowband at 2.4 GHz, highband greatest in 3 to 5 GHz
@@ -89,18 +89,18 @@ S11, worst in band (dB)                      lowband 2.3 to 2.5 GHz, highband 3 
 S22, worst in band (dB)                      the same sweeps
 IIP3 (dBm), model                            model, low band
 IIP3 (dBm), two tones                        iip3 and iip3_hb of make iip3 on the schematic; iip3_bypass on the drawn cells
-Input P1dB (dBm)                             p1db_lb at 2.44 GHz, p1db_hb at 4.0 GHz, p1db_bypass at 2.44 GHz, of make largesignal
+Input P1dB (dBm)                             p1db_lb at 2.44 GHz, p1db_hb the least of 3.3, 4.0 and 5.0 GHz, p1db_bypass at 2.44 GHz, of make largesignal
 Supply current (mA)                          power, 16 mismatch samples; modes in bypass; function 1 us after EN falls
-===========================================  ==================================================================================================
+===========================================  ============================================================================================================
 
 
-The LNA modes' S22 rows, ``s22_lb`` and ``s22_hb`` (at most -10 dB over each band), are missed. Over each band S22 reaches -10.3 dB (low band) and -10.1 dB (high band) at tt, and -9.0 and -8.5 dB at ff_cold (the selectivity table below), where the follower and the output switch give 24 to 31 ohm of source resistance against the 50 ohm load (the model's buffer, over the five corners). The high-band IIP3 is 3.0 dB below the low band's (-12.18 against -9.19 dBm at tt on the schematic), with 2.7 dB more gain in front of the same buffer at 4 GHz (17.15 against 14.44 dB in the same two-tone runs). The IIP3 has no row yet. Both belong to the output stage that sources and sinks.
+The LNA modes' S22 has no row. Over each band it reaches -10.3 dB (low band) and -10.1 dB (high band) at tt, and -9.0 and -8.5 dB at ff_cold (the selectivity table below), where the follower and the output switch give 24 to 31 ohm of source resistance against the 50 ohm load (the model's buffer, over the five corners). The high-band IIP3 is 3.0 dB below the low band's (-12.18 against -9.19 dBm at tt on the schematic), with 2.7 dB more gain in front of the same buffer at 4 GHz (17.15 against 14.44 dB in the same two-tone runs). Neither has a row yet. Both belong to the output stage that sources and sinks (``doc/output_stage.rst``).
 
 The curves below are the wide sweeps of the band benches and the bypass bench at ss_hot on the drawn cells, from ``make plots``. The off trace is the bypass bench's sweep with EN low.
 
 .. image:: plots/modes.png
 
-Large signals by corner, on the drawn cells, from ``make largesignal``. It runs the benches ``p1db_lb``, ``p1db_hb``, ``p1db_bypass``, ``blocker_lb`` and ``blocker_hb`` of the sign-off, and the blocker curves ``blocker_curve_lb`` and ``blocker_curve_hb`` of ``bench/largesignal.toml``, at every corner. ``doc/largesignal_plot.py`` read the figures and drew the curves from their waveforms. The rows ``p1db_lb`` and ``p1db_hb`` (at least -18 dBm) and ``blocker_lb`` and ``blocker_hb`` (at most 0.5 dB) hold these figures at every corner. All four are missed today, ``blocker_lb`` only at ss_cold and by 0.013 dB. The high-band P1dB is the least of 3.3, 4.0 and 5.0 GHz, which is 4.0 GHz at every corner; 5.0 GHz, with 5 dB less gain, compresses 4.8 to 5.2 dB higher. The low-band loss is the greater of a blocker near 3.5 GHz and one near 5.5 GHz, which is the one near 3.5 GHz at every corner. The blockers stand off the named frequencies (3.4857 GHz, 10/7 of a 2.44 GHz wanted tone, and 5.49 GHz, 9/4 of it; 2.45 GHz against 3.5 GHz), so that both tones repeat within 2.9 ns. The bypass P1dB is a lower bound: no level up to +4 dBm compressed the pad by 1 dB.
+Large signals by corner, on the drawn cells, from ``make largesignal``. It runs the benches ``p1db_lb``, ``p1db_hb``, ``p1db_bypass``, ``blocker_lb`` and ``blocker_hb`` of ``signoff/tyrian_twopath.toml``, and the blocker curves ``blocker_curve_lb`` and ``blocker_curve_hb`` of ``bench/largesignal.toml``, at every corner. ``doc/largesignal_plot.py`` read the figures and drew the curves from their waveforms. No row holds these figures yet, and their rows come with the output stage. Against the aims of those rows (at least -18 dBm of input P1dB, at most 0.5 dB of blocker loss) every P1dB of the LNA modes and the high band's blocker loss miss at every corner, and the low band's blocker loss misses only at ss_cold, by 0.013 dB. The high-band P1dB is the least of 3.3, 4.0 and 5.0 GHz, which is 4.0 GHz at every corner; 5.0 GHz, with 5 dB less gain, compresses 4.8 to 5.2 dB higher. The low-band loss is the greater of a blocker near 3.5 GHz and one near 5.5 GHz, which is the one near 3.5 GHz at every corner. The blockers stand off the named frequencies (3.4857 GHz, 10/7 of a 2.44 GHz wanted tone, and 5.49 GHz, 9/4 of it; 2.45 GHz against 3.5 GHz), so that both tones repeat within 2.9 ns. The bypass P1dB is a lower bound: no level up to +4 dBm compressed the pad by 1 dB.
 
 ==================================================  ======  =======  ======  ======  =======
 Figure                                              tt      ss_cold  ss_hot  ss_bcs  ff_cold
@@ -523,7 +523,7 @@ Not measured
 ------------
 
 - The two-tone IIP3 runs on the schematic only; on the per-finger extraction its first level alone took 170 s, and it was not tried on the drawn cells.
-- Out-of-band rejection has no bench. No row holds the high band's IIP3.
+- Out-of-band rejection has no bench. The LNA modes' P1dB and blocker loss are printed (``make largesignal``) but no row holds them, nor the LNA modes' S22 or the high band's IIP3.
 - The bypass NF, its mismatch and its IIP3 at the schematic were not simulated.
 - The noise contributors are taken at ss_hot only.
 - The model holds no wiring of the drawn core and no capacitance nonlinearity, and its IIP3 is checked against the transient at tt and ss_cold only.

@@ -220,13 +220,13 @@ The macro's behaviour with large signals was measured on the schematic at tt and
      - medium
      - An output stage that sources and sinks the swing, which is later work. Until then the P1dB of each LNA mode is printed at every corner.
      - Benches ``p1db_lb`` and ``p1db_hb`` at every corner on the drawn cells, run by ``make largesignal`` outside the sign-off and printed in the datasheet. No row yet.
-     - printed, not met: -21.06 dBm (low band, ff_cold) and -25.88 dBm (high band, ss_cold), ``make largesignal`` with the band-tuned load
+     - printed, not met: -20.95 dBm (low band, ff_cold) and -25.74 dBm (high band, the least of 3.3, 4.0 and 5.0 GHz, ss_cold), ``make largesignal`` with the band-tuned load and the shortened benches
    * - 27
      - The high-band mode gives a 2.44 GHz tone 13.9 dB of gain against 16.2 dB at 3.5 GHz, so a -20 dBm 2.44 GHz blocker costs a 3.5 GHz wanted tone 1.25 dB. The low-band mode with a 5.5 GHz blocker loses 0.15 dB.
      - medium
      - More rejection of 2.4 GHz in the high-band path and more output headroom, which are later work. The blocker loss of each LNA mode is printed at every corner.
      - Benches ``blocker_lb`` and ``blocker_hb`` at every corner on the drawn cells, run by ``make largesignal`` outside the sign-off and printed in the datasheet with the loss from -40 to -20 dBm of blocker. No row yet.
-     - printed, not met: 3.56 dB (high band) and 0.054 dB (low band) at ss_cold, ``make largesignal`` with the band-tuned load
+     - printed: 3.56 dB (high band) at ss_cold, not met; the low band 0.513 dB at ss_cold with a blocker near 3.5 GHz, and 0.054 dB with one near 5.5 GHz, ``make largesignal`` with the band-tuned load and the shortened benches
    * - 28
      - 0 dBm at the input in the low band puts 1.42 V across the cascode, the drain node at 2.17 V and the follower gate at 2.48 V at tt. The kit's process specification, section 2.1, allows 1.65 V, and no row asked what the macro survives.
      - medium

@@ -266,6 +266,20 @@ Low-band rejection:
 - Attempt 3, the 1.0 pF MIM with a series rppd to lower the tank's Q: 44 ohm gave IIP3 of -8.89 dBm and 3.76 dB of rejection, and 30 ohm gives IIP3 of -9.40 dBm at ss_cold and 4.81 dB of rejection at ss_hot (``signoff sim`` of the model and the low-band bench at five corners). That is the design.
 - Result: the row stays open in ``signoff/pending`` at its best figure. Rejection and IIP3 trade through the tank's gain at 2.44 GHz, and an output stage with more headroom than the class-A follower would let the tank keep its Q.
 
+Output stage that sources and sinks
+-----------------------------------
+
+Met while trying a stage to replace the class-A follower (``doc/output_stage.rst``), on a copy of the drawn netlist with the new devices patched in, and then on a drawn trial. None of it is in the product yet.
+
+- Complementary source followers do not fit the supply. At ss_cold and 1 uA per um an operating point gives 0.52 V for the NMOS and 0.54 V for the PMOS, so the pair and its current source exceed 1.08 V. The trial drives one NMOS sink from the follower's sensed drain instead.
+- With the 200 um follower on a sensed drain at 1.6 mA, the high band's S21 at 5 GHz fell from 13.7 to 12.9 dB at tt, since the follower's Cgd now sees ``fd`` and its current density fell. A 100 um follower gave 15.5 dB.
+- With 26 kohm gate feeds and a 1.35 pF C_x, the low-band gain at -17 dBm moved by 0.18 dB between the windows that start at 6 and 18 ns, because both gates' means drift after a large tone. A 0.49 pF C_x, a 1 kohm sink feed and a 2.9 kohm ``nbias`` feed brought it within 0.01 dB at -18 dBm.
+- At 2.0 mA the stage's output resistance fell low enough that S22 reached -7.5 dB (low band) and -6.7 dB (high band) at ff_cold. A 12 to 20 ohm rppd in series mended it, at 0.02 to 0.03 dB of high-band NF at 5 GHz. A narrower output switch instead (36 um) gave 3.51 dB.
+- The narrower follower moved the high band's match. At ss_bcs S11 at 3 GHz and NF at 5 GHz traded by about 0.25 dB for each 0.05 dB over the high band's C_ex, the follower's width, a split follower and the cascode's width. A 150 um cascode with a 7.5 um C_ex and a 2.4 mA sink met both on the patched netlist (-7.09 and 3.491 dB), but the drawn trial gave 3.52 dB, over the drawn-cell row.
+- The stage did not raise the high band's P1dB (-25.4 dBm at 4 GHz at tt on the patched netlist, against -24.71 dBm), because the cascode keeps only about 0.16 V at the bottom of the drain's swing, and its review found the stage clipping by itself near -5 dBm of output at 1.08 V.
+- In the trial's model the planted fault of the buffer's source at half width no longer applies, and halving the sink gave -8.79 dBm of model IIP3 at tt, which ``iip3_lb`` would not catch. The fault needs another form when the stage is taken in.
+- Result: the class-A follower stays, and the output stage's rows wait for a cut that starts from the drain's headroom.
+
 Bench faults
 ------------
 

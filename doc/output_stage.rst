@@ -94,7 +94,7 @@ Gain at -16 dBm (dB)            11.27
 Input P1dB, interpolated (dBm)  -18.6                  -25.0
 ==============================  =====================  ========================
 
-With the drawn trial's sizes (2.4 mA and 12 ohm) on the patched netlist the same runs gave 14.52 dB of small-signal gain in the low band and 1 dB of compression near -19.3 dBm, and 19.26 dB at 4 GHz with 1 dB near -25.4 dBm. The present design reaches -19.84 and -24.77 dBm at tt, so the stage gains at most 1.2 dB in the low band and nothing in the high band.
+With the drawn trial's sizes (2.4 mA and 12 ohm) on the patched netlist the same runs gave 14.52 dB of small-signal gain in the low band and 1 dB of compression near -19.3 dBm, and 19.26 dB at 4 GHz with 1 dB near -25.4 dBm. The present design reaches -19.84 and -24.71 dBm at tt in ``make largesignal``, so the stage gains at most 1.2 dB in the low band and nothing in the high band.
 
 At -18 dBm in the low band the drain node swings from 0.48 to 1.30 V while the cascode's source swings from 0.32 to 0.56 V, so the cascode keeps only about 0.16 V at the bottom of the cycle. The drain sits 0.29 V below vdd, mostly the drop of the 46 ohm de-Q rppd at 5.5 mA. The review found that at ss_cold and 1.08 V the stage also clips by itself near -5 dBm of output (the follower's V_ds falls to 0.07 V across R_d, and the sink's to 0.14 V), which limits the input P1dB to about -19 dBm at the high band's least gain and near -23 dBm at its peak. Neither ``p1db_hb`` nor ``blocker_hb`` can be met by the output stage alone. The load must give the drain more headroom, the high band must lose its 4 to 5 dB peak near 3.5 GHz, and the stage needs about 4 dB more output swing at 1.08 V.
 

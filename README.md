@@ -33,7 +33,7 @@ Coils in brackets are lumped models (an L with a fixed series R for Q = 10) outs
 | 1 | 0 | 1 | LNA, 3 to 5 GHz path |
 | 1 | 1 | any | Bypass: a resistive T pad of two sg13_lv switches and an rppd joins `rfin` to `rfout`, the LNA's bias and its output switch are off |
 
-The bypass, its review and its budgets are described in `doc/bypass.rst`.
+The bypass, its review and its budgets are described in `doc/bypass.rst`. A replacement of the class-A follower by a stage that sources and sinks was planned, reviewed and drawn as a trial, and is not in the macro yet; `doc/output_stage.rst` gives its figures and why it waits.
 
 ## Coils
 

@@ -44,8 +44,7 @@ def compression_curve(path, tone, figures):
     return levels, gains
 
 
-def blocker_curve(path, wanted, blocker):
-    figures = largesignal.curve(path, wanted, [blocker])
+def blocker_curve(path, blocker, figures):
     name = largesignal.tone_name(blocker)
     losses = {level: figures[f"loss_{name}_{largesignal.level_name(level)}_db"]
               for level in largesignal.level_files(path, f"blocker_sweep_{name}")}
@@ -94,14 +93,20 @@ def main():
            "Available input power (dBm)", "Transducer gain (dB)",
            "Gain against input power, drawn cells; x marks the input P1dB", target / "p1db.png")
 
+    curves = {}
+    for bench, (_, wanted, blockers, curve_bench) in BLOCKING.items():
+        for corner in CORNERS:
+            table[corner][bench] = largesignal.blocker(folder(runs, bench, corner), wanted, blockers)["loss_db"]
+            path = folder(runs, curve_bench, corner)
+            curves[bench, corner] = (path, largesignal.curve(path, wanted, blockers))
+
     panels = [(bench, blocker) for bench, (_, _, blockers, _) in BLOCKING.items() for blocker in blockers]
     figure, axes = plt.subplots(1, len(panels), figsize=(3.8 * len(panels), 2.9))
     for axis, (bench, blocker) in zip(axes, panels):
-        _, wanted, blockers, curve_bench = BLOCKING[bench]
         for corner in CORNERS:
-            losses = blocker_curve(folder(runs, curve_bench, corner), wanted, blocker)
+            path, figures = curves[bench, corner]
+            losses = blocker_curve(path, blocker, figures)
             axis.plot(list(losses), list(losses.values()), "o-", markersize=3, label=corner)
-            table[corner][bench] = largesignal.blocker(folder(runs, bench, corner), wanted, blockers)["loss_db"]
     finish(figure, axes, [f"{BLOCKING[bench][0]}: {BLOCKING[bench][1] / 1e9:.2f} GHz wanted, "
                           f"{blocker / 1e9:.2f} GHz blocker" for bench, blocker in panels],
            "Blocker, available power (dBm)", "Gain lost by a -60 dBm tone (dB)", "Blocking, drawn cells",

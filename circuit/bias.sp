@@ -1,4 +1,4 @@
-.subckt bias iref en band byp lna sel_lb sel_hb clamp_lb clamp_hb byp_on vb_lb vb_hb nbias vdd vss
+.subckt bias iref en band byp lna sel_lb sel_hb clamp_lb clamp_hb byp_on vb_lb vb_hb nbias vcas vdd vss
 
 * COMPLEMENTS
 XMbi_n band_b band vss vss sg13_lv_nmos w=1u l=0.13u  ; every control drives only gates and rhigh feeds
@@ -84,7 +84,7 @@ XMpc_lb19 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
 XMpc_lb20 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
 XMpc_lb21 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
 XMpc_lb22 vb_lb pgate pl vdd sg13_lv_pmos w=4u l=1u
-XMrc_lb vb_lb vdd dl vss sg13_lv_nmos w=7.2u l=0.13u  ; replica cascode, denser than the cascode so the diode's Vds falls at ss_cold, which offsets the mirror's drift from ss_cold to ff_cold
+XMrc_lb vb_lb vcas dl vss sg13_lv_nmos w=7.2u l=0.13u  ; replica cascode on the cascode's own gate, denser than the cascode so the diode's Vds falls at ss_cold, which offsets the mirror's drift from ss_cold to ff_cold
 XMd_lb dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; 1:10 of the low-band input device, drawn as one more cell of its row, since its own mismatch sets most of the path current's spread
 XMd_lb2 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u  ; repeated, each finger draws its own length
 XMd_lb3 dl vb_lb vss vss sg13_lv_nmos w=8u l=0.13u
@@ -123,6 +123,17 @@ XMd_hb3 dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
 XMd_hb4 dh vb_hb vss vss sg13_lv_nmos w=9u l=0.13u
 XCd_hb vb_hb vss cap_cmim w=20u l=20u
 XMoff_hb vb_hb lna_b vss vss sg13_lv_nmos w=2u l=0.13u  ; as in the low-band leg
+
+* CASCODE GATE
+* In the low band the gate sits a replica Vgs above a wide diode near threshold, which holds casc near
+* 0.35 V at tt and 0.40 V at ff_cold and gives the cascode the rest of the drain's headroom. At ss the
+* stack would need more than the supply, so the unit pulls the gate to vdd as before. In the high band
+* the stack is open and the gate rests at vdd, so that band keeps its bias.
+XMpc_cas vcas pgate vdd vdd sg13_lv_pmos w=4u l=1u  ; 25 uA, one unit of the copy legs, drawn beside the array since no ratio rests on it
+XMrcas vcas vcas rcas vss sg13_lv_nmos w=0.6u l=0.13u  ; near the cascode's current density, with its source at casc's level for the same body effect
+XMwcas rcas rcas ws vss sg13_lv_nmos w=12u l=0.13u  ; weakly inverted, so casc follows the input device's threshold over process and temperature
+XMscas ws sel_lb vss vss sg13_lv_nmos w=2u l=0.13u  ; opens the stack in the high band
+XMoff_cas vcas lna_b vss vss sg13_lv_nmos w=2u l=0.13u  ; drains the gate with the LNA off, as the cascode's gate followed lna before
 
 * BUFFER SOURCE BIAS
 XRnb bref nbias vss rhigh w=0.5u l=8u  ; 26k with 1.35 pF keeps the reference noise out of the band

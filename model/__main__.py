@@ -77,7 +77,8 @@ def main(root):
         "s21_model_hb_min_db": float(np.min(high_curves["s21_db"][in_band])),
         "nf_model_hb_max_db": float(np.max(high_curves["nf_db"][in_band])),
         "iip3_buf_in_lb_dbm": intercept["iip3_buf_in_dbm"],
-        "iip3_input_stage_lb_dbm": intercept["iip3_input_stage_dbm"],
+        "iip3_input_stage_lb_dbm": intercept["iip3_input_dbm"],
+        "iip3_front_end_lb_dbm": intercept["iip3_front_end_dbm"],
         "iip3_buffer_lb_dbm": intercept["iip3_buffer_dbm"],
         "iip3_cascade_lb_dbm": intercept["iip3_cascade_dbm"],
         "gm_lb_ms": 1e3 * parameters["device"]["gm"],
@@ -101,6 +102,8 @@ def main(root):
         "r_tune_lb_ohm": parameters["r_tune"],
         "c_tune_hb_ff": 1e15 * high_parameters["c_tune"],
     }
+    figures |= {f"iip3_{name}_lb_dbm": intercept[f"iip3_{name}_dbm"]
+                for name in lna.FRONT_END + lna.BUFFER if name != "input"}
     figures |= spot_figures(parameters, "lb", measured) | spot_figures(high_parameters, "hb", measured)
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -85,6 +85,7 @@ OPERATING_POINT = {
     "vsrc": "v(xdut.src_{path})",
     "vcasc": "v(xdut.xcore.casc)",
     "vdrain": "v(xdut.drain)",
+    "vcg": "v(xdut.xcore.xcas.cg)",
     "vbuf_in": "v(xdut.buf_in)",
     "vnbias": "v(xdut.xcore.nbias)",
     "vbias": "v(xdut.xcore.vb_{path})",
@@ -199,12 +200,12 @@ def block_deck(environment, design, band, bias):
 
     # Cascode device, its gate network and the de-Q resistor
     deck.add("cas", piece(cascode, ["XMcas"], ["drain", "cg", "src", "vss"], "cascode_device", cascode_parameters),
-             ["drain", "cg", "src", "vss"], {"drain": bias["vdrain"], "cg": vdd, "src": bias["vcasc"], "vss": 0},
+             ["drain", "cg", "src", "vss"], {"drain": bias["vdrain"], "cg": bias["vcg"], "src": bias["vcasc"], "vss": 0},
              {"cg": 1, "drain": 2, "src": 3})
     deck.add("ccg", piece(cascode, ["XCcg"], ["cg", "vss"], "cascode_gate_cap", cascode_parameters),
-             ["cg", "vss"], {"cg": vdd, "vss": 0}, {"cg": 1})
+             ["cg", "vss"], {"cg": bias["vcg"], "vss": 0}, {"cg": 1})
     deck.add("rcg", piece(cascode, ["XRcg"], ["on", "cg", "vss"], "cascode_gate_feed", cascode_parameters),
-             ["on", "cg", "vss"], {"on": vdd, "cg": vdd, "vss": 0}, {"cg": 1, "on": 2})
+             ["on", "cg", "vss"], {"on": vdd, "cg": bias["vcg"], "vss": 0}, {"cg": 1, "on": 2})
     deck.add("deq", piece(cascode, ["XRdeq"], ["drain", "load", "vss"], "deq_resistor", cascode_parameters),
              ["drain", "load", "vss"], {"drain": bias["vdrain"], "load": vdd, "vss": 0}, {"drain": 1, "load": 2})
     tune = 0 if band.band_high else vdd
@@ -290,10 +291,12 @@ def sweep_points():
 def device_sweeps(environment, design, bias):
     """Drain current of each nonlinear device of the LNA over a box of gate, drain and source voltages."""
     vdd = environment["vdd"]
-    path, buffer = design.cells["input_path"], design.cells["buffer"]
+    path, cascode, buffer = design.cells["input_path"], design.cells["cascode"], design.cells["buffer"]
     devices = {
         "input": (piece(path, [r"XMin\d+"], ["casc", "g", "src", "vss"], "input_cells", design.parameters("Xlb")),
                   {"g": bias["vg"], "d": bias["vcasc"], "s": bias["vsrc"]}),
+        "cascode": (piece(cascode, ["XMcas"], ["drain", "cg", "src", "vss"], "cascode_device", design.parameters("Xcas")),
+                    {"g": bias["vcg"], "d": bias["vdrain"], "s": bias["vcasc"]}),
         "follower": (piece(buffer, ["XMbuf"], ["vdd", "bg", "bs", "vss"], "follower", design.parameters("Xbuf")),
                      {"g": bias["vbg"], "d": vdd, "s": bias["vbs"]}),
         "source": (piece(buffer, ["XMcs"], ["bs", "nbias", "vss"], "current_source", design.parameters("Xbuf")),

@@ -232,6 +232,7 @@ def dbm_from_emf(amplitude, source_ohms=50.0):
 def nonlinear_devices(coefficients):
     return {
         "input": Nonlinear("input", "input_gi", "casc", "src", coefficients["input"]),
+        "cascode": Nonlinear("cascode", "cascode_gi", "drain", "casc", coefficients["cascode"]),
         "follower": Nonlinear("follower", "follower_gi", "0", "buf_s", coefficients["follower"]),
         "source": Nonlinear("source", "0", "buf_s", "0", coefficients["source"]),
     }
@@ -245,8 +246,16 @@ def stage_coefficients(result, node, low, high):
     return fundamental, 4 / 3 * third
 
 
+FRONT_END = ("input", "cascode")
+BUFFER = ("follower", "source")
+
+
 def iip3(p, coefficients, spacing):
-    """IIP3 at the centre frequency, in dBm of available power a tone from the 50 ohm source."""
+    """IIP3 at the centre frequency, in dBm of available power a tone from the 50 ohm source.
+
+    Besides the whole, each device alone is read at the output of its stage, the front end's at
+    buf_in and the buffer's at rfout.
+    """
     circuit = whole(stages(p))
     circuit.resistor("rfin", "0", 50.0, noisy=False)
     circuit.resistor("rfout", "0", 50.0, noisy=False)
@@ -256,19 +265,26 @@ def iip3(p, coefficients, spacing):
     def run(names):
         return two_tone(circuit, "rfin", [devices[name] for name in names], p["frequency"], spacing)
 
+    def intercept(result, node):
+        return dbm_from_emf(intercept_amplitude(*stage_coefficients(result, node, low, high)))
+
     every = run(devices)
-    front = run(["input"])
-    back = run(["follower", "source"])
+    front = run(FRONT_END)
+    back = run(BUFFER)
     front_stage = stage_coefficients(front, "buf_in", low, high)
     buffer_alone = stage_coefficients(back, "rfout", low, high)
     to_buffer = stage_coefficients(back, "buf_in", low, high)[0]
     # The buffer referred to its own input, for the two-stage cascade
     buffer_stage_coefficients = (buffer_alone[0] / to_buffer, buffer_alone[1] / to_buffer ** 3)
     cascaded = cascade_coefficients(front_stage, buffer_stage_coefficients)
-    return {
-        "iip3_dbm": dbm_from_emf(intercept_amplitude(*stage_coefficients(every, "rfout", low, high))),
-        "iip3_buf_in_dbm": dbm_from_emf(intercept_amplitude(*stage_coefficients(every, "buf_in", low, high))),
-        "iip3_input_stage_dbm": dbm_from_emf(intercept_amplitude(*front_stage)),
+    figures = {
+        "iip3_dbm": intercept(every, "rfout"),
+        "iip3_buf_in_dbm": intercept(every, "buf_in"),
+        "iip3_front_end_dbm": dbm_from_emf(intercept_amplitude(*front_stage)),
         "iip3_buffer_dbm": dbm_from_emf(intercept_amplitude(*buffer_alone)),
         "iip3_cascade_dbm": dbm_from_emf(intercept_amplitude(*cascaded)),
     }
+    for group, node in ((FRONT_END, "buf_in"), (BUFFER, "rfout")):
+        for name in group:
+            figures[f"iip3_{name}_dbm"] = intercept(run([name]), node)
+    return figures

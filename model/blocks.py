@@ -93,6 +93,14 @@ OPERATING_POINT = {
     "vsrc_idle": "v(xdut.src_{idle})",
     "vbg": "v(xdut.xcore.xbuf.bg)",
     "vbs": "v(xdut.xcore.xbuf.bs)",
+    "vrfin": "v(rfin)",
+    "vsw": "v(xdut.sw_{path})",
+    "vswg": "v(xdut.xcore.x{path}.swg)",
+    "vtn": "v(xdut.xcore.xcas.tn)",
+    "vtg": "v(xdut.xcore.xcas.tg)",
+    "vout_lna": "v(xdut.xcore.xbuf.out_lna)",
+    "vog": "v(xdut.xcore.xbuf.og)",
+    "vrfout": "v(rfout)",
     "ipath": "l.xdut.xls_{path}.l1#branch",
 }
 
@@ -212,6 +220,9 @@ def block_deck(environment, design, band, bias):
     deck.add("tune", piece(cascode, ["XCtune", "XRtune", "XMtune", "XRtg", "XRhold"], ["load", "tune", "vss"], "load_tuning",
                            cascode_parameters),
              ["load", "tune", "vss"], {"load": vdd, "tune": tune, "vss": 0}, {"load": 1})
+    deck.add("tsw", piece(cascode, ["XMtune", "XRtg", "XRhold"], ["tn", "tune", "vss"], "tuning_switch",
+                          cascode_parameters),
+             ["tn", "tune", "vss"], {"tn": bias["vtn"], "tune": tune, "vss": 0}, {"tn": 1})
 
     # Buffer, piece by piece, and whole to check the pieces
     buffer = design.cells["buffer"]
@@ -297,13 +308,20 @@ def device_sweeps(environment, design, bias):
                   {"g": bias["vg"], "d": bias["vcasc"], "s": bias["vsrc"]}),
         "cascode": (piece(cascode, ["XMcas"], ["drain", "cg", "src", "vss"], "cascode_device", design.parameters("Xcas")),
                     {"g": bias["vcg"], "d": bias["vdrain"], "s": bias["vcasc"]}),
+        "band_switch": (piece(path, ["XMsw"], ["rfin", "swg", "sw", "vss"], "band_switch", design.parameters("Xlb")),
+                        {"g": bias["vswg"], "d": bias["vrfin"], "s": bias["vsw"]}),
+        "tune_switch": (piece(cascode, ["XMtune"], ["tn", "tg", "vss"], "tuning_switch", design.parameters("Xcas")),
+                        {"g": bias["vtg"], "d": bias["vtn"], "s": 0.0}),
         "follower": (piece(buffer, ["XMbuf"], ["vdd", "bg", "bs", "vss"], "follower", design.parameters("Xbuf")),
                      {"g": bias["vbg"], "d": vdd, "s": bias["vbs"]}),
         "source": (piece(buffer, ["XMcs"], ["bs", "nbias", "vss"], "current_source", design.parameters("Xbuf")),
                    {"g": bias["vnbias"], "d": bias["vbs"], "s": 0.0}),
+        "output_switch": (piece(buffer, ["XMosw"], ["out_lna", "og", "out", "vss"], "output_switch",
+                                design.parameters("Xbuf")),
+                          {"g": bias["vog"], "d": bias["vout_lna"], "s": bias["vrfout"]}),
     }
-    # The current source's piece has its source and bulk on one port
-    return sweep_devices(environment, devices, "device_sweeps", merged_bulk=("source",))
+    # The current source's and the tuning switch's pieces have their source and bulk on one port
+    return sweep_devices(environment, devices, "device_sweeps", merged_bulk=("source", "tune_switch"))
 
 
 def sweep_devices(environment, devices, title, merged_bulk=()):

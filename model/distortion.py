@@ -6,7 +6,11 @@ SAMPLES = 2048  # per beat period, enough for the third harmonic of the upper to
 
 
 class Nonlinear:
-    """A drain current d -> s that is a polynomial of the terminal voltages (gate, drain, source) to ground."""
+    """A drain current d -> s that is a polynomial of the terminal voltages (gate, drain, source) to ground.
+
+    A switch's gate floats behind its bias resistor and has no node of its own in the network. Give it
+    as None: its channel capacitances then hold it at the mean of drain and source.
+    """
 
     def __init__(self, name, gate, drain, source, coefficients):
         self.name = name
@@ -14,7 +18,10 @@ class Nonlinear:
         self.coefficients = coefficients
 
     def voltages(self, phasors):
-        return [phasors.get(node, 0) for node in self.nodes]
+        gate, drain, source = [phasors.get(node, 0) for node in self.nodes]
+        if self.nodes[0] is None:
+            gate = (drain + source) / 2
+        return [gate, drain, source]
 
     def quadratic(self, first, second):
         """Bilinear form of the second-degree terms, so that quadratic(v, v) is their value."""

@@ -51,6 +51,7 @@ def extract(deck, runs, noise, band, temperature):
     at = {name: admittance_matrix(deck, runs, name, ports)[CENTRE] for name, ports in {
         "sw": ["rfin", "sw"], "swoff": ["rfin"], "blk": ["coil_gate", "g"], "ex": ["g", "src"],
         "feed": ["g", "bias"], "clamp": ["g"], "idle": ["casc"], "ccg": ["cg"], "rcg": ["cg", "on"], "tune": ["load"],
+        "tsw": ["tn"],
         "deq": ["drain", "load"], "dev": ["g", "casc", "src"], "cas": ["cg", "drain", "src"],
     }.items()}
     kelvin = temperature + 273.15
@@ -79,6 +80,10 @@ def extract(deck, runs, noise, band, temperature):
     p["r_cg"] = resistance(series(at["rcg"]))
     p["r_deq"] = resistance(series(at["deq"]))
     p["c_tune"], p["r_tune"] = capacitance(1 / at["tune"][0, 0], omega), resistance(1 / at["tune"][0, 0])
+    # Tuned branch split at the switch, so the switch's channel has a node of its own
+    rest = 1 / at["tune"][0, 0] - 1 / at["tsw"][0, 0]
+    p["c_tune_series"], p["r_tune_series"] = capacitance(rest, omega), resistance(rest)
+    p["g_tune_switch"], p["c_tune_switch"] = conductance_and_capacitance(at["tsw"][0, 0], omega)
 
     # Coils
     for coil, label in (("lg", "lg_" + band.name), ("ls", "ls_" + band.name), ("l_load", "l_load"),
@@ -152,7 +157,8 @@ def cascode_stage(p):
     circuit.resistor("cg", "0", p["r_cg"])
     circuit.resistor("drain", "load", p["r_deq"])
     circuit.coil("load", "0", p["l_load"], p["r_l_load"])
-    circuit.capacitor("load", "0", p["c_tune"], p["r_tune"])
+    circuit.capacitor("load", "tune_n", p["c_tune_series"], p["r_tune_series"])
+    circuit.shunt("tune_n", p["g_tune_switch"], p["c_tune_switch"])
     circuit.coil("drain", "buf_in", p["l_peak"], p["r_l_peak"])
     return Stage("cascode stage", circuit, "casc", "buf_in")
 
@@ -233,8 +239,11 @@ def nonlinear_devices(coefficients):
     return {
         "input": Nonlinear("input", "input_gi", "casc", "src", coefficients["input"]),
         "cascode": Nonlinear("cascode", "cascode_gi", "drain", "casc", coefficients["cascode"]),
+        "band_switch": Nonlinear("band_switch", None, "rfin", "sw", coefficients["band_switch"]),
+        "tune_switch": Nonlinear("tune_switch", None, "tune_n", "0", coefficients["tune_switch"]),
         "follower": Nonlinear("follower", "follower_gi", "0", "buf_s", coefficients["follower"]),
         "source": Nonlinear("source", "0", "buf_s", "0", coefficients["source"]),
+        "output_switch": Nonlinear("output_switch", None, "out_lna", "rfout", coefficients["output_switch"]),
     }
 
 
@@ -246,8 +255,8 @@ def stage_coefficients(result, node, low, high):
     return fundamental, 4 / 3 * third
 
 
-FRONT_END = ("input", "cascode")
-BUFFER = ("follower", "source")
+FRONT_END = ("input", "cascode", "band_switch", "tune_switch")
+BUFFER = ("follower", "source", "output_switch")
 
 
 def iip3(p, coefficients, spacing):

@@ -259,9 +259,9 @@ The model (``python3 -m model``, the ``model`` bench of the sign-off) is one noi
 - ``.ac`` of each piece of a block, cut from the block's own netlist, gives the switches' on-resistance and junctions, the MIMs, the resistors and the coils (Q = 10);
 - ``.ac`` of the input device, the cascode and the follower at their bias, driving gate, drain and source in turn, is fitted by a lumped MOS (gate resistance, Cgs, Cgd, Cgb, gm, gmb, gds, Cdb, Csb), which must come within 2% of the largest measured admittance (0.44% for the input device at tt);
 - ``.noise`` of each device's short-circuit drain current gives its channel noise, less the noise of its gate resistance;
-- a DC sweep of each nonlinear device (input device, follower, current source) over plus and minus 40 mV at gate, drain and source gives its current's Taylor coefficients to the third order.
+- a DC sweep of each nonlinear device (input device, cascode, band switch, tuning switch, follower, current source and output switch) over plus and minus 40 mV at gate, drain and source gives its current's Taylor coefficients to the third order. The switches' gates float behind their rhigh feeds, so the sum holds each at the mean of its drain and source.
 
-S21, S11 and NF follow from the cascade; NF is the IEEE figure with the source at 290 K. IIP3 comes from a Volterra analysis of the whole small-signal network with two tones at 2.40 and 2.42 GHz, in which the second-order currents of the three devices at the difference, the sum and twice each tone return through the network and mix again. The bench also runs ``.noise`` of the whole macro at 2.4 GHz on the drawn cells, and prints the difference as ``nf_error_db``. It takes about 15 s a corner.
+S21, S11 and NF follow from the cascade; NF is the IEEE figure with the source at 290 K. IIP3 comes from a Volterra analysis of the whole small-signal network with two tones at 2.40 and 2.42 GHz, in which the second-order currents of the seven devices at the difference, the sum and twice each tone return through the network and mix again. The bench also runs ``.ac`` and ``.noise`` of the whole macro at 2.4 GHz on the drawn cells, and prints the difference in NF as ``nf_error_db``. The intercept ``iip3_lb_dbm`` is then referred to the input through the drawn cells' gain from the source to ``buf_in`` in place of the model's, which the drawn cells exceed by about 0.3 dB, and the model's own figure is printed as ``iip3_blocks_lb_dbm``. It takes about 15 s a corner.
 
 From the same ``signoff run``. The transistor figures are those of the drawn cells.
 

@@ -16,7 +16,7 @@ from .noisy import ModelError
 def check_sweeps(coefficients, parameters, tolerance=0.1):
     """The linear terms of the DC sweeps must agree with the devices fitted at RF, or the sweep grid is misread."""
     pairs = [("input", "device", (1, 0, 0), "gm"), ("input", "device", (0, 1, 0), "gds"),
-             ("follower", "follower", (1, 0, 0), "gm")]
+             ("cascode", "cascode", (1, 0, 0), "gm"), ("follower", "follower", (1, 0, 0), "gm")]
     for swept, fitted, term, name in pairs:
         direct, small_signal = coefficients[swept][term], parameters[fitted][name]
         if abs(direct / small_signal - 1) > tolerance:
@@ -67,7 +67,9 @@ def main(root):
     model_nf = float(low_curves["nf_db"][centre])
     in_band = (high_curves["frequency"] >= high.low) & (high_curves["frequency"] <= high.high)
     figures = {
-        "iip3_lb_dbm": intercept["iip3_dbm"],
+        "iip3_lb_dbm": lna.referred_through(intercept["iip3_dbm"], intercept["buf_in_gain"], measured["buf_in_gain"]),
+        "iip3_blocks_lb_dbm": intercept["iip3_dbm"],
+        "buf_in_gain_drawn_over_model_db": float(20 * np.log10(measured["buf_in_gain"] / intercept["buf_in_gain"])),
         "nf_error_db": abs(model_nf - measured["nf_db"]),
         "nf_model_lb_db": model_nf,
         "nf_transistors_lb_db": measured["nf_db"],

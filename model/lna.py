@@ -81,9 +81,8 @@ def extract(deck, runs, noise, band, temperature):
     p["r_deq"] = resistance(series(at["deq"]))
     p["c_tune"], p["r_tune"] = capacitance(1 / at["tune"][0, 0], omega), resistance(1 / at["tune"][0, 0])
     # Tuned branch split at the switch, so the switch's channel has a node of its own
-    rest = 1 / at["tune"][0, 0] - 1 / at["tsw"][0, 0]
-    p["c_tune_series"], p["r_tune_series"] = capacitance(rest, omega), resistance(rest)
-    p["g_tune_switch"], p["c_tune_switch"] = conductance_and_capacitance(at["tsw"][0, 0], omega)
+    split = split_branch(at["tune"][0, 0], at["tsw"][0, 0], omega)
+    p["c_tune_series"], p["r_tune_series"], p["g_tune_switch"], p["c_tune_switch"] = split
 
     # Coils
     for coil, label in (("lg", "lg_" + band.name), ("ls", "ls_" + band.name), ("l_load", "l_load"),
@@ -109,6 +108,15 @@ def extract(deck, runs, noise, band, temperature):
     p["g_osw_out"], p["c_osw_out"] = conductance_and_capacitance(output_switch[1, 1] + output_switch[0, 1], omega)
     check_buffer(p, buffer["buf"], omega)
     return p
+
+
+def split_branch(branch, end, omega):
+    """A series branch to ground read as a series C and R, then the shunt G and C of its grounded end.
+
+    branch is the whole branch's admittance and end that of the grounded piece alone.
+    """
+    rest = 1 / branch - 1 / end
+    return capacitance(rest, omega), resistance(rest), *conductance_and_capacitance(end, omega)
 
 
 def check_buffer(p, measured, omega, tolerance=0.03):
@@ -292,8 +300,20 @@ def iip3(p, coefficients, spacing):
         "iip3_front_end_dbm": dbm_from_emf(intercept_amplitude(*front_stage)),
         "iip3_buffer_dbm": dbm_from_emf(intercept_amplitude(*buffer_alone)),
         "iip3_cascade_dbm": dbm_from_emf(intercept_amplitude(*cascaded)),
+        "buf_in_gain": float(abs(every["tones"]["buf_in"][low])),
     }
     for group, node in ((FRONT_END, "buf_in"), (BUFFER, "rfout")):
         for name in group:
             figures[f"iip3_{name}_dbm"] = intercept(run([name]), node)
     return figures
+
+
+def referred_through(iip3_dbm, model_gain, drawn_gain):
+    """An intercept referred to the input through the drawn cells' gain to buf_in instead of the model's.
+
+    Every nonlinear device sits behind the input match, so a gain to buf_in higher by some dB drives
+    each of them harder and lowers the input intercept by as much.
+    """
+    if model_gain <= 0 or drawn_gain <= 0:
+        raise ModelError(f"no gain to buf_in to refer the intercept through ({model_gain}, {drawn_gain})")
+    return iip3_dbm - 20 * np.log10(drawn_gain / model_gain)

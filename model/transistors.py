@@ -8,11 +8,12 @@ from .bypass import FREQUENCIES as BYPASS_FREQUENCIES
 from .netlist import without_includes
 
 SPOT_FREQUENCIES = (2.44e9, 3.5e9, 5.0e9)  # S21 of both modes, printed beside the model's
+SOURCE_EMF = 2.0  # so that v(rfout) reads as S21
 
 
 def noise_figure(environment, root, frequency):
-    """S21 and NF of the whole macro at one frequency, low-band mode, and S21 in bypass, on the netlist that
-    signoff hands over.
+    """S21, NF and the gain from the source's EMF to buf_in of the whole macro at one frequency, low-band
+    mode, and S21 in bypass, on the netlist that signoff hands over.
 
     The source and load are noiseless, so the input-referred noise is what the macro adds.
     """
@@ -29,14 +30,15 @@ def noise_figure(environment, root, frequency):
         "Vband band 0 dc 0",
         f"Ven en 0 dc {vdd}",
         "Vbyp byp 0 dc 0",
-        "Vs1 p1 0 dc 0 ac 2",
+        f"Vs1 p1 0 dc 0 ac {SOURCE_EMF}",
         "Rs1 p1 rfin 50 noisy=0",
         "Rs2 rfout 0 50 noisy=0",
         "Xdut rfin rfout band en byp iref vdd 0 tyrian_twopath",
         ".control",
         f"ac {points}",
         "let s21_magnitude = abs(v(rfout)[1])",
-        "print s21_magnitude",
+        "let buf_in_magnitude = abs(v(xdut.buf_in)[1])",
+        "print s21_magnitude buf_in_magnitude",
         f"noise v(rfout) vs1 {points}",
         "setplot previous",
         "let input_noise = inoise_spectrum[1]",
@@ -57,11 +59,12 @@ def noise_figure(environment, root, frequency):
         ".endc",
         ".end",
     ]
-    expect = (["s21_magnitude", "input_noise"] + spots
+    expect = (["s21_magnitude", "buf_in_magnitude", "input_noise"] + spots
               + [f"bypass_s21_{index}" for index in range(len(BYPASS_FREQUENCIES))])
     values = spice.run(environment["folder"], "transistors", "\n".join(lines) + "\n", expect)
     return {
         "s21_db": float(20 * np.log10(values["s21_magnitude"])),
+        "buf_in_gain": float(values["buf_in_magnitude"] / SOURCE_EMF),
         "nf_db": float(noise_figure_db(values["input_noise"])),
         "spot_s21_db": {name: float(20 * np.log10(values[name])) for name in spots},
         "bypass_s21_db": [float(20 * np.log10(values[f"bypass_s21_{index}"]))

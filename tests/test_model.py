@@ -7,7 +7,7 @@ import pytest
 from model import spice
 from model.distortion import Nonlinear, two_tone
 from model.elements import DEVICE_PARAMETERS, device_y, fit_device, taylor_coefficients
-from model.lna import cascade_coefficients, intercept_amplitude
+from model.lna import cascade_coefficients, intercept_amplitude, referred_through, split_branch
 from model.noisy import Circuit, ModelError, noise_figure_db
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -136,6 +136,18 @@ def test_taylor_coefficients_of_a_known_law():
         taylor_coefficients(points + 0.05, current)
 
 
+def test_tuned_branch_splits_at_its_switch():
+    # 1 pF and 30 ohm in series with a 19 ohm switch that has 20 fF across it
+    omega = 2 * math.pi * 2.4e9
+    end = 1 / 19.0 + 1j * omega * 20e-15
+    branch = 1 / (30.0 + 1 / (1j * omega * 1e-12) + 1 / end)
+    c_series, r_series, g_end, c_end = split_branch(branch, end, omega)
+    assert c_series == pytest.approx(1e-12, rel=1e-9)
+    assert r_series == pytest.approx(30.0, rel=1e-9)
+    assert g_end == pytest.approx(1 / 19.0, rel=1e-9)
+    assert c_end == pytest.approx(20e-15, rel=1e-9)
+
+
 # VOLTERRA TWO-TONE
 
 def degenerated_stage(g1, g2, g3, degeneration, load):
@@ -176,6 +188,23 @@ def test_two_tone_matches_a_time_domain_solution(degeneration):
     product = abs(result["products"]["out"][2.38e9])
     expected = time_domain_intercept(g1, g2, g3, degeneration, load)
     assert intercept_amplitude(fundamental, 4 / 3 * product) == pytest.approx(expected, rel=0.01)
+
+
+def test_floating_gate_follows_the_channel():
+    # i = 2 vg vd with the gate at the mean of 0.2 V and 0.1 V
+    switch = Nonlinear("switch", None, "a", "b", {(1, 1, 0): 2.0})
+    voltages = switch.voltages({"a": 0.2, "b": 0.1})
+    assert voltages == pytest.approx([0.15, 0.2, 0.1])
+    assert switch.quadratic(voltages, voltages) == pytest.approx(0.06)
+    tied = Nonlinear("device", "g", "a", "b", {(1, 1, 0): 2.0})
+    assert tied.voltages({"a": 0.2, "b": 0.1}) == pytest.approx([0.0, 0.2, 0.1])
+
+
+def test_more_drawn_gain_lowers_the_intercept():
+    assert referred_through(-9.0, 2.0, 2.0 * 10 ** (0.5 / 20)) == pytest.approx(-9.5, abs=1e-9)
+    assert referred_through(-9.0, 4.0, 2.0) == pytest.approx(-9.0 + 20 * math.log10(2), abs=1e-9)
+    with pytest.raises(ModelError):
+        referred_through(-9.0, 0.0, 2.0)
 
 
 def test_two_tone_needs_whole_multiples():

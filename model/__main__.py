@@ -16,7 +16,7 @@ from .noisy import ModelError
 def check_sweeps(coefficients, parameters, tolerance=0.1):
     """The linear terms of the DC sweeps must agree with the devices fitted at RF, or the sweep grid is misread."""
     pairs = [("input", "device", (1, 0, 0), "gm"), ("input", "device", (0, 1, 0), "gds"),
-             ("follower", "follower", (1, 0, 0), "gm")]
+             ("cascode", "cascode", (1, 0, 0), "gm"), ("follower", "follower", (1, 0, 0), "gm")]
     for swept, fitted, term, name in pairs:
         direct, small_signal = coefficients[swept][term], parameters[fitted][name]
         if abs(direct / small_signal - 1) > tolerance:
@@ -67,7 +67,9 @@ def main(root):
     model_nf = float(low_curves["nf_db"][centre])
     in_band = (high_curves["frequency"] >= high.low) & (high_curves["frequency"] <= high.high)
     figures = {
-        "iip3_lb_dbm": intercept["iip3_dbm"],
+        "iip3_lb_dbm": lna.referred_through(intercept["iip3_dbm"], intercept["buf_in_gain"], measured["buf_in_gain"]),
+        "iip3_blocks_lb_dbm": intercept["iip3_dbm"],
+        "buf_in_gain_drawn_over_model_db": float(20 * np.log10(measured["buf_in_gain"] / intercept["buf_in_gain"])),
         "nf_error_db": abs(model_nf - measured["nf_db"]),
         "nf_model_lb_db": model_nf,
         "nf_transistors_lb_db": measured["nf_db"],
@@ -77,7 +79,8 @@ def main(root):
         "s21_model_hb_min_db": float(np.min(high_curves["s21_db"][in_band])),
         "nf_model_hb_max_db": float(np.max(high_curves["nf_db"][in_band])),
         "iip3_buf_in_lb_dbm": intercept["iip3_buf_in_dbm"],
-        "iip3_input_stage_lb_dbm": intercept["iip3_input_stage_dbm"],
+        "iip3_input_stage_lb_dbm": intercept["iip3_input_dbm"],
+        "iip3_front_end_lb_dbm": intercept["iip3_front_end_dbm"],
         "iip3_buffer_lb_dbm": intercept["iip3_buffer_dbm"],
         "iip3_cascade_lb_dbm": intercept["iip3_cascade_dbm"],
         "gm_lb_ms": 1e3 * parameters["device"]["gm"],
@@ -101,6 +104,8 @@ def main(root):
         "r_tune_lb_ohm": parameters["r_tune"],
         "c_tune_hb_ff": 1e15 * high_parameters["c_tune"],
     }
+    figures |= {f"iip3_{name}_lb_dbm": intercept[f"iip3_{name}_dbm"]
+                for name in lna.FRONT_END + lna.BUFFER if name != "input"}
     figures |= spot_figures(parameters, "lb", measured) | spot_figures(high_parameters, "hb", measured)
     for name, value in figures.items():
         if not np.isfinite(value):

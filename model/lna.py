@@ -51,6 +51,7 @@ def extract(deck, runs, noise, band, temperature):
     at = {name: admittance_matrix(deck, runs, name, ports)[CENTRE] for name, ports in {
         "sw": ["rfin", "sw"], "swoff": ["rfin"], "blk": ["coil_gate", "g"], "ex": ["g", "src"],
         "feed": ["g", "bias"], "clamp": ["g"], "idle": ["casc"], "ccg": ["cg"], "rcg": ["cg", "on"], "tune": ["load"],
+        "tsw": ["tn"],
         "deq": ["drain", "load"], "dev": ["g", "casc", "src"], "cas": ["cg", "drain", "src"],
     }.items()}
     kelvin = temperature + 273.15
@@ -79,6 +80,9 @@ def extract(deck, runs, noise, band, temperature):
     p["r_cg"] = resistance(series(at["rcg"]))
     p["r_deq"] = resistance(series(at["deq"]))
     p["c_tune"], p["r_tune"] = capacitance(1 / at["tune"][0, 0], omega), resistance(1 / at["tune"][0, 0])
+    # Tuned branch split at the switch, so the switch's channel has a node of its own
+    split = split_branch(at["tune"][0, 0], at["tsw"][0, 0], omega)
+    p["c_tune_series"], p["r_tune_series"], p["g_tune_switch"], p["c_tune_switch"] = split
 
     # Coils
     for coil, label in (("lg", "lg_" + band.name), ("ls", "ls_" + band.name), ("l_load", "l_load"),
@@ -104,6 +108,15 @@ def extract(deck, runs, noise, band, temperature):
     p["g_osw_out"], p["c_osw_out"] = conductance_and_capacitance(output_switch[1, 1] + output_switch[0, 1], omega)
     check_buffer(p, buffer["buf"], omega)
     return p
+
+
+def split_branch(branch, end, omega):
+    """A series branch to ground read as a series C and R, then the shunt G and C of its grounded end.
+
+    branch is the whole branch's admittance and end that of the grounded piece alone.
+    """
+    rest = 1 / branch - 1 / end
+    return capacitance(rest, omega), resistance(rest), *conductance_and_capacitance(end, omega)
 
 
 def check_buffer(p, measured, omega, tolerance=0.03):
@@ -152,7 +165,8 @@ def cascode_stage(p):
     circuit.resistor("cg", "0", p["r_cg"])
     circuit.resistor("drain", "load", p["r_deq"])
     circuit.coil("load", "0", p["l_load"], p["r_l_load"])
-    circuit.capacitor("load", "0", p["c_tune"], p["r_tune"])
+    circuit.capacitor("load", "tune_n", p["c_tune_series"], p["r_tune_series"])
+    circuit.shunt("tune_n", p["g_tune_switch"], p["c_tune_switch"])
     circuit.coil("drain", "buf_in", p["l_peak"], p["r_l_peak"])
     return Stage("cascode stage", circuit, "casc", "buf_in")
 
@@ -232,8 +246,12 @@ def dbm_from_emf(amplitude, source_ohms=50.0):
 def nonlinear_devices(coefficients):
     return {
         "input": Nonlinear("input", "input_gi", "casc", "src", coefficients["input"]),
+        "cascode": Nonlinear("cascode", "cascode_gi", "drain", "casc", coefficients["cascode"]),
+        "band_switch": Nonlinear("band_switch", None, "rfin", "sw", coefficients["band_switch"]),
+        "tune_switch": Nonlinear("tune_switch", None, "tune_n", "0", coefficients["tune_switch"]),
         "follower": Nonlinear("follower", "follower_gi", "0", "buf_s", coefficients["follower"]),
         "source": Nonlinear("source", "0", "buf_s", "0", coefficients["source"]),
+        "output_switch": Nonlinear("output_switch", None, "out_lna", "rfout", coefficients["output_switch"]),
     }
 
 
@@ -245,8 +263,16 @@ def stage_coefficients(result, node, low, high):
     return fundamental, 4 / 3 * third
 
 
+FRONT_END = ("input", "cascode", "band_switch", "tune_switch")
+BUFFER = ("follower", "source", "output_switch")
+
+
 def iip3(p, coefficients, spacing):
-    """IIP3 at the centre frequency, in dBm of available power a tone from the 50 ohm source."""
+    """IIP3 at the centre frequency, in dBm of available power a tone from the 50 ohm source.
+
+    Besides the whole, each device alone is read at the output of its stage, the front end's at
+    buf_in and the buffer's at rfout.
+    """
     circuit = whole(stages(p))
     circuit.resistor("rfin", "0", 50.0, noisy=False)
     circuit.resistor("rfout", "0", 50.0, noisy=False)
@@ -256,19 +282,38 @@ def iip3(p, coefficients, spacing):
     def run(names):
         return two_tone(circuit, "rfin", [devices[name] for name in names], p["frequency"], spacing)
 
+    def intercept(result, node):
+        return dbm_from_emf(intercept_amplitude(*stage_coefficients(result, node, low, high)))
+
     every = run(devices)
-    front = run(["input"])
-    back = run(["follower", "source"])
+    front = run(FRONT_END)
+    back = run(BUFFER)
     front_stage = stage_coefficients(front, "buf_in", low, high)
     buffer_alone = stage_coefficients(back, "rfout", low, high)
     to_buffer = stage_coefficients(back, "buf_in", low, high)[0]
     # The buffer referred to its own input, for the two-stage cascade
     buffer_stage_coefficients = (buffer_alone[0] / to_buffer, buffer_alone[1] / to_buffer ** 3)
     cascaded = cascade_coefficients(front_stage, buffer_stage_coefficients)
-    return {
-        "iip3_dbm": dbm_from_emf(intercept_amplitude(*stage_coefficients(every, "rfout", low, high))),
-        "iip3_buf_in_dbm": dbm_from_emf(intercept_amplitude(*stage_coefficients(every, "buf_in", low, high))),
-        "iip3_input_stage_dbm": dbm_from_emf(intercept_amplitude(*front_stage)),
+    figures = {
+        "iip3_dbm": intercept(every, "rfout"),
+        "iip3_buf_in_dbm": intercept(every, "buf_in"),
+        "iip3_front_end_dbm": dbm_from_emf(intercept_amplitude(*front_stage)),
         "iip3_buffer_dbm": dbm_from_emf(intercept_amplitude(*buffer_alone)),
         "iip3_cascade_dbm": dbm_from_emf(intercept_amplitude(*cascaded)),
+        "buf_in_gain": float(abs(every["tones"]["buf_in"][low])),
     }
+    for group, node in ((FRONT_END, "buf_in"), (BUFFER, "rfout")):
+        for name in group:
+            figures[f"iip3_{name}_dbm"] = intercept(run([name]), node)
+    return figures
+
+
+def referred_through(iip3_dbm, model_gain, drawn_gain):
+    """An intercept referred to the input through the drawn cells' gain to buf_in instead of the model's.
+
+    Every nonlinear device sits behind the input match, so a gain to buf_in higher by some dB drives
+    each of them harder and lowers the input intercept by as much.
+    """
+    if model_gain <= 0 or drawn_gain <= 0:
+        raise ModelError(f"no gain to buf_in to refer the intercept through ({model_gain}, {drawn_gain})")
+    return iip3_dbm - 20 * np.log10(drawn_gain / model_gain)

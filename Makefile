@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIG := signoff/tyrian_twopath.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Every bench of the README's rows but survival, whose rows are held at ff_cold
-TYPICAL_BENCHES := lowband highband ringdown function power density model bypass iip3_bypass p1db_bypass modes
+TYPICAL_BENCHES := lowband highband ringdown function power density model twotone_lb bypass iip3_bypass p1db_bypass modes
 TYPICAL := build/signoff/tyrian_twopath.typical
 JOBS := 3
 # nf_lb, the row with least margin, is worst at ss_hot
@@ -97,12 +97,14 @@ noise: $(DRAWN)
 clean:
 	rm -rf build
 
-# Process and passive crossings, outside the sign-off, each bench once without mismatch
+# Process and passive crossings, outside the sign-off, each bench once without mismatch, and the
+# low band's two tones at the supply and temperature crossings
 # The power row is defined at 1.2 V, so at the 1.32 V crossing the power bench runs at 1.2 V.
 crossings: $(DRAWN)
 	signoff sim bench/crossings.toml lowband highband ringdown function --corner ff_wcs,ff_hot_low
 	signoff sim bench/crossings.toml power --corner ff_hot_low --samples 0
 	signoff sim bench/crossings.toml power --corner ff_wcs --at vdd=1.2 --samples 0
+	signoff sim bench/crossings.toml twotone_lb --corner ss_cold_bcs,ff_cold_low,tt_cold_high,ss_cold_high -j $(JOBS)
 
 # Two-tone IIP3 of both bands on the transistors, outside the sign-off
 # It simulates the schematic, since on the extracted core the first level alone took 170 s, seven

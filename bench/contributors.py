@@ -28,7 +28,7 @@ PATH_ROLES = [
 # SHARED DEVICES
 SHARED_ROLES = [
     ("Cascode", "sg13_lv_nmos", "xcas_cg", {"casc", "drain"}),
-    ("Cascode gate feed", "rhigh", None, {"lna", "xcas_cg"}),
+    ("Cascode gate feed", "rhigh", None, {"vcas", "xcas_cg"}),
     ("Cascode gate feed", "cap_cmim", None, {"xcas_cg", "vss"}),
     ("De-Q rppd", "rppd", None, {"drain", "load"}),
     ("Load tuning", "cap_cmim", None, {"load", "xcas_tr"}),
@@ -55,7 +55,7 @@ SHARED_ROLES = [
 
 # The bias block reaches the rest of the core only through these nets
 BIAS_NETS = {"iref", "en", "band", "byp", "lna", "sel_lb", "sel_hb", "clamp_lb", "clamp_hb", "byp_on", "vb_lb", "vb_hb",
-             "nbias", "vdd", "vss"}
+             "nbias", "vcas", "vdd", "vss"}
 BIAS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim"}
 
 COILS = {

@@ -22,11 +22,13 @@ class Setup:
 
 # Low-band mode, from the operating point with the LNA's bias settling first
 LNA = Setup((2.40e9, 2.42e9), 15e-9, (-50, -45, -40, -35, -30, -25), -40, (-50, -35))
+# The row on the drawn cells, at the reading level and 10 dB above it for the slope
+ROW = Setup(LNA.tones, LNA.start, (-40, -30), -40, (-40, -30))
 # Bypass, where nothing slow settles, at tones 40 MHz apart so that a beat lasts 25 ns
 BYPASS = Setup((2.44e9, 2.48e9), 5e-9, (-10, -5, 0), -5, (-10, -5))
 # High-band mode, as the low band, at 4 GHz
 HIGHBAND = Setup((4.00e9, 4.02e9), 15e-9, (-50, -45, -40, -35, -30, -25), -40, (-50, -35))
-SETUPS = {"lna": LNA, "bypass": BYPASS, "hb": HIGHBAND}
+SETUPS = {"lna": LNA, "row": ROW, "bypass": BYPASS, "hb": HIGHBAND}
 
 TONES, PRODUCTS, BEAT, START = LNA.tones, LNA.products, LNA.beat, LNA.start
 LEVELS_DBM, READ_AT_DBM, SLOPE_SPAN_DBM = LNA.levels, LNA.read_at, LNA.slope_span

@@ -4,7 +4,7 @@ and high-band LNA modes, the bypass and the off mode, at tt and at the worst of 
 usage: mode_table.py SPEC LARGESIGNAL IIP3
   SPEC         the spec folder of `signoff run signoff/tyrian_twopath.toml`
   LARGESIGNAL  the spec folder of `make largesignal`
-  IIP3         the spec folder of `make iip3` (the schematic, tt and ss_cold)
+  IIP3         the spec folder of `make iip3` (the schematic, tt and ss_cold), for the high band
 Every figure is read from the runs' own printed values or waveforms; a missing one fails.
 """
 import re
@@ -118,8 +118,8 @@ def collect(spec, large, iip3):
             Figure(each(lambda c: figure(run("model", c), "iip3_lb_dbm", "command.log")), "{:.2f}", "min"),
             NOT, NOT, NOT,
         ]),
-        ("IIP3 (dBm), two tones", "iip3 and iip3_hb of make iip3 on the schematic; iip3_bypass on the drawn cells", [
-            Figure(each(lambda c: figure(iip3 / "iip3" / c, "iip3_dbm"), ("tt", "ss_cold")), "{:.2f}", "min"),
+        ("IIP3 (dBm), two tones", "twotone_lb and iip3_bypass on the drawn cells; iip3_hb of make iip3 on the schematic", [
+            Figure(each(lambda c: figure(run("twotone_lb", c), "iip3_dbm")), "{:.2f}", "min"),
             Figure(each(lambda c: figure(iip3 / "iip3_hb" / c, "iip3_dbm"), ("tt", "ss_cold")), "{:.2f}", "min"),
             Figure(each(lambda c: figure(run("iip3_bypass", c), "iip3_dbm")), "{:.1f}", "min"),
             NOT,

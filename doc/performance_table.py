@@ -34,6 +34,7 @@ ROWS = [
     ("Input device current, high band (mA)", "mirror_hb", "4.4 to 6.6", "drawn cells", "{:.2f}"),
     ("DC paths over the kit's current density", "density_over", "<= 0", "drawn cells", "{:.0f}"),
     ("IIP3 at 2.4 GHz (dBm)", "iip3_lb", ">= -10", "model", "{:.2f}"),
+    ("IIP3 at 2.4 GHz, two tones (dBm)", "iip3_lb_drawn", ">= -10", "drawn cells", "{:.2f}"),
     ("Model NF less transistor NF (dB)", "model_nf", "<= 0.5", "model, drawn cells", "{:.3f}"),
     ("Bypass S21 least, 2.3 to 5 GHz (dB)", "byp_s21_min", ">= -9", "drawn cells", "{:.2f}"),
     ("Bypass S21 greatest, 2.3 to 5 GHz (dB)", "byp_s21_max", "<= -3", "drawn cells", "{:.2f}"),

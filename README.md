@@ -42,8 +42,8 @@ The six coils are not part of the core. `tyrian_twopath` places them around `lna
 <!-- Printed by doc/coil_table.py from circuit/tyrian_twopath.sp, the coil model and the port order of lna_core. -->
 | Coil | Inductance (nH) | Series R (ohm) | Q | At (GHz) | Core ports |
 |---|---|---|---|---|---|
-| Lg_lb | 5.4 | 8.14 | 10 | 2.4 | `sw_lb`, `gate_lb` |
-| Ls_lb | 0.4 | 0.60 | 10 | 2.4 | `src_lb`, `vss` |
+| Lg_lb | 4.5 | 6.79 | 10 | 2.4 | `sw_lb`, `gate_lb` |
+| Ls_lb | 0.48 | 0.72 | 10 | 2.4 | `src_lb`, `vss` |
 | Lg_hb | 3.6 | 9.05 | 10 | 4 | `sw_hb`, `gate_hb` |
 | Ls_hb | 0.25 | 0.63 | 10 | 4 | `src_hb`, `vss` |
 | L_load | 4 | 6.03 | 10 | 2.4 | `load`, `vdd` |

@@ -32,6 +32,10 @@ set rc_lb_w 7.2     ;# replica cascodes
 set rc_hb_w 6.5
 set off_w 2.0
 set pull_w 2.0       ;# turn-off pull-downs
+set rcas_w 0.6       ;# cascode gate stack: replica, wide diode and band switch
+set wcas_w 4.0
+set wcas_nf 3
+set scas_w 2.0
 set lift_w 4.0       ;# turn-off pull-up of pgate
 set inv_nw 1.0       ;# mode logic
 set inv_pw 2.0
@@ -50,6 +54,8 @@ set sh_l 0.6
 # FLOORPLAN
 set yc 105.0         ;# centre line between the two paths
 set xr 110.0         ;# left end of the RF cell rows
+set x_blk 50.0       ;# block capacitors
+set blk_side 58
 set core_w 300.0
 set core_h 176.0
 
@@ -260,7 +266,7 @@ proc to_chan {net x y} {
 }
 
 proc input_path {tag w cex_side clamp} {
-    global xr s yc lean
+    global xr s yc lean x_blk blk_side
     set ncell 10
     set cpitch 3.06      ;# guard rings of neighbouring cells coincide
     set d_row [expr {$w/2.0 + 4.0}]
@@ -371,11 +377,18 @@ proc input_path {tag w cex_side clamp} {
     grect metal2 101.0 [expr {$d_cl + 2.6}] 101.5 3.2
     to_chan $clamp 101.25 [gy 3.2]
 
-    # Gate-source capacitor, bottom plate to the source plate.
-    # Its right edge stays clear of the clamp, so a larger one grows to the left.
+    # Gate-source capacitor, bottom plate to the source plate. It keeps 2.4 um off the block
+    # capacitor and sits beside the trunk, clear of the clamp. One too large for that drops below
+    # the clamp's gate feed and grows to the right instead.
     set cp [expr {$cex_side + 1.2}]
-    set xce 100.2
-    set d_x1 [expr {$d_t2 + 1.5}]
+    set x_left [expr {$x_blk + ($blk_side + 1.2)/2.0 + 2.4}]
+    if {$x_left + $cp <= 100.2} {
+        set xce 100.2
+        set d_x1 [expr {$d_t2 + 1.5}]
+    } else {
+        set xce [expr {$x_left + $cp}]
+        set d_x1 [expr {$d_cl + 3.2}]
+    }
     set xcm [expr {$xce - $cp/2.0}]
     set dcm [expr {$d_x1 + $cp/2.0}]
     mim cx${tag} $cex_side $cex_side $xcm [gy $dcm]
@@ -418,7 +431,7 @@ proc series_switch {tag wsw sel} {
 }
 
 set s -1
-set lb [input_path lb 8 17 clamp_lb]
+set lb [input_path lb 8 20 clamp_lb]
 series_switch lb 7.5 sel_lb
 set s 1
 set hb [input_path hb 9 6 clamp_hb]
@@ -426,9 +439,8 @@ series_switch hb 10 sel_hb
 
 # Block capacitors, top plate out to the edge as the gate port
 foreach {tag s} {lb -1 hb 1} {
-    set side 58
     set d1 5.0
-    mim cb${tag} $side $side 50.0 [gy [expr {$d1 + 29.6}]]
+    mim cb${tag} $blk_side $blk_side $x_blk [gy [expr {$d1 + ($blk_side + 1.2)/2.0}]]
     grect metal6 40.0 [expr {$d1 + 20.0}] 60.0 [edge_d]
 }
 
@@ -471,7 +483,7 @@ rect metal6 [expr {$x_cas-2.95}] 78.0 [expr {$x_cas+2.95}] 85.0
 rect metal5 [expr {$x_ccg-5.0}] 0.5 [expr {$x_ccg+5.0}] [expr {$y_ccg_top - $ccg_l - 0.6}]
 stack metal2 metal5 [expr {$x_ccg-4.8}] 0.6 [expr {$x_ccg+4.8}] 1.6
 
-# Gate feed from lna, on the upper bar's free end
+# Gate feed from vcas, on the upper bar's free end
 set gt [gatebar $yc $cas_w 1]
 set x_rcg [expr {$cxa+1.0}]
 set y_rcg [expr {$yc + 4.6}]
@@ -764,6 +776,7 @@ set y_r1 131.0
 set y_r2 149.35
 set y_r3 165.4
 set x_vdd 227.0      ;# main vdd riser, 3 um wide, from the top edge to the buffer
+set x_feed 175.65     ;# cascode gate feed, between the reference array and the iref pull-down
 set bias_x1 146.8
 
 set tracks {bref iref pgate lna_b lna vdd vb_lb vb_hb dl_lb dl_hb sel_lb sel_hb clamp_lb clamp_hb byp_on}
@@ -772,6 +785,7 @@ set k 0
 foreach net $tracks { set tk($net) [expr {135.5 + 0.75*$k}]; incr k }
 set k 0
 foreach net $logic_tracks { set tk($net) [expr {148.0 + 0.9*$k}]; incr k }
+set tk(vcas) [expr {$tk(bref) - 0.75}]   ;# below channel A, from the cascode's gate feed to its source unit
 proc track {net x1 x2} {
     global tk
     rect metal3 $x1 [expr {$tk($net)-0.225}] $x2 [expr {$tk($net)+0.225}]
@@ -896,23 +910,24 @@ jump bref $x_bd [mid $dr]
 gstub bref [expr {$x_bd+1.3}] [lindex [gatebar $y_r1 $bd_w 1] 0]
 rect metal2 [expr {$x_bd-0.4}] [lindex [gatebar $y_r1 $bd_w 1] 0] [expr {$x_bd+1.55}] [lindex [gatebar $y_r1 $bd_w 1] 1]
 
-# Both jumpers of the low-band replica cascode fall between the PMOS array's drain jumpers
-foreach tag {lb hb} x {200.7 250.0} rc_w [list $rc_lb_w $rc_hb_w] {
+# Both jumpers of the low-band replica cascode fall between the PMOS array's drain jumpers.
+# The low-band one takes its gate from vcas, the high-band one from vdd.
+foreach tag {lb hb} x {200.7 250.0} rc_w [list $rc_lb_w $rc_hb_w] gate {vcas vdd} {
     r1dev rc$tag $rc_w 0.13 1 $x
     lassign [straps $x $y_r1 $rc_w 0.13 1 1] dr sr
     rect metal3 $x [lindex $sr 0] [expr {$x+2.6}] [lindex $sr 1]
     jump dl_$tag [expr {$x+2.1}] [mid $sr] 0.35
     jump vb_$tag $x [mid $dr] 0.35
-    gstub vdd [expr {$x+1.3}] [lindex [gatebar $y_r1 $rc_w 1] 0]
+    gstub $gate [expr {$x+1.3}] [lindex [gatebar $y_r1 $rc_w 1] 0]
     rect metal2 [expr {$x-0.2}] [lindex [gatebar $y_r1 $rc_w 1] 0] [expr {$x+1.55}] [lindex [gatebar $y_r1 $rc_w 1] 1]
 }
 
 # Turn-off pull-downs, gates on lna_b
-foreach tag {lb hb} x {205.0 255.0} {
+foreach tag {lb hb cas} x {205.0 255.0 185.5} net {vb_lb vb_hb vcas} {
     r1dev off_$tag $pull_w 0.13 1 $x
     lassign [straps $x $y_r1 $pull_w 0.13 1 1] dr sr
     r1src $x $sr
-    jump vb_$tag $x [mid $dr]
+    jump $net $x [mid $dr]
     gstub lna_b [expr {$x+1.1}] [lindex [gatebar $y_r1 $pull_w 1] 0]
     rect metal2 [expr {$x-0.2}] [lindex [gatebar $y_r1 $pull_w 1] 0] [expr {$x+1.35}] [lindex [gatebar $y_r1 $pull_w 1] 1]
 }
@@ -929,6 +944,43 @@ rect metal2 [expr {$x_offnb-0.2}] [lindex [gatebar $y_r1 $pull_w 1] 0] [expr {$x
 via via3 [expr {$x_offnb-0.15}] [expr {[mid $dr]-0.1}] [expr {$x_offnb+0.15}] [expr {[mid $dr]+0.1}]
 rect metal4 [expr {$x_offnb-0.3}] [expr {$yn1+0.5}] [expr {$x_offnb+0.3}] [expr {[mid $dr]+0.2}]
 stack metal2 metal4 [expr {$x_offnb-0.15}] [expr {$yn1+0.7}] [expr {$x_offnb+0.15}] [expr {$yn1+1.0}]
+
+# CASCODE GATE
+# The stack sits in r1 between the buffer reference diode and the low-band replica cascode, with
+# its turn-off pull-down on the left. The replica's drain rises straight into the vcas track.
+set x_rcas 188.5
+r1dev rcas $rcas_w 0.13 1 $x_rcas
+stubs $x_rcas $y_r1 $rcas_w 0.13
+set xd [stripe_x $x_rcas 0.13 1 0]
+set xs [stripe_x $x_rcas 0.13 1 1]
+rect metal3 [expr {$xd-0.1}] $y_r1 [expr {$xd+0.1}] $tk(vcas)
+# The stripes of a 0.6 um finger fall short of the Metal2 area rule, so each grows outwards
+rect metal2 [expr {$xd-0.4}] [expr {$y_r1-0.16}] [expr {$xd+0.1}] [expr {$y_r1+0.16}]
+rect metal2 [expr {$xs-0.1}] [expr {$y_r1-0.16}] [expr {$xs+0.4}] [expr {$y_r1+0.16}]
+set gb [gatebar $y_r1 $rcas_w 1]
+rect metal2 [expr {$x_rcas-0.2}] [lindex $gb 0] [expr {$x_rcas+1.35}] [lindex $gb 1]
+gstub vcas [expr {$x_rcas+1.1}] [lindex $gb 0]
+
+# Wide diode, drain from the replica's source and gate from its lower bar
+set x_wcas 192.5
+r1dev wcas $wcas_w 0.13 $wcas_nf $x_wcas
+lassign [straps $x_wcas $y_r1 $wcas_w 0.13 $wcas_nf -1] wdr wsr wxa wxb
+rect metal3 [expr {$xs-0.1}] [lindex $wdr 0] $wxa [expr {[lindex $wdr 0]+0.4}]
+set gb [gatebar $y_r1 $wcas_w -1]
+set xg [expr {$x_wcas - [ring_half_x 0.13 $wcas_nf] - 0.55}]
+rect metal2 [expr {$xg-0.2}] [lindex $gb 0] $x_wcas [lindex $gb 1]
+via via2 [expr {$xg-0.1}] [lindex $gb 0] [expr {$xg+0.1}] [lindex $gb 1]
+rect metal3 [expr {$xg-0.2}] [lindex $gb 0] [expr {$xg+0.2}] [expr {[lindex $wdr 0]+0.4}]
+
+# Band switch, drain bridged to the diode's sources and gate on sel_lb
+set x_scas 196.0
+r1dev scas $scas_w 0.13 1 $x_scas
+lassign [straps $x_scas $y_r1 $scas_w 0.13 1 1] dr sr xa
+r1src $x_scas $sr
+rect metal3 $wxb [lindex $wsr 0] $xa [lindex $dr 1]
+set gb [gatebar $y_r1 $scas_w 1]
+rect metal2 [expr {$x_scas-0.2}] [lindex $gb 0] [expr {$x_scas+1.35}] [lindex $gb 1]
+gstub sel_lb [expr {$x_scas+1.1}] [lindex $gb 0]
 
 # PMOS ARRAY
 # The master diode and the three copy legs are one-finger units in two rows (p1 below, p2 above),
@@ -1023,6 +1075,17 @@ for {set c 0} {$c <= $pu_cols + 1} {incr c} {
         }
     }
 }
+
+# Cascode gate source, one unit beyond the right dummy column and out of the pairing, since no
+# ratio rests on it. Drain down to vcas, source across to the vdd riser.
+set x_pcas [expr {$pu_x0 + ($pu_cols+2)*$pu_pitch}]
+pmos pc_cas $pc_w $pc_l 1 $x_pcas $y_p1
+lassign [straps $x_pcas $y_p1 $pc_w $pc_l 1 -1] dr sr xa xb
+jump vcas [expr {$x_pcas-0.6}] [mid $dr]
+gstub pgate $x_pcas [lindex [gatebar $y_p1 $pc_w -1] 0]
+rect metal3 $xb [lindex $sr 0] [expr {$x_vdd-0.6}] [lindex $sr 1]
+via via3 [expr {$x_vdd-1.2}] [expr {[lindex $sr 0]+0.1}] [expr {$x_vdd-0.8}] [expr {[lindex $sr 1]-0.1}]
+track vcas [expr {$x_feed-0.25}] [expr {$x_pcas-0.3}]
 
 # Dummy columns: drains, sources and gates on vdd
 foreach c [list 0 [expr {$pu_cols+1}]] {
@@ -1137,15 +1200,14 @@ foreach {name in out kind} {
     set x [expr {$x + 2.1}]
 }
 
-# vdd: main riser and tracks, and the cascode gate feed from lna
+# vdd: main riser and tracks, and the cascode gate feed from vcas
 rect metal4 [expr {$x_vdd-1.5}] 100.0 [expr {$x_vdd+1.5}] [expr {$core_h-0.5}]
 foreach y [list $tk(vdd) $yb_vdd $yc_vdd] {
     via via3 [expr {$x_vdd-1.3}] [expr {$y-0.1}] [expr {$x_vdd+1.3}] [expr {$y+0.1}]
 }
-set x_feed 175.65     ;# between the reference array and the lna_b pull-down
 rect metal2 [expr {$x_rcg-0.3}] [expr {$yrcg-0.185}] [expr {$x_feed+0.25}] [expr {$yrcg+0.185}]
-rect metal2 [expr {$x_feed-0.25}] [expr {$yrcg-0.185}] [expr {$x_feed+0.25}] [expr {$tk(lna)+0.25}]
-via via2 [expr {$x_feed-0.1}] [expr {$tk(lna)-0.1}] [expr {$x_feed+0.1}] [expr {$tk(lna)+0.1}]
+rect metal2 [expr {$x_feed-0.25}] [expr {$yrcg-0.185}] [expr {$x_feed+0.25}] [expr {$tk(vcas)+0.25}]
+via via2 [expr {$x_feed-0.1}] [expr {$tk(vcas)-0.1}] [expr {$x_feed+0.1}] [expr {$tk(vcas)+0.1}]
 
 # lna and byp_on down to the buffer's feeds and the output switches
 foreach {net x y} [list lna $x_lna $ybot byp_on $x_bon 25.5] {

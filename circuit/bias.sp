@@ -126,10 +126,11 @@ XMoff_hb vb_hb lna_b vss vss sg13_lv_nmos w=2u l=0.13u  ; as in the low-band leg
 
 * CASCODE GATE
 * In the low band the gate sits a replica Vgs above a wide diode near threshold, which holds casc near
-* 0.35 V at tt and 0.40 V at ff_cold and gives the cascode the rest of the drain's headroom. At ss the
-* stack would need more than the supply, so the unit pulls the gate to vdd as before. In the high band
-* the stack is open and the gate rests at vdd, so that band keeps its bias.
-XMpc_cas vcas pgate vdd vdd sg13_lv_pmos w=4u l=1u  ; 25 uA, one unit of the copy legs, drawn beside the array since no ratio rests on it
+* 0.35 V at tt and 0.40 V at ff_cold and gives the cascode the rest of the drain's headroom. The unit
+* runs in triode, so the stack's current follows vdd, and at ss the gate sits 60 mV below vdd, which
+* costs 0.07 dB of NF at ss_hot. In the high band the stack is open and the gate rests at vdd, so that
+* band keeps its bias.
+XMpc_cas vcas pgate vdd vdd sg13_lv_pmos w=4u l=1u  ; a copy-leg unit, up to 25 uA, drawn beside the array since no ratio rests on it
 XMrcas vcas vcas rcas vss sg13_lv_nmos w=0.6u l=0.13u  ; near the cascode's current density, with its source at casc's level for the same body effect
 XMwcas rcas rcas ws vss sg13_lv_nmos w=12u l=0.13u  ; weakly inverted, so casc follows the input device's threshold over process and temperature
 XMscas ws sel_lb vss vss sg13_lv_nmos w=2u l=0.13u  ; opens the stack in the high band

@@ -66,8 +66,10 @@ def main(root):
     centre = lna.CENTRE
     model_nf = float(low_curves["nf_db"][centre])
     in_band = (high_curves["frequency"] >= high.low) & (high_curves["frequency"] <= high.high)
+    referred = lna.referred_through(intercept["iip3_dbm"], intercept["buf_in_gain"], measured["buf_in_gain"])
     figures = {
-        "iip3_lb_dbm": lna.referred_through(intercept["iip3_dbm"], intercept["buf_in_gain"], measured["buf_in_gain"]),
+        "iip3_lb_dbm": referred - lna.WIRING_ALLOWANCE_DB,
+        "iip3_referred_lb_dbm": referred,
         "iip3_blocks_lb_dbm": intercept["iip3_dbm"],
         "buf_in_gain_drawn_over_model_db": float(20 * np.log10(measured["buf_in_gain"] / intercept["buf_in_gain"])),
         "nf_error_db": abs(model_nf - measured["nf_db"]),

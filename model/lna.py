@@ -308,6 +308,12 @@ def iip3(p, coefficients, spacing):
     return figures
 
 
+# Drawn wiring that the schematic blocks leave out. In the run of the model beside the drawn cells' two
+# tones at the five corners, the drawn cells read 0.01 to 0.50 dB below the intercept referred through
+# their gain, so the model keeps 0.6 dB below that intercept.
+WIRING_ALLOWANCE_DB = 0.6
+
+
 def referred_through(iip3_dbm, model_gain, drawn_gain):
     """An intercept referred to the input through the drawn cells' gain to buf_in instead of the model's.
 

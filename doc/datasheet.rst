@@ -261,7 +261,7 @@ The model (``python3 -m model``, the ``model`` bench of the sign-off) is one noi
 - ``.noise`` of each device's short-circuit drain current gives its channel noise, less the noise of its gate resistance;
 - a DC sweep of each nonlinear device (input device, cascode, band switch, tuning switch, follower, current source and output switch) over plus and minus 40 mV at gate, drain and source gives its current's Taylor coefficients to the third order. The switches' gates float behind their rhigh feeds, so the sum holds each at the mean of its drain and source.
 
-S21, S11 and NF follow from the cascade; NF is the IEEE figure with the source at 290 K. IIP3 comes from a Volterra analysis of the whole small-signal network with two tones at 2.40 and 2.42 GHz, in which the second-order currents of the seven devices at the difference, the sum and twice each tone return through the network and mix again. The bench also runs ``.ac`` and ``.noise`` of the whole macro at 2.4 GHz on the drawn cells, and prints the difference in NF as ``nf_error_db``. The intercept ``iip3_lb_dbm`` is then referred to the input through the drawn cells' gain from the source to ``buf_in`` in place of the model's, which the drawn cells exceed by about 0.3 dB, and the model's own figure is printed as ``iip3_blocks_lb_dbm``. It takes about 15 s a corner.
+S21, S11 and NF follow from the cascade; NF is the IEEE figure with the source at 290 K. IIP3 comes from a Volterra analysis of the whole small-signal network with two tones at 2.40 and 2.42 GHz, in which the second-order currents of the seven devices at the difference, the sum and twice each tone return through the network and mix again. The bench also runs ``.ac`` and ``.noise`` of the whole macro at 2.4 GHz on the drawn cells, and prints the difference in NF as ``nf_error_db``. The intercept is then referred to the input through the drawn cells' gain from the source to ``buf_in`` in place of the model's, which the drawn cells exceed by about 0.3 dB (``iip3_referred_lb_dbm``; the model's own figure is ``iip3_blocks_lb_dbm``). The drawn cells' two tones still read up to 0.50 dB below that figure, a difference between the drawn layout and the schematic that the blocks do not hold, so ``iip3_lb_dbm`` is the referred figure less a wiring allowance of 0.6 dB. ``doc/failures.rst`` gives the three attempts to explain that difference. It takes about 15 s a corner.
 
 From the same ``signoff run``. The transistor figures are those of the drawn cells.
 
@@ -522,10 +522,11 @@ The same bench at the other corners, each in its own ``signoff sim`` run, finds 
 Not measured
 ------------
 
-- The two-tone IIP3 runs on the schematic only; on the per-finger extraction its first level alone took 170 s, and it was not tried on the drawn cells.
+- The high band's two-tone IIP3 runs on the schematic only, at tt and ss_cold, and no row holds it. The low band's runs on the drawn cells at two levels, -40 and -30 dBm a tone, and its curve to -25 dBm comes from the schematic.
 - Out-of-band rejection has no bench. The LNA modes' P1dB and blocker loss are printed (``make largesignal``) but no row holds them, nor the LNA modes' S22 or the high band's IIP3.
 - The bypass NF, its mismatch and its IIP3 at the schematic were not simulated.
 - The noise contributors are taken at ss_hot only.
-- The model holds no wiring of the drawn core and no capacitance nonlinearity, and its IIP3 is checked against the transient at tt and ss_cold only.
+- The model holds no wiring of the drawn core and no capacitance nonlinearity. Its IIP3 takes the drawn cells' gain to ``buf_in`` and a fixed wiring allowance of 0.6 dB, set from the comparison with the drawn cells' two tones at the five corners in the run named under Linearity, and no row compares the two.
+- The supply and temperature crossings of the low band's two tones ran once (``make crossings``), not in the sign-off.
 - The leakage of the turn-off switches while EN is high comes from one operating point of the schematic.
 - ESD at the pins belongs to the chip's pads and is not part of the macro.

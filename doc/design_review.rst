@@ -457,3 +457,63 @@ The plan of an output stage that sources and sinks (``doc/output_stage.rst``) wa
      - open until the stage is taken in
 
 These cases held in the review: S22 of -20 to -23 dB for the stage with R_o and a 5 ohm switch at every corner, the local loop's phase margin above 90 degrees, the sink's terminal voltages within 0.98 V at 0 dBm, and no DC path with EN low. The reviewer did not check the drawn cells, mismatch or the model.
+
+Review of the cascode gate bias
+-------------------------------
+
+The low band's IIP3 fix (a cascode gate from a replica stack in the low band and a larger low-band Cex, ``doc/failures.rst``) was reviewed on the schematic by one reviewer who had no part in it and read only the requirements and the plan, before the core was drawn. The reviewer ran the operating points at the five corners and eight supply and temperature crossings, the two-tone probe, 16 mismatch samples, the function, modes and ring-down benches at the corners named, and a copy of the model with its pieces biased from ``vcas``. Finding 57 is the fault that the fix answers. Status is that of ``signoff run signoff/tyrian_twopath.toml`` on the drawn fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 57
+     - Held on the drawn cells, IIP3 missed -10 dBm at ss_cold (-10.55) and ff_cold (-11.02), where the model, holding three devices, passed.
+     - high
+     - Low-band cascode gate stack, 20 um Cex, and the cascode and switches in the model.
+     - Row iip3_lb_drawn at every corner.
+     - met, -9.28 dBm at ss_cold
+   * - 58
+     - The layout held neither the stack nor the 20 um Cex, so every drawn row read "not an extraction of this cell".
+     - high
+     - Both drawn, ``vcas`` on its own Metal3 track.
+     - ``signoff run signoff/lna_core.toml``.
+     - SIGNOFF PASS
+   * - 59
+     - The swapped gate coils, refreshed for the 4.5 nH coil, left low-band S11 at -9.51 dB at worst (ss_bcs, schematic), so the fault no longer fails s11_lb. NF fails, 3.73 dB at ss_hot.
+     - high
+     - A second entry plants the same patch against nf_lb. The s11_lb entry stays, listed open.
+     - The faults check.
+     - swapped_gate_coils_nf caught, swapped_gate_coils open
+   * - 60
+     - The model biased the cascode's pieces with the gate at vdd and did not sweep the cascode, so it could neither see the fix nor catch its loss.
+     - high
+     - The model takes the gate from the operating point and sweeps the cascode and the three switches.
+     - The model bench at every corner, beside row iip3_lb_drawn.
+     - done
+   * - 61
+     - The noise-contributor map had no group for the replica cascode on ``vcas``, and the README's coil table still gave the old coils.
+     - medium
+     - ``vcas`` is a bias net and the gate feed maps to it. The table was printed again.
+     - pytest.
+     - passes
+   * - 62
+     - The PMOS unit runs in triode, so at ss_hot ``vcas`` sits 57 mV below vdd and ``casc`` at 0.281 V against 0.328 V. NF at ss_hot rose from 3.340 to 3.405 dB on the schematic against the Cex change alone.
+     - low
+     - Taken, and the comment says so.
+     - Row nf_lb at every corner.
+     - met, 3.35 dB at ss_hot
+   * - 63
+     - The open list's reason for rejection_lb still gave 4.81 dB.
+     - low
+     - Reworded from the run of the drawn fix.
+     - ``signoff/pending``.
+     - open, 4.41 dB at ss_hot
+
+These cases held in the review: the input device keeps at least 78 mV over its saturation voltage and the cascode at least 0.26 V at every corner and crossing, ``casc`` moves by 3 to 10 mV (one sigma) over 16 mismatch samples, the low-band current stays within 4.64 to 5.92 mA at tt, ss_cold, ss_hot and ff_cold, the high band's figures at ss_bcs move by at most 0.013 dB, the stack leaks 12 to 63 pA in the high band, ``vcas`` is near 0 V with the LNA off and the supply draws 100 uA, and the cascode gate settles within 0.8 mV by the function bench's window. The reviewer did not check the drawn cells, the large-signal benches or the stack's own noise.

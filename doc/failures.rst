@@ -62,6 +62,35 @@ A two-tone transient at ss_cold (2.40 and 2.42 GHz, -40 dBm a tone) read -9.77 d
 - Tried and not kept: a 240 um low-band device with a larger Cex. It bought IIP3 only by losing as much gain, and S21 at ss_bcs fell to 10.0 dB.
 - Fix: a 200 um follower at 3.3 mA, a 17 um low-band Cex and a 5.2 nH gate coil. The same scratch two-tone read -8.97 dBm at ss_cold. ``make iip3`` on the schematic now gives -8.71 dBm at ss_cold and -7.19 dBm at tt. The follower current was paid for by running the master leg at 50 uA and trimming the copy ratio, and the power row reads 11.54 mW in its worst sample on the extracted core.
 
+Low-band IIP3 on the drawn cells
+--------------------------------
+
+The row ``iip3_lb`` was judged on the model alone, and the two-tone transient ran outside the sign-off on the schematic at tt and ss_cold. Held on the drawn cells at every corner (row ``iip3_lb_drawn``, ``signoff sim signoff/tyrian_twopath.toml twotone_lb`` on commit 46cb123 with that bench added), the macro read -9.87 dBm at tt, -10.55 at ss_cold, -9.11 at ss_hot, -9.72 at ss_bcs and -11.02 at ff_cold, with the products rising 3.03 to 3.09 dB per dB from -40 to -30 dBm. The model read -8.49 to -8.98 dBm and passed.
+
+- Cause, from probes of the same transient at inner nodes: everything ahead of the follower gave -3.8, -3.0 and -5.9 dBm at ``buf_in`` (tt, ss_cold, ff_cold), and the class-A follower took 5 to 6 dB more. The front end's products came from the cascode, which kept only about 0.45 V from drain to source at tt and ff_cold, because its gate sat at vdd and the drain 0.29 V below it. On the schematic, lifting the drain by 0.3 V (an ideal source in series with the load coil, a diagnosis only) moved the front end's intercept at the follower's gate by 4 dB at every corner, and a gate 0.1 V below vdd by 2.1 dB at tt and 2.6 dB at ff_cold but -1.5 dB at ss_cold, where the input device's own 0.29 V then limits. The model held only the input device, the follower and its source, so it missed the cascode.
+- Tried on the schematic's two tones at tt, ss_cold and ff_cold (base -9.19, -9.78 and -10.27 dBm), and not kept:
+
+  - a 300 um follower: -8.49, -9.39 and -9.81 dBm, but on the drawn netlist with the fingers added the high band's least S21 fell from 12.08 to 10.14 dB at ss_hot, and a 0.85 nH ``L_peak`` did not restore it;
+  - 4.0 mA in the follower: -8.32, -8.75 and -9.39 dBm, for 0.84 mW against the power row's 0.08 mW of margin;
+  - a 0.35 um current source with its reference diode, and 240 or 280 um low-band input devices with Cex restoring the match: within 0.15 dB of the base;
+  - a 60 or 80 um cascode, whose larger Vgs gives the cascode more headroom: at most 0.7 dB, bought with 0.3 to 1.1 dB of S21 and 0.13 to 0.28 dB of NF at ss_hot;
+  - a 0.18 or 0.25 um cascode: -9.68 and -10.01 dBm at tt, since the longer devices' lower threshold lifts ``casc``;
+  - a 31 or 23 ohm de-Q rppd: up to 1.3 dB, but the load moves the high band, whose rows kept less than 0.1 dB at ss_hot and ss_bcs;
+  - the stack below on both bands: on the patched drawn netlist the high band's NF reached 3.508 dB and its S11 -6.99 dB at ss_bcs, because at ss the stack cannot pull the gate fully to vdd. Fed from the low-band rail instead of vdd, the stack back-fed the low-band copy leg in the high band.
+
+- Fix: in the low band the cascode gate takes ``vcas`` from a stack in the bias block, a 0.6 um replica of the cascode on a 12 um diode near threshold, which puts ``casc`` near 0.35 V at tt and 0.40 V at ff_cold. In the high band a switch on ``sel_lb`` opens the stack and the gate rests at vdd. The low-band Cex grows from 17 to 20 um, with a 4.5 nH gate coil and a 0.48 nH source coil, which takes about 1 dB of low-band gain. The drawn cells now read -8.35, -9.28, -7.85, -8.59 and -9.07 dBm (``signoff sim signoff/tyrian_twopath.toml twotone_lb model lowband highband`` at the five corners), low-band NF at ss_hot rose from 3.02 to 3.35 dB, and the high band is unchanged within 0.02 dB.
+- Still missed outside the sign-off corners: -10.14 dBm at ss with 1.08 V, -40 C and bcs passives (``signoff sim bench/crossings.toml twotone_lb``), where the bcs passives add 0.8 dB of gain in front of the follower. A 40 ohm tuning rppd gave -9.93 dBm there at 0.43 dB less low-band rejection, and it was not taken. The case is listed in ``signoff/pending``.
+
+Model IIP3 above the drawn cells
+--------------------------------
+
+With the circuit mended, the model's Volterra sum still read 0.2 to 1.9 dB above the drawn cells' two tones.
+
+- Attempt 1: the cascode, the band switch, the tuning switch and the output switch join the sum, each swept about its own operating point, with the cascode's gate bias taken from the operating point. The model then came within 0.2 dB of the schematic's two tones at tt, ss_cold and ff_cold.
+- Attempt 2: the intercept is referred to the input through the drawn cells' gain to ``buf_in``, which the model bench reads on the drawn cells, since every nonlinear device sits behind it. This took 0.20 to 0.36 dB of the gap.
+- Attempt 3, not kept: every device's terminal capacitances as polynomials of its terminal voltages. Each gave +9 dBm or more alone, and the sum rose by 0.05 to 0.12 dB, away from the drawn cells. Removing the drawn wiring of the buffer's nodes moved the drawn cells by only 0.13 to 0.16 dB, so no one net holds the rest.
+- Result: the drawn cells read 0.00 to 0.50 dB below the referred intercept at the five corners, the drawn layout's own difference from the schematic. The model subtracts a wiring allowance of 0.6 dB, and the datasheet prints its figure beside the drawn cells'.
+
 Transient benches on the extracted core
 ---------------------------------------
 
@@ -102,7 +131,7 @@ The first model took the input device's second- and third-order coefficients fro
 
 - Cause: the drain of the input device swings about twice its gate-source voltage, in quadrature, because the shared node carries the idle device and the cascode's source. With the drain held by an ideal source the same input stage read +4.2 dBm in a probe run, and +0.5 dBm with 33 ohm at the drain. The drain-voltage terms of the device current were missing.
 - Fix: every nonlinear device (the input device, the follower and its current source) is swept in gate, drain and source voltage about its bias, and a Volterra analysis of the whole small-signal network carries their second- and third-order currents. The buffer is built from its pieces so that the follower's terminal voltages are known. The model now reads -6.97 dBm at tt and -8.38 dBm at ss_cold. A sweep of plus and minus 60 mV in place of 40 mV read 0.2 dB lower, so the coefficients are taken over the smaller box.
-- Open: at ``buf_in`` the model still reads about 4 dB less third-order product than the transient, so part of the agreement at ``rfout`` may be compensation. Capacitance nonlinearity is not in the model.
+- Open at the time: at ``buf_in`` the model read about 4 dB less third-order product than the transient, so the agreement at ``rfout`` was compensation. The missing device was the cascode (Model IIP3 above the drawn cells, below).
 
 Drawn wiring in the model
 -------------------------

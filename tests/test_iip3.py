@@ -139,3 +139,18 @@ def test_high_band_setup_reads_4_ghz_tones(tmp_path):
     # The low band's tones are not in these runs
     with pytest.raises(MeasureError):
         iip3.analyse(tmp_path)
+
+
+def test_row_setup_reads_two_levels(tmp_path):
+    setup = iip3.ROW
+    a1, a3 = 5.4, cubic_a3(5.4, -9.3)
+    write_setup(tmp_path, setup, a1, a3, seed=17, step_max=8e-12, steps=12000)
+
+    assert setup.levels == (-40, -30) and setup.read_at == -40
+    figures = iip3.analyse(tmp_path, setup)
+    assert figures["iip3_dbm"] == pytest.approx(expected_dbm(a1, a3), abs=0.05)
+    assert figures["iip3_m30_dbm"] == pytest.approx(expected_dbm(a1, a3), abs=0.2)
+    assert figures["im3_slope"] == pytest.approx(3, abs=0.02)
+    # The low band's six levels are not all there
+    with pytest.raises(MeasureError):
+        iip3.analyse(tmp_path)

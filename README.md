@@ -1,6 +1,6 @@
 # tyrian-twopath
 
-tyrian-twopath is a dual-band receive LNA hard macro in IHP SG13G2 on 1.2 V sg13_lv devices. One RF pin serves 2.4 GHz WLAN and Bluetooth and the 3.3 to 5.0 GHz 5G NR bands. BAND selects one of two inductively degenerated common-source paths through sg13_lv series switches, each path matched for noise and input in its own band. Both drains share one common-gate cascode with a de-Q'd load, and a source follower, AC-coupled from vdd, drives 50 ohm. The band pin also tunes the load: in the low band an sg13_lv switch puts a 1.0 pF MIM with a 30 ohm rppd from `load` to vss, across the load coil, so the load resonates near 2.1 GHz and 3.3 to 5 GHz falls off; in the high band the switch is open (`doc/tuned_load.rst`).
+tyrian-twopath is a dual-band receive LNA hard macro in IHP SG13G2 on 1.2 V sg13_lv devices. One RF pin serves 2.4 GHz WLAN and Bluetooth and the 3.3 to 5.0 GHz 5G NR bands. BAND selects one of two inductively degenerated common-source paths through sg13_lv series switches, each path matched for noise and input in its own band. Both drains share one common-gate cascode with a de-Q'd load, and a source follower, AC-coupled from vdd, drives 50 ohm. The band pin also tunes the load: in the low band an sg13_lv switch puts a 1.0 pF MIM with a 30 ohm rppd from `load` to vss, across the load coil, so the load resonates near 2.1 GHz and 3.3 to 5 GHz falls off; in the high band the switch is open (`doc/tuned_load.rst`). In the low band the cascode's gate also comes from a replica stack in the bias block rather than from vdd, which holds its source near 0.35 V at tt and gives the cascode the rest of the drain's headroom, because the cascode near 0.45 V set most of the front end's third-order products.
 
 ```
             +-- sw_lb --[Lg_lb]-- C_blk --+-- M_lb (10 RF cells) --+
@@ -9,7 +9,7 @@ rfin -------+                            Cex                       |
                            (sources to [Ls_lb], [Ls_hb])                      |          |
                                                                               |   load: C_tune -- rppd -- M_tune (on in the low band) -- vss
                                                      drain --[L_peak]-- buf_in -- rppd -- C_c -- M_buf -- C_out -- rfout
- iref, en, band --> bias: reference diode, switched PMOS copy legs, cascoded path diodes, rhigh feeds, gate clamps
+ iref, en, band --> bias: reference diode, switched PMOS copy legs, cascoded path diodes, cascode gate stack, rhigh feeds, gate clamps
 ```
 
 Coils in brackets are lumped models (an L with a fixed series R for Q = 10) outside the core. Everything else is a kit device: sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rppd and rhigh.
@@ -107,12 +107,12 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 
 ![Drawn core](doc/plots/layout.png)
 
-- The low-band path lies below the centre line and the high-band path mirrors it above. Each input device is a row of ten RF cells with a gate comb fed at its middle. Its path diode is one more 4-finger cell of the row at the same pitch, at the row's left end. Every stripe of the input cells, the path diodes and the band switches takes Via1 only under its own strap.
+- The low-band path lies below the centre line and the high-band path mirrors it above. Each input device is a row of ten RF cells with a gate comb fed at its middle. Its path diode is one more 4-finger cell of the row at the same pitch, at the row's left end. Every stripe of the input cells, the path diodes and the band switches takes Via1 only under its own strap. The low-band Cex, 20 um square, is too large to sit beside the gate trunk, so it sits below the clamp's gate feed, 2.4 um off the block capacitor.
 - The shared node `casc` is a Metal4 plate between the two rows that runs on to the source straps of the cascode. The cascode's drain rises to TopMetal1 along its whole strap and leaves clear of the gate, which is fed from its lower bar by a 2.2 pF MIM below the cascode.
 - The buffer with its two output MIMs fills the lower right corner. Its follower is 20 fingers of 10 um. The Metal5 bottom plates of the MIMs are `out_lna`, and the output switch sits to their left at the bottom edge with `out_lna` on its even stripes and `rfout` on its odd ones, so `rfout` carries only the switches and a short patch down to the port.
 - The input switch of the bypass pad sits in the left side of the edge ring at the `rfin` port, and its own substrate ring closes the ring there. `rfin` takes its four inner stripes under the `rfin` plate. The plate leaves the gap between the band switches open and joins their plates by a 1 um bridge, since a plate over the gap put 4 fF more on `rfin`, most of it to `byp_on`, `mid` and the vss band. The bypass adds 5 fF of wiring to `rfin`.
 - The pad's common node `mid` runs on TopMetal2, 3 um wide, down the left edge and along the bottom edge to the output pad switch beside the output switch. Over about 310 um it adds about 1 ohm to the pad's series arms, where a Metal3 line 1 um wide would have added 27 ohm. It crosses the bottom ports high above them and couples at most 2.4 fF to any of them. The shunt rppd and the gate rhigh of the output switches sit beside them.
-- The bias block fills the upper right corner. The reference diode and the NMOS master are one row of equal units about a common centroid (dummy, ref, m, ref, ref, m, ref, dummy). The PMOS master diode and its three copy legs are an array of two rows of equal 4 um by 1 um units, each unit paired with one of the same device in the mirrored column of the other row, with a dummy column at each end. The rail switches and the pgate pull-up sit to the right of the vdd riser.
+- The bias block fills the upper right corner. The reference diode and the NMOS master are one row of equal units about a common centroid (dummy, ref, m, ref, ref, m, ref, dummy). The PMOS master diode and its three copy legs are an array of two rows of equal 4 um by 1 um units, each unit paired with one of the same device in the mirrored column of the other row, with a dummy column at each end. The rail switches and the pgate pull-up sit to the right of the vdd riser. The cascode gate's stack (replica, wide diode, band switch) and its turn-off pull-down sit in the NMOS row between the buffer reference diode and the low-band replica cascode. Its source is one PMOS unit beyond the array's right dummy column, and `vcas` runs on its own Metal3 track to the cascode's gate resistor and the low-band replica cascode.
 - The mode logic is 14 columns right of the pgate pull-up, each column an NMOS in the bottom row and a PMOS in the top row. Its outputs run on the 15 tracks between the NMOS row and the PMOS array, nine of them on to the centre line, and its inputs and their complements run on six tracks right of the array. `lna` and `byp_on` come down to the buffer and the output switches on Metal4 beside the vdd riser.
 - Every DC path above 0.5 mA is sized to the kit's current densities at its highest current over the corners and the mirror's 16 mismatch samples (`layout/density.py`, table in the datasheet). The de-Q rppd is 9 um wide for that. Each change of layer on the two copy legs has at least two cuts, and the path diodes' sources reach the bias block's vss rail on a 1 um Metal3 strap along the centre line, because the vss band meets the edge ring only through the 0.16 um guard rings. The vss port sits on the edge ring beside the buffer, whose current is the one large current to vss, and the foot of the buffer's vss rail is widened along the ring to the port.
 - Every NMOS device has its own substrate ring, strapped to vss in metal, and a substrate ring runs along the edge of the core.

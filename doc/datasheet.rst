@@ -19,7 +19,7 @@ Pin        Direction  Level                                               Limits
 ``en``     input      vdd enables, 0 V turns every bias and switch off    CMOS levels, drives one inverter and the decode; EN low overrides BYP
 ``byp``    input      vdd selects the bypass while EN is high             CMOS levels, drives one inverter and the decode
 ``iref``   input      100 uA sunk into the reference diode                the pin sits at 0.49 V at tt (an operating point of the schematic), and is pulled down in bypass and off
-``vdd``    supply     1.08 to 1.32 V                                      at most 11.92 mW at 1.2 V and tt in the greater mode over 16 mismatch samples, 100 uA in bypass and off (drawn cells)
+``vdd``    supply     1.08 to 1.32 V                                      at most 11.80 mW at 1.2 V and tt in the greater mode over 16 mismatch samples, 100 uA in bypass and off (drawn cells)
 ``vss``    ground     0 V                                                 one net for the substrate ties and every return, ported beside the buffer
 =========  =========  ==================================================  =======================================================================================================================================================================
 
@@ -41,7 +41,7 @@ Modes and large signals
 
 ``byp`` selects a bypass of about 6 dB of loss: a resistive T pad of two 40 um sg13_lv switches and an 87 ohm rppd between ``rfin`` and ``rfout``, with the LNA's bias off and an output switch of 240 um opening the buffer from ``rfout``. ``doc/bypass.rst`` gives the plan, its review and its budgets, and the README gives the truth table of EN, BAND and BYP.
 
-The table gives each mode at tt and at its worst corner. Its sources are the drawn cells for every figure except the two-tone IIP3 of the LNA modes, which is the schematic, and the model's IIP3. The runs are ``signoff run signoff/tyrian_twopath.toml`` (lowband, highband, bypass, iip3_bypass, modes, function, power, model), ``make largesignal`` (the P1dB benches at every corner) and ``make iip3`` (the LNA modes' two tones on the schematic at tt and ss_cold only). ``doc/mode_table.py`` printed it from those runs' folders. The off mode is EN low with BYP high. A passive pad's NF equals its loss at 290 K, and the bypass NF was not simulated.
+The table gives each mode at tt and at its worst corner. Its sources are the drawn cells for every figure except the high band's two-tone IIP3, which is the schematic, and the model's IIP3. The runs are ``signoff run signoff/tyrian_twopath.toml`` (lowband, highband, bypass, twotone_lb, iip3_bypass, modes, function, power, model) with the low band's cascode gate stack, ``make largesignal`` (the P1dB benches at every corner) and ``make iip3`` (the high band's two tones on the schematic at tt and ss_cold only). ``doc/mode_table.py`` printed it from those runs' folders. The off mode is EN low with BYP high. A passive pad's NF equals its loss at 290 K, and the bypass NF was not simulated.
 
 .. Printed by doc/mode_table.py from the folders of those three runs.
 
@@ -50,32 +50,32 @@ At tt:
 ===========================================  =============  ==============  ======  ======
 Figure                                       LNA, low band  LNA, high band  Bypass  Off
 ===========================================  =============  ==============  ======  ======
-Gain, S21 (dB)                               14.65          13.70           -5.28   -67.6
-Off isolation, greatest S21 1 to 8 GHz (dB)                                         -48.7
-NF (dB)                                      2.30           2.72
-S11, worst in band (dB)                      -13.0          -7.8            -11.4   -0.14
+Gain, S21 (dB)                               13.47          13.69           -5.27   -67.6
+Off isolation, greatest S21 1 to 8 GHz (dB)                                         -47.0
+NF (dB)                                      2.51           2.72
+S11, worst in band (dB)                      -11.5          -7.8            -11.5   -0.13
 S22, worst in band (dB)                      -10.3          -10.1           -13.9   -0.02
-IIP3 (dBm), model                            -8.49
-IIP3 (dBm), two tones                        -9.19          -12.18          23.5
-Input P1dB (dBm)                             -19.84         -24.71          >= 4.0
-Supply current (mA)                          9.28 to 9.93   9.46 to 9.92    0.1000  0.1000
+IIP3 (dBm), model                            -8.75
+IIP3 (dBm), two tones                        -8.35          -12.19          23.5
+Input P1dB (dBm)                             -18.32         -24.74          >= 4.0
+Supply current (mA)                          9.14 to 9.77   9.30 to 9.83    0.1000  0.1000
 ===========================================  =============  ==============  ======  ======
 
 Worst of the corners that were run, with its corner:
 
-===========================================  ========================  ========================  ===============  ===============
-Figure                                       LNA, low band             LNA, high band            Bypass           Off
-===========================================  ========================  ========================  ===============  ===============
-Gain, S21 (dB)                               12.63 (ss_hot)            12.08 (ss_hot)            -6.47 (ss_bcs)   -66.8 (ss_cold)
-Off isolation, greatest S21 1 to 8 GHz (dB)                                                                       -48.0 (ss_cold)
-NF (dB)                                      3.02 (ss_hot)             3.49 (ss_bcs)
-S11, worst in band (dB)                      -11.5 (ss_bcs)            -7.1 (ss_bcs)             -10.6 (ss_hot)   -0.11 (ss_cold)
-S22, worst in band (dB)                      -9.0 (ff_cold)            -8.5 (ff_cold)            -13.1 (ss_hot)   -0.02 (ss_cold)
-IIP3 (dBm), model                            -9.40 (ss_cold)
-IIP3 (dBm), two tones                        -9.78 (ss_cold)           -12.83 (ss_cold)          18.4 (ss_bcs)
-Input P1dB (dBm)                             -20.95 (ff_cold)          -25.74 (ss_cold)          >= 4.0 (tt)
-Supply current (mA)                          10.14 to 10.90 (ff_cold)  10.32 to 10.87 (ff_cold)  0.1000 (ss_hot)  0.1000 (ss_hot)
-===========================================  ========================  ========================  ===============  ===============
+===========================================  =======================  ========================  ===============  ===============
+Figure                                       LNA, low band            LNA, high band            Bypass           Off
+===========================================  =======================  ========================  ===============  ===============
+Gain, S21 (dB)                               11.36 (ss_hot)           12.07 (ss_hot)            -6.47 (ss_bcs)   -66.9 (ss_cold)
+Off isolation, greatest S21 1 to 8 GHz (dB)                                                                      -46.3 (ss_cold)
+NF (dB)                                      3.35 (ss_hot)            3.48 (ss_bcs)
+S11, worst in band (dB)                      -10.3 (ss_bcs)           -7.1 (ss_bcs)             -10.7 (ss_hot)   -0.11 (ss_cold)
+S22, worst in band (dB)                      -9.0 (ff_cold)           -8.5 (ff_cold)            -13.2 (ss_hot)   -0.02 (ss_cold)
+IIP3 (dBm), model                            -9.50 (ss_cold)
+IIP3 (dBm), two tones                        -9.28 (ss_cold)          -12.83 (ss_cold)          18.4 (ss_bcs)
+Input P1dB (dBm)                             -19.41 (ss_cold)         -25.76 (ss_cold)          >= 4.0 (tt)
+Supply current (mA)                          9.85 to 10.58 (ff_cold)  10.16 to 10.78 (ff_cold)  0.1000 (ss_hot)  0.1000 (ss_hot)
+===========================================  =======================  ========================  ===============  ===============
 
 Benches:
 
@@ -88,31 +88,31 @@ NF (dB)                                      lowband at 2.4 GHz, highband greate
 S11, worst in band (dB)                      lowband 2.3 to 2.5 GHz, highband 3 to 5 GHz, bypass 2.3 to 5 GHz, off at 2.44 GHz
 S22, worst in band (dB)                      the same sweeps
 IIP3 (dBm), model                            model, low band
-IIP3 (dBm), two tones                        iip3 and iip3_hb of make iip3 on the schematic; iip3_bypass on the drawn cells
+IIP3 (dBm), two tones                        twotone_lb and iip3_bypass on the drawn cells; iip3_hb of make iip3 on the schematic
 Input P1dB (dBm)                             p1db_lb at 2.44 GHz, p1db_hb the least of 3.3, 4.0 and 5.0 GHz, p1db_bypass at 2.44 GHz, of make largesignal
 Supply current (mA)                          power, 16 mismatch samples; modes in bypass; function 1 us after EN falls
 ===========================================  ============================================================================================================
 
 
-The LNA modes' S22 has no row. Over each band it reaches -10.3 dB (low band) and -10.1 dB (high band) at tt, and -9.0 and -8.5 dB at ff_cold (the selectivity table below), where the follower and the output switch give 24 to 31 ohm of source resistance against the 50 ohm load (the model's buffer, over the five corners). The high-band IIP3 is 3.0 dB below the low band's (-12.18 against -9.19 dBm at tt on the schematic), with 2.7 dB more gain in front of the same buffer at 4 GHz (17.15 against 14.44 dB in the same two-tone runs). Neither has a row yet. Both belong to the output stage that sources and sinks (``doc/output_stage.rst``).
+The LNA modes' S22 has no row. Over each band it reaches -10.3 dB (low band) and -10.1 dB (high band) at tt, and -9.0 and -8.5 dB at ff_cold (the selectivity table below), where the follower and the output switch give 24 to 31 ohm of source resistance against the 50 ohm load (the model's buffer, over the five corners). The high-band IIP3 is 4.5 dB below the low band's (-12.19 against -7.73 dBm at tt on the schematic, ``make iip3``), with 3.8 dB more gain in front of the same buffer at 4 GHz (17.15 against 13.38 dB in the same two-tone runs), and its cascode gate stays at vdd. Neither has a row yet. Both belong to the output stage that sources and sinks (``doc/output_stage.rst``).
 
 The curves below are the wide sweeps of the band benches and the bypass bench at ss_hot on the drawn cells, from ``make plots``. The off trace is the bypass bench's sweep with EN low.
 
 .. image:: plots/modes.png
 
-Large signals by corner, on the drawn cells, from ``make largesignal``. It runs the benches ``p1db_lb``, ``p1db_hb``, ``p1db_bypass``, ``blocker_lb`` and ``blocker_hb`` of ``signoff/tyrian_twopath.toml``, and the blocker curves ``blocker_curve_lb`` and ``blocker_curve_hb`` of ``bench/largesignal.toml``, at every corner. ``doc/largesignal_plot.py`` read the figures and drew the curves from their waveforms. No row holds these figures yet, and their rows come with the output stage. Against the aims of those rows (at least -18 dBm of input P1dB, at most 0.5 dB of blocker loss) every P1dB of the LNA modes and the high band's blocker loss miss at every corner, and the low band's blocker loss misses only at ss_cold, by 0.013 dB. The high-band P1dB is the least of 3.3, 4.0 and 5.0 GHz, which is 4.0 GHz at every corner; 5.0 GHz, with 5 dB less gain, compresses 4.8 to 5.2 dB higher. The low-band loss is the greater of a blocker near 3.5 GHz and one near 5.5 GHz, which is the one near 3.5 GHz at every corner. The blockers stand off the named frequencies (3.4857 GHz, 10/7 of a 2.44 GHz wanted tone, and 5.49 GHz, 9/4 of it; 2.45 GHz against 3.5 GHz), so that both tones repeat within 2.9 ns. The bypass P1dB is a lower bound: no level up to +4 dBm compressed the pad by 1 dB.
+Large signals by corner, on the drawn cells, from ``make largesignal``. It runs the benches ``p1db_lb``, ``p1db_hb``, ``p1db_bypass``, ``blocker_lb`` and ``blocker_hb`` of ``signoff/tyrian_twopath.toml``, and the blocker curves ``blocker_curve_lb`` and ``blocker_curve_hb`` of ``bench/largesignal.toml``, at every corner. ``doc/largesignal_plot.py`` read the figures and drew the curves from their waveforms. No row holds these figures yet, and their rows come with the output stage. Against the aims of those rows (at least -18 dBm of input P1dB, at most 0.5 dB of blocker loss) the high band's P1dB and blocker loss miss at every corner, the low band's P1dB meets -18 dBm only at ss_hot, and the low band's blocker loss meets its aim at every corner. The high-band P1dB is the least of 3.3, 4.0 and 5.0 GHz, which is 4.0 GHz at every corner; 5.0 GHz, with 5 dB less gain, compresses 4.8 to 5.2 dB higher. The low-band loss is the greater of a blocker near 3.5 GHz and one near 5.5 GHz, which is the one near 3.5 GHz at every corner. The blockers stand off the named frequencies (3.4857 GHz, 10/7 of a 2.44 GHz wanted tone, and 5.49 GHz, 9/4 of it; 2.45 GHz against 3.5 GHz), so that both tones repeat within 2.9 ns. The bypass P1dB is a lower bound: no level up to +4 dBm compressed the pad by 1 dB.
 
 ==================================================  ======  =======  ======  ======  =======
 Figure                                              tt      ss_cold  ss_hot  ss_bcs  ff_cold
 ==================================================  ======  =======  ======  ======  =======
-Input P1dB, low band at 2.44 GHz (dBm)              -19.84  -20.71   -19.02  -19.71  -20.95
-Input P1dB, high band, least of three tones (dBm)   -24.71  -25.74   -24.10  -24.48  -25.43
-Input P1dB, high band at 3.3 GHz (dBm)              -24.19  -25.34   -23.71  -23.63  -24.78
-Input P1dB, high band at 5.0 GHz (dBm)              -19.70  -20.93   -19.24  -19.40  -20.22
+Input P1dB, low band at 2.44 GHz (dBm)              -18.32  -19.41   -17.71  -18.45  -19.29
+Input P1dB, high band, least of three tones (dBm)   -24.74  -25.76   -24.12  -24.50  -25.46
+Input P1dB, high band at 3.3 GHz (dBm)              -24.22  -25.37   -23.73  -23.66  -24.80
+Input P1dB, high band at 5.0 GHz (dBm)              -19.69  -20.92   -19.23  -19.39  -20.21
 Input P1dB, bypass at 2.44 GHz (dBm)                >= 4    >= 4     >= 4    >= 4    >= 4
-Gain lost to a -20 dBm blocker, low band (dB)       0.392   0.513    0.372   0.420   0.463
-Of it, the blocker near 5.5 GHz (dB)                0.042   0.054    0.040   0.045   0.047
-Gain lost to a -20 dBm blocker, high band (dB)      2.74    3.56     2.41    1.85    3.29
+Gain lost to a -20 dBm blocker, low band (dB)       0.313   0.429    0.313   0.363   0.336
+Of it, the blocker near 5.5 GHz (dB)                0.043   0.055    0.041   0.048   0.045
+Gain lost to a -20 dBm blocker, high band (dB)      2.75    3.57     2.42    1.85    3.30
 ==================================================  ======  =======  ======  ======  =======
 
 Each level is its own run from the operating point, read over two windows of about 1.2 ns (or one common period of the two tones) after 5 ns, which agree within 0.02 dB at every level up to the one past the 1 dB point. The 1 dB point is taken on a straight line in input power between the two levels that bracket it, exact for a third-order term. Levels of -40, -23, -19 and -14 dBm (low band) and -40, -27, -23, -19 and -14 dBm (high band) bracket it today and in an output stage with 5 dB more headroom.
@@ -134,28 +134,28 @@ In the low band a 1.0 pF MIM with a 30 ohm rppd is switched across the load coil
 
 .. image:: plots/selectivity.png
 
-Selectivity by corner, on the drawn cells, from ``signoff run signoff/tyrian_twopath.toml``:
+Selectivity by corner, on the drawn cells, from ``signoff run signoff/tyrian_twopath.toml`` with the low band's cascode gate stack:
 
 .. Printed by doc/selectivity_table.py from the figures that the band benches of that run print.
 
 ============================================================  =====  =======  ======  ======  =======
 Figure                                                        tt     ss_cold  ss_hot  ss_bcs  ff_cold
 ============================================================  =====  =======  ======  ======  =======
-S21 at 2.4 GHz, low band (dB)                                 14.65  14.46    12.63   13.30   16.57
-S21 at 2.44 GHz less the greatest over 3.3 to 5 GHz (dB)      5.28   5.01     4.81    4.89    5.69
+S21 at 2.4 GHz, low band (dB)                                 13.47  13.20    11.36   12.12   15.40
+S21 at 2.44 GHz less the greatest over 3.3 to 5 GHz (dB)      4.89   4.60     4.41    4.51    5.32
 S22 worst, 2.3 to 2.5 GHz, low band (dB)                      -10.3  -10.6    -12.1   -11.7   -9.0
-S21 least, 3 to 5 GHz, high band (dB)                         13.70  13.89    12.08   12.29   14.98
-S21 ripple, 3 to 5 GHz, high band (dB)                        5.61   5.75     5.57    5.75    5.72
-S21 least in band less the greatest over 2.4 to 2.5 GHz (dB)  -1.81  -2.08    -2.01   -1.13   -1.74
+S21 least, 3 to 5 GHz, high band (dB)                         13.69  13.88    12.07   12.28   14.98
+S21 ripple, 3 to 5 GHz, high band (dB)                        5.65   5.79     5.61    5.80    5.77
+S21 least in band less the greatest over 2.4 to 2.5 GHz (dB)  -1.84  -2.11    -2.04   -1.15   -1.76
 S22 worst, 3 to 5 GHz, high band (dB)                         -10.1  -10.4    -10.8   -10.6   -8.5
 ============================================================  =====  =======  ======  ======  =======
 
-The low band rejects 3.3 to 5 GHz by 4.8 to 5.7 dB against the 6 dB row, and the high band gives 2.4 to 2.5 GHz 1.1 to 2.1 dB more gain than its own worst point in band, against a row of 0 dB and an aim of 6 dB. All three rows stand open in ``signoff/pending``. The low band trades its rejection against IIP3, which the follower limits, and the high band trades its flatness against NF at 5 GHz and S11 at 3 GHz. ``doc/failures.rst`` records three attempts for each.
+The low band rejects 3.3 to 5 GHz by 4.4 to 5.3 dB against the 6 dB row, and the high band gives 2.4 to 2.5 GHz 1.2 to 2.1 dB more gain than its own worst point in band, against a row of 0 dB and an aim of 6 dB. All three rows stand open in ``signoff/pending``. The low band trades its rejection against IIP3, which the follower limits, and the high band trades its flatness against NF at 5 GHz and S11 at 3 GHz. ``doc/failures.rst`` records three attempts for each.
 
 Drawn core
 ----------
 
-The core measures 299.5 um by 176 um (52,717 um2). ``signoff run signoff/lna_core.toml`` finds it clean in DRC and LVS, extracts its capacitance and holds the drawn cells with their coils to at least 10 dB of low-band S21 at five corners (12.63 dB at ss_hot, in the run of that command with the band-tuned load drawn). Our own measurement in the macro's sign-off gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules. The README describes the floorplan and the ports. The picture is drawn by ``make layout-plot``.
+The core measures 299.5 um by 176 um (52,717 um2). ``signoff run signoff/lna_core.toml`` finds it clean in DRC and LVS, extracts its capacitance and holds the drawn cells with their coils to at least 10 dB of low-band S21 at five corners (11.36 dB at ss_hot, in the run of that command with the low band's cascode gate stack drawn). Our own measurement in the macro's sign-off gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules. The README describes the floorplan and the ports. The picture is drawn by ``make layout-plot``.
 
 .. image:: plots/layout.png
 
@@ -190,53 +190,54 @@ The gates' 58 fF to vss are their Metal3 trunks and the Metal5 runs to the DC-bl
 Performance by corner
 ---------------------
 
-From ``signoff run signoff/tyrian_twopath.toml`` with the bypass and the band-tuned load drawn, which ended in SIGNOFF OPEN: 38 of the 43 rows met, the two LNA survival rows and the three selectivity rows open in ``signoff/pending``, and the five planted faults caught. In the high band S21 is least and NF greatest at 5 GHz, and S11 is worst at 3 GHz, at every corner. The drawn-cell targets and the current-density row are project rows, held like the specification's.
+From ``signoff run signoff/tyrian_twopath.toml`` with the low band's cascode gate stack drawn. Its survival bench passed the bench's 20-minute limit while other runs shared the machine, so the survival rows come from ``signoff sim signoff/tyrian_twopath.toml survival --corner ff_cold`` of the same netlist. With them 39 of the 44 rows are met, the two LNA survival rows and the three selectivity rows stand open in ``signoff/pending``, and five of the six planted faults are caught. The swapped gate coils no longer fail s11_lb and are listed there too. In the high band S21 is least and NF greatest at 5 GHz, and S11 is worst at 3 GHz, at every corner. The drawn-cell targets and the current-density row are project rows, held like the specification's.
 
 .. Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml.
 
 =======================================================  ==========  ==================  ============  ============  ============  ============  ============
 Figure                                                   Limit       Source              tt            ss_cold       ss_hot        ss_bcs        ff_cold
 =======================================================  ==========  ==================  ============  ============  ============  ============  ============
-S21 at 2.4 GHz, low band (dB)                            >= 10       drawn cells         14.65         14.46         12.63         13.30         16.57
-NF at 2.4 GHz, low band (dB)                             <= 3.5      drawn cells         2.30          1.90          3.02          2.99          1.70
-S11 worst, 2.3 to 2.5 GHz (dB)                           <= -7       drawn cells         -13.0         -13.8         -13.2         -11.5         -13.0
-S21 least, 3 to 5 GHz, high band (dB)                    >= 8        drawn cells         13.70         13.89         12.08         12.29         14.98
-NF greatest, 3 to 5 GHz (dB)                             <= 4.5      drawn cells         2.72          2.22          3.42          3.49          2.10
+S21 at 2.4 GHz, low band (dB)                            >= 10       drawn cells         13.47         13.20         11.36         12.12         15.40
+NF at 2.4 GHz, low band (dB)                             <= 3.5      drawn cells         2.51          2.11          3.35          3.22          1.82
+S11 worst, 2.3 to 2.5 GHz (dB)                           <= -7       drawn cells         -11.5         -12.4         -11.8         -10.3         -11.2
+S21 least, 3 to 5 GHz, high band (dB)                    >= 8        drawn cells         13.69         13.88         12.07         12.28         14.98
+NF greatest, 3 to 5 GHz (dB)                             <= 4.5      drawn cells         2.72          2.22          3.42          3.48          2.09
 S11 worst, 3 to 5 GHz (dB)                               <= -7       drawn cells         -7.8          -7.9          -7.5          -7.1          -8.2
-S21 least, high band, drawn-cell target (dB)             >= 12       drawn cells         13.70         13.89         12.08         12.29         14.98
-NF greatest, high band, drawn-cell target (dB)           <= 3.5      drawn cells         2.72          2.22          3.42          3.49          2.10
-S21 ripple, 3 to 5 GHz, high band (dB)                   <= 2        drawn cells         5.61          5.75          5.57          5.75          5.72
-S21 at 2.44 GHz over 3.3 to 5 GHz, low band (dB)         >= 6        drawn cells         5.28          5.01          4.81          4.89          5.69
-S21 over 3 to 5 GHz less 2.4 to 2.5 GHz, high band (dB)  >= 0        drawn cells         -1.81         -2.08         -2.01         -1.13         -1.74
-K least to 30 GHz, low band                              >= 1        drawn cells         71.4          86.8          99.7          82.7          52.7
-K least to 30 GHz, high band                             >= 1        drawn cells         13.9          16.0          17.8          15.4          11.5
-\|delta\| greatest to 10 GHz, low band                   <= 1        drawn cells         0.88          0.87          0.86          0.88          0.90
-\|delta\| greatest to 10 GHz, high band                  <= 1        drawn cells         0.88          0.87          0.86          0.87          0.90
-Ringing after 5 ns, low band                             <= 0.01     drawn cells         1.3e-04       2.2e-04       2.9e-04       9.6e-05       5.3e-05
-Ringing after 5 ns, high band                            <= 0.01     drawn cells         5.7e-05       9.3e-05       1.2e-04       4.0e-05       2.4e-05
-Transient gain, least window (dB)                        >= 8        drawn cells         14.39         13.94         12.35         13.07         16.30
-Input device current, low band (mA)                      4.4 to 6.6  drawn cells         5.24 to 5.91  4.72 to 5.40  4.82 to 5.38  4.83 to 5.40  5.68 to 6.47
-Input device current, high band (mA)                     4.4 to 6.6  drawn cells         5.42 to 5.84  4.89 to 5.33  4.98 to 5.36  4.99 to 5.37  5.89 to 6.37
+S21 least, high band, drawn-cell target (dB)             >= 12       drawn cells         13.69         13.88         12.07         12.28         14.98
+NF greatest, high band, drawn-cell target (dB)           <= 3.5      drawn cells         2.72          2.22          3.42          3.48          2.09
+S21 ripple, 3 to 5 GHz, high band (dB)                   <= 2        drawn cells         5.65          5.79          5.61          5.80          5.77
+S21 at 2.44 GHz over 3.3 to 5 GHz, low band (dB)         >= 6        drawn cells         4.89          4.60          4.41          4.51          5.32
+S21 over 3 to 5 GHz less 2.4 to 2.5 GHz, high band (dB)  >= 0        drawn cells         -1.84         -2.11         -2.04         -1.15         -1.76
+K least to 30 GHz, low band                              >= 1        drawn cells         83.7          81.1          103.8         101.1         69.0
+K least to 30 GHz, high band                             >= 1        drawn cells         13.9          16.0          17.8          15.4          11.4
+\|delta\| greatest to 10 GHz, low band                   <= 1        drawn cells         0.88          0.88          0.86          0.88          0.90
+\|delta\| greatest to 10 GHz, high band                  <= 1        drawn cells         0.88          0.87          0.86          0.88          0.90
+Ringing after 5 ns, low band                             <= 0.01     drawn cells         1.4e-04       2.4e-04       3.1e-04       1.1e-04       5.8e-05
+Ringing after 5 ns, high band                            <= 0.01     drawn cells         5.8e-05       9.5e-05       1.3e-04       4.1e-05       2.4e-05
+Transient gain, least window (dB)                        >= 8        drawn cells         13.22         12.72         11.10         11.91         15.15
+Input device current, low band (mA)                      4.4 to 6.6  drawn cells         5.11 to 5.66  4.64 to 5.19  4.75 to 5.21  4.76 to 5.22  5.40 to 6.03
+Input device current, high band (mA)                     4.4 to 6.6  drawn cells         5.25 to 5.82  4.74 to 5.30  4.85 to 5.33  4.86 to 5.34  5.70 to 6.36
 DC paths over the kit's current density                  <= 0        drawn cells         0             0             0             0             0
-IIP3 at 2.4 GHz (dBm)                                    >= -10      model               -8.49         -9.40         -8.06         -8.64         -8.98
-Model NF less transistor NF (dB)                         <= 0.5      model, drawn cells  0.002         0.009         0.001         0.002         0.006
-Bypass S21 least, 2.3 to 5 GHz (dB)                      >= -9       drawn cells         -5.66         -5.88         -6.53         -6.88         -5.24
-Bypass S21 greatest, 2.3 to 5 GHz (dB)                   <= -3       drawn cells         -5.27         -5.46         -6.09         -6.46         -4.88
-Bypass S11 worst, 2.3 to 5 GHz (dB)                      <= -10      drawn cells         -11.4         -11.0         -10.6         -11.0         -11.7
-Bypass S22 worst, 2.3 to 5 GHz (dB)                      <= -10      drawn cells         -13.9         -13.6         -13.1         -13.7         -13.9
+IIP3 at 2.4 GHz (dBm)                                    >= -10      model               -8.75         -9.50         -8.44         -9.19         -9.17
+IIP3 at 2.4 GHz, two tones (dBm)                         >= -10      drawn cells         -8.35         -9.28         -7.85         -8.59         -9.07
+Model NF less transistor NF (dB)                         <= 0.5      model, drawn cells  0.028         0.019         0.030         0.037         0.018
+Bypass S21 least, 2.3 to 5 GHz (dB)                      >= -9       drawn cells         -5.64         -5.86         -6.51         -6.86         -5.22
+Bypass S21 greatest, 2.3 to 5 GHz (dB)                   <= -3       drawn cells         -5.26         -5.46         -6.09         -6.46         -4.88
+Bypass S11 worst, 2.3 to 5 GHz (dB)                      <= -10      drawn cells         -11.5         -11.1         -10.7         -11.1         -11.8
+Bypass S22 worst, 2.3 to 5 GHz (dB)                      <= -10      drawn cells         -13.9         -13.6         -13.2         -13.7         -13.9
 Bypass K least to 10 GHz                                 >= 1        drawn cells         1.79          1.84          2.05          2.23          1.67
 Bypass \|delta\| greatest to 10 GHz                      <= 1        drawn cells         0.33          0.31          0.28          0.26          0.36
 Bypass IIP3 at 2.44 GHz (dBm)                            >= 10       drawn cells         23.5          19.8          18.6          18.4          27.9
 Bypass input P1dB at 2.44 GHz (dBm)                      >= 0        drawn cells         4.0           4.0           4.0           4.0           4.0
 Bypass supply current (uA)                               <= 200      drawn cells         100.0         100.0         100.0         100.0         100.0
-Gain 1 us after a mode change, from final (dB)           <= 0.5      drawn cells         0.017         0.030         0.008         0.008         0.114
+Gain 1 us after a mode change, from final (dB)           <= 0.5      drawn cells         0.028         0.040         0.013         0.004         0.117
 Survival, bypass, 0 dBm (V)                              <= 1.65     drawn cells         not run       not run       not run       not run       1.568
-Survival, low band, 0 dBm (V)                            <= 1.65     drawn cells         not run       not run       not run       not run       2.280
-Survival, high band, 0 dBm (V)                           <= 1.65     drawn cells         not run       not run       not run       not run       2.528
-Model bypass S21 less transistors' (dB)                  <= 0.5      model, drawn cells  0.194         0.198         0.205         0.202         0.189
+Survival, low band, 0 dBm (V)                            <= 1.65     drawn cells         not run       not run       not run       not run       2.238
+Survival, high band, 0 dBm (V)                           <= 1.65     drawn cells         not run       not run       not run       not run       2.534
+Model bypass S21 less transistors' (dB)                  <= 0.5      model, drawn cells  0.188         0.192         0.200         0.196         0.182
 =======================================================  ==========  ==================  ============  ============  ============  ============  ============
 
-Power at 1.2 V and tt, greater mode, 16 mismatch samples, drawn cells: 11.35 to 11.92 mW against at most 12 mW. The input device currents are the least and greatest of 16 mismatch samples at each corner.
+Power at 1.2 V and tt, greater mode, 16 mismatch samples, drawn cells: 11.22 to 11.80 mW against at most 12 mW. The input device currents are the least and greatest of 16 mismatch samples at each corner.
 
 The curves below come from ``make plots``, which runs both band benches at ss_hot on the drawn cells (solid) and on the schematic (dashed), both with the bypass and the output switch. We draw them at ss_hot, where high-band S21 is least and low-band NF is within 0.01 dB of its worst. The dotted lines are the limits.
 
@@ -244,7 +245,7 @@ The curves below come from ``make plots``, which runs both band benches at ss_ho
 
 .. image:: plots/highband.png
 
-The high band is tuned on the drawn cells, not on the schematic. At 5 GHz and ss_hot the drawn cells give 12.08 dB of S21 and 3.42 dB of NF, and the schematic 14.75 and 3.84 dB. The schematic's high-band S11 reaches -5.92 dB at 5 GHz, outside the specification's -7 dB, which no row judges, since every row simulates the drawn cells. The schematic's high band is flatter than the drawn cells' (1.54 against 5.57 dB of ripple over 3 to 5 GHz at ss_hot, with its least S21 at 3 GHz rather than 5 GHz): the extracted wiring, which the schematic lacks, is the difference between the two, and the ripple row is held on the drawn cells alone. In the low band the drawn cells have 0.16 dB more S21 and 0.07 dB less NF than the schematic at 2.4 GHz (12.63 and 3.02 dB against 12.47 and 3.09 dB). These schematic figures come from the ``make plots`` run at ss_hot with the band-tuned load; ``make plots`` ends in an error because the schematic misses s11_hb, nf_hb_drawn and rejection_lb there, after it has drawn the curves.
+The high band is tuned on the drawn cells, not on the schematic. At 5 GHz and ss_hot the drawn cells give 12.07 dB of S21 and 3.42 dB of NF, and the schematic 14.75 and 3.84 dB. The schematic's high-band S11 reaches -5.92 dB at 5 GHz, outside the specification's -7 dB, which no row judges, since every row simulates the drawn cells. The schematic's high band is flatter than the drawn cells' (1.54 against 5.57 dB of ripple over 3 to 5 GHz at ss_hot, with its least S21 at 3 GHz rather than 5 GHz): the extracted wiring, which the schematic lacks, is the difference between the two, and the ripple row is held on the drawn cells alone. In the low band the drawn cells have 0.16 dB more S21 and 0.07 dB less NF than the schematic at 2.4 GHz (12.63 and 3.02 dB against 12.47 and 3.09 dB). These schematic figures come from the ``make plots`` run at ss_hot with the band-tuned load; ``make plots`` ends in an error because the schematic misses s11_hb, nf_hb_drawn and rejection_lb there, after it has drawn the curves.
 
 .. image:: plots/stability.png
 
@@ -272,71 +273,102 @@ From the same ``signoff run``. The transistor figures are those of the drawn cel
 ===============================================  =====  =======  ======  ======  =======
 Model figure                                     tt     ss_cold  ss_hot  ss_bcs  ff_cold
 ===============================================  =====  =======  ======  ======  =======
-NF at 2.4 GHz, model (dB)                        2.30   1.91     3.02    2.99    1.71
-NF at 2.4 GHz, transistors (dB)                  2.30   1.90     3.02    2.99    1.70
-S21 at 2.4 GHz, model (dB)                       14.81  14.53    12.73   13.36   16.71
-S21 at 2.4 GHz, transistors (dB)                 14.65  14.46    12.63   13.30   16.57
-IIP3, model (dBm)                                -8.49  -9.40    -8.06   -8.64   -8.98
-IIP3, input device alone (dBm)                   5.18   0.88     1.42    0.92    6.62
-IIP3, buffer alone (dBm)                         -8.01  -8.66    -7.20   -7.90   -8.65
-IIP3, the two cascaded (dBm)                     -8.21  -9.12    -7.76   -8.43   -8.78
-S21 least, 3 to 5 GHz, model (dB)                15.74  16.03    14.34   13.87   16.88
-NF greatest, 3 to 5 GHz, model (dB)              3.10   2.56     3.80    3.84    2.44
-gm, input device (mS)                            61.5   62.4     54.6    54.6    69.4
-Cgs, input device (fF)                           243    252      233     233     260
-gds, input device (mS)                           3.81   3.94     4.31    4.29    3.30
-Gate resistance (ohm)                            6.73   6.95     7.02    7.02    6.57
-Channel noise over 4kT gm                        0.71   0.66     0.71    0.71    0.70
-Second-order gm (mA/V2)                          235    251      194     194     275
-Third-order gm (mA/V3)                           226    188      110     110     304
+NF at 2.4 GHz, model (dB)                        2.48   2.09     3.32    3.19    1.81
+NF at 2.4 GHz, transistors (dB)                  2.51   2.11     3.35    3.22    1.82
+S21 at 2.4 GHz, model (dB)                       13.72  13.39    11.55   12.26   15.61
+S21 at 2.4 GHz, transistors (dB)                 13.47  13.20    11.36   12.12   15.40
+IIP3, model (dBm)                                -8.75  -9.50    -8.44   -9.19   -9.17
+IIP3, before the wiring allowance (dBm)          -8.15  -8.90    -7.84   -8.59   -8.57
+IIP3, schematic blocks alone (dBm)               -7.95  -8.66    -7.59   -8.23   -8.30
+IIP3, input device alone (dBm)                   3.75   1.43     0.45    -0.09   5.21
+IIP3, cascode alone (dBm)                        0.04   0.24     0.65    0.36    0.05
+IIP3, front end alone (dBm)                      0.68   -0.34    -1.14   -1.68   1.60
+IIP3, buffer alone (dBm)                         -6.91  -7.52    -6.02   -6.78   -7.54
+IIP3, the two cascaded (dBm)                     -7.61  -8.28    -7.24   -7.95   -8.04
+S21 least, 3 to 5 GHz, model (dB)                15.74  16.03    14.34   13.86   16.88
+NF greatest, 3 to 5 GHz, model (dB)              3.09   2.56     3.80    3.84    2.44
+gm, input device (mS)                            61.1   62.1     54.3    54.4    67.8
+Cgs, input device (fF)                           245    252      234     234     262
+gds, input device (mS)                           4.30   4.03     4.80    4.78    3.86
+Gate resistance (ohm)                            6.78   6.96     7.06    7.06    6.63
+Channel noise over 4kT gm                        0.70   0.66     0.72    0.72    0.68
+Second-order gm (mA/V2)                          232    250      190     190     270
+Third-order gm (mA/V3)                           198    182      85      85      275
 Buffer voltage gain, open (dB)                   -2.24  -2.06    -2.26   -2.42   -2.22
 Buffer output resistance (ohm)                   27.3   27.6     31.2    31.3    24.3
 Bypass S21 at 2.44 GHz, model (dB)               -5.20  -5.40    -6.02   -6.39   -4.81
-Bypass S21 at 2.44 GHz, transistors (dB)         -5.28  -5.47    -6.10   -6.47   -4.89
+Bypass S21 at 2.44 GHz, transistors (dB)         -5.27  -5.47    -6.10   -6.47   -4.89
 Bypass S21 at 4 GHz, model (dB)                  -5.27  -5.47    -6.11   -6.47   -4.87
-Bypass S21 at 4 GHz, transistors (dB)            -5.46  -5.67    -6.31   -6.68   -5.06
+Bypass S21 at 4 GHz, transistors (dB)            -5.46  -5.67    -6.31   -6.67   -5.06
 Bypass IIP3, switch channels alone, model (dBm)  32.8   34.7     23.9    23.1    39.9
 Bypass shunt rppd (ohm)                          86.6   93.7     91.9    79.8    81.9
 Tuned branch, low band, series C (fF)            1025   1126     1125    922     924
 Tuned branch, low band, series R (ohm)           52.0   57.7     61.5    56.9    46.4
 Tuned branch open, high band (fF)                16.5   16.5     17.0    17.3    16.1
-S21 at 2.44 GHz, low band, model (dB)            14.68  14.39    12.61   13.29   16.59
-S21 at 2.44 GHz, low band, drawn cells (dB)      14.48  14.29    12.48   13.18   16.39
-S21 at 3.5 GHz, low band, model (dB)             8.72   8.79     7.24    7.92    10.18
-S21 at 3.5 GHz, low band, drawn cells (dB)       7.90   8.03     6.41    6.98    9.35
-S21 at 5 GHz, low band, model (dB)               1.15   1.46     -0.08   0.19    2.34
-S21 at 5 GHz, low band, drawn cells (dB)         -0.55  -0.37    -2.12   -1.76   0.88
-S21 at 2.44 GHz, high band, model (dB)           14.11  14.56    12.80   12.02   15.21
-S21 at 2.44 GHz, high band, drawn cells (dB)     15.22  15.70    13.82   13.10   16.42
-S21 at 3.5 GHz, high band, model (dB)            16.76  16.98    15.33   15.15   17.92
-S21 at 3.5 GHz, high band, drawn cells (dB)      19.25  19.56    17.59   17.86   20.64
-S21 at 5 GHz, high band, model (dB)              16.38  16.81    15.00   15.55   17.52
-S21 at 5 GHz, high band, drawn cells (dB)        13.70  13.89    12.08   12.29   14.98
+S21 at 2.44 GHz, low band, model (dB)            13.61  13.28    11.44   12.20   15.51
+S21 at 2.44 GHz, low band, drawn cells (dB)      13.31  13.05    11.22   12.01   15.23
+S21 at 3.5 GHz, low band, model (dB)             8.21   8.23     6.63    7.39    9.67
+S21 at 3.5 GHz, low band, drawn cells (dB)       7.23   7.31     5.67    6.30    8.66
+S21 at 5 GHz, low band, model (dB)               1.18   1.43     -0.14   0.23    2.35
+S21 at 5 GHz, low band, drawn cells (dB)         -0.58  -0.43    -2.21   -1.76   0.82
+S21 at 2.44 GHz, high band, model (dB)           14.12  14.56    12.80   12.02   15.21
+S21 at 2.44 GHz, high band, drawn cells (dB)     15.23  15.71    13.83   13.11   16.43
+S21 at 3.5 GHz, high band, model (dB)            16.75  16.98    15.32   15.14   17.91
+S21 at 3.5 GHz, high band, drawn cells (dB)      19.28  19.59    17.62   17.89   20.68
+S21 at 5 GHz, high band, model (dB)              16.43  16.84    15.04   15.62   17.57
+S21 at 5 GHz, high band, drawn cells (dB)        13.69  13.88    12.07   12.28   14.98
 ===============================================  =====  =======  ======  ======  =======
 
 
-The model reads above both the schematic and the drawn cells in low-band gain. At tt the schematic gives 14.50 dB of S21 and 2.36 dB of NF at 2.4 GHz (``signoff sim signoff/tyrian_twopath.toml lowband highband --corner tt --schematic``, with the band-tuned load), the model 14.81 and 2.30 dB, and the drawn cells 14.65 and 2.30 dB. The model holds no wiring, and its high band follows the schematic: at tt the schematic gives 16.66 dB at 3.5 GHz and 16.07 dB at 5 GHz, the model 16.76 and 16.38 dB, and the drawn cells 19.25 and 13.70 dB. The model is therefore not a guide to the drawn cells' flatness in the high band, and the rows ripple_hb and rejection_hb are held on the drawn cells. Its NF agrees with the drawn cells within 0.009 dB at every corner, which is the row it is judged on. Its bypass, the pad's switches and shunt from block simulations, comes within 0.205 dB of the drawn cells' S21 at 2.44 and 4 GHz at every corner (row model_bypass), and gives +23.9 dBm of IIP3 at ss_hot from the switches' channels alone, against +18.6 dBm on the drawn cells, whose switches' junctions and gates the Volterra sum leaves out. The two part further at the cold corners (+34.7 against +19.8 dBm at ss_cold), and no row holds the model's bypass IIP3. The curves come from ``make plots`` at ss_hot.
+The model reads above the drawn cells in low-band gain: at tt it gives 13.72 dB of S21 and 2.48 dB of NF at 2.4 GHz, and the drawn cells 13.47 and 2.51 dB (both from the ``signoff run`` above, with the low band's cascode gate stack). The model holds no wiring, and its high band follows the schematic: at tt the model gives 16.75 dB at 3.5 GHz and 16.43 dB at 5 GHz, and the drawn cells 19.28 and 13.69 dB. The model is therefore not a guide to the drawn cells' flatness in the high band, and the rows ripple_hb and rejection_hb are held on the drawn cells. Its NF agrees with the drawn cells within 0.037 dB at every corner, which is the row it is judged on. Its bypass, the pad's switches and shunt from block simulations, comes within 0.200 dB of the drawn cells' S21 at 2.44 and 4 GHz at every corner (row model_bypass), and gives +23.9 dBm of IIP3 at ss_hot from the switches' channels alone, against +18.6 dBm on the drawn cells, whose switches' junctions and gates the Volterra sum leaves out. The two part further at the cold corners (+34.7 against +19.8 dBm at ss_cold), and no row holds the model's bypass IIP3. The curves come from ``make plots`` at ss_hot.
 
 .. image:: plots/model.png
 
 Linearity
 ---------
 
-The ``iip3`` bench (``make iip3``, outside the sign-off) drives two equal tones at 2.40 and 2.42 GHz through the 50 ohm source in low-band mode, at six levels from -50 to -25 dBm a tone, on the schematic. Each level is a separate transient from the operating point with 5 ps steps. The fundamentals and the third-order products at 2.38 and 2.44 GHz are read at ``rfout`` by a DFT over one 50 ns beat period, which starts 15 ns after the tones. Each figure is the mean power of its two tones. IIP3 is the input level plus half the distance between fundamental and products, referred to the available power of the source. It is read at -40 dBm a tone, where the products still rise 3 dB per dB. The bench takes about 3 minutes of CPU time a corner, and the plot is drawn by ``doc/iip3_plot.py``.
+The low band's IIP3 is held on the drawn cells at every corner by the row ``iip3_lb_drawn``. Its bench, ``twotone_lb``, drives two equal tones at 2.40 and 2.42 GHz through the 50 ohm source into the drawn cells with their coils, at -40 and -30 dBm a tone. Each level is a separate transient from the operating point with 5 ps steps. The fundamentals and the third-order products at 2.38 and 2.44 GHz are read at ``rfout`` by a DFT over one 50 ns beat period, which starts 15 ns after the tones, and each figure is the mean power of its two tones. IIP3 is the input level plus half the distance between fundamental and products, referred to the available power of the source. It is read at -40 dBm a tone, and the bench fails unless the products rise within 0.3 dB per dB of 3 dB per dB from -40 to -30 dBm. It takes about 5 minutes of CPU time a corner.
 
-From ``make iip3`` with the tuned load, the bypass and its output switch on the schematic. The high band's bench, ``iip3_hb``, is the same deck with BAND high and tones at 4.00 and 4.02 GHz, and no row holds it.
+From ``signoff run signoff/tyrian_twopath.toml`` with the low band's cascode gate stack, drawn cells, and the model's figures from the same run:
 
-=================================  ==========  ===========  =============  ==================
-Figure                             tt          ss_cold      high band, tt  high band, ss_cold
-=================================  ==========  ===========  =============  ==================
-Gain at -50 dBm a tone (dB)        14.44       14.17        17.15          17.44
-IIP3 at -40 dBm a tone (dBm)       -9.19       -9.78        -12.18         -12.83
-IM3 slope, -50 to -35 dBm (dB/dB)  3.01        3.01         3.01           3.02
-IIP3 read at -25 dBm a tone (dBm)  -10.35      -11.42       -13.64         -14.71
-IIP3 of the model (dBm)            -8.49       -9.40        not modelled   not modelled
-=================================  ==========  ===========  =============  ==================
+=======================================  =====  =======  ======  ======  =======
+Figure                                   tt     ss_cold  ss_hot  ss_bcs  ff_cold
+=======================================  =====  =======  ======  ======  =======
+Gain at -40 dBm a tone (dB)              13.39  13.12    11.29   12.06   15.31
+IIP3 at -40 dBm a tone (dBm)             -8.35  -9.28    -7.85   -8.59   -9.07
+IM3 slope, -40 to -30 dBm (dB/dB)        3.03   3.06     3.02    3.02    3.06
+IIP3 read at -30 dBm a tone (dBm)        -8.57  -9.66    -8.01   -8.76   -9.48
+IIP3 of the model (dBm)                  -8.75  -9.50    -8.44   -9.19   -9.17
+Model before the wiring allowance (dBm)  -8.15  -8.90    -7.84   -8.59   -8.57
+=======================================  =====  =======  ======  ======  =======
 
-The model's figures come from the ``signoff run`` above. The model reads 0.70 dB above the two-tone transient at tt and 0.38 dB above it at ss_cold. Above -35 dBm a tone the transient's reading falls, because the follower's 3.3 mA into 50 ohm limits the negative swing of the output. The buffer sets most of the intercept: alone it gives -8.66 dBm at ss_cold and the input stage alone +0.88 dBm (model, with the tuned branch on ``load``). An earlier probe of the two-tone deck at ``buf_in`` put the intercept there about 4 dB below the model's, so part of the agreement at ``rfout`` may be compensation. The model holds no capacitance nonlinearity. The plot shows the low band.
+The model reads 0.10 to 0.60 dB below the drawn cells. The buffer sets most of the intercept: alone it gives -7.52 dBm at ss_cold in the model, against -0.34 dBm for everything ahead of it and 0.24 dBm for the cascode alone. With the cascode gate at vdd the cascode kept about 0.45 V at tt and ff_cold, and the front end gave -3.8 and -5.9 dBm at ``buf_in`` on the drawn cells; in the low band its gate now comes from the bias block's stack (``doc/failures.rst``).
+
+The supply and temperature crossings of the same bench ran once, outside the sign-off, on the drawn cells (``signoff sim bench/crossings.toml twotone_lb``, in ``make crossings``):
+
+===============================  ============================
+Crossing                         IIP3 at -40 dBm a tone (dBm)
+===============================  ============================
+ss, 1.08 V, -40 C, bcs passives  -10.13
+ff, 1.08 V, -40 C, bcs passives  -9.52
+tt, 1.32 V, -40 C                -8.84
+ss, 1.32 V, -40 C, wcs passives  -8.76
+===============================  ============================
+
+The first misses -10 dBm, since its bcs passives add 0.8 dB of gain in front of the follower over ss_cold, and it stands in ``signoff/pending``.
+
+The ``iip3`` bench (``make iip3``, outside the sign-off) runs the same two tones at six levels from -50 to -25 dBm a tone on the schematic at tt and ss_cold, for the curve, and ``iip3_hb`` does the same in the high band at 4.00 and 4.02 GHz, which no row holds:
+
+=================================  =====  =======  =============  ==================
+Figure                             tt     ss_cold  high band, tt  high band, ss_cold
+=================================  =====  =======  =============  ==================
+Gain at -50 dBm a tone (dB)        13.38  13.06    17.15          17.44
+IIP3 at -40 dBm a tone (dBm)       -7.73  -8.64    -12.19         -12.83
+IM3 slope, -50 to -35 dBm (dB/dB)  3.00   3.00     3.01           3.02
+IIP3 read at -25 dBm a tone (dBm)  -8.59  -9.88    -13.65         -14.71
+=================================  =====  =======  =============  ==================
+
+Above -35 dBm a tone the reading falls, because the follower's 3.3 mA into 50 ohm limits the negative swing of the output. The plot shows the low band.
 
 .. image:: plots/iip3.png
 
@@ -375,32 +407,32 @@ Every mean stands at least 3.58 sigma inside both limits of its row (the high ba
 Noise contributors
 ------------------
 
-From ``make noise``, which runs both band benches at ss_hot on the drawn cells and tabulates one ``.noise`` point of each with ``doc/noise_table.py``. Each entry is a share of F - 1.
+From ``make noise`` with the low band's cascode gate stack, which runs both band benches at ss_hot on the drawn cells and tabulates one ``.noise`` point of each with ``doc/noise_table.py``. Each entry is a share of F - 1.
 
 The extracted netlist numbers its devices, so each device is put into its group by its model and the nets it connects. Drain and source count as a pair, since the layout may swap them. A device that fits no group stops the table. Every device of the idle input path, its coils included, is counted in the idle path. The table is refused unless the shares add up to the F - 1 of the noise point within 1%, and that point agrees with the bench's own sweep within 1%.
 
 =====================  =================  ================
 Group                  2.4 GHz, low band  5 GHz, high band
 =====================  =================  ================
-Input device           0.310              0.290
-Gate coil Lg           0.212              0.277
-Band switch            0.146              0.118
-Load tuning            0.055              0.002
-Cascode                0.053              0.250
-De-Q rppd              0.053              0.039
-Buffer follower        0.045              0.067
-rhigh gate feed        0.042              0.072
-Ls and L_load          0.024              0.016
-Buffer current source  0.023              0.036
-Buffer damping rppd    0.019              0.005
-Output switch          0.007              0.007
-Idle path              0.006              0.010
-Other (13 groups)      0.010              0.011
-Sum of the shares      1.004 (3.02 dB)    1.199 (3.42 dB)
-F - 1 of the bench     1.004 (3.02 dB)    1.199 (3.42 dB)
+Input device           0.424              0.290
+Gate coil Lg           0.176              0.275
+Band switch            0.145              0.117
+Load tuning            0.076              0.002
+De-Q rppd              0.074              0.039
+Cascode                0.061              0.252
+Buffer follower        0.061              0.068
+rhigh gate feed        0.032              0.072
+Ls and L_load          0.032              0.016
+Buffer current source  0.031              0.036
+Buffer damping rppd    0.026              0.005
+Output switch          0.009              0.007
+Idle path              0.007              0.007
+Other (13 groups)      0.012              0.011
+Sum of the shares      1.165 (3.35 dB)    1.196 (3.42 dB)
+F - 1 of the bench     1.165 (3.35 dB)    1.196 (3.42 dB)
 =====================  =================  ================
 
-The other 13 groups give 0.010 and 0.011 together: L_peak, the rhigh that holds ``rfin`` at 0 V, the switch gate rhigh, the MIMs, the cascode and buffer gate feeds, the bias block, the bypass pad, the gate clamp and the ties that the extraction adds to floating metal. The load-tuning branch gives 0.055 at 2.4 GHz, where its rppd and switch are the tank's loss, and 0.002 at 5 GHz, where it is open. In the high band at 5 GHz the input device, its gate coil and the cascode take over two thirds of F - 1. The idle path gives 0.010 at 5 GHz, mostly its gate coil, reached through the 20 fF across the open low-band switch.
+The other 13 groups give 0.012 and 0.011 together: L_peak, the rhigh that holds ``rfin`` at 0 V, the switch gate rhigh, the MIMs, the cascode and buffer gate feeds, the bias block, the bypass pad, the gate clamp and the ties that the extraction adds to floating metal. The load-tuning branch gives 0.076 at 2.4 GHz, where its rppd and switch are the tank's loss, and 0.002 at 5 GHz, where it is open. The low band's input device gives 0.424, since the larger Cex lowers its gain, and the cascode gate stack is among the bias block's shares in the other groups. In the high band at 5 GHz the input device, its gate coil and the cascode take over two thirds of F - 1. The idle path gives 0.007 at 5 GHz, mostly its gate coil, reached through the 20 fF across the open low-band switch.
 
 Mode changes
 ------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. A second review of the plan and the specification added findings 10 and 11. Every status figure in this document is that of the drawn cells in the last run of ``signoff run signoff/tyrian_twopath.toml``, made at five corners on commit 0a52cab with the bypass and the band-tuned load drawn, unless another run is named. That run ended in SIGNOFF OPEN, with the two LNA survival rows and the three selectivity rows in ``signoff/pending``.
+The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. A second review of the plan and the specification added findings 10 and 11. Every status figure in this document is that of the drawn cells in the last run of ``signoff run signoff/tyrian_twopath.toml``, made at five corners with the low band's cascode gate stack drawn, unless another run is named. In that run the survival bench passed its 20-minute limit while other runs shared the machine, so the survival figures come from ``signoff sim signoff/tyrian_twopath.toml survival --corner ff_cold`` of the same netlist. With them every row is met but the two LNA survival rows and the three selectivity rows, which stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +24,13 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - high
      - Gain budgeted per frequency with the real loop. L_load resonates near 4.5 GHz with a 45 ohm de-Q rppd.
      - Rows s21_lb and s21_hb at every corner.
-     - met, 12.63 dB (low band) and 12.08 dB (high band), both at ss_hot
+     - met, 11.36 dB (low band) and 12.07 dB (high band), both at ss_hot
    * - 3
      - The NF budget held at tt only and left out the load, buffer and hot switch, so NF at ss_hot reached 3.6 dB at 2.4 GHz.
      - high
      - Every share budgeted at ss_hot. Device noise taken from ``.noise`` of the sized cells.
      - Rows nf_lb and nf_hb at every corner, and the noise table of the datasheet.
-     - met, 3.02 and 3.42 dB at ss_hot, and 2.99 and 3.49 dB at ss_bcs; the worst are 3.02 dB at ss_hot (low band) and 3.49 dB at ss_bcs (high band)
+     - met, 3.35 and 3.42 dB at ss_hot, and 3.22 and 3.48 dB at ss_bcs; the worst are 3.35 dB at ss_hot (low band) and 3.48 dB at ss_bcs (high band)
    * - 4
      - A mode change at ss_cold left the gate 20 to 60 mV short in a 0.3 us window.
      - high
@@ -48,7 +48,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - medium
      - A replica cascode with its gate at vdd sits above each path diode. The buffer source is long-channel.
      - Branch currents of the power bench at every corner, and rows mirror_lb and mirror_hb.
-     - met, 4.72 to 6.47 mA over 16 samples at each corner
+     - met, 4.64 to 6.36 mA over 16 samples at each corner
    * - 7
      - The rail switch of a copy leg sat inside the mirror and cost about 15% at ss_cold.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - medium
      - The model carries the second- and third-order currents of the input device, the follower and its current source through the whole network.
      - Row iip3_lb and the two-tone transient.
-     - met, the model reads -9.40 dBm at ss_cold, its worst corner, and the two-tone transient of ``make iip3`` -9.78 dBm on the schematic, both with the band-tuned load
+     - met, the model reads -9.50 dBm at ss_cold, its worst corner, and the drawn cells' two tones -9.28 dBm there (row iip3_lb_drawn), both with the low band's cascode gate stack
    * - 10
      - An oscillation near 16 GHz at the buffer gate passes every row, because K stops at 10 GHz, the 30 GHz sweep was only printed, and ``.ac`` linearises an unstable circuit.
      - high
@@ -116,19 +116,19 @@ The landed first cut was reviewed as a designer would at ss_cold, ss_hot and the
      - medium
      - A 200 um follower at 3.3 mA, a 17 um low-band Cex and a 5.2 nH gate coil, paid for by a 50 uA master leg.
      - ``make iip3`` at tt and ss_cold, recorded in the datasheet. Row iip3_lb from the model.
-     - met, the two-tone transient of ``make iip3`` reads -9.19 dBm at tt and -9.78 dBm at ss_cold on the schematic, and the model -8.49 and -9.40 dBm, both with the band-tuned load
+     - met, the drawn cells' two tones read -8.35 dBm at tt and -9.28 dBm at ss_cold, and the model -8.75 and -9.50 dBm, both with the low band's cascode gate stack
    * - 15
      - Low-band NF was 3.16 dB at ss_bcs and 3.12 dB over mismatch at ss_hot, before any layout.
      - medium
      - A 200 um low-band switch and a 17 ohm damping rppd, which took 0.17 dB off at ss_bcs. The IIP3 repair gave back 0.07 dB.
      - Row nf_lb at five corners on the extracted core.
-     - met, 3.02 dB at ss_hot, 0.48 dB inside the limit
+     - met, 3.35 dB at ss_hot, 0.15 dB inside the limit
    * - 16
      - With 16 samples at ss_cold the high-band path current fell to 4.14 mA, under the 4.4 mA floor of its row, which was sampled only at tt.
      - medium
      - Larger reference and master diodes, 2 um PMOS legs, the buffer source on its own leg, repeated path diode instances and a trimmed copy ratio.
      - Rows mirror_lb and mirror_hb with 16 samples at every corner.
-     - met, 4.72 to 6.47 mA. Over the 16 samples of each corner sigma is 2.1 to 3.9% of the mean, above the plan's 2%
+     - met, 4.64 to 6.36 mA. Over the 16 samples of each corner sigma is 2.2 to 2.9% of the mean, above the plan's 2%
    * - 17
      - The de-Q rppd was 0.45 um long (Rppd.e asks 0.5 um) and C_out one MIM of 6400 um2 (MIM.g allows 5625 um2).
      - medium
@@ -174,13 +174,13 @@ The signed-off macro was reviewed by reading the layout script and the extracted
      - medium
      - A follower of 20 fingers of 10 um, the cascode drain on TopMetal1 clear of the gate, Via1 only under each stripe's own strap in the input cells, and a 2.2 pF cascode gate capacitor in place of 0.6 pF. The band switches traded widths and the high-band gate coils were retuned. The datasheet tabulates each RF node's wiring against the schematic's former estimate.
      - Rows s21_hb and nf_hb, and the project rows s21_hb_drawn (at least 12 dB) and nf_hb_drawn (at most 3.5 dB), at five corners.
-     - met, least S21 12.08 dB at ss_hot and greatest NF 3.49 dB at ss_bcs, against 9.83 and 3.90 dB before
+     - met, least S21 12.07 dB at ss_hot and greatest NF 3.48 dB at ss_bcs, against 9.83 and 3.90 dB before
    * - 22
      - The follower's 3.3 mA left its drain on a 0.5 um Metal3 line through two Via3 cuts, and the de-Q rppd carried 5.5 to 6.4 mA in a 4.3 um body with 10 Via1 and 9 Via2 cuts at each end. Our own check later found the cascode drain's 0.38 um Metal3 neck and the current source's one Metal3 strap to vss as well.
      - high
      - Every path above 0.5 mA was sized to the figures of the SG13G2 Process Specification (sections 2.8 and 2.15) at ff_cold, where its current is highest, with arrays of cuts at each change of layer. The de-Q rppd is 9 um by 1.34 um at the same resistance.
      - ``layout/density.py``, a maximum flow through each path's drawn shapes against the current of each corner's operating point, with its tests. Project row density_over at five corners.
-     - met, utilisation at most 0.875 (the foot of the buffer's vss rail at ff_cold)
+     - met, utilisation at most 0.880 (at ff_cold)
    * - 23
      - The bias mirror was matched by placement alone: a path diode at the row's end 17 um from its input device's centroid, the PMOS copy legs 34 and 92 um from their master, finger widths of 4.2, 4.0 and 4.13 um, and no common centroid or dummy. The kit's mismatch has no gradient, so no simulation shows it.
      - medium
@@ -220,13 +220,13 @@ The macro's behaviour with large signals was measured on the schematic at tt and
      - medium
      - An output stage that sources and sinks the swing, which is later work. Until then the P1dB of each LNA mode is printed at every corner.
      - Benches ``p1db_lb`` and ``p1db_hb`` at every corner on the drawn cells, run by ``make largesignal`` outside the sign-off and printed in the datasheet. No row yet.
-     - printed, not met: -20.95 dBm (low band, ff_cold) and -25.74 dBm (high band, the least of 3.3, 4.0 and 5.0 GHz, ss_cold), ``make largesignal`` with the band-tuned load and the shortened benches
+     - printed, not met: -19.41 dBm (low band, ss_cold) and -25.76 dBm (high band, the least of 3.3, 4.0 and 5.0 GHz, ss_cold), ``make largesignal`` with the low band's cascode gate stack
    * - 27
      - The high-band mode gives a 2.44 GHz tone 13.9 dB of gain against 16.2 dB at 3.5 GHz, so a -20 dBm 2.44 GHz blocker costs a 3.5 GHz wanted tone 1.25 dB. The low-band mode with a 5.5 GHz blocker loses 0.15 dB.
      - medium
      - More rejection of 2.4 GHz in the high-band path and more output headroom, which are later work. The blocker loss of each LNA mode is printed at every corner.
      - Benches ``blocker_lb`` and ``blocker_hb`` at every corner on the drawn cells, run by ``make largesignal`` outside the sign-off and printed in the datasheet with the loss from -40 to -20 dBm of blocker. No row yet.
-     - printed: 3.56 dB (high band) at ss_cold, not met; the low band 0.513 dB at ss_cold with a blocker near 3.5 GHz, and 0.054 dB with one near 5.5 GHz, ``make largesignal`` with the band-tuned load and the shortened benches
+     - printed: 3.57 dB (high band) at ss_cold, not met; the low band 0.429 dB at ss_cold with a blocker near 3.5 GHz, and 0.055 dB with one near 5.5 GHz, ``make largesignal`` with the low band's cascode gate stack
    * - 28
      - 0 dBm at the input in the low band puts 1.42 V across the cascode, the drain node at 2.17 V and the follower gate at 2.48 V at tt. The kit's process specification, section 2.1, allows 1.65 V, and no row asked what the macro survives.
      - medium
@@ -266,13 +266,13 @@ The bypass plan (``doc/bypass.rst``) was reviewed before the circuit was drawn b
      - high
      - An output switch between the output capacitors and ``rfout``, open in bypass.
      - Row byp_s22 at every corner on the drawn cells.
-     - met, -13.1 dB worst, at ss_hot
+     - met, -13.2 dB worst, at ss_hot
    * - 32
      - The pad's devices spend 0.14 dB of the high-band S11 margin at ss_bcs (-7.357 to -7.214 dB), leaving 0.21 dB, and 30 fF more of pad wiring on ``rfin`` would fail s11_hb and nf_hb_drawn.
      - high
      - The input pad switch is drawn at the ``rfin`` port. A high-band match with 1 dB of margin for a real pin belongs to the later work on pad capacitance.
      - Rows s11_hb and nf_hb_drawn at every corner on the drawn cells with the drawn pad.
-     - met, s11_hb -7.1 dB and nf_hb_drawn 3.49 dB, both at ss_bcs
+     - met, s11_hb -7.1 dB and nf_hb_drawn 3.48 dB, both at ss_bcs
    * - 33
      - In bypass at ff_cold with 0 dBm the input pad switch's gate reaches 1.570 V to its bulk, as the gate rides on its channel above vdd. At 0 dBm a tone of a two-tone test it reaches 1.820 V.
      - medium
@@ -290,7 +290,7 @@ The bypass plan (``doc/bypass.rst``) was reviewed before the circuit was drawn b
      - low
      - Budget corrected, and the model takes Ron and the shunt from block simulations at each corner.
      - Rows byp_s21_min, byp_s21_max and model_bypass.
-     - met, -6.88 to -4.88 dB over the corners; model within 0.205 dB, at ss_hot
+     - met, -6.86 to -4.88 dB over the corners; model within 0.200 dB, at ss_hot
    * - 36
      - In bypass ``rfout`` has about 90 ohm to vss at DC, where the README called it DC-blocked, so a load biased at 0.6 V would draw about 4.3 mA.
      - low
@@ -302,7 +302,7 @@ The bypass plan (``doc/bypass.rst``) was reviewed before the circuit was drawn b
      - low
      - Numbers corrected in the plan.
      - Row mode_settle at every corner.
-     - met, 0.114 dB worst, at ff_cold
+     - met, 0.117 dB worst, at ff_cold
 
 These cases held in the review: the LNA modes' NF with the pad (2.991 dB at ss_bcs in the low band, 3.455 dB in the high band), bypass K of at least 1.82 and \|delta\| of at most 0.37, 0.013 to 0.09 dB of compression at 0 dBm, a two-tone IIP3 of +20.2 dBm at ss_cold and +25.3 dBm at ff_cold, and the decode in every state. The reviewer did not check the pad as drawn, the control gates as transistors, mismatch, IIP3 at the hot corners, or the LNA modes' large signals.
 
@@ -328,19 +328,19 @@ The plan of the band-tuned load (``doc/tuned_load.rst``) was reviewed before the
      - high
      - The coil is held by the existing rows: 4.0 nH with the smaller branch below, and ripple_hb and rejection_hb stand open in ``signoff/pending`` with three recorded attempts.
      - Rows s11_hb, nf_hb_drawn, s21_hb_drawn, ripple_hb and rejection_hb at every corner.
-     - S11 met, -7.09 dB at ss_bcs, NF met, 3.49 dB at ss_bcs; ripple 5.75 dB at ss_bcs and rejection -2.08 dB at ss_cold, open
+     - S11 met, -7.10 dB at ss_bcs, NF met, 3.48 dB at ss_bcs; ripple 5.80 dB at ss_bcs and rejection -2.11 dB at ss_cold, open
    * - 39
      - The tank peaked at 2.00 to 2.10 GHz, 3.3 dB above 2.44 GHz at ss_hot, and the plan's claim of 1 dB of IIP3 was wrong: the gain at 2.44 GHz moved by -0.3 to +2.0 dB over the corners, and centring the tank would have cost IIP3 up to 2.8 dB.
      - high
      - A 30 ohm rppd in series with the MIM lowers the tank's Q, which brings the gain at 2.44 GHz back to within 0.9 dB of the first drawn load and the tank's peak to 0.8 dB above the band. The model holds the branch.
      - Rows iip3_lb and rejection_lb at every corner.
-     - IIP3 met, -9.40 dBm at ss_cold; rejection 4.81 dB at ss_hot, open
+     - IIP3 met, -9.50 dBm (model) and -9.28 dBm (drawn cells) at ss_cold; rejection 4.41 dB at ss_hot, open
    * - 40
      - The open branch had no capacitance budget. Every fF on ``load`` costs the high band about 0.016 dB of its least S21, and the first drawn branch left 12.20 dB at ss_hot against the 12 dB row.
      - medium
      - The switch is 32 um rather than 40 um, and the TopMetal2 line from the MIM to ``load`` keeps 5 um from the bypass pad's line, which had added 6 fF. The model reads 16 to 17 fF of open branch.
      - Row s21_hb_drawn at every corner.
-     - met, 12.08 dB at ss_hot
+     - met, 12.07 dB at ss_hot
    * - 41
      - At 0 dBm in the high band the open switch's drain swung from -0.98 to +1.47 V at ff_cold, its junction conducted (2.8 mA at onset) and shifted ``tn`` up by 0.48 V for about 31 ns.
      - medium
@@ -352,7 +352,7 @@ The plan of the band-tuned load (``doc/tuned_load.rst``) was reviewed before the
      - medium
      - The model simulates the branch as a block piece in each band and puts its series C and R on ``load``. It prints its S21 beside the drawn cells' at 2.44, 3.5 and 5 GHz in each mode.
      - Rows iip3_lb and model_nf at every corner, and the model table of the datasheet.
-     - model_nf met, 0.009 dB at ss_cold
+     - model_nf met, 0.037 dB at ss_bcs
    * - 43
      - The plan gave two figures for the open branch, left tt and ss_cold out of its tables, and a comment in the schematic named 4.2 nH for a 4.0 nH coil.
      - low
@@ -364,13 +364,13 @@ The plan of the band-tuned load (``doc/tuned_load.rst``) was reviewed before the
      - high
      - Every leg above 0.5 mA is a path of the check at the current of its largest mismatch sample, every change of layer on those legs has two cuts, and the path diodes' sources strap to the vss band on Metal3.
      - Row density_over with the legs listed, and a test case in which a one-cut leg at 0.57 mA is over.
-     - met, 0 paths over, the worst at 0.875 of its limit at ff_cold
+     - met, 0 paths over, the worst at 0.880 of its limit at ff_cold
    * - 45
      - Neither mode selected its band: the high band rippled by 5.0 dB over 3.3 to 5.0 GHz at tt and gave a 2.44 GHz tone more gain than 5 GHz, and the low band gave 3.0 to 3.3 GHz more gain than 2.44 GHz.
      - high
      - The band-tuned load of findings 38 to 43.
      - Rows ripple_hb, rejection_lb and rejection_hb at every corner, and the gain of both modes from 1 to 8 GHz in the datasheet.
-     - rejection_lb 4.81 dB at ss_hot; ripple_hb 5.75 dB at ss_bcs and rejection_hb -2.08 dB at ss_cold; all three open
+     - rejection_lb 4.41 dB at ss_hot; ripple_hb 5.80 dB at ss_bcs and rejection_hb -2.11 dB at ss_cold; all three open
    * - 46
      - An integrator did not find the coils' values, Q and ports, S22, a typical column, or any abstract view in the README, and ``make`` printed signoff's table without IIP3, power or currents.
      - low

@@ -79,7 +79,7 @@ The row ``iip3_lb`` was judged on the model alone, and the two-tone transient ra
   - the stack below on both bands: on the patched drawn netlist the high band's NF reached 3.508 dB and its S11 -6.99 dB at ss_bcs, because at ss the stack cannot pull the gate fully to vdd. Fed from the low-band rail instead of vdd, the stack back-fed the low-band copy leg in the high band.
 
 - Fix: in the low band the cascode gate takes ``vcas`` from a stack in the bias block, a 0.6 um replica of the cascode on a 12 um diode near threshold, which puts ``casc`` near 0.35 V at tt and 0.40 V at ff_cold. In the high band a switch on ``sel_lb`` opens the stack and the gate rests at vdd. The low-band Cex grows from 17 to 20 um, with a 4.5 nH gate coil and a 0.48 nH source coil, which takes about 1 dB of low-band gain. The drawn cells now read -8.35, -9.28, -7.85, -8.59 and -9.07 dBm (``signoff sim signoff/tyrian_twopath.toml twotone_lb model lowband highband`` at the five corners), low-band NF at ss_hot rose from 3.02 to 3.35 dB, and the high band is unchanged within 0.02 dB.
-- Still missed outside the sign-off corners: -10.14 dBm at ss with 1.08 V, -40 C and bcs passives (``signoff sim bench/crossings.toml twotone_lb``), where the bcs passives add 0.8 dB of gain in front of the follower. A 40 ohm tuning rppd gave -9.93 dBm there at 0.43 dB less low-band rejection, and it was not taken. The case is listed in ``signoff/pending``.
+- Still missed outside the sign-off corners: -10.13 dBm at ss with 1.08 V, -40 C and bcs passives (``signoff sim bench/crossings.toml twotone_lb``), where the bcs passives add 0.8 dB of gain in front of the follower. A 40 ohm tuning rppd gave -9.93 dBm there at 0.43 dB less low-band rejection, and it was not taken. The case is listed in ``signoff/pending``.
 
 Model IIP3 above the drawn cells
 --------------------------------
@@ -292,7 +292,7 @@ Low-band rejection:
 
 - Attempt 1, a 1.0 pF MIM switched across the load coil by a 32 um switch alone: rejection 6.96 dB at ss_hot in ``signoff sim`` of the low-band bench on the drawn cells, but the model's IIP3 at 2.4 GHz fell to -12.2 dBm at ff_cold (row -10 dBm), since the tank raised the gain at 2.44 GHz by 1.5 to 2.9 dB and the follower limits IIP3 dB for dB.
 - Attempt 2, a larger MIM to tune the tank lower, so that 2.44 GHz sits on its upper slope: at 1.3 pF the gain at 2.44 GHz came back to that of the first drawn load, but the tank peaked at 1.8 to 1.95 GHz, 3.5 to 4 dB above the band, and the rejection fell to 5.8 dB at ss_hot.
-- Attempt 3, the 1.0 pF MIM with a series rppd to lower the tank's Q: 44 ohm gave IIP3 of -8.89 dBm and 3.76 dB of rejection, and 30 ohm gives IIP3 of -9.40 dBm at ss_cold and 4.81 dB of rejection at ss_hot (``signoff sim`` of the model and the low-band bench at five corners). That is the design.
+- Attempt 3, the 1.0 pF MIM with a series rppd to lower the tank's Q: 44 ohm gave IIP3 of -8.89 dBm and 3.76 dB of rejection, and 30 ohm gave IIP3 of -9.40 dBm at ss_cold and 4.81 dB of rejection at ss_hot (``signoff sim`` of the model and the low-band bench at five corners). That is the design, and with the later low-band IIP3 fix the rejection is 4.41 dB.
 - Result: the row stays open in ``signoff/pending`` at its best figure. Rejection and IIP3 trade through the tank's gain at 2.44 GHz, and an output stage with more headroom than the class-A follower would let the tank keep its Q.
 
 Output stage that sources and sinks
@@ -318,6 +318,7 @@ Bench faults
 - The blocker curve first read the wanted tone at a -15 dBm blocker too, and in the high band at tt the wanted gain moved by 0.08 dB between the two windows, so the reader refused it. The curve stops at -20 dBm.
 - The bypass two-tone first fitted the slope of its third-order products from -10 to 0 dBm a tone, and read 3.36 dB per dB at tt on the schematic, since the 0 dBm level is already past the cubic region (+22.2 dBm read there against +24.0 dBm at -10 and -5 dBm). The slope is now fitted from -10 to -5 dBm, and 0 dBm is printed beside it.
 
+- The survival bench's three 50 ns transients at 2.5 ps took 18.6 minutes alone on the drawn cells with the low band's cascode gate stack (``signoff sim signoff/tyrian_twopath.toml survival --corner ff_cold``), and in a sign-off that shared the machine with other runs they passed the bench's 20-minute limit and gave no value. The limit is now 30 minutes.
 - ``setplot noise1`` failed once the band benches ran four ``.ac`` sweeps first, because ngspice numbers its plots across analyses. The decks use ``setplot previous`` after the noise run.
 - A ``save`` of two nodes before ``.noise`` left the noise analysis with no data. The band decks save everything, which is small for ``.ac``.
 

@@ -54,7 +54,7 @@ In the low band the branch's loss sets the tank's Q. The model reads 52 ohm in s
 The trade in the low band
 -------------------------
 
-The follower limits the macro's IIP3 at 2.4 GHz, so every dB of gain that the tank adds at 2.44 GHz costs a dB of IIP3, and the specification's row is -10 dBm. A tank with the switch alone rejects 3.3 to 5 GHz by 6.96 dB at worst, but raises the gain at 2.44 GHz by up to 2.9 dB and takes the model's IIP3 to -12.2 dBm at ff_cold. Tuning the tank lower brings the gain back, but puts its peak at 1.8 to 1.95 GHz, 3.5 to 4 dB above the band. The series rppd lowers the tank's Q instead: at 30 ohm the model's IIP3 is -9.40 dBm at ss_cold and the rejection is 4.81 dB at ss_hot, short of the 6 dB row. The tank peaks at 2.08 to 2.15 GHz, 0.8 dB above 2.44 GHz (tt, ss_hot and ff_cold).
+The follower limits the macro's IIP3 at 2.4 GHz, so every dB of gain that the tank adds at 2.44 GHz costs a dB of IIP3, and the specification's row is -10 dBm. A tank with the switch alone rejects 3.3 to 5 GHz by 6.96 dB at worst, but raises the gain at 2.44 GHz by up to 2.9 dB and takes the model's IIP3 to -12.2 dBm at ff_cold. Tuning the tank lower brings the gain back, but puts its peak at 1.8 to 1.95 GHz, 3.5 to 4 dB above the band. The series rppd lowers the tank's Q instead: at 30 ohm the model's IIP3 was -9.40 dBm at ss_cold and the rejection 4.81 dB at ss_hot, short of the 6 dB row. The drawn cells' own two tones later missed -10 dBm at ss_cold and ff_cold, and the larger low-band Cex that mends them leaves 4.41 dB of rejection (``doc/failures.rst``). The tank peaks at 2.08 to 2.15 GHz, 0.8 dB above 2.44 GHz (tt, ss_hot and ff_cold).
 
 The trade in the high band
 --------------------------

@@ -51,55 +51,56 @@ The six coils are not part of the core. `tyrian_twopath` places them around `lna
 
 ## Results
 
-Each row gives its value at the typical corner (tt) and the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), both from the run `signoff run signoff/tyrian_twopath.toml` of the macro with the bypass and the band-tuned load drawn. It ended in SIGNOFF OPEN: 38 of the 43 rows met, the two LNA survival rows and the three selectivity rows failed and stand in `signoff/pending`, and the five planted faults were caught. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner, and the typical power those of its 16 samples at tt. The drawn-cell targets, the current-density row and the bypass, mode-change and survival rows are the project's own rows, held like the specification's. The survival rows run at ff_cold alone, so they have no typical figure.
+Each row gives its value at the typical corner (tt) and the value nearest its limit over the five corners (tt, ss_cold, ss_hot, ss_bcs, ff_cold), both from the run `signoff run signoff/tyrian_twopath.toml` of the macro with the low band's cascode gate stack drawn. In that run the survival bench passed its 20-minute limit while other runs shared the machine, so it ended in SIGNOFF FAIL on that time-out alone, and the three survival rows are taken from `signoff sim signoff/tyrian_twopath.toml survival --corner ff_cold` of the same netlist. With them, 39 of the 44 rows are met, and the two LNA survival rows and the three selectivity rows fail and stand in `signoff/pending`. Five of the six planted faults were caught, and the swapped gate coils no longer fail s11_lb, which `signoff/pending` lists. The source column says where a figure comes from. The drawn cells are the netlist that `make netlist` builds from the drawn `lna_core`: signoff's extraction with the fingers of each RF cell merged back into the cell as drawn, simulated with the six lumped coils. The model is the noisy two-port of `model/`, built from block simulations of the schematic. The input device currents give the least and greatest of 16 mismatch samples at each corner, and the typical power those of its 16 samples at tt. The drawn-cell targets, the current-density row and the bypass, mode-change and survival rows are the project's own rows, held like the specification's. The survival rows run at ff_cold alone, so they have no typical figure.
 
 <!-- Printed by doc/performance_table.py from the values of signoff run signoff/tyrian_twopath.toml. -->
 | Parameter | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|
-| S21 at 2.4 GHz, low band (dB) | >= 10 | 14.65 | 12.63 | ss_hot | drawn cells |
-| NF at 2.4 GHz, low band (dB) | <= 3.5 | 2.30 | 3.02 | ss_hot | drawn cells |
-| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -13.0 | -11.5 | ss_bcs | drawn cells |
-| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 13.70 | 12.08 | ss_hot | drawn cells |
-| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 2.72 | 3.49 | ss_bcs | drawn cells |
+| S21 at 2.4 GHz, low band (dB) | >= 10 | 13.47 | 11.36 | ss_hot | drawn cells |
+| NF at 2.4 GHz, low band (dB) | <= 3.5 | 2.51 | 3.35 | ss_hot | drawn cells |
+| S11 worst, 2.3 to 2.5 GHz (dB) | <= -7 | -11.5 | -10.3 | ss_bcs | drawn cells |
+| S21 least, 3 to 5 GHz, high band (dB) | >= 8 | 13.69 | 12.07 | ss_hot | drawn cells |
+| NF greatest, 3 to 5 GHz (dB) | <= 4.5 | 2.72 | 3.48 | ss_bcs | drawn cells |
 | S11 worst, 3 to 5 GHz (dB) | <= -7 | -7.8 | -7.1 | ss_bcs | drawn cells |
-| S21 least, high band, drawn-cell target (dB) | >= 12 | 13.70 | 12.08 | ss_hot | drawn cells |
-| NF greatest, high band, drawn-cell target (dB) | <= 3.5 | 2.72 | 3.49 | ss_bcs | drawn cells |
-| S21 ripple, 3 to 5 GHz, high band (dB) | <= 2 | 5.61 | 5.75 | ss_bcs | drawn cells |
-| S21 at 2.44 GHz over 3.3 to 5 GHz, low band (dB) | >= 6 | 5.28 | 4.81 | ss_hot | drawn cells |
-| S21 over 3 to 5 GHz less 2.4 to 2.5 GHz, high band (dB) | >= 0 | -1.81 | -2.08 | ss_cold | drawn cells |
-| K least to 30 GHz, low band | >= 1 | 71.4 | 52.7 | ff_cold | drawn cells |
-| K least to 30 GHz, high band | >= 1 | 13.9 | 11.5 | ff_cold | drawn cells |
+| S21 least, high band, drawn-cell target (dB) | >= 12 | 13.69 | 12.07 | ss_hot | drawn cells |
+| NF greatest, high band, drawn-cell target (dB) | <= 3.5 | 2.72 | 3.48 | ss_bcs | drawn cells |
+| S21 ripple, 3 to 5 GHz, high band (dB) | <= 2 | 5.65 | 5.80 | ss_bcs | drawn cells |
+| S21 at 2.44 GHz over 3.3 to 5 GHz, low band (dB) | >= 6 | 4.89 | 4.41 | ss_hot | drawn cells |
+| S21 over 3 to 5 GHz less 2.4 to 2.5 GHz, high band (dB) | >= 0 | -1.84 | -2.11 | ss_cold | drawn cells |
+| K least to 30 GHz, low band | >= 1 | 83.7 | 69.0 | ff_cold | drawn cells |
+| K least to 30 GHz, high band | >= 1 | 13.9 | 11.4 | ff_cold | drawn cells |
 | \|delta\| greatest to 10 GHz, low band | <= 1 | 0.88 | 0.90 | ff_cold | drawn cells |
 | \|delta\| greatest to 10 GHz, high band | <= 1 | 0.88 | 0.90 | ff_cold | drawn cells |
-| Ringing after 5 ns, low band | <= 0.01 | 1.3e-04 | 2.9e-04 | ss_hot | drawn cells |
-| Ringing after 5 ns, high band | <= 0.01 | 5.7e-05 | 1.2e-04 | ss_hot | drawn cells |
-| Transient gain, least window (dB) | >= 8 | 14.39 | 12.35 | ss_hot | drawn cells |
-| Input device current, low band (mA) | 4.4 to 6.6 | 5.24 to 5.91 | 4.72 to 6.47 | every corner | drawn cells |
-| Input device current, high band (mA) | 4.4 to 6.6 | 5.42 to 5.84 | 4.89 to 6.37 | every corner | drawn cells |
+| Ringing after 5 ns, low band | <= 0.01 | 1.4e-04 | 3.1e-04 | ss_hot | drawn cells |
+| Ringing after 5 ns, high band | <= 0.01 | 5.8e-05 | 1.3e-04 | ss_hot | drawn cells |
+| Transient gain, least window (dB) | >= 8 | 13.22 | 11.10 | ss_hot | drawn cells |
+| Input device current, low band (mA) | 4.4 to 6.6 | 5.11 to 5.66 | 4.64 to 6.03 | every corner | drawn cells |
+| Input device current, high band (mA) | 4.4 to 6.6 | 5.25 to 5.82 | 4.74 to 6.36 | every corner | drawn cells |
 | DC paths over the kit's current density | <= 0 | 0 | 0 | every corner | drawn cells |
-| IIP3 at 2.4 GHz (dBm) | >= -10 | -8.49 | -9.40 | ss_cold | model |
-| Model NF less transistor NF (dB) | <= 0.5 | 0.002 | 0.009 | ss_cold | model, drawn cells |
-| Bypass S21 least, 2.3 to 5 GHz (dB) | >= -9 | -5.66 | -6.88 | ss_bcs | drawn cells |
-| Bypass S21 greatest, 2.3 to 5 GHz (dB) | <= -3 | -5.27 | -4.88 | ff_cold | drawn cells |
-| Bypass S11 worst, 2.3 to 5 GHz (dB) | <= -10 | -11.4 | -10.6 | ss_hot | drawn cells |
-| Bypass S22 worst, 2.3 to 5 GHz (dB) | <= -10 | -13.9 | -13.1 | ss_hot | drawn cells |
+| IIP3 at 2.4 GHz (dBm) | >= -10 | -8.75 | -9.50 | ss_cold | model |
+| IIP3 at 2.4 GHz, two tones (dBm) | >= -10 | -8.35 | -9.28 | ss_cold | drawn cells |
+| Model NF less transistor NF (dB) | <= 0.5 | 0.028 | 0.037 | ss_bcs | model, drawn cells |
+| Bypass S21 least, 2.3 to 5 GHz (dB) | >= -9 | -5.64 | -6.86 | ss_bcs | drawn cells |
+| Bypass S21 greatest, 2.3 to 5 GHz (dB) | <= -3 | -5.26 | -4.88 | ff_cold | drawn cells |
+| Bypass S11 worst, 2.3 to 5 GHz (dB) | <= -10 | -11.5 | -10.7 | ss_hot | drawn cells |
+| Bypass S22 worst, 2.3 to 5 GHz (dB) | <= -10 | -13.9 | -13.2 | ss_hot | drawn cells |
 | Bypass K least to 10 GHz | >= 1 | 1.79 | 1.67 | ff_cold | drawn cells |
 | Bypass \|delta\| greatest to 10 GHz | <= 1 | 0.33 | 0.36 | ff_cold | drawn cells |
 | Bypass IIP3 at 2.44 GHz (dBm) | >= 10 | 23.5 | 18.4 | ss_bcs | drawn cells |
 | Bypass input P1dB at 2.44 GHz (dBm) | >= 0 | 4.0 | 4.0 | every corner | drawn cells |
 | Bypass supply current (uA) | <= 200 | 100.0 | 100.0 | ss_hot | drawn cells |
-| Gain 1 us after a mode change, from final (dB) | <= 0.5 | 0.017 | 0.114 | ff_cold | drawn cells |
+| Gain 1 us after a mode change, from final (dB) | <= 0.5 | 0.028 | 0.117 | ff_cold | drawn cells |
 | Survival, bypass, 0 dBm (V) | <= 1.65 | not run at tt | 1.568 | ff_cold only | drawn cells |
-| Survival, low band, 0 dBm (V) | <= 1.65 | not run at tt | 2.280 | ff_cold only | drawn cells |
-| Survival, high band, 0 dBm (V) | <= 1.65 | not run at tt | 2.528 | ff_cold only | drawn cells |
-| Model bypass S21 less transistors' (dB) | <= 0.5 | 0.194 | 0.205 | ss_hot | model, drawn cells |
-| Power at 1.2 V, greater mode (mW) | <= 12 | 11.35 to 11.92 | 11.92 | tt, 16 samples | drawn cells |
+| Survival, low band, 0 dBm (V) | <= 1.65 | not run at tt | 2.238 | ff_cold only | drawn cells |
+| Survival, high band, 0 dBm (V) | <= 1.65 | not run at tt | 2.534 | ff_cold only | drawn cells |
+| Model bypass S21 less transistors' (dB) | <= 0.5 | 0.188 | 0.200 | ss_hot | model, drawn cells |
+| Power at 1.2 V, greater mode (mW) | <= 12 | 11.22 to 11.80 | 11.80 | tt, 16 samples | drawn cells |
 
-Survival in the LNA modes is not met: 0 dBm drives the follower's gate to 2.280 V (low band) and 2.528 V (high band) against its bulk, over the 1.65 V that the kit allows. Three clamps were tried on the schematic, and `doc/failures.rst` records them.
+Survival in the LNA modes is not met: 0 dBm drives the follower's gate to 2.238 V (low band) and 2.534 V (high band) against its bulk, over the 1.65 V that the kit allows. Three clamps were tried on the schematic, and `doc/failures.rst` records them.
 
-The three selectivity rows are not met either: the high band ripples by 5.75 dB over 3 to 5 GHz at ss_bcs against 2 dB, the low band puts 2.44 GHz 4.81 dB above 3.3 to 5 GHz at ss_hot against 6 dB, and the high band's worst point in band is 2.08 dB below its gain at 2.4 to 2.5 GHz at ss_cold against 0 dB (the aim is 6 dB). `doc/failures.rst` records three attempts for each, and `doc/tuned_load.rst` the trades against NF, S11 and IIP3 that hold them.
+The three selectivity rows are not met either: the high band ripples by 5.80 dB over 3 to 5 GHz at ss_bcs against 2 dB, the low band puts 2.44 GHz 4.41 dB above 3.3 to 5 GHz at ss_hot against 6 dB, and the high band's worst point in band is 2.11 dB below its gain at 2.4 to 2.5 GHz at ss_cold against 0 dB (the aim is 6 dB). `doc/failures.rst` records three attempts for each, and `doc/tuned_load.rst` the trades against NF, S11 and IIP3 that hold them.
 
-The two-tone transient of `make iip3` on the schematic with the band-tuned load reads -9.19 dBm at tt and -9.78 dBm at ss_cold in the low band, against -8.49 and -9.40 dBm from the model, and -12.18 dBm at tt in the high band, which no row holds. The stretch goals are printed and gate nothing. NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (3.02 dB at ss_hot), S11 meets -10 dB in the low band (-11.5 dB at ss_bcs), and the high band reaches -7.1 dB against the -10 dB stretch. Both misses were taken through three recorded attempts, which `doc/failures.rst` gives with what limits them. `doc/datasheet.rst` holds the mode table (gain, NF, S11, S22, IIP3, P1dB and supply current of each mode), the P1dB and blocker curves, the figures of every corner, the curves, the schematic beside the drawn cells, the model's parameters, the current densities, the mirror's tails and the mode changes.
+The low band's IIP3 is held twice: on the drawn cells by two tones at every corner (row iip3_lb_drawn, -9.28 dBm at worst, at ss_cold), and by the model (row iip3_lb, -9.50 dBm at ss_cold), which subtracts a 0.6 dB allowance for the drawn wiring so that it reads below the drawn cells at every corner. At the supply and temperature crossing of ss, 1.08 V, -40 C and bcs passives the drawn cells read -10.13 dBm, outside the sign-off corners, and `signoff/pending` lists it. The high band's two tones read -12.19 dBm at tt on the schematic (`make iip3`), and no row holds them. The stretch goals are printed and gate nothing. NF at 2.4 GHz misses the 2.8 dB stretch at ss_hot and ss_bcs (3.35 dB at ss_hot), S11 meets -10 dB in the low band (-10.3 dB at ss_bcs), and the high band reaches -7.1 dB against the -10 dB stretch. Both misses were taken through three recorded attempts, which `doc/failures.rst` gives with what limits them. `doc/datasheet.rst` holds the mode table (gain, NF, S11, S22, IIP3, P1dB and supply current of each mode), the P1dB and blocker curves, the figures of every corner, the curves, the schematic beside the drawn cells, the model's parameters, the current densities, the mirror's tails and the mode changes.
 
 ## Layout
 
@@ -127,7 +128,7 @@ The core is drawn by a Magic script that places the kit's generated devices and 
 | `sw_hb`, `src_hb`, `vdd`, `iref`, `en`, `band`, `byp` | top | Metal4 |
 | `gate_hb` | top | TopMetal1 |
 
-The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the drawn cells with their coils to 10 dB of low-band S21 at five corners (12.63 dB worst, at ss_hot, with the band-tuned load). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
+The run `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It finds no DRC error, matches the schematic, extracts capacitance only and holds the drawn cells with their coils to 10 dB of low-band S21 at five corners (11.36 dB worst, at ss_hot, with the low band's cascode gate stack). In the macro's sign-off our own measurement of the drawn core gives 5.44 um as the farthest distance from an N+ area to a substrate tie (LU.b allows 20 um) and no space below the wide-line rules.
 
 ## Set-up
 
@@ -158,7 +159,7 @@ The project needs these tools, which the platform provides:
 | `make layout-plot` | Redraws `doc/plots/layout.png` from the drawn core |
 | `make plots` | Runs both band benches, the bypass bench and the model at ss_hot on the drawn cells, the band benches again on the schematic, and redraws the band, stability, model and mode curves in `doc/plots` |
 | `make noise` | Runs both band benches at ss_hot on the drawn cells and prints the noise contributors at 2.4 and 5 GHz |
-| `make crossings` | Runs the benches on the drawn cells at the process and passive crossings, outside the sign-off |
+| `make crossings` | Runs the benches on the drawn cells at the process and passive crossings, and the low band's two tones at four supply and temperature crossings, outside the sign-off |
 | `make iip3` | Runs the two-tone IIP3 benches of both bands on the schematic at tt and ss_cold, outside the sign-off, and redraws `doc/plots/iip3.png` |
 | `make largesignal` | Runs the P1dB benches of every mode, the blocker benches of both bands and their blocker curves (`bench/largesignal.toml`) at every corner on the drawn cells, prints their table and redraws `doc/plots/p1db.png` and `doc/plots/blocker.png` |
 | `make mirror` | Runs the power bench with 64 mismatch samples at ss_cold and ff_cold on the drawn cells, outside the sign-off, and prints each path current's least, greatest, mean and sigma |

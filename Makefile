@@ -22,8 +22,8 @@ LARGESIGNAL := build/signoff/tyrian_twopath.largesignal
 .PHONY: all check test signoff plots noise crossings iip3 mirror largesignal clean layout layout-plot netlist tools
 
 # The README's rows at tt, with 16 mismatch samples for the power and mirror rows
-# About 7 minutes on a fresh clone with 3 cores, the layout and the netlist included. The modes
-# bench alone takes 6 of them, so more cores gain little. The table is printed even when a row
+# About 15 minutes on a fresh clone with 3 cores, the layout and the netlist included. The modes
+# bench and the drawn cells' two tones take 6 and 5 of them, so more cores gain little. The table is printed even when a row
 # misses, and the target still fails then.
 all: $(DRAWN) | tools
 	status=0; \

@@ -474,10 +474,10 @@ The low band's IIP3 fix (a cascode gate from a replica stack in the low band and
      - Covered by
      - Status
    * - 57
-     - Held on the drawn cells, IIP3 missed -10 dBm at ss_cold (-10.55) and ff_cold (-11.02), where the model, holding three devices, passed.
+     - On the drawn cells IIP3 missed -10 dBm at ss_cold (-10.55) and ff_cold (-11.02), while the model passed.
      - high
-     - Low-band cascode gate stack, 20 um Cex, and the cascode and switches in the model.
-     - Row iip3_lb_drawn at every corner.
+     - Low-band cascode gate stack, 20 um Cex, cascode and switches in the model.
+     - Row iip3_lb_drawn.
      - met, -9.28 dBm at ss_cold
    * - 58
      - The layout held neither the stack nor the 20 um Cex, so every drawn row read "not an extraction of this cell".

@@ -137,7 +137,7 @@ make
 make check
 ```
 
-On a fresh clone, `make` installs the pinned Python packages of `requirements.txt` that are missing, draws the core, builds the netlist of the drawn cells, runs the benches of the results table at tt and prints the table's rows at tt with their results. The survival rows are held at ff_cold, so `make` prints them as not run. It takes about 7 minutes on 3 cores, most of it the bypass mode changes, and fails when a row misses. `make check` runs the tests and both sign-off runs, and builds what they need first. Both stop with a message that names a missing tool: ngspice, Magic, signoff, python3 or the IHP SG13G2 kit under `$PDK_ROOT`.
+On a fresh clone, `make` installs the pinned Python packages of `requirements.txt` that are missing, draws the core, builds the netlist of the drawn cells, runs the benches of the results table at tt and prints the table's rows at tt with their results. The survival rows are held at ff_cold, so `make` prints them as not run. It took 15 minutes on 3 cores in a fresh clone, most of it the bypass mode changes and the low band's two tones on the drawn cells, and it fails when a row misses. `make check` runs the tests and both sign-off runs, and builds what they need first. Both stop with a message that names a missing tool: ngspice, Magic, signoff, python3 or the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Tools
 

@@ -23,8 +23,8 @@ LARGESIGNAL := build/signoff/tyrian_twopath.largesignal
 
 # The README's rows at tt, with 16 mismatch samples for the power and mirror rows
 # About 15 minutes on a fresh clone with 3 cores, the layout and the netlist included. The modes
-# bench and the drawn cells' two tones take 6 and 5 of them, so more cores gain little. The table is printed even when a row
-# misses, and the target still fails then.
+# bench and the drawn cells' two tones take 6 and 5 of them, so more cores gain little. The table
+# is printed even when a row misses, and the target still fails then.
 all: $(DRAWN) | tools
 	status=0; \
 	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL) || status=$$?; \

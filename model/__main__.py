@@ -71,7 +71,7 @@ def main(root):
         "iip3_lb_dbm": referred - lna.WIRING_ALLOWANCE_DB,
         "iip3_referred_lb_dbm": referred,
         "iip3_blocks_lb_dbm": intercept["iip3_dbm"],
-        "buf_in_gain_drawn_over_model_db": float(20 * np.log10(measured["buf_in_gain"] / intercept["buf_in_gain"])),
+        "buf_in_gain_drawn_over_model_db": intercept["iip3_dbm"] - referred,
         "nf_error_db": abs(model_nf - measured["nf_db"]),
         "nf_model_lb_db": model_nf,
         "nf_transistors_lb_db": measured["nf_db"],
